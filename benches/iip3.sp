@@ -1,0 +1,71 @@
+* ----------------------------------------------------------------------------
+* iip3.sp  two-tone IIP3 at 4.5 GHz, typical corner
+* ----------------------------------------------------------------------------
+.include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/pad.spice
+
+* tones 4.45 and 4.55 GHz, IM3 at 4.35 and 4.65 GHz, all on a 50 MHz grid
+.param pin_dbm = -35
+.param emf     = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+.csparam pin_dbm = {pin_dbm}
+
+* supply and trim code
+Vdd    vdd  0  {vdd}
+Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim0 t0   0  {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+
+* ground pins, 50 pH each
+Lvss   vss    0  50p
+Lvssrf vssrf  0  50p
+
+Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0  grulna_pad
+Xpadout rfout 0  grulna_pad
+
+* two tones from 50 ohm, each at pin_dbm available power
+Vtone1 src  mid  sin(0 {emf} 4.45G)
+Vtone2 mid  0    sin(0 {emf} 4.55G)
+Rsrc   src  rfin  50
+Rload  rfout 0    50
+
+.control
+set num_threads=1
+option reltol=1e-5 method=gear
+save v(rfout)
+tran 5p 30n 10n 5p
+
+* Tones and products are exact multiples of 50 MHz, so one 20 ns window
+* separates them without a window function.
+linearize v(rfout)
+let n    = length(time) - 1
+let t    = time[0,n-1]
+let vo   = v(rfout)[0,n-1]
+let f    = vector(4)
+let f[0] = 4.35e9
+let f[1] = 4.45e9
+let f[2] = 4.55e9
+let f[3] = 4.65e9
+let a    = vector(4)
+let k    = 0
+repeat 4
+  let c    = mean(vo*cos(2*pi*f[k]*t))
+  let s    = mean(vo*sin(2*pi*f[k]*t))
+  let a[k] = 2*sqrt(c*c + s*s)
+  let k    = k + 1
+end
+
+* powers into 50 ohm, dBm
+let p = 10*log10(a*a/100/1e-3)
+let pin = pin_dbm
+let pfund = (p[1] + p[2])/2
+let pim3  = max(p[0], p[3])
+let iip3  = pin + (pfund - pim3)/2
+let gain  = pfund - pin
+echo "pfund_dbm = $&pfund"
+echo "pim3_dbm = $&pim3"
+echo "gain_2tone_db = $&gain"
+echo "iip3_dbm = $&iip3"
+.endc
+.end

@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* noise.sp  noise figure of the whole macro, 3 to 6 GHz
+* ----------------------------------------------------------------------------
+.include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/pad.spice
+
+* supply and trim code
+Vdd    vdd  0  {vdd}
+Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim0 t0   0  {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+
+* ground pins, 50 pH each
+Lvss   vss    0  50p
+Lvssrf vssrf  0  50p
+
+Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0  grulna_pad
+Xpadout rfout 0  grulna_pad
+
+* Both terminations are noiseless: the post script adds the source's 4kT0R
+* at 290 K, whatever the corner's temperature, and the load stands for a
+* noiseless receiver.
+Vsrc   src   0      dc 0 ac 1
+Rsrc   src   rfin   50  noisy=0
+Rload  rfout 0      50  noisy=0
+
+.control
+set num_threads=1
+option reltol=1e-4
+noise v(rfout) Vsrc lin 61 3G 6G
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* power.sp  idle supply power after power-up
+* ----------------------------------------------------------------------------
+.include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/pad.spice
+
+.param tramp = 1u
+
+* supply and trim pins ramp together from 0 V
+Vdd    vdd  0  pwl(0 0 {tramp} {vdd})
+Vtrim3 t3   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
+Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
+Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
+Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
+
+* ground pins, 50 pH each
+Lvss   vss    0  50p
+Lvssrf vssrf  0  50p
+
+Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0  grulna_pad
+Xpadout rfout 0  grulna_pad
+Rsrc   rfin  0  50
+Rload  rfout 0  50
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+save i(vdd) i(vtrim3) i(vtrim2) i(vtrim1) i(vtrim0)
+tran 20n 30u 0 20n
+
+* mean current drawn from the supply and trim pins over the last 10 us
+meas tran isupply avg i(vdd) from=20u to=30u
+meas tran itrim3  avg i(vtrim3) from=20u to=30u
+meas tran itrim2  avg i(vtrim2) from=20u to=30u
+meas tran itrim1  avg i(vtrim1) from=20u to=30u
+meas tran itrim0  avg i(vtrim0) from=20u to=30u
+let vsupply = v(vdd)[length(time)-1]
+let pdc = -1000*vsupply*(isupply+itrim3+itrim2+itrim1+itrim0)
+let idd = -1000*isupply
+echo "idd_ma = $&idd"
+echo "pdc_mw = $&pdc"
+.endc
+.end

@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------------
+* sp.sp  S-parameters of the whole macro, 0.1 to 20 GHz
+* ----------------------------------------------------------------------------
+.include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/pad.spice
+
+* supply and trim code
+Vdd    vdd  0  {vdd}
+Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim0 t0   0  {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+
+* ground pins, 50 pH each
+Lvss   vss    0  50p
+Lvssrf vssrf  0  50p
+
+* ITEST is tied to VDD in use
+Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0  grulna_pad
+Xpadout rfout 0  grulna_pad
+
+* 50 ohm ports
+Vport1 rfin  0  dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0  dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+option reltol=1e-4
+sp lin 400 0.05G 20G
+let Rbase = 50
+wrs2p sp.s2p
+.endc
+.end

@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------------
+* tran.sp  power-up, then a 4.5 GHz tone through the whole macro
+* ----------------------------------------------------------------------------
+.include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/pad.spice
+
+.param tramp  = 1u
+.param tone   = 20u
+.param famp   = 2m
+.csparam famp = {famp}
+
+* supply and trim pins ramp together from 0 V
+Vdd    vdd  0  pwl(0 0 {tramp} {vdd})
+Vtrim3 t3   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
+Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
+Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
+Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
+
+* ground pins, 50 pH each
+Lvss   vss    0  50p
+Lvssrf vssrf  0  50p
+
+Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0  grulna_pad
+Xpadout rfout 0  grulna_pad
+
+* 2 mV EMF tone at 4.5 GHz from 50 ohm, starting once the bias has settled.
+* The sine is written as a repeated 20-point PWL, because its breakpoints
+* hold the time step short during the tone only; its peaks are exact.
+Vsrc   src   0      pwl(0.000p 0.00u 11.111p 618.03u 22.222p 1175.57u 33.333p 1618.03u 44.444p 1902.11u 55.556p 2000.00u 66.667p 1902.11u 77.778p 1618.03u 88.889p 1175.57u 100.000p 618.03u 111.111p 0.00u 122.222p -618.03u 133.333p -1175.57u 144.444p -1618.03u 155.556p -1902.11u 166.667p -2000.00u 177.778p -1902.11u 188.889p -1618.03u 200.000p -1175.57u 211.111p -618.03u 222.222p -0.00u) r=0 td={tone}
+Rsrc   src   rfin   50
+Rload  rfout 0      50
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+save v(rfout) v(rfin) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.vcc1) v(xdut.vcc2) v(xdut.vb1) v(xdut.vb2) i(vdd)
+tran 20n 20.006u 0 20n
+
+* operating point just before the tone
+meas tran vc1  find v(xdut.c1)   at=19.9u
+meas tran vc2  find v(xdut.c2)   at=19.9u
+meas tran ve1  find v(xdut.e1)   at=19.9u
+meas tran vb1  find v(xdut.vb1)  at=19.9u
+meas tran vb2  find v(xdut.vb2)  at=19.9u
+meas tran vcc1 find v(xdut.vcc1) at=19.9u
+meas tran vcc2 find v(xdut.vcc2) at=19.9u
+let vce1 = vc1 - ve1
+let vce2 = vc2
+echo "vce1_v = $&vce1"
+echo "vce2_v = $&vce2"
+echo "vb1_v = $&vb1"
+echo "vb2_v = $&vb2"
+
+* output swing over the last 2 ns
+meas tran vomax max v(rfout) from=20.003u to=20.006u
+meas tran vomin min v(rfout) from=20.003u to=20.006u
+let gain = 20*log10((vomax-vomin)/2/(famp/2))
+echo "gain_db = $&gain"
+.endc
+.end

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim.py  trim search on one mismatch sample
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from grulna import ngspice, trim  # noqa: E402
+
+IC_TARGET  = 5.0e-3
+TRIM_TEMP  = 27.0
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"${name} is not set")
+    return value
+
+
+def main():
+    header  = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).resolve()
+    vdd     = float(environment("SIGNOFF_VDD"))
+    temp    = float(environment("SIGNOFF_TEMP"))
+    folder  = pathlib.Path(environment("SIGNOFF_DIR"))
+
+    # The code is chosen at 27 C by definition, so any other temperature is
+    # a configuration fault rather than a figure.
+    if abs(temp - TRIM_TEMP) > 0.5:
+        raise RuntimeError(f"trim runs at {TRIM_TEMP:g} C, not {temp:g} C")
+
+    os.chdir(folder)
+    tester = ngspice.MacroTester(header, netlist, vdd, root=ROOT, log=folder / "ngspice.log")
+    (folder / "trim.sp").write_text("\n".join(tester.deck) + "\n")
+
+    # untrimmed
+    tester.write_trim(trim.START_CODE)
+    before = tester.q1_current()
+
+    # search and trimmed current
+    result = trim.trim(tester)
+    after = tester.q1_current()
+
+    with open(folder / "trim.txt", "w") as report:
+        for code, reading in result.readings:
+            report.write(f"code {code:2d}  itest {reading:.6e} A\n")
+        report.write(f"chosen {result.code}  q1 before {before:.6e} A  after {after:.6e} A\n")
+
+    print(f"ic_before_pct = {100 * (before / IC_TARGET - 1):.4f}")
+    print(f"ic_error_pct = {100 * abs(after / IC_TARGET - 1):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"trim: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,111 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  design review findings and their fixes
+.. ---------------------------------------------------------------------------
+
+grulna design review
+====================
+
+1. Findings
+-----------
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete
+cases through it by hand calculation from the kit's model cards. A second review of the plan
+and the specification added cases R1 and R2. The table below gives each failing case, its
+severity, the fix now in the design, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Q1's Cbc with an inductive stage-1 load gives a negative input conductance. With the load
+       corner near 6 GHz, Zin came to -7 - j52 ohm at 2 GHz and S11 above 0 dB from 1 to 2.5 GHz.
+     - blocking
+     - The stage-1 load is Rd1 in parallel with L1, resonating above the band, so it stays near
+       resistive in and below the band. The input capacitance budget includes the Miller share
+       of Cbc.
+     - sp bench (rezin_min_ohm printed from 0.1 to 20 GHz), rows s11_max, stability_k and
+       stability_b1
+   * - DR2
+     - A load corner near 6 GHz leaves 3.5 to 3.8 dB of ripple, and cutting the low band with
+       the choke moves the failure to S22.
+     - blocking
+     - Stage-1 resonance near 7 to 8 GHz, a damped choke of about 10 nH and shunt feedback near
+       200 ohm in stage 2.
+     - rows gain_4p5, gain_ripple and s22_max
+   * - DR3
+     - A trim code computed from a fixed LSB picks code 1 (-4.4 %) for a die at +21 %, where
+       code 2 gives -0.8 %.
+     - blocking
+     - The code comes from the ratio of target to reading, the codes either side are read and
+       the closest is kept. A final reading more than 2 % off is refused.
+     - tests/test_trim.py (the +21 % die, code-7 readings of 0.81 and 1.26 of nominal), row
+       ic_trimmed
+   * - DR4
+     - With IM = (0.76 + 0.03 code) IPTAT a slow-rppd die at -3 sigma saturates at code 15, and
+       the after-trim budget came to 4.1 %.
+     - serious
+     - IM = (0.79 + 0.03 code) IPTAT, correcting code-7 readings from 0.806 to 1.266 of nominal.
+       Servo pair, sink and resistor areas sized for 1.5 % at 3 sigma.
+     - rows ic_trimmed and ic_untrimmed, tests/test_trim.py at each end of the window
+   * - DR5
+     - PMOS copies can't pull current through Rref from VDD, and an uncascoded ITEST copy at
+       0.6 V differs in VDS from the reference legs.
+     - serious
+     - NMOS master diode fed by the DAC, and cascoded NMOS sinks on one bias for both reference
+       legs and ITEST.
+     - tests/test_ngspice.py (ITEST read at 0.6 V and at VDD - 0.1 V against Q1's current)
+   * - DR6
+     - Equal 50 uA reference legs give Q2 5 mA, or a negative VCB at 1.14 V.
+     - serious
+     - Sink 2 is a half copy (25 uA) into Rref2 = 6 kohm with Rs2 = 60 ohm.
+     - tran bench (collector current and VCE of each stage at every corner), rows power,
+       function and s22_max
+   * - DR7
+     - A shared ground pin puts its inductance in series with Le. With 0.2 nH of ground S11
+       reaches -4.8 dB at 6 GHz.
+     - serious
+     - Le returns through its own pin VSSRF. The benches put 50 pH in series with each ground
+       pin and Le is sized net of it.
+     - rows s11_max, stability_k and stability_b1 (benches with the ground inductance)
+   * - DR8
+     - One fixed seed in every trim session repeats one mismatch sample.
+     - serious
+     - Each sample is one ngspice session that reads the sign-off header with its seed, and the
+       code changes only by altering the TRIM sources.
+     - tests/test_ngspice.py (two seeds differ, one seed repeats exactly), row ic_untrimmed
+   * - DR9
+     - S11 at ff_cold and 3 GHz came to -5.0 dB, with no margin.
+     - serious
+     - S11 is budgeted at ff_cold 3 GHz and ss_hot 6 GHz with the pad, the ground inductance and
+       Cin at its corner.
+     - row s11_max at every corner
+   * - DR10
+     - At ss_hot a 24 kohm base feed needs VB1 = 1.04 V, the servo's limit at 1.14 V.
+     - serious
+     - Rb1 of about 15 kohm or less, and each servo output at or below VDD - 0.15 V, checked at
+       ss_cold and ss_hot.
+     - tran bench (VB1, VB2 and VCE printed at every corner), rows function and loop_margin
+   * - R1
+     - The leaf cells are drawn and checked one by one, and the main configuration joins their
+       extracted netlists through the SPICE top level. A core that swaps VB1 and VB2 between
+       the stages would pass every check, and the interstage, supply and ground wiring would be
+       missing from the extracted figures.
+     - serious
+     - Not built yet. The core is to be placed and routed as one cell holding both stages, the
+       bias and the DAC, with the inductor nodes as ports, checked in its own analog
+       configuration, and its extracted netlist is to replace the schematics in the main one.
+     - not yet covered (listed as pending with the drawn core)
+   * - R2
+     - Rs1 and Rs2 sat in the stages and Rref1 and Rref2 in the bias cell, so no Rs/Rref pair
+       could be drawn as one interleaved row. A 1 % ratio error moves Q1's current by 1 %,
+       which ITEST can't see.
+     - serious
+     - Rs1 and Rs2 are in grulna_bias, between its VDD port and its VCC1 and VCC2 ports, built
+       from the same unit as their reference. The bypass capacitors stay in the stages.
+     - schematic structure; the interleaved row is not yet covered (listed with the drawn core)

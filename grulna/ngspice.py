@@ -1,0 +1,345 @@
+# ----------------------------------------------------------------------------
+# ngspice.py  libngspice session and simulated tester
+# ----------------------------------------------------------------------------
+
+import concurrent.futures
+import ctypes
+import multiprocessing
+import os
+import pathlib
+import re
+
+from grulna.tester import Tester, check_code
+
+LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+
+OSDI_FILES = ("psp103.osdi", "r3_cmc.osdi", "psp103_nqs.osdi", "mosvar.osdi")
+
+# Return codes of ngSpice_Command are always 0, so failures are found in
+# the text that ngspice writes to stderr.
+ERROR_PATTERN = re.compile(
+    r"error|no such|not available|abort|singular|too small|no convergence|"
+    r"iteration limit|cannot|can't|not found|fatal", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# ctypes binding
+# ----------------------------------------------------------------------------
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name",     ctypes.c_char_p),
+        ("type",     ctypes.c_int),
+        ("flags",    ctypes.c_short),
+        ("real",     ctypes.POINTER(ctypes.c_double)),
+        ("complex",  ctypes.c_void_p),
+        ("length",   ctypes.c_int),
+    ]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT      = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                             ctypes.c_int, ctypes.c_void_p)
+
+_session_open = False
+
+
+class Session:
+    """One libngspice session. The library is process-wide, so one per process."""
+
+    def __init__(self, library=LIBRARY, log=None):
+        global _session_open
+        if _session_open:
+            raise NgspiceError("libngspice allows one session per process")
+        _session_open = True
+
+        self.lines = []
+        self.exited = None
+        self.log = open(log, "w") if log else None
+
+        self.library = ctypes.CDLL(str(library))
+        self.library.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, EXIT, ctypes.c_void_p,
+                                              ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+
+        # Callbacks are kept on the instance so that ctypes does not free them.
+        self.callbacks = (SEND_CHAR(self._send_char), SEND_STAT(self._send_stat),
+                          EXIT(self._exit))
+        self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
+        self.command("set num_threads=1")
+
+    # ------------------------------------------------------------------------
+    # callbacks
+    # ------------------------------------------------------------------------
+
+    def _send_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        if self.log:
+            self.log.write(line + "\n")
+            self.log.flush()
+        return 0
+
+    def _send_stat(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.exited = status
+        return 0
+
+    # ------------------------------------------------------------------------
+    # commands
+    # ------------------------------------------------------------------------
+
+    def _check(self, start, what):
+        if self.exited is not None:
+            raise NgspiceError(f"ngspice exited with status {self.exited} during {what}")
+        errors = [line[7:] for line in self.lines[start:]
+                  if line.startswith("stderr") and ERROR_PATTERN.search(line)]
+        if errors:
+            raise NgspiceError(f"{what}: " + " | ".join(errors[:5]))
+
+    def command(self, text):
+        start = len(self.lines)
+        self.library.ngSpice_Command(text.encode())
+        self._check(start, text)
+        return [line.split(" ", 1)[-1] for line in self.lines[start:]]
+
+    def run_init(self, path):
+        for line in pathlib.Path(path).read_text().splitlines():
+            line = line.strip()
+            if line and not line.startswith("*"):
+                self.command(line)
+
+    def load(self, deck):
+        if isinstance(deck, (str, os.PathLike)):
+            deck = pathlib.Path(deck).read_text().splitlines()
+        deck = list(deck)
+        if not deck or deck[-1].strip().lower() != ".end":
+            deck.append(".end")
+        array = (ctypes.c_char_p * (len(deck) + 1))(*[line.encode() for line in deck], None)
+        start = len(self.lines)
+        self.library.ngSpice_Circ(array)
+        self._check(start, "loading the deck")
+
+    def plot(self):
+        return self.library.ngSpice_CurPlot().decode()
+
+    def op(self):
+        before = self.plot()
+        self.command("op")
+        after = self.plot()
+        if after == before or not after.startswith("op"):
+            raise NgspiceError(f"op made no new plot (still {after})")
+        return after
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"no vector {name}")
+        info = info.contents
+        if not info.real or info.length < 1:
+            raise NgspiceError(f"vector {name} has no real data")
+        return [info.real[index] for index in range(info.length)]
+
+    def value(self, name):
+        return self.vector(name)[-1]
+
+    def alter(self, device, value):
+        self.command(f"alter {device} = {value!r}")
+
+
+# ----------------------------------------------------------------------------
+# headers for runs outside signoff
+# ----------------------------------------------------------------------------
+
+def kit_models():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+def write_tt_header(path, seed=1, temp=27, vdd=1.2, mismatch=True):
+    models = kit_models() / "models"
+    suffix = "_mismatch" if mismatch else ""
+    sections = [("cornerMOSlv.lib", "mos_tt" + suffix),
+                ("cornerMOShv.lib", "mos_tt"),
+                ("cornerRES.lib",   "res_typ" + suffix),
+                ("cornerCAP.lib",   "cap_typ" + suffix),
+                ("cornerHBT.lib",   "hbt_typ" + suffix),
+                ("cornerDIO.lib",   "dio_tt")]
+    lines = [f"* tt header, seed {seed}"]
+    lines += [f".lib {models / library} {section}" for library, section in sections]
+    lines += [f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def load_init(session):
+    # libngspice reads .spiceinit from the working folder only, never from
+    # SPICE_USERINIT_DIR, so that file is replayed here.
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    init = pathlib.Path(folder) / ".spiceinit" if folder else None
+    local = pathlib.Path.cwd() / ".spiceinit"
+    if init and init.is_file():
+        if not (local.is_file() and local.samefile(init)):
+            session.run_init(init)
+        return
+    if local.is_file():
+        return
+    for name in OSDI_FILES:
+        session.command(f"osdi '{kit_models() / 'osdi' / name}'")
+
+
+# ----------------------------------------------------------------------------
+# simulated tester on the macro
+# ----------------------------------------------------------------------------
+
+def stage1_transistors(netlist_text):
+    names = []
+    inside = False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "grulna_stage1"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("xq"):
+            names.append(keyword)
+    return names
+
+
+def defines(text, name):
+    pattern = rf"^\s*(\.subckt\s+{name}\s|\.include\s+\S*\b{name}\.spice)"
+    return re.search(pattern, text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def trim_levels(code, vdd):
+    return {f"vtrim{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(4)}
+
+
+class MacroTester(Tester):
+    """The grulna macro in one ngspice session, seen through the tester interface."""
+
+    def __init__(self, header, netlist, vdd, itest_voltage=0.6, code=7, root=ROOT, log=None):
+        if isinstance(netlist, (str, os.PathLike)):
+            netlist = [netlist]
+        netlist = [pathlib.Path(path) for path in netlist]
+        root = pathlib.Path(root)
+
+        self.vdd = float(vdd)
+        self.code = check_code(code)
+        self.transistors = []
+        for path in netlist:
+            self.transistors += stage1_transistors(path.read_text())
+        if not self.transistors:
+            raise NgspiceError("no XQ instance inside .subckt grulna_stage1")
+
+        # A second definition of a subcircuit is ignored with a warning and
+        # then breaks its parameters, so the project's files are added only
+        # when signoff has not brought them already.
+        header = pathlib.Path(header)
+        includes = [header, *netlist]
+        given = "\n".join(path.read_text() for path in includes)
+        for name in ("ind_q10", "grulna"):
+            if not defines(given, name):
+                includes.append(root / f"netlist/{name}.spice")
+
+        levels = trim_levels(self.code, self.vdd)
+        deck = ["* grulna trim session"]
+        deck += [f".include {path}" for path in includes]
+        deck += [
+            "Vdd     vdd    0  {vdd}",
+            "Lvss    vss    0  50p",
+            "Lvssrf  vssrf  0  50p",
+            "Rrfin   rfin   0  50",
+            "Rrfout  rfout  0  50",
+            *[f"Vtrim{bit}  trim{bit}  0  {levels[f'vtrim{bit}']!r}" for bit in (3, 2, 1, 0)],
+            f"Vitest  itest  0  {float(itest_voltage)!r}",
+            "Xdut rfin rfout vdd vss vssrf trim3 trim2 trim1 trim0 itest grulna",
+            ".end",
+        ]
+        self.deck = deck
+
+        self.session = Session(log=log)
+        load_init(self.session)
+        self.session.load(deck)
+        self.session.command("set num_threads=1")
+
+    def solve(self):
+        self.session.op()
+        supply = self.session.value("v(vdd)")
+        if abs(supply - self.vdd) > 1e-3:
+            raise NgspiceError(f"header vdd {supply:.4g} V differs from {self.vdd:.4g} V")
+
+    # Only the TRIM sources are altered, so the mismatch drawn when the deck
+    # was read stays fixed. A reset here would draw a new sample.
+    def write_trim(self, code):
+        self.code = check_code(code)
+        for source, level in trim_levels(self.code, self.vdd).items():
+            self.session.alter(source, level)
+
+    def set_itest_voltage(self, voltage):
+        self.session.alter("vitest", float(voltage))
+
+    def read_itest(self):
+        self.solve()
+        return -self.session.value("vitest#branch")
+
+    def q1_current(self, solve=True):
+        if solve:
+            self.solve()
+        return sum(self.session.value(f"@q.xdut.xs1.{name}.qnpn13g2[ic]")
+                   for name in self.transistors)
+
+
+# ----------------------------------------------------------------------------
+# one session per process
+# ----------------------------------------------------------------------------
+
+def in_subprocess(function, *args, **kwargs):
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        return pool.submit(function, *args, **kwargs).result()
+
+
+def untrimmed_reading(header, netlist, vdd, code=7, root=ROOT):
+    tester = MacroTester(header, netlist, vdd, code=code, root=root)
+    return tester.read_itest()
+
+
+def code_round_trip(header, netlist, vdd, codes=(7, 15, 0, 7), root=ROOT):
+    tester = MacroTester(header, netlist, vdd, root=root)
+    readings = []
+    for code in codes:
+        tester.write_trim(code)
+        readings.append(tester.read_itest())
+    return readings
+
+
+def itest_tracking(header, netlist, vdd, voltages, root=ROOT):
+    tester = MacroTester(header, netlist, vdd, root=root)
+    pairs = []
+    for voltage in voltages:
+        tester.set_itest_voltage(voltage)
+        itest = tester.read_itest()
+        pairs.append((voltage, itest, tester.q1_current(solve=False)))
+    return pairs
+
+
+def op_values(deck, vectors):
+    session = Session()
+    session.load(deck)
+    session.op()
+    return {name: session.value(name) for name in vectors}

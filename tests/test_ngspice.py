@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# test_ngspice.py  libngspice session and the simulated tester
+# ----------------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from grulna import ngspice
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["grulna_stage1", "grulna_stage2", "grulna_bias", "grulna_trimdac"]
+NETLISTS = [ROOT / "build/netlist" / f"{cell}.spice" for cell in CELLS]
+MISSING  = [path.name for path in NETLISTS if not path.is_file()]
+
+needs_cells = pytest.mark.skipif(
+    bool(MISSING), reason="build/netlist/ lacks " + ", ".join(MISSING) + " (make netlists)")
+
+DIVIDER = [
+    "* divider",
+    "Vsrc  a  0  1.2",
+    "R1    a  b  1k",
+    "R2    b  0  3k",
+    ".end",
+]
+
+
+# ----------------------------------------------------------------------------
+# session, no cell needed
+# ----------------------------------------------------------------------------
+
+def test_divider():
+    values = ngspice.in_subprocess(ngspice.op_values, DIVIDER, ["v(b)", "vsrc#branch", "@r1[i]"])
+    assert values["v(b)"] == pytest.approx(0.9, rel=1e-9)
+    assert values["vsrc#branch"] == pytest.approx(-0.3e-3, rel=1e-9)
+    assert values["@r1[i]"] == pytest.approx(0.3e-3, rel=1e-9)
+
+
+def test_unknown_subcircuit_raises():
+    deck = DIVIDER[:-1] + ["X1 b 0 no_such_cell", ".end"]
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.in_subprocess(ngspice.op_values, deck, ["v(b)"])
+
+
+def test_missing_vector_raises():
+    with pytest.raises(ngspice.NgspiceError, match="no vector"):
+        ngspice.in_subprocess(ngspice.op_values, DIVIDER, ["v(nowhere)"])
+
+
+def test_stage1_transistors():
+    text = "\n".join([
+        ".subckt grulna_stage2 IN C2 OUT VCC2 VB2 VSS",
+        "XQ1 C2 b e VSS npn13G2 Nx=10",
+        ".ends",
+        ".subckt grulna_stage1 IN E1 C1 VCC1 VB1 VDD VSS",
+        "XQ1 C1 b E1 VSS npn13G2 Nx=10",
+        "+ dtemp=0",
+        "XQ12 C1 b E1 VSS npn13G2 Nx=10",
+        "XR1 VB1 b VSS rppd w=3e-6 l=3e-6",
+        ".ends grulna_stage1",
+    ])
+    assert ngspice.stage1_transistors(text) == ["xq1", "xq12"]
+
+
+def test_project_files_are_added_once():
+    assert ngspice.defines(".SUBCKT ind_q10 A B l=1n", "ind_q10")
+    assert ngspice.defines('.include "/work/main/netlist/ind_q10.spice"', "ind_q10")
+    assert ngspice.defines(".include /x/netlist/grulna.spice", "grulna")
+    assert not ngspice.defines(".subckt grulna_stage1 IN E1", "grulna")
+    assert not ngspice.defines("XL1 a b ind_q10 l=1n", "ind_q10")
+
+
+def test_trim_levels():
+    assert ngspice.trim_levels(10, 1.2) == {"vtrim0": 0.0, "vtrim1": 1.2, "vtrim2": 0.0, "vtrim3": 1.2}
+
+
+# ----------------------------------------------------------------------------
+# macro, on the built cells
+# ----------------------------------------------------------------------------
+
+@needs_cells
+def test_mismatch_seed_sets_the_sample(tmp_path):
+    headers = {seed: ngspice.write_tt_header(tmp_path / f"seed{seed}.spice", seed=seed)
+               for seed in (1, 2)}
+    first  = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[1], NETLISTS, 1.2)
+    again  = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[1], NETLISTS, 1.2)
+    second = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[2], NETLISTS, 1.2)
+    assert first > 0
+    assert again == first
+    assert second != first
+
+
+@needs_cells
+def test_codes_keep_the_sample(tmp_path):
+    header = ngspice.write_tt_header(tmp_path / "seed1.spice", seed=1)
+    readings = ngspice.in_subprocess(ngspice.code_round_trip, header, NETLISTS, 1.2)
+    assert readings[1] > readings[0] > readings[2]
+    assert readings[3] == pytest.approx(readings[0], rel=1e-4)
+
+
+@needs_cells
+def test_q1_follows_itest_over_pin_voltage(tmp_path):
+    header = ngspice.write_tt_header(tmp_path / "seed1.spice", seed=1)
+    vdd = 1.2
+    pairs = ngspice.in_subprocess(ngspice.itest_tracking, header, NETLISTS, vdd, [0.6, vdd - 0.1])
+    for voltage, itest, q1 in pairs:
+        assert q1 == pytest.approx(100 * itest, rel=0.005), f"ITEST at {voltage} V"

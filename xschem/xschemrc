@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# xschemrc  kit set-up for the grulna leaf cells
+# ----------------------------------------------------------------------------
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
