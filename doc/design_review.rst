@@ -39,13 +39,14 @@ severity, the fix now in the design, and the test or run that covers it.
        200 ohm in stage 2.
      - rows gain_4p5, gain_ripple and s22_max
    * - DR3
-     - A trim code computed from a fixed LSB picks code 1 (-4.4 %) for a die at +21 %, where
-       code 2 gives -0.8 %.
+     - A trim code computed from a fixed LSB lands one code low for a die at +21 % (60.5 uA at
+       code 7), at -4.4 % where the next code gives -0.8 %. Under the final DAC law these are
+       codes 0 and 1.
      - blocking
      - The code comes from the ratio of target to reading, the codes either side are read and
        the closest is kept. A final reading more than 2 % off is refused.
-     - tests/test_trim.py (the +21 % die, code-7 readings of 0.81 and 1.26 of nominal), row
-       ic_trimmed
+     - tests/test_trim.py (the +21 % die must end at code 1, code-7 readings of 0.81 and 1.26
+       of nominal), row ic_trimmed
    * - DR4
      - With IM = (0.76 + 0.03 code) IPTAT a slow-rppd die at -3 sigma saturates at code 15, and
        the after-trim budget came to 4.1 %.

@@ -7,10 +7,10 @@
 * input network
 XLB    RFIN  IN1    ind_q10  l=2.8n
 XS1    IN1   E1  C1  VCC1  VB1  VSS        grulna_stage1
-XLE    E1    VSSRF  ind_q10  l=0.1n
+XLE    E1    VSSRF  ind_q10  l=0.4n
 
 * stage 1 load, resonant above the band
-XL1    C1    VCC1   ind_q10  l=0.45n
+XL1    C1    VCC1   ind_q10  l=0.9n
 
 * stage 2 and its choke
 XS2    C1    C2  RFOUT  VCC2  VB2  VSS     grulna_stage2

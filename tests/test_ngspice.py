@@ -11,10 +11,13 @@ from grulna import ngspice
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["grulna_stage1", "grulna_stage2", "grulna_bias", "grulna_trimdac"]
 NETLISTS = [ROOT / "build/netlist" / f"{cell}.spice" for cell in CELLS]
-MISSING  = [path.name for path in NETLISTS if not path.is_file()]
 
-needs_cells = pytest.mark.skipif(
-    bool(MISSING), reason="build/netlist/ lacks " + ", ".join(MISSING) + " (make netlists)")
+
+@pytest.fixture
+def cells():
+    missing = [path.name for path in NETLISTS if not path.is_file()]
+    assert not missing, "build/netlist/ lacks " + ", ".join(missing) + " (make netlists)"
+    return NETLISTS
 
 DIVIDER = [
     "* divider",
@@ -78,30 +81,28 @@ def test_trim_levels():
 # macro, on the built cells
 # ----------------------------------------------------------------------------
 
-@needs_cells
-def test_mismatch_seed_sets_the_sample(tmp_path):
+def test_mismatch_seed_sets_the_sample(tmp_path, cells):
     headers = {seed: ngspice.write_tt_header(tmp_path / f"seed{seed}.spice", seed=seed)
                for seed in (1, 2)}
-    first  = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[1], NETLISTS, 1.2)
-    again  = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[1], NETLISTS, 1.2)
-    second = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[2], NETLISTS, 1.2)
+    first  = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[1], cells, 1.2)
+    again  = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[1], cells, 1.2)
+    second = ngspice.in_subprocess(ngspice.untrimmed_reading, headers[2], cells, 1.2)
     assert first > 0
     assert again == first
     assert second != first
 
 
-@needs_cells
-def test_codes_keep_the_sample(tmp_path):
+def test_codes_keep_the_sample(tmp_path, cells):
     header = ngspice.write_tt_header(tmp_path / "seed1.spice", seed=1)
-    readings = ngspice.in_subprocess(ngspice.code_round_trip, header, NETLISTS, 1.2)
+    readings = ngspice.in_subprocess(ngspice.code_round_trip, header, cells, 1.2)
     assert readings[1] > readings[0] > readings[2]
     assert readings[3] == pytest.approx(readings[0], rel=1e-4)
 
 
-@needs_cells
-def test_q1_follows_itest_over_pin_voltage(tmp_path):
-    header = ngspice.write_tt_header(tmp_path / "seed1.spice", seed=1)
+def test_q1_follows_itest_over_pin_voltage(tmp_path, cells):
+    # The pin-voltage error is systematic, so it is read without mismatch.
+    header = ngspice.write_tt_header(tmp_path / "typical.spice", mismatch=False)
     vdd = 1.2
-    pairs = ngspice.in_subprocess(ngspice.itest_tracking, header, NETLISTS, vdd, [0.6, vdd - 0.1])
+    pairs = ngspice.in_subprocess(ngspice.itest_tracking, header, cells, vdd, [0.6, vdd - 0.1])
     for voltage, itest, q1 in pairs:
         assert q1 == pytest.approx(100 * itest, rel=0.005), f"ITEST at {voltage} V"

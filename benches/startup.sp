@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* startup.sp  bias start-up after a supply ramp
+* ----------------------------------------------------------------------------
+.include $ROOT/netlist/grulna.spice
+
+* supply ramp, trim bits follow the supply
+Vdd    vdd  0  pwl(0 0 {tramp} {vdd})
+Etrim3 t3   0  vdd 0  {floor(trim_code/8)-2*floor(trim_code/16)}
+Etrim2 t2   0  vdd 0  {floor(trim_code/4)-2*floor(trim_code/8)}
+Etrim1 t1   0  vdd 0  {floor(trim_code/2)-2*floor(trim_code/4)}
+Etrim0 t0   0  vdd 0  {floor(trim_code/1)-2*floor(trim_code/2)}
+
+* ITEST tied to VDD as in use, read through a 0 V source
+Vitest vdd  itest  0
+Rin    rfin   0  50
+Rout   rfout  0  50
+Xdut   rfin rfout vdd 0 0 t3 t2 t1 t0 itest  grulna
+
+* design value of the reference current
+Bdesign design 0 v = 50u*(temper+273.15)/300.15*(0.79+0.03*trim_code)
+
+* The tight abstol and vntol keep the HBT self-heating model from stalling at
+* the near-zero bank currents early in the ramp. The reading is taken 100 us
+* after the ramp, well past the settling of the core at every corner.
+.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
+.save i(vitest) v(design)
+.tran {tramp/100} {tramp+100u} 0 1u
+
+.control
+set num_threads=1
+run
+let last = length(time) - 1
+let iref_ratio = i(vitest)[last] / v(design)[last]
+echo "iref_ratio = $&iref_ratio"
+.endc
+.end

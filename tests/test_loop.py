@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# test_loop.py  tests of the double-injection loop probe
+# ----------------------------------------------------------------------------
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from grulna.loop import (LoopError, drive_node, insert_probe, phase_margin, probe_names,
+                         read_wrdata, return_ratio)
+
+# two-pole loop: transconductor with output resistance, RC load, buffered RC
+GM, RO, R1, C1, R4, C2 = 2e-3, 100e3, 100e3, 3.1831e-9, 1e3, 1.5915e-9
+RT = RO * R1 / (RO + R1)
+
+LOOP = f"""\
+.subckt twopole out
+G1  out  0    m  0  {GM}
+Ro  out  0    {RO}
+R1  out  0    {R1}
+C1  out  0    {C1}
+E1  mid  0    out  0  1
+R4  mid  m    {R4}
+C2  m    0    {C2}
+.ends twopole
+"""
+
+
+def analytic(freq):
+    s = 2j * math.pi * np.asarray(freq)
+    return GM * RT / ((1 + s * RT * C1) * (1 + s * R4 * C2))
+
+
+# ---------------------------------------------------------------- known answer
+
+def test_synthetic_probe_data_give_the_return_ratio():
+    # source g pulling on the driver side, admittances yo there and yl on the load side
+    g, yo, yl = 5e-3, 1e-5, 4e-5
+    drive_voltage = (yl + g) / (yl + yo + g)
+    probe_current = -(yo + g) / (yl + yo + g)
+    assert return_ratio(drive_voltage, probe_current) == pytest.approx(g / (yo + yl), rel=1e-9)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_two_pole_loop_matches_analytic(tmp_path):
+    netlist = insert_probe(LOOP, "twopole", "out", ["G1", "Ro"], "t")
+    voltage, current = probe_names("t")
+    deck = "\n".join([
+        "* two-pole loop", netlist, "X1 out twopole", ".control", "set num_threads=1",
+        f"alter @v.x1.{voltage}[acmag]=1", "ac dec 40 10 1e8",
+        f"wrdata v.txt v(x1.{drive_node('out', 't')})",
+        f"alter @v.x1.{voltage}[acmag]=0", f"alter @i.x1.{current}[acmag]=1", "ac dec 40 10 1e8",
+        f"wrdata i.txt i(v.x1.{voltage})", ".endc", ".end"])
+    (tmp_path / "loop.sp").write_text(deck + "\n")
+    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, check=True, capture_output=True)
+
+    freq, v = read_wrdata(tmp_path / "v.txt")
+    _, i = read_wrdata(tmp_path / "i.txt")
+    gain = return_ratio(v, i)
+    assert np.allclose(gain, analytic(freq), rtol=1e-3)
+
+    margin, crossover = phase_margin(freq, gain)
+    fine = np.logspace(1, 8, 20001)
+    exact = analytic(fine)
+    k = np.argmax(np.abs(exact) < 1)
+    assert crossover == pytest.approx(fine[k], rel=0.01)
+    assert margin == pytest.approx(180 + math.degrees(np.angle(exact[k])), abs=0.5)
+    assert 40 < margin < 60
+
+
+# ---------------------------------------------------------------- bad input
+
+def test_missing_driver_is_refused():
+    with pytest.raises(LoopError, match="(?i)g9"):
+        insert_probe(LOOP, "twopole", "out", ["G9"], "t")
+
+
+def test_driver_off_the_net_is_refused():
+    with pytest.raises(LoopError, match="not connected"):
+        insert_probe(LOOP, "twopole", "out", ["R4"], "t")
+
+
+def test_missing_cell_is_refused():
+    with pytest.raises(LoopError, match="not found"):
+        insert_probe(LOOP, "other", "out", ["G1"], "t")
+
+
+def test_garbled_wrdata_is_refused(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("1e3 0.5 -0.1\n2e3 nonsense 0.2\n")
+    with pytest.raises(LoopError):
+        read_wrdata(path)
+
+
+def test_loop_below_unity_is_refused():
+    freq = np.logspace(1, 6, 50)
+    with pytest.raises(LoopError, match="below unity"):
+        phase_margin(freq, 0.5 / (1 + 1j * freq / 1e3))
+
+
+def test_positive_feedback_is_refused():
+    freq = np.logspace(1, 6, 50)
+    with pytest.raises(LoopError, match="positive"):
+        phase_margin(freq, -100 / (1 + 1j * freq / 1e3))

@@ -1,0 +1,93 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {grulna_stage1.sch  input stage, inductively degenerated CE} -200 -420 0 0 0.4 0.4 {}
+T {Q1: 9 x Nx=10 puts Ropt at 50 ohm at 5 mA, 0.88 mA/um2 (benches/q1_device.sp)} 0 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 20 -30 0 1 {name=pc1 lab=C1}
+C {lab_pin.sym} -20 0 0 0 {name=pb1 lab=B1}
+C {lab_pin.sym} 20 30 0 1 {name=pe1 lab=E1}
+C {lab_pin.sym} 20 0 0 1 {name=ps1 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=Q1_2 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 140 -30 0 1 {name=pc2 lab=C1}
+C {lab_pin.sym} 100 0 0 0 {name=pb2 lab=B1}
+C {lab_pin.sym} 140 30 0 1 {name=pe2 lab=E1}
+C {lab_pin.sym} 140 0 0 1 {name=ps2 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=Q1_3 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 260 -30 0 1 {name=pc3 lab=C1}
+C {lab_pin.sym} 220 0 0 0 {name=pb3 lab=B1}
+C {lab_pin.sym} 260 30 0 1 {name=pe3 lab=E1}
+C {lab_pin.sym} 260 0 0 1 {name=ps3 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=Q1_4 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 380 -30 0 1 {name=pc4 lab=C1}
+C {lab_pin.sym} 340 0 0 0 {name=pb4 lab=B1}
+C {lab_pin.sym} 380 30 0 1 {name=pe4 lab=E1}
+C {lab_pin.sym} 380 0 0 1 {name=ps4 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=Q1_5 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 500 -30 0 1 {name=pc5 lab=C1}
+C {lab_pin.sym} 460 0 0 0 {name=pb5 lab=B1}
+C {lab_pin.sym} 500 30 0 1 {name=pe5 lab=E1}
+C {lab_pin.sym} 500 0 0 1 {name=ps5 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1_6 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 620 -30 0 1 {name=pc6 lab=C1}
+C {lab_pin.sym} 580 0 0 0 {name=pb6 lab=B1}
+C {lab_pin.sym} 620 30 0 1 {name=pe6 lab=E1}
+C {lab_pin.sym} 620 0 0 1 {name=ps6 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=Q1_7 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 740 -30 0 1 {name=pc7 lab=C1}
+C {lab_pin.sym} 700 0 0 0 {name=pb7 lab=B1}
+C {lab_pin.sym} 740 30 0 1 {name=pe7 lab=E1}
+C {lab_pin.sym} 740 0 0 1 {name=ps7 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q1_8 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 860 -30 0 1 {name=pc8 lab=C1}
+C {lab_pin.sym} 820 0 0 0 {name=pb8 lab=B1}
+C {lab_pin.sym} 860 30 0 1 {name=pe8 lab=E1}
+C {lab_pin.sym} 860 0 0 1 {name=ps8 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=Q1_9 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 980 -30 0 1 {name=pc9 lab=C1}
+C {lab_pin.sym} 940 0 0 0 {name=pb9 lab=B1}
+C {lab_pin.sym} 980 30 0 1 {name=pe9 lab=E1}
+C {lab_pin.sym} 980 0 0 1 {name=ps9 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -200 200 1 0 {name=Cin model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -230 200 0 0 {name=p10 lab=IN}
+C {lab_pin.sym} -170 200 0 1 {name=p11 lab=B1}
+T {Cin 5.4 pF: series with Q1 input, large so Lb sets the resonance} -260 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=Rb1 w=1e-6 l=38.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 170 0 0 {name=p12 lab=BF1}
+C {lab_pin.sym} 100 230 0 0 {name=p13 lab=B1}
+T {Rb1 10 k: base feed, 0.1 V drop at ss_hot} 120 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 340 0 0 {name=Rbf1 w=1e-6 l=19.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 310 0 0 {name=p14 lab=VB1}
+C {lab_pin.sym} 100 370 0 0 {name=p15 lab=BF1}
+C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=Cbf1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 310 0 0 {name=p16 lab=BF1}
+C {lab_pin.sym} 300 370 0 0 {name=p17 lab=VSS}
+T {Rbf1 5 k with Cbf1 1 pF: corner near 30 MHz, servo noise kept out of band} 120 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=Rd1 w=10e-6 l=1.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 170 0 0 {name=p18 lab=VCC1}
+C {lab_pin.sym} 500 230 0 0 {name=p19 lab=C1}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=Ct1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 170 0 0 {name=p20 lab=C1}
+C {lab_pin.sym} 700 230 0 0 {name=p21 lab=VSS}
+T {Rd1 49 ohm and Ct1 0.34 pF: with L1 0.9 nH the load peaks near 7 GHz at low Q} 520 250 0 0 0.2 0.2 {}
+T {Rd1 stays low because Q1 Cbc times an inductive load gives negative input resistance} 520 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=Cbyp1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=p22 lab=VCC1}
+C {lab_pin.sym} 900 230 0 0 {name=p23 lab=VSS}
+T {Cbyp1 5 pF} 920 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 340 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 500 310 0 0 {name=p24 lab=B1}
+C {lab_pin.sym} 500 370 0 0 {name=p25 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 340 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 700 310 0 0 {name=p26 lab=C1}
+C {lab_pin.sym} 700 370 0 0 {name=p27 lab=VSS}
+T {wire load estimates} 520 400 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
+C {iopin.sym} -200 -270 0 0 {name=p2 lab=E1}
+C {iopin.sym} -200 -240 0 0 {name=p3 lab=C1}
+C {iopin.sym} -200 -210 0 0 {name=p4 lab=VCC1}
+C {ipin.sym} -200 -180 0 0 {name=p5 lab=VB1}
+C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}

@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {grulna_stage2.sch  shunt-feedback CE output stage} -200 -420 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 20 -30 0 1 {name=pc1 lab=C2}
+C {lab_pin.sym} -20 0 0 0 {name=pb1 lab=B2}
+C {lab_pin.sym} 20 30 0 1 {name=pe1 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=ps1 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 140 -30 0 1 {name=pc2 lab=C2}
+C {lab_pin.sym} 100 0 0 0 {name=pb2 lab=B2}
+C {lab_pin.sym} 140 30 0 1 {name=pe2 lab=VSS}
+C {lab_pin.sym} 140 0 0 1 {name=ps2 lab=VSS}
+T {Q2: 2 x Nx=10 at 2.5 mA, 2 mA/um2} 0 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -200 200 1 0 {name=Cc model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -230 200 0 0 {name=p10 lab=IN}
+C {lab_pin.sym} -170 200 0 1 {name=p11 lab=B2}
+T {Cc 3 pF: 12 ohm at 4.5 GHz against about 40 ohm into Q2} -260 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=Rb2 w=1e-6 l=38.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 170 0 0 {name=p12 lab=BF2}
+C {lab_pin.sym} 100 230 0 0 {name=p13 lab=B2}
+C {sg13g2_pr/rppd.sym} 100 340 0 0 {name=Rbf2 w=1e-6 l=19.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 310 0 0 {name=p14 lab=VB2}
+C {lab_pin.sym} 100 370 0 0 {name=p15 lab=BF2}
+C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=Cbf2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 310 0 0 {name=p16 lab=BF2}
+C {lab_pin.sym} 300 370 0 0 {name=p17 lab=VSS}
+T {base feed 10 k, filter 5 k and 1 pF} 120 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=Rf w=2e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 170 0 0 {name=p18 lab=C2}
+C {lab_pin.sym} 500 230 0 0 {name=p19 lab=FB}
+C {sg13g2_pr/cap_cmim.sym} 500 340 0 0 {name=Cf model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 310 0 0 {name=p20 lab=FB}
+C {lab_pin.sym} 500 370 0 0 {name=p21 lab=B2}
+T {Rf 300 ohm: sets S22 with Rd2, Cf 2 pF only blocks DC} 520 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=Rd2 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 170 0 0 {name=p22 lab=VCC2}
+C {lab_pin.sym} 700 230 0 0 {name=p23 lab=C2}
+T {Rd2 150 ohm: damps the 10 nH choke} 720 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 200 1 0 {name=Cout model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 870 200 0 0 {name=p24 lab=OUT}
+C {lab_pin.sym} 930 200 0 1 {name=p25 lab=C2}
+T {Cout 3 pF} 880 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=Cbyp2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 170 0 0 {name=p26 lab=VCC2}
+C {lab_pin.sym} 1100 230 0 0 {name=p27 lab=VSS}
+T {Cbyp2 5 pF} 1120 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 340 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 700 310 0 0 {name=p28 lab=B2}
+C {lab_pin.sym} 700 370 0 0 {name=p29 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 340 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 310 0 0 {name=p30 lab=C2}
+C {lab_pin.sym} 900 370 0 0 {name=p31 lab=VSS}
+T {wire load estimates} 720 400 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
+C {iopin.sym} -200 -270 0 0 {name=p2 lab=C2}
+C {opin.sym} -200 -240 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -200 -210 0 0 {name=p4 lab=VCC2}
+C {ipin.sym} -200 -180 0 0 {name=p5 lab=VB2}
+C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}
