@@ -37,6 +37,7 @@ let rmid     = 50
 let rhi      = 200
 let xtest    = 50
 let target   = 50
+let chosen   = 5
 
 let counts     = vector(13)
 let counts[0]  = 24
@@ -140,6 +141,17 @@ repeat 12
   let k = k + 1
 end
 
+* ---------------------------------------------------------------- count in use
+let k = 0
+repeat 13
+  if counts[k] = chosen
+    let ropt_used = ropt_q1[k]
+    let fmin_used = fmin_db[k]
+    let jc_used   = density[k]
+  end
+  let k = k + 1
+end
+
 echo "jc_min_noise_ma_um2 = $&density_best"
 echo "fmin_min_db = $&fmin_best"
 if found = 1
@@ -150,6 +162,10 @@ if found = 1
   echo "xopt_ropt50_ohm = $&xopt50"
   echo "emitter_count = $&emitters"
   echo "instances_nx10 = $&instances"
+  echo "instances_used = $&chosen"
+  echo "jc_used_ma_um2 = $&jc_used"
+  echo "ropt_used_ohm = $&ropt_used"
+  echo "fmin_used_db = $&fmin_used"
 else
   echo "error: no instance count gives 50 ohm"
   quit 1

@@ -34,7 +34,10 @@ Rload  rfout 0      50
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save v(rfout) v(rfin) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.vcc1) v(xdut.vcc2) v(xdut.vb1) v(xdut.vb2) i(vdd)
+save v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.vb1) v(xdut.vb2)
+* collector currents, one per Q1 and Q2 instance
+save @q.xdut.xs1.xq1_1.qnpn13g2[ic] @q.xdut.xs1.xq1_2.qnpn13g2[ic] @q.xdut.xs1.xq1_3.qnpn13g2[ic] @q.xdut.xs1.xq1_4.qnpn13g2[ic] @q.xdut.xs1.xq1_5.qnpn13g2[ic]
+save @q.xdut.xs2.xq2_1.qnpn13g2[ic] @q.xdut.xs2.xq2_2.qnpn13g2[ic]
 tran 20n 20.006u 0 20n
 
 * operating point just before the tone
@@ -43,8 +46,28 @@ meas tran vc2  find v(xdut.c2)   at=19.9u
 meas tran ve1  find v(xdut.e1)   at=19.9u
 meas tran vb1  find v(xdut.vb1)  at=19.9u
 meas tran vb2  find v(xdut.vb2)  at=19.9u
-meas tran vcc1 find v(xdut.vcc1) at=19.9u
-meas tran vcc2 find v(xdut.vcc2) at=19.9u
+* collector currents, summed over the instances
+meas tran iq1_1  find @q.xdut.xs1.xq1_1.qnpn13g2[ic] at=19.9u
+meas tran iq1_2  find @q.xdut.xs1.xq1_2.qnpn13g2[ic] at=19.9u
+meas tran iq1_3  find @q.xdut.xs1.xq1_3.qnpn13g2[ic] at=19.9u
+meas tran iq1_4  find @q.xdut.xs1.xq1_4.qnpn13g2[ic] at=19.9u
+meas tran iq1_5  find @q.xdut.xs1.xq1_5.qnpn13g2[ic] at=19.9u
+meas tran iq1e_1 find @q.xdut.xs1.xq1_1.qnpn13g2[ic] at=10u
+meas tran iq1e_2 find @q.xdut.xs1.xq1_2.qnpn13g2[ic] at=10u
+meas tran iq1e_3 find @q.xdut.xs1.xq1_3.qnpn13g2[ic] at=10u
+meas tran iq1e_4 find @q.xdut.xs1.xq1_4.qnpn13g2[ic] at=10u
+meas tran iq1e_5 find @q.xdut.xs1.xq1_5.qnpn13g2[ic] at=10u
+meas tran iq2_1  find @q.xdut.xs2.xq2_1.qnpn13g2[ic] at=19.9u
+meas tran iq2_2  find @q.xdut.xs2.xq2_2.qnpn13g2[ic] at=19.9u
+let ic1      = iq1_1 + iq1_2 + iq1_3 + iq1_4 + iq1_5
+let ic1early = iq1e_1 + iq1e_2 + iq1e_3 + iq1e_4 + iq1e_5
+let ic2      = iq2_1 + iq2_2
+let ic1_ma = 1000*ic1
+let ic2_ma = 1000*ic2
+let settle = 100*(ic1early/ic1 - 1)
+echo "ic1_ma = $&ic1_ma"
+echo "ic2_ma = $&ic2_ma"
+echo "ic1_settle_pct = $&settle"
 let vce1 = vc1 - ve1
 let vce2 = vc2
 echo "vce1_v = $&vce1"

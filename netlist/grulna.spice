@@ -7,14 +7,14 @@
 * input network
 XLB    RFIN  IN1    ind_q10  l=2.8n
 XS1    IN1   E1  C1  VCC1  VB1  VSS        grulna_stage1
-XLE    E1    VSSRF  ind_q10  l=0.4n
+XLE    E1    VSSRF  ind_q10  l=0.44n
 
 * stage 1 load, resonant above the band
-XL1    C1    VCC1   ind_q10  l=0.9n
+XL1    C1    VCC1   ind_q10  l=1.69n
 
 * stage 2 and its choke
 XS2    C1    C2  RFOUT  VCC2  VB2  VSS     grulna_stage2
-XL2    C2    VCC2   ind_q10  l=10n
+XL2    C2    VCC2   ind_q10  l=5.8n
 
 * bias and trim
 XBIAS  IM  VBP  VCC1  VCC2  VB1  VB2  ITEST  VDD  VSS  grulna_bias

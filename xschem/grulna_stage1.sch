@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {grulna_stage1.sch  input stage, inductively degenerated CE} -200 -420 0 0 0.4 0.4 {}
-T {Q1: 9 x Nx=10 puts Ropt at 50 ohm at 5 mA, 0.88 mA/um2 (benches/q1_device.sp)} 0 -140 0 0 0.25 0.25 {}
+T {Q1: 5 x Nx=10 at 1.59 mA/um2, Ropt near 105 ohm. Fewer emitters than the 50 ohm count (9) cut Cbc, which caps the stage-1 gain} 0 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -30 0 1 {name=pc1 lab=C1}
 C {lab_pin.sym} -20 0 0 0 {name=pb1 lab=B1}
@@ -31,34 +31,14 @@ C {lab_pin.sym} 500 -30 0 1 {name=pc5 lab=C1}
 C {lab_pin.sym} 460 0 0 0 {name=pb5 lab=B1}
 C {lab_pin.sym} 500 30 0 1 {name=pe5 lab=E1}
 C {lab_pin.sym} 500 0 0 1 {name=ps5 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1_6 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 620 -30 0 1 {name=pc6 lab=C1}
-C {lab_pin.sym} 580 0 0 0 {name=pb6 lab=B1}
-C {lab_pin.sym} 620 30 0 1 {name=pe6 lab=E1}
-C {lab_pin.sym} 620 0 0 1 {name=ps6 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=Q1_7 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 740 -30 0 1 {name=pc7 lab=C1}
-C {lab_pin.sym} 700 0 0 0 {name=pb7 lab=B1}
-C {lab_pin.sym} 740 30 0 1 {name=pe7 lab=E1}
-C {lab_pin.sym} 740 0 0 1 {name=ps7 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q1_8 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 860 -30 0 1 {name=pc8 lab=C1}
-C {lab_pin.sym} 820 0 0 0 {name=pb8 lab=B1}
-C {lab_pin.sym} 860 30 0 1 {name=pe8 lab=E1}
-C {lab_pin.sym} 860 0 0 1 {name=ps8 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=Q1_9 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 980 -30 0 1 {name=pc9 lab=C1}
-C {lab_pin.sym} 940 0 0 0 {name=pb9 lab=B1}
-C {lab_pin.sym} 980 30 0 1 {name=pe9 lab=E1}
-C {lab_pin.sym} 980 0 0 1 {name=ps9 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 200 1 0 {name=Cin model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 200 1 0 {name=Cin model=cap_cmim w=53.4e-6 l=53.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -230 200 0 0 {name=p10 lab=IN}
 C {lab_pin.sym} -170 200 0 1 {name=p11 lab=B1}
-T {Cin 5.4 pF: series with Q1 input, large so Lb sets the resonance} -260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=Rb1 w=1e-6 l=38.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Cin 4.3 pF: DC block, part of the input resonance at the low band edge} -260 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=Rb1 w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=p12 lab=BF1}
 C {lab_pin.sym} 100 230 0 0 {name=p13 lab=B1}
-T {Rb1 10 k: base feed, 0.1 V drop at ss_hot} 120 190 0 0 0.2 0.2 {}
+T {Rb1 6 k: base feed, keeps VB1 under VDD - 0.15 V at ss_hot} 120 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 340 0 0 {name=Rbf1 w=1e-6 l=19.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 310 0 0 {name=p14 lab=VB1}
 C {lab_pin.sym} 100 370 0 0 {name=p15 lab=BF1}
@@ -66,18 +46,15 @@ C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=Cbf1 model=cap_cmim w=25.8e-6 l=25.
 C {lab_pin.sym} 300 310 0 0 {name=p16 lab=BF1}
 C {lab_pin.sym} 300 370 0 0 {name=p17 lab=VSS}
 T {Rbf1 5 k with Cbf1 1 pF: corner near 30 MHz, servo noise kept out of band} 120 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=Rd1 w=10e-6 l=1.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=Rd1 w=10e-6 l=6.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=p18 lab=VCC1}
 C {lab_pin.sym} 500 230 0 0 {name=p19 lab=C1}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=Ct1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 170 0 0 {name=p20 lab=C1}
-C {lab_pin.sym} 700 230 0 0 {name=p21 lab=VSS}
-T {Rd1 49 ohm and Ct1 0.34 pF: with L1 0.9 nH the load peaks near 7 GHz at low Q} 520 250 0 0 0.2 0.2 {}
-T {Rd1 stays low because Q1 Cbc times an inductive load gives negative input resistance} 520 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=Cbyp1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {Rd1 about 170 ohm: with L1 1.69 nH and Q2 input the load stays damped} 520 250 0 0 0.2 0.2 {}
+T {Keep Rd1 under 200 ohm. Q1 Cbc times an inductive load gives negative input resistance} 520 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=Cbyp1 model=cap_cmim w=40.1e-6 l=40.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=p22 lab=VCC1}
 C {lab_pin.sym} 900 230 0 0 {name=p23 lab=VSS}
-T {Cbyp1 5 pF} 920 190 0 0 0.2 0.2 {}
+T {Cbyp1 2.4 pF: its series resonance with L1 near 2.5 GHz trims the low-band gain peak} 920 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 340 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 500 310 0 0 {name=p24 lab=B1}
 C {lab_pin.sym} 500 370 0 0 {name=p25 lab=VSS}
@@ -85,6 +62,10 @@ C {sg13g2_pr/cap_cpara.sym} 700 340 0 0 {name=Cw2 model=cparasitic C=15f spicepr
 C {lab_pin.sym} 700 310 0 0 {name=p26 lab=C1}
 C {lab_pin.sym} 700 370 0 0 {name=p27 lab=VSS}
 T {wire load estimates} 520 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 340 0 0 {name=Cex model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 310 0 0 {name=p30 lab=B1}
+C {lab_pin.sym} -200 370 0 0 {name=p31 lab=E1}
+T {Cex 0.22 pF: base-emitter share of the input resonance lost with the smaller Q1} -180 390 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=E1}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=C1}
