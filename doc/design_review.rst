@@ -10,7 +10,8 @@ grulna design review
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through it by hand calculation from the kit's model cards. A second review of the plan
-and the specification added cases R1 and R2. The table below gives each failing case, its
+and the specification added cases R1 and R2. Case R3 was found in simulation of the first cut
+and changes the sizing rule of Q1, so it is listed here too. The table below gives each failing case, its
 severity, the fix now in the design, and the test or run that covers it.
 
 .. list-table::
@@ -65,8 +66,8 @@ severity, the fix now in the design, and the test or run that covers it.
      - Equal 50 uA reference legs give Q2 5 mA, or a negative VCB at 1.14 V.
      - serious
      - Sink 2 is a half copy (25 uA) into Rref2 = 6 kohm with Rs2 = 60 ohm.
-     - tran bench (collector current and VCE of each stage at every corner), rows power,
-       function and s22_max
+     - tran bench (collector current, VCE and base voltage of each stage at every corner), rows
+       power, function and s22_max
    * - DR7
      - A shared ground pin puts its inductance in series with Le. With 0.2 nH of ground S11
        reaches -4.8 dB at 6 GHz.
@@ -89,8 +90,9 @@ severity, the fix now in the design, and the test or run that covers it.
    * - DR10
      - At ss_hot a 24 kohm base feed needs VB1 = 1.04 V, the servo's limit at 1.14 V.
      - serious
-     - Rb1 of about 15 kohm or less, and each servo output at or below VDD - 0.15 V, checked at
-       ss_cold and ss_hot.
+     - Each servo output at or below VDD - 0.15 V, checked at ss_cold and ss_hot. The first
+       stage-1 cut still reached VDD - 0.10 V at ss_hot with 15 kohm, so Rb1 is now 6 kohm
+       (VB1 = 0.98 V at 1.14 V).
      - tran bench (VB1, VB2 and VCE printed at every corner), rows function and loop_margin
    * - R1
      - The leaf cells are drawn and checked one by one, and the main configuration joins their
@@ -110,3 +112,14 @@ severity, the fix now in the design, and the test or run that covers it.
      - Rs1 and Rs2 are in grulna_bias, between its VDD port and its VCC1 and VCC2 ports, built
        from the same unit as their reference. The bypass capacitors stay in the stages.
      - schematic structure; the interleaved row is not yet covered (listed with the drawn core)
+   * - R3
+     - Q1 sized for Ropt = 50 ohm at the minimum-noise density (nine Nx = 10 instances, Cbc about
+       167 fF) gave 15.3 dB at 4.5 GHz at tt and 13.5 dB at ss_hot. The Miller share of Cbc uses
+       up the input capacitance that the fixed 2.8 nH Lb allows.
+     - blocking
+     - Q1 is five instances at 1.59 mA/um2, on the flat part of the Fmin curve (0.29 dB against
+       0.29 dB at the optimum density) with Ropt near 105 ohm. A base-emitter MIM restores the
+       input resonance. The whole chain's noise figure went down. This change has had no
+       separate review yet.
+     - make q1-device (doc/runs/q1_device_tt.txt), rows gain_4p5, nf_max and s11_max at every
+       corner

@@ -18,33 +18,105 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 1.2 The planned stage-1 load gave negative input resistance
    L1 = 0.45 nH with Rd1 = 28 ohm gave S11 of -1.2 dB and Re(Zin) of 4 to 19 ohm. Cbc times the
    inductive part of the load gives an input conductance of about -w Cbc gm Im(ZL1). The load
-   was made more resistive (Rd1 49 ohm) and tuned with a MIM capacitor on the collector.
+   was made more resistive, and the least Re(Zin) from 0.1 to 20 GHz is now printed by the sp
+   testbench (about 47 ohm at ss_hot).
 
 1.3 A 1 pF interstage capacitor lost 3 dB
    Cc = 1 pF has 35 ohm of reactance at 4.5 GHz against a stage-2 input of about 40 ohm. Cc
    was raised to 3 pF.
 
 1.4 The first-cut gain stopped near 15 dB
-   With Q1 sized for Ropt = 50 ohm (nine Nx = 10 instances, Cbc about 167 fF), the Miller
-   effect held the stage-1 gain from source to collector near 1 to 2, and the plan's budget had
-   left it out. See the second pass below.
+   With Q1 sized for Ropt = 50 ohm (nine Nx = 10 instances, Cbc about 167 fF), the gain at
+   4.5 GHz was 15.3 dB at tt and 13.5 dB at ss_hot. The series-resonant input fixes how much
+   capacitance the base may carry, and the Miller share of Cbc used it up, which held the
+   stage-1 gain from source to collector near 1 / (w 2Rs Cbc). The plan's budget had left this
+   out. Q1 was cut to five instances (Ropt about 105 ohm, Fmin 0.29 dB against 0.29 dB), and the
+   whole chain's noise figure went down because less gain is lost before stage 2.
 
-2. Testbenches and tools
+1.5 A smaller Q1 moved the input resonance above the band
+   With six instances S11 was -3.1 dB at 3 GHz (Zin 36 - j82 ohm), because Cpi and Cbc shrank
+   while Lb stays at 2.8 nH. A larger Le raised the real part and did not lower the resonance. A
+   base-emitter MIM capacitor (Cex) restores the input capacitance.
+
+1.6 Ripple of 6 dB with an ideal supply at VCC1
+   Tuned against ideal VCC1 and VCC2 sources, the gain fell by 6 dB over the band, because the
+   stage-1 transconductance of a series-resonant input falls as 1/f and the stage-1 load must
+   stay near resistive. Capacitive emitter degeneration of Q2 traded gain for slope (4.5 dB of
+   ripple at 17.4 dB). With the real bias, Rs1 and Cbyp1 form part of the stage-1 load. Tuning
+   the whole macro at all four corners at once, with Cbyp1 cut to 2.4 pF (its series resonance
+   with L1 trims the gain peak near 3.5 GHz), a smaller Cc and a 5.8 nH choke, brought the
+   ripple to 2.8 dB at ss_hot with 16.9 dB of gain.
+
+1.7 VB1 above its headroom limit at ss_hot
+   At ss_hot the trimmed Q1 current and the low beta put about 18 uA of base current through
+   15 kohm, so VB1 sat at VDD - 0.10 V. Rb1 was cut to 6 kohm, which gives VB1 = 0.98 V at
+   1.14 V.
+
+1.8 A large feedback capacitor cost servo phase margin
+   Cf grown to 6.7 pF during RF tuning loads Q2's base inside the servo loop, and servo 2's
+   phase margin at ff_cold fell to 44.6 degrees. Cf was set back to 1.35 pF, which costs 0.02 dB
+   of ripple, and the margin is 62 degrees.
+
+2. Bias and trim DAC
+-------------------
+
+2.1 Start-up kick leaked into the PTAT amplifier
+   A strong start-up pull-down held its sense node at 0.49 V, and the kick leaked 50 nA into
+   VBP, a 3 mV offset that put IPTAT 6 % high. The start-up was later replaced (2.5).
+
+2.2 DAC ratio 8 % high
+   The core PMOS used 13.3 um fingers against 4 um DAC units, and the narrow-width effect
+   skewed the ratio. The core source is now 34 fingers of the DAC unit width.
+
+2.3 Servo 2 had 21 degrees of phase margin at ff_cold
+   A 1.3 MHz crossover sat near the stage's base-filter poles. Lower first-stage gm and a
+   7.3 pF Miller capacitor moved the crossover to 230 kHz or less.
+
+2.4 Systematic servo offset of +0.7 %
+   The load and output PMOS differed in length and current density with a first-stage gain of
+   about 40. Length and density were matched.
+
+2.5 Start-up oscillation at low supply
+   The inverter-based detector formed a high-gain loop that oscillated during the ramp and drove
+   the HBT self-heating model to NaN at ss_cold. It was replaced by a resistor-fed gate node
+   pulled low by a mirror of IM, which has no high-gain stage.
+
+2.6 Start-up stuck in the cold
+   With the kick's source on the 4-unit bank node, the kick charged that node only to 0.56 V,
+   where the bank draws nothing at -40 C. The kick now returns to VSS.
+
+2.7 Servo offset sigma of 2.7 mV
+   A strong-inversion pair with small PMOS loads amplified load mismatch. A weak-inversion pair
+   with 240 um2 loads and followers brought it to about 0.65 mV.
+
+2.8 ITEST moved 0.45 % with its pin voltage
+   The first cascodes (30/1 um) had too little gain. Cascodes of 120/4 um bring it to 0.27 %.
+
+3. Testbenches and tools
 ------------------------
 
-2.1 wrs2p stopped with "No Rbase vector given"
+3.1 wrs2p stopped with "No Rbase vector given"
    ngspice 45 needs a vector Rbase in the S-parameter plot before wrs2p. The sp testbench sets
    it to 50 ohm.
 
-2.2 A bias search diverged in the cold
+3.2 A bias search diverged in the cold
    A Newton step on ln(Ic) for the stand-in base voltage overshot at ff_cold (36 mA). The search
    was changed to bisection with a fixed count of 22 steps.
 
-2.3 A control-loop variable wrote into the analysis plot
+3.3 A control-loop variable wrote into the analysis plot
    After an analysis, let inside a .control loop writes into that analysis's plot, and destroy
    all then removes it, so the search drove the stand-in base voltage to the rail. The loop now
    starts with setplot const.
 
-2.4 The power testbench read a vector it had not saved
+3.4 The power testbench read a vector it had not saved
    The supply voltage was not in the save list, so the power figure failed to compute. The
    supply node is saved with the currents.
+
+3.5 The DR5 test failed on a mismatch sample
+   The ITEST tracking test first ran on a mismatch header, where Q1 differed from 100 times
+   ITEST by 0.76 % (sample 1), which is random error and not the pin-voltage error that the
+   test is for. It now runs without mismatch; the random part is held by the trim row.
+
+3.6 A start-up run failed with NaN at near-zero current
+   The HBT self-heating model returns NaN when the banks carry almost no current early in the
+   ramp. The start-up testbench sets abstol=1e-14 and vntol=1e-7.

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from grulna.sparams import FigureError, check_coverage, in_band, locate
+from grulna.sparams import FigureError, check_coverage, command, in_band, locate
 
 BOLTZMANN = 1.380649e-23
 T0        = 290.0
@@ -86,18 +86,7 @@ def file_figures(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m grulna.noise FILE", file=sys.stderr)
-        return 2
-    try:
-        values = file_figures(argv[0])
-    except FigureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command(sys.argv[1:] if argv is None else argv, "grulna.noise", file_figures)
 
 
 if __name__ == "__main__":

@@ -142,18 +142,22 @@ def print_figures(values):
         print(f"{name} = {value:.6g}")
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def command(argv, program, read_figures):
+    """Command line of a post script: one file in, name = value lines out."""
     if len(argv) != 1:
-        print("usage: python -m grulna.sparams FILE", file=sys.stderr)
+        print(f"usage: python -m {program} FILE", file=sys.stderr)
         return 2
     try:
-        values = file_figures(argv[0])
+        values = read_figures(argv[0])
     except FigureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print_figures(values)
     return 0
+
+
+def main(argv=None):
+    return command(sys.argv[1:] if argv is None else argv, "grulna.sparams", file_figures)
 
 
 if __name__ == "__main__":

@@ -54,7 +54,34 @@ The macro has the pins below. Every pin is at core level; pads and ESD belong to
 
 ## 3. Results
 
-RESULTS
+All figures below come from the schematic netlists of the four cells, simulated in ngspice
+with the kit's corner models. They are from one `signoff run signoff/grulna.toml` on
+2026-12-21, whose table is kept in `doc/runs/signoff_table.md` (`make record`). No figure
+comes from an extracted layout yet, and the Verilog-A model is not built yet. The corners
+are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V, -40 C) and ss_cold
+(1.14 V, -40 C), each at its own trim code.
+
+| Figure                                           | Limit   | tt    | ss_hot | ff_cold | ss_cold |
+|--------------------------------------------------|---------|-------|--------|---------|---------|
+| Gain at 4.5 GHz (dB)                             | >= 16   | 17.1  | 16.8   | 17.2    | 17.1    |
+| Gain ripple, 3 to 6 GHz (dB)                     | <= 3.0  | 2.36  | 2.86   | 1.90    | 2.76    |
+| Noise figure, worst in band (dB)                 | <= 4.0  | 2.75  | 3.63   | 1.99    | 2.50    |
+| S11, worst in band (dB)                          | <= -5   | -6.5  | -6.3   | -5.8    | -6.6    |
+| S22, worst in band (dB)                          | <= -10  | -12.5 | -12.2  | -12.1   | -12.2   |
+| Least K, 0.1 to 20 GHz                           | > 1     | 3.58  | 3.62   | 3.55    | 3.53    |
+| Least B1, 0.1 to 20 GHz                          | > 0     | 0.030 | 0.038  | 0.023   | 0.038   |
+| Tone gain after power-up (dB)                    | >= 16   | 17.0  | 16.7   | 17.1    | 16.9    |
+| Least bias loop phase margin (deg)               | >= 45   | 75    | 83     | 62      | 76      |
+| Reference after a supply ramp, share of design   | >= 0.7  | 1.00  | 0.92   | 1.10    | 0.92    |
+| Q1 current after trim, worst of 60 samples (%)   | <= 4.0  | 2.78  | 2.27   | 2.72    | -       |
+
+The trim figures are taken at 27 C at the process of each corner, over 20 mismatch samples at
+each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -14.8 % to +23.2 % of its
+5.0 mA target over the same samples. At the typical corner the supply power is 9.39 mW (limit
+19 mW), and the average noise figure over the band is 2.05 dB (stretch limit 3.0 dB). IIP3 at
+4.5 GHz is -17.8 dBm (stretch limit -18 dBm) from `make iip3`, a two-tone run outside CI
+recorded in `doc/runs/iip3_tt.txt`. The model's gain against the transistors has no figure
+yet and stands in `signoff/pending` with every other part not built yet.
 
 ## 4. Set-up
 
