@@ -11,7 +11,9 @@ grulna design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through it by hand calculation from the kit's model cards. A second review of the plan
 and the specification added cases R1 and R2. Case R3 was found in simulation of the first cut
-and changes the sizing rule of Q1, so it is listed here too. The table below gives each failing case, its
+and changes the sizing rule of Q1, so it is listed here too. The figures of DR1 to DR10 are the
+reviewers' hand calculations, and those of R3 come from scratch simulations of the first-cut
+schematics with ideal bias sources, whose decks are not kept. The table below gives each failing case, its
 severity, the fix now in the design, and the test or run that covers it.
 
 .. list-table::

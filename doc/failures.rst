@@ -9,6 +9,10 @@ grulna design failures
 ------------
 
 Each note gives the failure as it was seen in simulation, its cause and the fix that was made.
+The figures in these notes come from scratch simulations of the schematics made while the
+cells were designed, some with ideal bias sources standing in for grulna_bias. Those decks are
+not kept. The figures of the design as it stands come from the sign-off run recorded in
+doc/runs/signoff_table.md.
 
 1.1 Le sized from fT gave too little input resistance
    Le chosen from wT Le = 50 ohm gave a real input part near 19 ohm instead of about 65. The
