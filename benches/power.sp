@@ -26,7 +26,7 @@ Rload  rfout 0  50
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save v(vdd) v(xdut.vcc1) v(xdut.vcc2) v(xdut.vb1) v(xdut.vb2) i(vdd) i(vtrim3) i(vtrim2) i(vtrim1) i(vtrim0)
+save v(vdd) i(vdd) i(vtrim3) i(vtrim2) i(vtrim1) i(vtrim0)
 tran 20n 30u 0 20n
 
 * mean current drawn from the supply and trim pins over the last 10 us

@@ -9,7 +9,7 @@ XLB    RFIN  IN1    ind_q10  l=2.8n
 XS1    IN1   E1  C1  VCC1  VB1  VSS        grulna_stage1
 XLE    E1    VSSRF  ind_q10  l=0.44n
 
-* stage 1 load, resonant above the band
+* stage 1 load, damped by Rd1 inside the cell
 XL1    C1    VCC1   ind_q10  l=1.69n
 
 * stage 2 and its choke
