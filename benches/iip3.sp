@@ -2,6 +2,7 @@
 * iip3.sp  two-tone IIP3 at 4.5 GHz, typical corner
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
 * tones 4.45 and 4.55 GHz, IM3 at 4.35 and 4.65 GHz, all on a 50 MHz grid
@@ -9,8 +10,12 @@
 .param emf     = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 .csparam pin_dbm = {pin_dbm}
 
-* supply and trim code
-Vdd    vdd  0  {vdd}
+* supply pin, 1 nH and 0.5 ohm of bond wire and package
+Vdd    vsupply  0  {vdd}
+Rvdd   vsupply  vpin  0.5
+Lvdd   vpin     vdd   1n
+
+* trim code
 Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
@@ -32,7 +37,12 @@ Rload  rfout 0    50
 
 .control
 set num_threads=1
+* The first Newton step from all-zero node voltages can drive an HBT's
+* thermal node to NaN, after which gmin and source stepping fail too. The
+* operating point is therefore taken from a 20 us transient with the
+* supplies on, which settles the bias loops to within 0.01 dB of gain.
 option reltol=1e-5 method=gear
+optran 0 0 0 100n 20u 0
 save v(rfout)
 tran 5p 30n 10n 5p
 

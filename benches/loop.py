@@ -2,10 +2,12 @@
 # ----------------------------------------------------------------------------
 # loop.py  phase margin of the servo and PTAT loops
 # ----------------------------------------------------------------------------
-# The PTAT loop closes inside grulna_bias, so its probe goes into a copy of the
-# cell netlist that signoff passes, never into the cell itself.
+# The probes go into copies of the netlists that signoff passes. Each loop is
+# broken on its net, with the driver side found by the nets it also touches,
+# because the extracted core is flat and its devices are renumbered.
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,17 +15,31 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from grulna.loop import (LoopError, drive_node, insert_probe, phase_margin,  # noqa: E402
-                         probe_names, read_wrdata, return_ratio)
+from grulna.loop import (LoopError, by_model, drive_node, insert_probe,  # noqa: E402
+                         phase_margin, probe_names, read_wrdata, return_ratio)
+from grulna.ngspice import npn_devices  # noqa: E402
 
-# name, cell, net, driver instances, hierarchy prefix of the cell
+# Each servo is broken at its sense follower's gate, behind the isolation
+# resistor, and the PTAT loop at the amplifier output, behind the drains
+# that drive it. Neither node has a parallel path around the break.
+RESISTOR = by_model(["rppd"])
+CHANNEL  = by_model(["sg13_lv_nmos", "sg13_lv_pmos"], terminals=(0, 2))
+
+# name, net in grulna_bias, net in the extracted core, driver test
 LOOPS = [
-    ("servo1", "grulna",      "VB1", ["XBIAS"],        "xdut."),
-    ("servo2", "grulna",      "VB2", ["XBIAS"],        "xdut."),
-    ("ptat",   "grulna_bias", "VBP", ["XMN2", "XMP2"], "xdut.xbias."),
+    ("servo1", "G1",  "xbias_g1", RESISTOR),
+    ("servo2", "G2",  "xbias_g2", RESISTOR),
+    ("ptat",   "VBP", "vbp",      CHANNEL),
 ]
 
 SWEEP = "ac dec 20 10 1e9"
+
+
+def flat_core(text):
+    """True when grulna_core is given flat, as extracted, and not as the schematic."""
+    body = re.search(r"^\s*\.subckt\s+grulna_core\s(.*?)^\s*\.ends", text,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    return body is not None and re.search(r"\sgrulna_bias\b", body.group(1), re.IGNORECASE) is None
 
 FIXTURE = """\
 Vdd    vdd  0  {vdd}
@@ -37,9 +53,10 @@ Xdut   rfin rfout vdd 0 0 t3 t2 t1 t0 vdd  grulna
 """
 
 
-def control_lines():
+def control_lines(places):
     lines = [".control", "set num_threads=1", "option reltol=1e-4", "op"]
-    for name, _cell, net, _drivers, prefix in LOOPS:
+    for name, *_rest in LOOPS:
+        _cell, prefix, net = places[name]
         voltage, current = probe_names(name)
         vsource = f"@v.{prefix}{voltage}[acmag]"
         isource = f"@i.{prefix}{current}[acmag]"
@@ -56,21 +73,34 @@ def control_lines():
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    top = (ROOT / "netlist" / "grulna.spice").read_text()
     work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
 
+    # The drawn core comes flat, its bias nets prefixed with xbias_; the
+    # schematic core is the project's own netlist above the bias cell.
+    top = (ROOT / "netlist" / "grulna.spice").read_text()
+    if flat_core(cells):
+        core = ""
+        places = {name: ("grulna_core", "xdut.xcore.", flat) for name, _net, flat, _test in LOOPS}
+    else:
+        core = "" if re.search(r"^\s*\.subckt\s+grulna_core\s", cells, re.I | re.M) else \
+            (ROOT / "netlist" / "grulna_core.spice").read_text()
+        places = {name: ("grulna_bias", "xdut.xcore.xbias.", net)
+                  for name, net, _flat, _test in LOOPS}
+
     # probes in copies
-    for name, cell, net, drivers, _prefix in LOOPS:
-        if cell == "grulna":
-            top = insert_probe(top, cell, net, drivers, name)
-        else:
-            cells = insert_probe(cells, cell, net, drivers, name)
-    (work / "loop_cells.spice").write_text(cells)
+    for name, _net, _flat, driver in LOOPS:
+        cell, _prefix, net = places[name]
+        cells = insert_probe(cells, cell, net, driver, name)
+    (work / "loop_cells.spice").write_text(cells + core)
     (work / "loop_grulna.spice").write_text(top)
 
+    # The first Newton step from zero can drive an HBT's thermal node to
+    # NaN, so the thermal nodes are held at zero rise for that step.
+    thermal = [f".nodeset v({path}.t)=0" for path, _nets in npn_devices([cells + core])]
+
     deck = ["* loop gain of the bias loops", f".include {header}", ".include loop_cells.spice",
-            ".include loop_grulna.spice", FIXTURE]
-    (work / "loop.sp").write_text("\n".join(deck + control_lines()) + "\n")
+            ".include loop_grulna.spice", FIXTURE, *thermal]
+    (work / "loop.sp").write_text("\n".join(deck + control_lines(places)) + "\n")
 
     run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True)
     (work / "loop.log").write_text(run.stdout + run.stderr)

@@ -2,10 +2,15 @@
 * noise.sp  noise figure of the whole macro, 3 to 6 GHz
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
-* supply and trim code
-Vdd    vdd  0  {vdd}
+* supply pin, 1 nH and 0.5 ohm of bond wire and package
+Vdd    vsupply  0  {vdd}
+Rvdd   vsupply  vpin  0.5
+Lvdd   vpin     vdd   1n
+
+* trim code
 Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
@@ -28,7 +33,12 @@ Rload  rfout 0      50  noisy=0
 
 .control
 set num_threads=1
-option reltol=1e-4
+* The first Newton step from all-zero node voltages can drive an HBT's
+* thermal node to NaN, after which gmin and source stepping fail too. The
+* operating point is therefore taken from a 20 us transient with the
+* supplies on, which settles the bias loops to within 0.01 dB of gain.
+option reltol=1e-4 method=gear
+optran 0 0 0 100n 20u 0
 noise v(rfout) Vsrc lin 61 3G 6G
 setplot noise1
 wrdata noise.txt inoise_spectrum

@@ -2,12 +2,16 @@
 * power.sp  idle supply power after power-up
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
 .param tramp = 1u
 
-* supply and trim pins ramp together from 0 V
-Vdd    vdd  0  pwl(0 0 {tramp} {vdd})
+* supply and trim pins ramp together from 0 V, the supply through
+* 1 nH and 0.5 ohm of bond wire and package
+Vdd    vsupply  0  pwl(0 0 {tramp} {vdd})
+Rvdd   vsupply  vpin  0.5
+Lvdd   vpin     vdd   1n
 Vtrim3 t3   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
 Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
 Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})

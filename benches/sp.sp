@@ -2,10 +2,15 @@
 * sp.sp  S-parameters of the whole macro, 0.1 to 20 GHz
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
-* supply and trim code
-Vdd    vdd  0  {vdd}
+* supply pin, 1 nH and 0.5 ohm of bond wire and package
+Vdd    vsupply  0  {vdd}
+Rvdd   vsupply  vpin  0.5
+Lvdd   vpin     vdd   1n
+
+* trim code
 Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
@@ -26,7 +31,12 @@ Vport2 rfout 0  dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-option reltol=1e-4
+* The first Newton step from all-zero node voltages can drive an HBT's
+* thermal node to NaN, after which gmin and source stepping fail too. The
+* operating point is therefore taken from a 20 us transient with the
+* supplies on, which settles the bias loops to within 0.01 dB of gain.
+option reltol=1e-4 method=gear
+optran 0 0 0 100n 20u 0
 sp lin 400 0.05G 20G
 let Rbase = 50
 wrs2p sp.s2p

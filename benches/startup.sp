@@ -2,6 +2,7 @@
 * startup.sp  bias start-up after a supply ramp
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/grulna_core.spice
 
 * supply ramp, trim bits follow the supply
 Vdd    vdd  0  pwl(0 0 {tramp} {vdd})

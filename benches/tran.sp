@@ -2,6 +2,7 @@
 * tran.sp  power-up, then a 4.5 GHz tone through the whole macro
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/grulna.spice
+.include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
 .param tramp  = 1u
@@ -9,16 +10,20 @@
 .param famp   = 2m
 .csparam famp = {famp}
 
-* supply and trim pins ramp together from 0 V
-Vdd    vdd  0  pwl(0 0 {tramp} {vdd})
+* supply and trim pins ramp together from 0 V, the supply through
+* 1 nH and 0.5 ohm of bond wire and package
+Vdd    vsupply  0  pwl(0 0 {tramp} {vdd})
+Rvdd   vsupply  vpin  0.5
+Lvdd   vpin     vdd   1n
 Vtrim3 t3   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
 Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
 Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
 Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
 
-* ground pins, 50 pH each
+* ground pins, 50 pH each; VSSRF carries Q1's emitter current alone
 Lvss   vss    0  50p
-Lvssrf vssrf  0  50p
+Lvssrf vssrf  ie1  50p
+Vie1   ie1    0  0
 
 Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
 Xpadin  rfin  0  grulna_pad
@@ -34,40 +39,28 @@ Rload  rfout 0      50
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.vb1) v(xdut.vb2)
-* collector currents, one per Q1 and Q2 instance
-save @q.xdut.xs1.xq1_1.qnpn13g2[ic] @q.xdut.xs1.xq1_2.qnpn13g2[ic] @q.xdut.xs1.xq1_3.qnpn13g2[ic] @q.xdut.xs1.xq1_4.qnpn13g2[ic] @q.xdut.xs1.xq1_5.qnpn13g2[ic]
-save @q.xdut.xs2.xq2_1.qnpn13g2[ic] @q.xdut.xs2.xq2_2.qnpn13g2[ic]
-tran 20n 20.006u 0 20n
+save v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
+save i(vie1) @l.xdut.xl2.l1[i]
+tran 20n 20.006505u 0 20n
 
 * operating point just before the tone
-meas tran vc1  find v(xdut.c1)   at=19.9u
-meas tran vc2  find v(xdut.c2)   at=19.9u
-meas tran ve1  find v(xdut.e1)   at=19.9u
-meas tran vb1  find v(xdut.vb1)  at=19.9u
-meas tran vb2  find v(xdut.vb2)  at=19.9u
-* collector currents, summed over the instances
-meas tran iq1_1  find @q.xdut.xs1.xq1_1.qnpn13g2[ic] at=19.9u
-meas tran iq1_2  find @q.xdut.xs1.xq1_2.qnpn13g2[ic] at=19.9u
-meas tran iq1_3  find @q.xdut.xs1.xq1_3.qnpn13g2[ic] at=19.9u
-meas tran iq1_4  find @q.xdut.xs1.xq1_4.qnpn13g2[ic] at=19.9u
-meas tran iq1_5  find @q.xdut.xs1.xq1_5.qnpn13g2[ic] at=19.9u
-meas tran iq1e_1 find @q.xdut.xs1.xq1_1.qnpn13g2[ic] at=10u
-meas tran iq1e_2 find @q.xdut.xs1.xq1_2.qnpn13g2[ic] at=10u
-meas tran iq1e_3 find @q.xdut.xs1.xq1_3.qnpn13g2[ic] at=10u
-meas tran iq1e_4 find @q.xdut.xs1.xq1_4.qnpn13g2[ic] at=10u
-meas tran iq1e_5 find @q.xdut.xs1.xq1_5.qnpn13g2[ic] at=10u
-meas tran iq2_1  find @q.xdut.xs2.xq2_1.qnpn13g2[ic] at=19.9u
-meas tran iq2_2  find @q.xdut.xs2.xq2_2.qnpn13g2[ic] at=19.9u
-let ic1      = iq1_1 + iq1_2 + iq1_3 + iq1_4 + iq1_5
-let ic1early = iq1e_1 + iq1e_2 + iq1e_3 + iq1e_4 + iq1e_5
-let ic2      = iq2_1 + iq2_2
-let ic1_ma = 1000*ic1
-let ic2_ma = 1000*ic2
-let settle = 100*(ic1early/ic1 - 1)
-echo "ic1_ma = $&ic1_ma"
-echo "ic2_ma = $&ic2_ma"
-echo "ic1_settle_pct = $&settle"
+meas tran vc1  find v(xdut.c1)         at=19.9u
+meas tran vc2  find v(xdut.c2)         at=19.9u
+meas tran ve1  find v(xdut.e1)         at=19.9u
+meas tran vb1  find v(xdut.xcore.vb1)  at=19.9u
+meas tran vb2  find v(xdut.xcore.vb2)  at=19.9u
+
+* Q1's emitter current from its own ground pin, and the choke current,
+* which carries all of Q2's collector current but the share through Rd2
+meas tran ie1      find i(vie1)            at=19.9u
+meas tran ie1early find i(vie1)            at=10u
+meas tran il2      find @l.xdut.xl2.l1[i]  at=19.9u
+let ie1_ma = 1000*ie1
+let il2_ma = -1000*il2
+let settle = 100*(ie1early/ie1 - 1)
+echo "ie1_ma = $&ie1_ma"
+echo "il2_ma = $&il2_ma"
+echo "ie1_settle_pct = $&settle"
 let vce1 = vc1 - ve1
 let vce2 = vc2
 echo "vce1_v = $&vce1"
@@ -75,7 +68,8 @@ echo "vce2_v = $&vce2"
 echo "vb1_v = $&vb1"
 echo "vb2_v = $&vb2"
 
-* output swing over the last 2 ns
+* output swing over 3 ns of the tone. The run stops between two PWL
+* breakpoints, because a stop time 60 fs past one stalled the step.
 meas tran vomax max v(rfout) from=20.003u to=20.006u
 meas tran vomin min v(rfout) from=20.003u to=20.006u
 let gain = 20*log10((vomax-vomin)/2/(famp/2))

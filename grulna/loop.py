@@ -34,7 +34,17 @@ def _logical_lines(text):
     return lines
 
 
+# nodes of each element letter; subcircuit calls are counted from the line
+NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
+         "g": 4, "e": 4, "m": 4}
+
+
 def _node_count(tokens):
+    letter = tokens[0][0].lower()
+    if letter in NODES:
+        return NODES[letter]
+    if letter != "x":
+        raise LoopError(f"element kind not handled: {' '.join(tokens)}")
     # An X line is "name nodes... subckt params...": the subcircuit name is the
     # last token before the first parameter.
     body = [token for token in tokens[1:] if "=" not in token]
@@ -51,21 +61,45 @@ def probe_names(tag):
     return f"vloop_{tag}", f"iloop_{tag}"
 
 
-def insert_probe(netlist, cell, net, drivers, tag):
+def by_neighbours(nets):
+    """Driver test: the element also touches one of these nets."""
+    wanted = {name.lower() for name in nets}
+    if not wanted:
+        raise LoopError("no neighbour net given")
+
+    def test(model, nodes, net):
+        return bool(wanted & {node.lower() for node in nodes})
+    test.about = ", ".join(sorted(wanted))
+    return test
+
+
+def by_model(models, terminals=None):
+    """Driver test: the element is one of these models, on one of these terminals."""
+    wanted = {name.lower() for name in models}
+
+    def test(model, nodes, net):
+        if model not in wanted:
+            return False
+        places = [index for index, node in enumerate(nodes) if node.lower() == net]
+        return terminals is None or any(index in terminals for index in places)
+    test.about = "a " + " or ".join(sorted(wanted))
+    return test
+
+
+def insert_probe(netlist, cell, net, driver, tag):
     """Return netlist with the loop probe `tag` on `net` inside `.subckt cell`.
 
-    The instances named in `drivers` keep their connection to a new node
-    NET_TAG_drive, and every other connection stays on NET.
+    Every element on NET that `driver` accepts moves to a new node
+    NET_TAG_drive, and every other connection stays on NET. Drivers are found
+    by their nets and models, not by instance names, so the same call serves
+    a schematic and an extracted netlist, whose devices are renumbered.
     """
     lines = _logical_lines(netlist)
-    wanted = {name.lower() for name in drivers}
-    if not wanted:
-        raise LoopError("no driver instance given")
     drive = drive_node(net, tag)
     voltage, current = probe_names(tag)
 
     inside = found_cell = False
-    moved = set()
+    moved = 0
     result = []
     for line in lines:
         tokens = line.split()
@@ -76,23 +110,24 @@ def insert_probe(netlist, cell, net, drivers, tag):
             result.append(f"{voltage} {drive} {net} dc 0 ac 0")
             result.append(f"{current} 0 {net} dc 0 ac 0")
             inside = False
-        elif inside and keyword in wanted:
+        elif inside and keyword and not keyword.startswith(("*", ".")):
             count = _node_count(tokens)
             nodes = tokens[1:1 + count]
-            if net not in nodes:
-                raise LoopError(f"{tokens[0]} is not connected to {net}")
-            tokens[1:1 + count] = [drive if node == net else node for node in nodes]
-            line = " ".join(tokens)
-            moved.add(keyword)
+            model = tokens[1 + count].lower() if tokens[0][0] in "xX" else tokens[0][0].lower()
+            on_net = net.lower() in {node.lower() for node in nodes}
+            if on_net and driver(model, nodes, net.lower()):
+                tokens[1:1 + count] = [drive if node.lower() == net.lower() else node
+                                       for node in nodes]
+                line = " ".join(tokens)
+                moved += 1
         result.append(line)
 
     if not found_cell:
         raise LoopError(f"subcircuit {cell} not found")
     if inside:
         raise LoopError(f"subcircuit {cell} has no .ends")
-    missing = wanted - moved
-    if missing:
-        raise LoopError(f"driver instances not found in {cell}: {', '.join(sorted(missing))}")
+    if not moved:
+        raise LoopError(f"no element in {cell} on {net} is {driver.about}")
     return "\n".join(result) + "\n"
 
 

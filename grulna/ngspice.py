@@ -203,21 +203,67 @@ def load_init(session):
 # simulated tester on the macro
 # ----------------------------------------------------------------------------
 
-def stage1_transistors(netlist_text):
-    names = []
-    inside = False
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "grulna_stage1"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("xq"):
-            names.append(keyword)
-    return names
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    return lines
+
+
+def subcircuits(texts):
+    """Ports and instance lines of every .subckt in the given netlist texts."""
+    cells = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                current = cells[words[1].lower()] = {"ports": ports, "instances": []}
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                current["instances"].append([word for word in words if "=" not in word])
+    return cells
+
+
+def npn_devices(texts, top="grulna_core", prefix="xdut.xcore."):
+    """Instance path and nets (as seen from the top cell) of every npn13G2."""
+    cells = subcircuits(texts)
+    found = []
+
+    def walk(cell, nets, path):
+        for words in cells[cell]["instances"]:
+            name, nodes, model = words[0].lower(), words[1:-1], words[-1].lower()
+            mapped = [nets.get(node.lower(), "") for node in nodes]
+            if model == "npn13g2":
+                found.append((path + name, mapped))
+            elif model in cells:
+                ports = [port.lower() for port in cells[model]["ports"]]
+                walk(model, dict(zip(ports, mapped)), path + name + ".")
+
+    if top not in cells:
+        raise NgspiceError(f"no .subckt {top} in the netlists")
+    ports = [port.lower() for port in cells[top]["ports"]]
+    walk(top, {port: port for port in ports}, prefix)
+    return found
+
+
+def q1_transistors(texts, collector="C1", emitter="E1"):
+    """Instance paths of the npn13G2 devices from collector to emitter.
+
+    The devices are found by their nets, so that the schematic hierarchy and
+    the flat extracted core, whose devices are renumbered, both serve.
+    """
+    found = [path for path, nets in npn_devices(texts)
+             if len(nets) >= 3 and nets[0] == collector.lower() and nets[2] == emitter.lower()]
+    if not found:
+        raise NgspiceError(f"no npn13G2 from {collector} to {emitter} in grulna_core")
+    return found
 
 
 def defines(text, name):
@@ -240,11 +286,6 @@ class MacroTester(Tester):
 
         self.vdd = float(vdd)
         self.code = check_code(code)
-        self.transistors = []
-        for path in netlist:
-            self.transistors += stage1_transistors(path.read_text())
-        if not self.transistors:
-            raise NgspiceError("no XQ instance inside .subckt grulna_stage1")
 
         # A second definition of a subcircuit is ignored with a warning and
         # then breaks its parameters, so the project's files are added only
@@ -252,9 +293,16 @@ class MacroTester(Tester):
         header = pathlib.Path(header)
         includes = [header, *netlist]
         given = "\n".join(path.read_text() for path in includes)
-        for name in ("ind_q10", "grulna"):
+        for name in ("ind_q10", "grulna", "grulna_core"):
             if not defines(given, name):
                 includes.append(root / f"netlist/{name}.spice")
+        texts = [path.read_text() for path in includes[1:]]
+        self.transistors = q1_transistors(texts)
+
+        # Every op starts from zero, and the first Newton step can drive an
+        # HBT's thermal node to NaN, after which every homotopy fails.
+        # Holding the thermal nodes at zero rise for that step avoids it.
+        thermal = [f".nodeset v({path}.t)=0" for path, _nets in npn_devices(texts)]
 
         levels = trim_levels(self.code, self.vdd)
         deck = ["* grulna trim session"]
@@ -268,6 +316,7 @@ class MacroTester(Tester):
             *[f"Vtrim{bit}  trim{bit}  0  {levels[f'vtrim{bit}']!r}" for bit in (3, 2, 1, 0)],
             f"Vitest  itest  0  {float(itest_voltage)!r}",
             "Xdut rfin rfout vdd vss vssrf trim3 trim2 trim1 trim0 itest grulna",
+            *thermal,
             ".end",
         ]
         self.deck = deck
@@ -300,8 +349,7 @@ class MacroTester(Tester):
     def q1_current(self, solve=True):
         if solve:
             self.solve()
-        return sum(self.session.value(f"@q.xdut.xs1.{name}.qnpn13g2[ic]")
-                   for name in self.transistors)
+        return sum(self.session.value(f"@q.{path}.qnpn13g2[ic]") for path in self.transistors)
 
 
 # ----------------------------------------------------------------------------

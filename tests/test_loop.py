@@ -8,8 +8,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from grulna.loop import (LoopError, drive_node, insert_probe, phase_margin, probe_names,
-                         read_wrdata, return_ratio)
+from grulna.loop import (LoopError, by_model, by_neighbours, drive_node, insert_probe,
+                         phase_margin, probe_names, read_wrdata, return_ratio)
 
 # two-pole loop: transconductor with output resistance, RC load, buffered RC
 GM, RO, R1, C1, R4, C2 = 2e-3, 100e3, 100e3, 3.1831e-9, 1e3, 1.5915e-9
@@ -45,7 +45,7 @@ def test_synthetic_probe_data_give_the_return_ratio():
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_two_pole_loop_matches_analytic(tmp_path):
-    netlist = insert_probe(LOOP, "twopole", "out", ["G1", "Ro"], "t")
+    netlist = insert_probe(LOOP, "twopole", "out", by_neighbours(["m"]), "t")
     voltage, current = probe_names("t")
     deck = "\n".join([
         "* two-pole loop", netlist, "X1 out twopole", ".control", "set num_threads=1",
@@ -72,19 +72,58 @@ def test_two_pole_loop_matches_analytic(tmp_path):
 
 # ---------------------------------------------------------------- bad input
 
-def test_missing_driver_is_refused():
-    with pytest.raises(LoopError, match="(?i)g9"):
-        insert_probe(LOOP, "twopole", "out", ["G9"], "t")
+def test_driver_found_by_its_nets():
+    netlist = insert_probe(LOOP, "twopole", "out", by_neighbours(["m"]), "t")
+    assert "G1 out_t_drive 0 m 0 0.002" in netlist
+    assert "Ro  out  0" in netlist
+    assert "vloop_t out_t_drive out dc 0 ac 0" in netlist
 
 
-def test_driver_off_the_net_is_refused():
-    with pytest.raises(LoopError, match="not connected"):
-        insert_probe(LOOP, "twopole", "out", ["R4"], "t")
+EXTRACTED = """\
+.subckt grulna_core VDD VSS
+X0 xbias_g1 net_4_7 VSS rppd l=19u w=0.5u
+X1 vcc1 net_4_7 VSS rppd l=19u w=0.5u
+X2 VDD xbias_g1 xbias_fc1 VSS sg13_lv_nmos w=12u l=10u
+X3 xbias_fc1 xbias_g1 VDD VSS sg13_lv_nmos w=12u l=10u
+Cw0 xbias_g1 VSS 1.2e-15
+.ends grulna_core
+"""
+
+
+def test_resistor_driver_in_an_extracted_netlist():
+    netlist = insert_probe(EXTRACTED, "grulna_core", "xbias_g1", by_model(["rppd"]), "s")
+    assert "X0 xbias_g1_s_drive net_4_7 VSS rppd l=19u w=0.5u" in netlist
+    assert "X2 VDD xbias_g1 xbias_fc1 VSS" in netlist
+    assert "Cw0 xbias_g1 VSS" in netlist
+
+
+def test_channel_driver_on_either_terminal():
+    # Magic may write a MOS with drain and source exchanged.
+    netlist = insert_probe(EXTRACTED, "grulna_core", "xbias_fc1",
+                           by_model(["sg13_lv_nmos"], terminals=(0, 2)), "p")
+    assert "X2 VDD xbias_g1 xbias_fc1_p_drive VSS" in netlist
+    assert "X3 xbias_fc1_p_drive xbias_g1 VDD VSS" in netlist
+
+
+def test_gate_is_no_channel_driver():
+    with pytest.raises(LoopError, match="sg13_lv_nmos"):
+        insert_probe(EXTRACTED, "grulna_core", "xbias_g1",
+                     by_model(["sg13_lv_nmos"], terminals=(0, 2)), "p")
+
+
+def test_missing_neighbour_is_refused():
+    with pytest.raises(LoopError, match="(?i)nowhere"):
+        insert_probe(LOOP, "twopole", "out", by_neighbours(["nowhere"]), "t")
+
+
+def test_net_missing_in_the_cell_is_refused():
+    with pytest.raises(LoopError, match="on vb9"):
+        insert_probe(LOOP, "twopole", "vb9", by_neighbours(["m"]), "t")
 
 
 def test_missing_cell_is_refused():
     with pytest.raises(LoopError, match="not found"):
-        insert_probe(LOOP, "other", "out", ["G1"], "t")
+        insert_probe(LOOP, "other", "out", by_neighbours(["m"]), "t")
 
 
 def test_garbled_wrdata_is_refused(tmp_path):

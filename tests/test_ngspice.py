@@ -50,19 +50,47 @@ def test_missing_vector_raises():
         ngspice.in_subprocess(ngspice.op_values, DIVIDER, ["v(nowhere)"])
 
 
-def test_stage1_transistors():
-    text = "\n".join([
-        ".subckt grulna_stage2 IN C2 OUT VCC2 VB2 VSS",
-        "XQ1 C2 b e VSS npn13G2 Nx=10",
-        ".ends",
-        ".subckt grulna_stage1 IN E1 C1 VCC1 VB1 VDD VSS",
-        "XQ1 C1 b E1 VSS npn13G2 Nx=10",
-        "+ dtemp=0",
-        "XQ12 C1 b E1 VSS npn13G2 Nx=10",
-        "XR1 VB1 b VSS rppd w=3e-6 l=3e-6",
-        ".ends grulna_stage1",
-    ])
-    assert ngspice.stage1_transistors(text) == ["xq1", "xq12"]
+HIERARCHY = "\n".join([
+    ".subckt grulna_core IN1 E1 C1 VCC1 VSS",
+    "XS2 C1 C2 VSS grulna_stage2",
+    "XS1 IN1 E1 C1 VCC1 VSS grulna_stage1",
+    ".ends",
+    ".subckt grulna_stage2 IN C2 VSS",
+    "XQ1 C2 b VSS VSS npn13G2 Nx=10",
+    ".ends",
+    ".subckt grulna_stage1 IN E1 C1 VCC1 VSS",
+    "XQ1 C1 b E1 VSS npn13G2 Nx=10",
+    "+ dtemp=0",
+    "XQ12 C1 b E1 VSS npn13G2 Nx=10",
+    "XQ9 E1 b C1 VSS npn13G2 Nx=10",
+    "XR1 VCC1 b VSS rppd w=3e-6 l=3e-6",
+    ".ends grulna_stage1",
+])
+
+FLAT = "\n".join([
+    "* extracted",
+    ".subckt grulna_core IN1 E1 C1 VCC1 VSS",
+    "X0 VSS VSS VSS VSS npn13g2 nx=1",
+    "X12 C1 xs1_b1 E1 VSS npn13g2 nx=10",
+    "X7 c2 xs2_b2 VSS VSS npn13g2 nx=6",
+    "X3 C1 xs1_b1 E1 VSS npn13g2 nx=10",
+    ".ends grulna_core",
+])
+
+
+def test_q1_found_by_nets_in_the_schematic():
+    assert ngspice.q1_transistors([HIERARCHY]) == ["xdut.xcore.xs1.xq1", "xdut.xcore.xs1.xq12"]
+
+
+def test_q1_found_by_nets_in_the_extracted_core():
+    assert ngspice.q1_transistors([FLAT]) == ["xdut.xcore.x12", "xdut.xcore.x3"]
+
+
+def test_q1_missing_raises():
+    with pytest.raises(ngspice.NgspiceError, match="no npn13G2"):
+        ngspice.q1_transistors([FLAT.replace("E1 VSS npn13g2 nx=10", "VSS VSS npn13g2 nx=10")])
+    with pytest.raises(ngspice.NgspiceError, match="no .subckt"):
+        ngspice.q1_transistors(["* empty"])
 
 
 def test_project_files_are_added_once():

@@ -471,7 +471,7 @@ C {lab_pin.sym} -120 130 0 1 {name=l314 lab=REF2N9}
 C {sg13g2_pr/rppd.sym} -60 100 0 0 {name=RR2_10 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -60 70 0 1 {name=l315 lab=REF2N9}
 C {lab_pin.sym} -60 130 0 1 {name=l316 lab=REF2}
-T {Rs2, same units in parallel} 20 10 0 0 0.2 0.2 {}
+T {Rs2, twelve of the same units in parallel: 50 ohm, Q2 at 3.0 mA} 20 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 100 0 0 {name=RS2_1 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 70 0 1 {name=l317 lab=VDD}
 C {lab_pin.sym} 60 130 0 1 {name=l318 lab=VCC2}
@@ -502,11 +502,17 @@ C {lab_pin.sym} 540 130 0 1 {name=l334 lab=VCC2}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RS2_10 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 70 0 1 {name=l335 lab=VDD}
 C {lab_pin.sym} 600 130 0 1 {name=l336 lab=VCC2}
+C {sg13g2_pr/rppd.sym} 660 100 0 0 {name=RS2_11 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 70 0 1 {name=lrs2_11a lab=VDD}
+C {lab_pin.sym} 660 130 0 1 {name=lrs2_11b lab=VCC2}
+C {sg13g2_pr/rppd.sym} 720 100 0 0 {name=RS2_12 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 70 0 1 {name=lrs2_12a lab=VDD}
+C {lab_pin.sym} 720 130 0 1 {name=lrs2_12b lab=VCC2}
 T {level shift, 240 um2} -640 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=MF1A w=24u l=10u ng=1 as=8.16e-12 ad=8.16e-12 ps=4.868e-05 pd=4.868e-05 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 270 0 1 {name=l337 lab=VDD}
-C {lab_pin.sym} -620 300 0 0 {name=l338 lab=VCC1}
+C {lab_pin.sym} -620 300 0 0 {name=l338 lab=G1}
 C {lab_pin.sym} -580 330 0 1 {name=l339 lab=FC1}
 C {lab_pin.sym} -580 300 0 1 {name=l340 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 300 0 0 {name=MF1B w=24u l=10u ng=1 as=8.16e-12 ad=8.16e-12 ps=4.868e-05 pd=4.868e-05 model=sg13_lv_nmos spiceprefix=X
@@ -576,7 +582,8 @@ C {lab_pin.sym} 980 300 0 0 {name=l378 lab=IM}
 C {lab_pin.sym} 1020 330 0 1 {name=l379 lab=VSS}
 C {lab_pin.sym} 1020 300 0 1 {name=l380 lab=VSS}
 T {dominant pole, 7.3 pF} 1120 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 300 0 0 {name=CC1 model=cap_cmim w=70u l=70u spiceprefix=X m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 1160 300 0 0 {name=CC1 model=cap_rfcmim w=70u l=70u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 1130 300 0 0 {name=lccb1 lab=VSS}
 C {lab_pin.sym} 1160 270 0 1 {name=l381 lab=O1}
 C {lab_pin.sym} 1160 330 0 1 {name=l382 lab=Z1}
 T {nulling, 3 k} 1280 210 0 0 0.2 0.2 {}
@@ -587,7 +594,7 @@ T {level shift, 240 um2} -640 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 550 0 0 {name=MF2A w=24u l=10u ng=1 as=8.16e-12 ad=8.16e-12 ps=4.868e-05 pd=4.868e-05 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 520 0 1 {name=l385 lab=VDD}
-C {lab_pin.sym} -620 550 0 0 {name=l386 lab=VCC2}
+C {lab_pin.sym} -620 550 0 0 {name=l386 lab=G2}
 C {lab_pin.sym} -580 580 0 1 {name=l387 lab=FC2}
 C {lab_pin.sym} -580 550 0 1 {name=l388 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 550 0 0 {name=MF2B w=24u l=10u ng=1 as=8.16e-12 ad=8.16e-12 ps=4.868e-05 pd=4.868e-05 model=sg13_lv_nmos spiceprefix=X
@@ -657,50 +664,19 @@ C {lab_pin.sym} 980 550 0 0 {name=l426 lab=IM}
 C {lab_pin.sym} 1020 580 0 1 {name=l427 lab=VSS}
 C {lab_pin.sym} 1020 550 0 1 {name=l428 lab=VSS}
 T {dominant pole, 7.3 pF} 1120 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 550 0 0 {name=CC2 model=cap_cmim w=70u l=70u spiceprefix=X m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 1160 550 0 0 {name=CC2 model=cap_rfcmim w=70u l=70u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 1130 550 0 0 {name=lccb2 lab=VSS}
 C {lab_pin.sym} 1160 520 0 1 {name=l429 lab=O2}
 C {lab_pin.sym} 1160 580 0 1 {name=l430 lab=Z2}
 T {nulling, 3 k} 1280 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1320 550 0 0 {name=RZ2 w=3u l=35u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 520 0 1 {name=l431 lab=Z2}
 C {lab_pin.sym} 1320 580 0 1 {name=l432 lab=VB2}
-T {estimated wire loads} -640 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -600 850 0 0 {name=CWVBP model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} -600 820 0 1 {name=l433 lab=VBP}
-C {lab_pin.sym} -600 880 0 1 {name=l434 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -520 850 0 0 {name=CWIM model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} -520 820 0 1 {name=l435 lab=IM}
-C {lab_pin.sym} -520 880 0 1 {name=l436 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -440 850 0 0 {name=CWPA model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -440 820 0 1 {name=l437 lab=PA}
-C {lab_pin.sym} -440 880 0 1 {name=l438 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -360 850 0 0 {name=CWPB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -360 820 0 1 {name=l439 lab=PB}
-C {lab_pin.sym} -360 880 0 1 {name=l440 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -280 850 0 0 {name=CWPC model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -280 820 0 1 {name=l441 lab=PC}
-C {lab_pin.sym} -280 880 0 1 {name=l442 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 850 0 0 {name=CWVCN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -200 820 0 1 {name=l443 lab=VCN}
-C {lab_pin.sym} -200 880 0 1 {name=l444 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -120 850 0 0 {name=CWREF1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -120 820 0 1 {name=l445 lab=REF1}
-C {lab_pin.sym} -120 880 0 1 {name=l446 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -40 850 0 0 {name=CWREF2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -40 820 0 1 {name=l447 lab=REF2}
-C {lab_pin.sym} -40 880 0 1 {name=l448 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 40 850 0 0 {name=CWVCC1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 40 820 0 1 {name=l449 lab=VCC1}
-C {lab_pin.sym} 40 880 0 1 {name=l450 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 850 0 0 {name=CWVCC2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 120 820 0 1 {name=l451 lab=VCC2}
-C {lab_pin.sym} 120 880 0 1 {name=l452 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 850 0 0 {name=CWVB1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 820 0 1 {name=l453 lab=VB1}
-C {lab_pin.sym} 200 880 0 1 {name=l454 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 850 0 0 {name=CWVB2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 280 820 0 1 {name=l455 lab=VB2}
-C {lab_pin.sym} 280 880 0 1 {name=l456 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 850 0 0 {name=CWITEST model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 360 820 0 1 {name=l457 lab=ITEST}
-C {lab_pin.sym} 360 880 0 1 {name=l458 lab=VSS}
+T {gate isolation} -760 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -720 300 0 0 {name=RG1 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -720 270 0 1 {name=lg1a lab=VCC1}
+C {lab_pin.sym} -720 330 0 1 {name=lg1b lab=G1}
+T {gate isolation} -760 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -720 550 0 0 {name=RG2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -720 520 0 1 {name=lg2a lab=VCC2}
+C {lab_pin.sym} -720 580 0 1 {name=lg2b lab=G2}

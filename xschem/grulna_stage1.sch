@@ -31,10 +31,11 @@ C {lab_pin.sym} 500 -30 0 1 {name=pc5 lab=C1}
 C {lab_pin.sym} 460 0 0 0 {name=pb5 lab=B1}
 C {lab_pin.sym} 500 30 0 1 {name=pe5 lab=E1}
 C {lab_pin.sym} 500 0 0 1 {name=ps5 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 200 1 0 {name=Cin model=cap_cmim w=53.4e-6 l=53.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -200 200 1 0 {name=Cin model=cap_rfcmim w=60e-6 l=60e-6 wfeed=5u spiceprefix=X}
+C {lab_pin.sym} -200 170 0 0 {name=lbnCin lab=VSS}
 C {lab_pin.sym} -230 200 0 0 {name=p10 lab=IN}
 C {lab_pin.sym} -170 200 0 1 {name=p11 lab=B1}
-T {Cin 4.3 pF: DC block, part of the input resonance at the low band edge} -260 230 0 0 0.2 0.2 {}
+T {Cin 5.4 pF: DC block, sets the input resonance low enough for S11 at ff_cold 3 GHz} -260 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=Rb1 w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=p12 lab=BF1}
 C {lab_pin.sym} 100 230 0 0 {name=p13 lab=B1}
@@ -46,26 +47,21 @@ C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=Cbf1 model=cap_cmim w=25.8e-6 l=25.
 C {lab_pin.sym} 300 310 0 0 {name=p16 lab=BF1}
 C {lab_pin.sym} 300 370 0 0 {name=p17 lab=VSS}
 T {Rbf1 5 k with Cbf1 1 pF: corner near 30 MHz, servo noise kept out of band} 120 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=Rd1 w=10e-6 l=6.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=Rd1 w=10e-6 l=5.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=p18 lab=VCC1}
 C {lab_pin.sym} 500 230 0 0 {name=p19 lab=C1}
-T {Rd1 about 170 ohm: with L1 1.69 nH and Q2 input the load stays damped} 520 250 0 0 0.2 0.2 {}
+T {Rd1 about 150 ohm: with L1 1.55 nH and Q2 input the load stays damped} 520 250 0 0 0.2 0.2 {}
 T {Keep Rd1 under 200 ohm. Q1 Cbc times an inductive load gives negative input resistance} 520 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=Cbyp1 model=cap_cmim w=40.1e-6 l=40.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 900 200 0 0 {name=Cbyp1 model=cap_rfcmim w=40.1e-6 l=40.1e-6 wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 870 200 0 0 {name=lbnCbyp1 lab=VSS}
 C {lab_pin.sym} 900 170 0 0 {name=p22 lab=VCC1}
 C {lab_pin.sym} 900 230 0 0 {name=p23 lab=VSS}
 T {Cbyp1 2.4 pF: its series resonance with L1 near 2.5 GHz trims the low-band gain peak} 920 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 340 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 310 0 0 {name=p24 lab=B1}
-C {lab_pin.sym} 500 370 0 0 {name=p25 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 340 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 700 310 0 0 {name=p26 lab=C1}
-C {lab_pin.sym} 700 370 0 0 {name=p27 lab=VSS}
-T {wire load estimates} 520 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 340 0 0 {name=Cex model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -200 340 0 0 {name=Cex model=cap_rfcmim w=8e-6 l=8e-6 wfeed=5u spiceprefix=X}
+C {lab_pin.sym} -230 340 0 0 {name=lbnCex lab=VSS}
 C {lab_pin.sym} -200 310 0 0 {name=p30 lab=B1}
 C {lab_pin.sym} -200 370 0 0 {name=p31 lab=E1}
-T {Cex 0.22 pF: base-emitter share of the input resonance lost with the smaller Q1} -180 390 0 0 0.2 0.2 {}
+T {Cex 0.1 pF with about 30 fF of strap overlap. Its substrate loss sits at E1, so it is kept small} -180 390 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=E1}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=C1}

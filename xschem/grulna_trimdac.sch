@@ -353,6 +353,3 @@ C {lab_pin.sym} 300 -130 0 1 {name=l213 lab=NB3}
 C {lab_pin.sym} 260 -100 0 0 {name=l214 lab=TRIM3}
 C {lab_pin.sym} 300 -70 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 300 -100 0 1 {name=l216 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=CWIM model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} -600 170 0 1 {name=l217 lab=IM}
-C {lab_pin.sym} -600 230 0 1 {name=l218 lab=VSS}

@@ -1,0 +1,623 @@
+# ----------------------------------------------------------------------------
+# bias.tcl  PTAT core, sense banks and servos of grulna
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+# Device sizes
+# ============================================================================
+
+# PTAT array, npn13G2 Nx=1 units
+set bias_npn_cell      npn13g2_nx1
+set bias_npn_width     6.70
+set bias_npn_height    7.11
+set bias_npn_originx   3.35
+set bias_npn_originy   3.33
+set bias_npn_gapx      4.10
+set bias_npn_gapy      1.00
+
+# Unit map, row by row from the bottom: A to PA, B to PC, S to SB, D dummy
+set bias_npn_map {
+    {D D D D D D D D -}
+    {D B B B B B B D -}
+    {D B B B B B B D -}
+    {D B B A A B B D S}
+    {D B B A A B B D -}
+    {D B B B B B B D -}
+    {D B B B B B B D -}
+    {D D D D D D D D -}
+}
+
+# Sense banks (rppd, um)
+set bias_bank_width    3.00
+set bias_bank1_length  3.20
+set bias_bank2_length  6.68
+set bias_bank_pitch    5.20
+set bias_bank_units    10
+set bias_bank1_extra   0
+set bias_bank2_extra   1
+set bias_comb_width    6.00
+
+# Other resistors: name, width, piece length, pieces, pitch, ends, x, first, last
+# A long resistor is drawn as series pieces of one width, so that both of its
+# ends sit on the same side of the chain.
+set bias_resistors {
+    RSU  0.50 29.00 20 1.60 top    132.0 VDD  SB
+    RP   3.00  6.00  2 5.00 top    168.0 PB   PC
+    RG1  0.50 19.00  2 1.60 bottom  62.0 VCC1 G1
+    RZ1  3.00 17.50  2 5.00 top     78.0 Z1   VB1
+    RG2  0.50 19.00  2 1.60 bottom 304.0 VCC2 G2
+    RZ2  3.00 17.50  2 5.00 top    311.0 Z2   VB2
+}
+set bias_resistor_y    32.00
+
+# Loop filter capacitors (cap_rfcmim)
+set bias_cap_side      70.00
+set bias_caps          {CC1 O1 Z1 CC2 O2 Z2}
+
+# MOS rows: name, type, fingers, finger width, length, gate, outer, inner.
+# The outer diffusion strips (even) take the supply side where there is one.
+set bias_row1 {
+    MKM1  n  4  7.5  5 IM  VSS DM
+    MKR11 n  4  7.5  5 IM  VSS DR1
+    MKT1  n  4  7.5  5 IM  VSS DT
+    MKR21 n  4  7.5  5 IM  VSS DR2
+    MKT2  n  4  7.5  5 IM  VSS DT
+    MKR12 n  4  7.5  5 IM  VSS DR1
+    MKM2  n  4  7.5  5 IM  VSS DM
+    MS7   n  4  7.5  5 IM  VSS SB
+    MN1   n  1  5.0 20 PB  AX  AT
+    MN2   n  1  5.0 20 PA  VBP AT
+    MT    n  1  3.6  5 IM  AT  VSS
+    MS5   n  1  1.0  2 SB  VBP VSS
+    MNC   n  1  1.5 10 VCN VCN VSS
+}
+set bias_row2 {
+    MCM1  n  8 15.0  4 VCN DM  IM
+    MCR11 n  8 15.0  4 VCN DR1 REF1
+    MCT1  n  8 15.0  4 VCN DT  ITEST
+    MCR21 n  8 15.0  4 VCN DR2 REF2
+    MCT2  n  8 15.0  4 VCN DT  ITEST
+    MCR12 n  8 15.0  4 VCN DR1 REF1
+    MCM2  n  8 15.0  4 VCN DM  IM
+    MT1   n  1 0.72 10 IM  T1  VSS
+    MQ1   n  1 12.0 10 IM  VB1 VSS
+    MT2   n  1 0.72 10 IM  T2  VSS
+    MQ2   n  1 12.0 10 IM  VB2 VSS
+}
+set bias_row3 {
+    MF1A  n  2 12.0 10 G1   VDD FC1
+    MF1B  n  2 12.0 10 REF1 VDD FR1
+    MG1A  n  1  9.6 16 IM   FC1 VSS
+    MG1B  n  1  9.6 16 IM   FR1 VSS
+    MI1A  n  2 12.0 10 FR1  X1  T1
+    MI1B  n  2 12.0 10 FC1  O1  T1
+    MI2B  n  2 12.0 10 FC2  O2  T2
+    MI2A  n  2 12.0 10 FR2  X2  T2
+    MG2B  n  1  9.6 16 IM   FR2 VSS
+    MG2A  n  1  9.6 16 IM   FC2 VSS
+    MF2B  n  2 12.0 10 REF2 VDD FR2
+    MF2A  n  2 12.0 10 G2   VDD FC2
+}
+set bias_row4 {
+    MPA   p 34  4.0  2 VBP VDD PA
+    MPB   p 34  4.0  2 VBP VDD PB
+    MP1   p  1  4.0  2 AX  AX  VDD
+    MP2   p  1  4.0  2 AX  VBP VDD
+    MPC   p  2  4.0  2 VBP VDD VCN
+    ML1A  p  2 12.0 10 X1  VDD X1
+    ML1B  p  2 12.0 10 X1  VDD O1
+    ML2B  p  2 12.0 10 X2  VDD O2
+    ML2A  p  2 12.0 10 X2  VDD X2
+    MO1   p 40  5.0  1 O1  VDD VB1
+    MO2   p 40  5.0  1 O2  VDD VB2
+}
+
+# ============================================================================
+# Floorplan (um)
+# ============================================================================
+
+set bias_cell_width    480.00
+set bias_bank1_x       20.00
+set bias_bank2_x       294.80
+set bias_bank_y        12.00
+set bias_array_x       190.00
+set bias_array_y       40.00
+set bias_pad_size      2.50
+
+set bias_device_gap    2.50
+set bias_track_pitch   1.00
+set bias_track_width   0.50
+set bias_supply_width  1.50
+set bias_supply_riser  6.00
+set bias_feed_width    4.00
+set bias_channel0_y    106.00
+set bias_cap_x         60.00
+
+# Port pads: right edge (net, channel), top edge (net, x, pad width)
+set bias_edge_ports    {IM 2 VBP 4}
+set bias_top_ports     {VSS 5.0 10.0 VDD 16.0 10.0 ITEST 23.5 2.5}
+set bias_riser_x       26.00
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+
+proc bias_rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc bias_via {x y {size 0.5}} {
+    set half [expr {$size / 2.0}]
+    bias_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc bias_pad {name x1 y1 x2 y2} {
+    bias_rect metal3 $x1 $y1 $x2 $y2
+    label $name c metal3
+    port make
+}
+
+# Via stack between two metal levels over one box. TopMetal1 needs more
+# enclosure around TopVia1, so it is grown further.
+proc bias_stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level <= $high} {incr level} {
+        set grow [expr {$level == 6 ? 0.5 : 0.3}]
+        bias_rect metal$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        bias_rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# Record a vertical Metal2 pin that ends on its net's track in a channel
+proc bias_pin {channel net x y {width 0.4}} {
+    lappend ::bias_pins [list $channel $net $x $y $width]
+}
+
+# Width of a MOS drawn by the generator with gate contacts below
+proc bias_mos_width {type fingers length} {
+    set width [expr {$fingers * ($length + 0.38) + 0.30}]
+    if {$type eq "p"} {set width [expr {$width + 0.62}]}
+    return $width
+}
+
+# One MOS with its lower left corner at x y. The gates are joined below the
+# channel; every diffusion strip gets its own pin into the channel below.
+proc bias_mos {channel name type fingers width length gate outer inner x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    set device [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    magic::gencell sg13g2::$device $name w $width l $length nf $fingers \
+        topc 0 botc 1 conn_gates 1 guard 0 viasrc 100 viadrn 100 viagate 0
+    set well  [expr {$type eq "p" ? 0.31 : 0.0}]
+    set first [expr {$x + $well + 0.15}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set sx [expr {$first + $strip * ($length + 0.38)}]
+        bias_pin $channel [expr {$strip % 2 ? $inner : $outer}] $sx [expr {$y + 0.6}]
+    }
+
+    # gate tap left of the first strip
+    set gx [expr {$first - 1.0}]
+    bias_rect metal1 [expr {$gx - 0.2}] [expr {$y + 0.07}] $first [expr {$y + 0.23}]
+    bias_rect metal1 [expr {$gx - 0.25}] [expr {$y - 0.1}] [expr {$gx + 0.25}] [expr {$y + 0.4}]
+    bias_via $gx [expr {$y + 0.15}] 0.3
+    bias_pin $channel $gate $gx [expr {$y + 0.15}]
+}
+
+# Series chain of rppd pieces with both ends on one side. Returns the
+# centres of the two end heads.
+proc bias_chain {name width length pieces pitch ends x y} {
+    set halfpad [expr {$width / 2.0 - 0.07}]
+    set top    [list [expr {$y + $length + 0.485}] [expr {$y + $length + 0.855}]]
+    set bottom [list [expr {$y + 0.005}] [expr {$y + 0.375}]]
+    for {set piece 0} {$piece < $pieces} {incr piece} {
+        set px [expr {$x + $piece * $pitch}]
+        box [format %.3fum $px] [format %.3fum $y] [format %.3fum $px] [format %.3fum $y]
+        magic::gencell sg13g2::rppd ${name}_[expr {$piece + 1}] \
+            w $width l $length bar 0 guard 0
+        lappend centres [expr {$px + $width / 2.0}]
+    }
+    for {set piece 0} {$piece < $pieces - 1} {incr piece} {
+        set far [expr {($piece % 2 == 0) == ($ends eq "top")}]
+        lassign [expr {$far ? $bottom : $top}] y1 y2
+        bias_rect metal2 [expr {[lindex $centres $piece] - $halfpad}] $y1 \
+            [expr {[lindex $centres [expr {$piece + 1}]] + $halfpad}] $y2
+    }
+    lassign [expr {$ends eq "top" ? $top : $bottom}] y1 y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    return [list [lindex $centres 0] $yc [lindex $centres end] $yc]
+}
+
+# ============================================================================
+# Cell
+# ============================================================================
+
+proc grulna_bias {} {
+    foreach name [info globals bias_*] {
+        if {$name eq "bias_pins"} continue
+        upvar #0 $name [string range $name 5 end]
+    }
+    set ::bias_pins {}
+
+    load grulna_bias -silent
+    edit
+
+    # ------------------------------------------------------------------------
+    # PTAT array
+    # ------------------------------------------------------------------------
+
+    set rows    [llength $npn_map]
+    set columns [llength [lindex $npn_map 0]]
+    set pitchx  [expr {$npn_width + $npn_gapx}]
+    set pitchy  [expr {$npn_height + $npn_gapy}]
+    set left    [expr {$array_x + $npn_gapx}]
+    set bottom  $array_y
+    set top     [expr {$bottom + $rows * $pitchy}]
+    set offsets {VSS 0.7 PA 1.6 PC 2.5 SB 3.4}
+    set netof   {A PA B PC S SB D VSS}
+    set counter {A 0 B 0 S 0 D 0}
+    set names   {A QA B QB S QS D QD}
+
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set type [lindex $npn_map $row $column]
+            if {$type eq "-"} continue
+            set x0 [expr {$left + $column * $pitchx}]
+            set y0 [expr {$bottom + $row * $pitchy}]
+            set cx [expr {$x0 + $npn_originx}]
+            set cy [expr {$y0 + $npn_originy}]
+            dict incr counter $type
+            box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
+            getcell $npn_cell
+            identify [dict get $names $type][dict get $counter $type]
+
+            # collector to base, left clear of the emitter
+            set net   [dict get $netof $type]
+            set right [expr {$x0 + $npn_width + [dict get $offsets $net]}]
+            bias_rect metal1 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$cx + 1.1}] [expr {$cy + 1.25}]
+            bias_via [expr {$cx + 0.85}] [expr {$cy - 2.35}]
+            bias_rect metal2 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$right + 0.25}] [expr {$cy - 2.1}]
+            bias_via $right [expr {$cy - 2.35}]
+
+            # emitter strap to the gap on the left
+            set vss [expr {$x0 - $npn_gapx + [dict get $offsets VSS]}]
+            bias_rect metal2 [expr {$vss - 0.25}] [expr {$cy - 0.3}] [expr {$cx - 0.5}] [expr {$cy + 0.3}]
+            bias_via $vss $cy
+        }
+    }
+
+    # gap lines and buses below the array
+    set buses {VSS 1.2 PA 2.4 PC 3.6 SB 4.8}
+    set first [expr {$left - $npn_gapx}]
+    set last  [expr {$left + $columns * $pitchx}]
+    for {set gap 0} {$gap <= $columns} {incr gap} {
+        set gx [expr {$left - $npn_gapx + $gap * $pitchx}]
+        foreach {net offset} $offsets {
+            set x  [expr {$gx + $offset}]
+            set yb [expr {$bottom - [dict get $buses $net]}]
+            bias_rect metal1 [expr {$x - 0.25}] [expr {$yb - 0.25}] [expr {$x + 0.25}] [expr {$top - 0.5}]
+            bias_via $x $yb
+        }
+    }
+    foreach {net offset} $buses {
+        set yb [expr {$bottom - $offset}]
+        bias_rect metal2 [expr {$first}] [expr {$yb - 0.3}] [expr {$last}] [expr {$yb + 0.3}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Sense banks
+    # ------------------------------------------------------------------------
+
+    foreach bank {1 2} {
+        set length [set bank${bank}_length]
+        set x0     [set bank${bank}_x]
+        set head   [expr {$length / 2.0}]
+        set height [expr {$length + 1.22}]
+        set cy     [expr {$bank_y + $height / 2.0}]
+        set extra  [set bank${bank}_extra]
+        set units  [expr {2 * $bank_units + 2 * $extra}]
+        set xend   [expr {$x0 + $units * $bank_pitch}]
+
+        # Rs and Rref units alternate along the row. Rs2 has two more units
+        # than Rref2, one at each end, so the row stays symmetric.
+        set spare $bank_units
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set cx [expr {$x0 + $unit * $bank_pitch + 1.7}]
+            box [format %.3fum [expr {$cx - 1.7}]] [format %.3fum $bank_y] \
+                [format %.3fum [expr {$cx - 1.7}]] [format %.3fum $bank_y]
+            set offset [expr {$unit - $extra}]
+            set index [expr {$offset / 2 + 1}]
+            if {$offset < 0 || $offset >= 2 * $bank_units} {
+                set index [incr spare]
+            }
+            if {$offset < 0 || $offset >= 2 * $bank_units || $offset % 2 == 0} {
+                magic::gencell sg13g2::rppd RS${bank}_$index \
+                    w $bank_width l $length bar 0 guard 0 vias 1
+                bias_rect metal2 [expr {$cx - 1.63}] [expr {$cy - $head - 1.1}] \
+                    [expr {$cx + 1.23}] [expr {$cy - $head - 0.1}]
+            } else {
+                set vias [expr {$index == 1 ? 1 : 0}]
+                magic::gencell sg13g2::rppd RR${bank}_$index \
+                    w $bank_width l $length bar 0 guard 0 vias $vias
+            }
+        }
+
+        # Rref chain, links alternate below and above the row
+        for {set index 1} {$index < $bank_units} {incr index} {
+            set xa [expr {$x0 + (2 * $index - 1 + $extra) * $bank_pitch + 1.7}]
+            set xb [expr {$xa + 2 * $bank_pitch}]
+            if {$index % 2 == 1} {
+                set yh [expr {$cy - $head - 0.385}]
+                set yl [expr {$yh - 0.9}]
+                bias_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xa + 0.25}] [expr {$yh + 0.29}]
+                bias_rect metal1 [expr {$xb - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yh + 0.29}]
+                bias_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yl + 0.5}]
+            } else {
+                set yh [expr {$cy + $head + 0.385}]
+                set yl [expr {$yh + 0.4}]
+                bias_rect metal1 [expr {$xa - 0.25}] [expr {$yh - 0.29}] [expr {$xa + 0.25}] [expr {$yl + 0.5}]
+                bias_rect metal1 [expr {$xb - 0.25}] [expr {$yh - 0.29}] [expr {$xb + 0.25}] [expr {$yl + 0.5}]
+                bias_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yl + 0.5}]
+            }
+        }
+
+        # VDD comb over the top heads, VCC comb under the bottom heads
+        set ytop [expr {$cy + $head + 0.055}]
+        set ybot [expr {$cy - $head - 0.055}]
+        bias_rect metal2 $x0 $ytop $xend [expr {$ytop + $comb_width}]
+        bias_rect via2   $x0 [expr {$ytop + 0.6}] $xend [expr {$ytop + $comb_width}]
+        bias_rect metal2 $x0 [expr {$ybot - $comb_width}] $xend [expr {$ybot - 1.0}]
+        bias_rect via2   $x0 [expr {$ybot - $comb_width}] $xend [expr {$ybot - 1.6}]
+
+        # heavy VCC line to the port, Kelvin tap beside it
+        set xmid [expr {($x0 + $xend) / 2.0}]
+        bias_pad VCC$bank [expr {$xmid - 4.0}] 0 [expr {$xmid + 4.0}] [expr {$ybot - 1.6}]
+        set xs [expr {$x0 - 1.0}]
+        bias_rect metal2 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] $x0 [expr {$ybot - 1.2}]
+        bias_via $xs [expr {$ybot - 1.45}]
+        bias_rect metal1 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] [expr {$xs + 0.25}] [expr {$ytop + $comb_width + 4.0}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Array taps into the first channel
+    # ------------------------------------------------------------------------
+
+    set ytap [expr {$top - 0.9}]
+    foreach {net offset} $offsets {
+        set x [expr {$left - $npn_gapx + $offset}]
+        bias_via $x $ytap 0.3
+        bias_pin 0 $net $x $ytap
+    }
+
+    # ------------------------------------------------------------------------
+    # Bank feeds and Kelvin taps
+    # ------------------------------------------------------------------------
+
+    foreach bank {1 2} {
+        set length [set bank${bank}_length]
+        set x0     [set bank${bank}_x]
+        set head   [expr {$length / 2.0}]
+        set cy     [expr {$bank_y + ($length + 1.22) / 2.0}]
+        set ytop   [expr {$cy + $head + 0.055}]
+        set ycomb  [expr {$ytop + $comb_width}]
+        set extra  [set bank${bank}_extra]
+        set xend   [expr {$x0 + (2 * $bank_units + 2 * $extra) * $bank_pitch}]
+
+        # VDD star point at the middle of the comb
+        set xmid [expr {($x0 + $xend) / 2.0}]
+        bias_pin 0 VDD $xmid [expr {$ycomb - 1.0}] 2.0
+
+        # REF node at the top head of the last Rref unit
+        set xref [expr {$x0 + (2 * $bank_units - 1 + $extra) * $bank_pitch + 1.7}]
+        bias_rect metal1 [expr {$xref - 0.25}] [expr {$ytop - 0.2}] [expr {$xref + 0.25}] [expr {$ycomb + 1.2}]
+        bias_via $xref [expr {$ycomb + 0.9}]
+        bias_pin 0 REF$bank $xref [expr {$ycomb + 0.9}]
+
+        # Kelvin line on to the gate resistor
+        set xs [expr {$x0 - 1.0}]
+        set ykelvin [expr {$resistor_y - 1.2}]
+        bias_rect metal1 [expr {$xs - 0.25}] [expr {$ycomb + 3.5}] [expr {$xs + 0.25}] [expr {$ykelvin + 0.25}]
+        bias_via $xs $ykelvin
+        set xrg [expr {[lindex $resistors [expr {[lsearch -exact $resistors RG$bank] + 6}]] + 0.25}]
+        bias_rect metal2 [expr {$xs - 0.25}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$ykelvin + 0.25}]
+        bias_rect metal2 [expr {$xrg - 0.2}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$resistor_y + 0.3}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Resistors below the first channel
+    # ------------------------------------------------------------------------
+
+    foreach {name width length pieces pitch ends x first last} $resistors {
+        lassign [bias_chain $name $width $length $pieces $pitch $ends $x $resistor_y] x1 y1 x2 y2
+        if {$ends eq "top"} {
+            bias_pin 0 $first $x1 $y1
+            bias_pin 0 $last $x2 $y2
+        } else {
+            # gate end climbs beside its chain
+            bias_rect metal2 [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] [expr {$x2 + 1.2}] [expr {$y2 + 0.2}]
+            bias_pin 0 $last [expr {$x2 + 1.0}] $y2
+        }
+    }
+
+    # bottom ports of the stage bias lines
+    foreach {net x} {VB1 128.0 VB2 470.0} {
+        bias_rect via2 [expr {$x - 0.9}] 0.3 [expr {$x + 0.9}] [expr {$pad_size - 0.3}]
+        bias_rect metal2 [expr {$x - 1.25}] 0 [expr {$x + 1.25}] $pad_size
+        bias_pad $net [expr {$x - 1.25}] 0 [expr {$x + 1.25}] $pad_size
+        bias_pin 0 $net $x 1.0
+    }
+
+    # ------------------------------------------------------------------------
+    # Channel plan
+    # ------------------------------------------------------------------------
+
+    # nets per channel: 0 below the rows, 1 to 4 under each row, 5 under the caps
+    set channels [dict create]
+    foreach pin $::bias_pins {dict lappend channels 0 [lindex $pin 1]}
+    for {set row 1} {$row <= 4} {incr row} {
+        foreach {name type fingers width length gate outer inner} [set row$row] {
+            dict lappend channels $row $gate $outer $inner
+        }
+        dict lappend channels $row [expr {$row == 4 ? "VDD" : "VSS"}]
+    }
+    foreach {name top bottom} $caps {dict lappend channels 5 $top $bottom}
+    dict lappend channels 5 VSS
+
+    # risers: nets on more than one channel, and the top ports
+    set seen [dict create]
+    dict for {channel nets} $channels {
+        foreach net [lsort -unique $nets] {dict lappend seen $net $channel}
+    }
+    set risers [dict create]
+    foreach {net x padwidth} $top_ports {
+        dict set risers $net [list $x [expr {$net in {VSS VDD} ? $supply_riser : 0.5}]]
+    }
+    set rx $riser_x
+    foreach net [lsort [dict keys $seen]] {
+        if {[dict exists $risers $net] || [llength [dict get $seen $net]] < 2} continue
+        dict set risers $net [list [expr {$rx + 0.25}] 0.5]
+        set rx [expr {$rx + $track_pitch}]
+    }
+    set row_x [expr {$rx + 3.0}]
+
+    # track heights, supplies first
+    set tracks [dict create]
+    set channel_y [dict create]
+    set y $channel0_y
+    for {set channel 0} {$channel <= 5} {incr channel} {
+        set nets [lsort -unique [dict get $channels $channel]]
+        set ordered [concat [lsearch -all -inline $nets VSS] [lsearch -all -inline $nets VDD] \
+            [lsearch -all -inline -not -regexp $nets {^(VSS|VDD)$}]]
+        set y [expr {$y + 1.0}]
+        foreach net $ordered {
+            set width [expr {$net in {VSS VDD} ? $supply_width : $track_width}]
+            if {$channel == 0 && $net eq "VDD"} {set width $feed_width}
+            set y [expr {$y + $width / 2.0}]
+            dict set tracks $channel $net [list $y $width]
+            set y [expr {$y + $width / 2.0 + $track_pitch - $track_width}]
+        }
+        set y [expr {$y + 1.0}]
+        dict set channel_y $channel $y
+
+        # the row above this channel
+        if {$channel >= 1 && $channel <= 4} {
+            set y [expr {$y + 0.5}]
+            set x [expr {$row_x + 1.5}]
+            set tallest 0
+            foreach {name type fingers width length gate outer inner} [set row$channel] {
+                bias_mos $channel $name $type $fingers $width $length $gate $outer $inner $x $y
+                set x [expr {$x + [bias_mos_width $type $fingers $length] + $device_gap}]
+                set tallest [expr {max($tallest, $width)}]
+            }
+            set xend [expr {$x - $device_gap + 0.5}]
+            set ytap [expr {$y + $tallest + 1.05}]
+            set xtie [expr {$row_x - 0.5}]
+            if {$channel == 4} {
+                # n-well and its tap to VDD
+                bias_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.15}] $xend [expr {$ytap + 0.85}]
+                bias_rect ntap   $row_x $ytap $xend [expr {$ytap + 1.0}]
+                bias_rect ntapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.35}] [expr {$xend - 0.3}] [expr {$ytap + 0.65}]
+                bias_rect nwell  [expr {$row_x - 0.5}] [expr {$y - 0.3}] [expr {$xend + 0.5}] [expr {$ytap + 1.5}]
+                set tie VDD
+                set y [expr {$ytap + 2.0}]
+            } else {
+                bias_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.1}] $xend [expr {$ytap + 0.7}]
+                bias_rect ptap   $row_x $ytap $xend [expr {$ytap + 0.8}]
+                bias_rect ptapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.25}] [expr {$xend - 0.3}] [expr {$ytap + 0.55}]
+                set tie VSS
+                set y [expr {$ytap + 1.3}]
+            }
+            bias_via $xtie [expr {$ytap + 0.4}] 0.3
+            bias_pin $channel $tie $xtie [expr {$ytap + 0.4}]
+        }
+    }
+
+    # ------------------------------------------------------------------------
+    # Loop filter capacitors
+    # ------------------------------------------------------------------------
+
+    # Both plates leave through the bottom side of the guard ring on their
+    # own stacks, so Metal4 and above stay on the capacitor only.
+    set cy [expr {$y + 45.5}]
+    set index 0
+    foreach {name top bottom} $caps {
+        set cx [expr {$cap_x + 40.63 + $index * 83.5}]
+        box [format %.3fum [expr {$cx - 35.6}]] [format %.3fum [expr {$cy - 35.6}]] \
+            [format %.3fum [expr {$cx - 35.6}]] [format %.3fum [expr {$cy - 35.6}]]
+        magic::gencell sg13g2::cap_rfcmim $name w $cap_side l $cap_side
+
+        bias_rect metal5 [expr {$cx - 1.5}] [expr {$cy - 44.8}] [expr {$cx + 1.5}] [expr {$cy - 40.6}]
+        bias_stack [expr {$cx - 1.0}] [expr {$cy - 44.5}] [expr {$cx + 1.0}] [expr {$cy - 42.0}] 2 5
+        bias_pin 5 $bottom $cx [expr {$cy - 43.0}]
+
+        bias_rect metal6 [expr {$cx - 22.0}] [expr {$cy - 45.0}] [expr {$cx - 18.0}] [expr {$cy - 34.0}]
+        bias_stack [expr {$cx - 21.2}] [expr {$cy - 44.5}] [expr {$cx - 18.8}] [expr {$cy - 42.0}] 2 6
+        bias_pin 5 $top [expr {$cx - 20.0}] [expr {$cy - 43.0}]
+
+        bias_via [expr {$cx + 20.0}] [expr {$cy - 39.6}]
+        bias_pin 5 VSS [expr {$cx + 20.0}] [expr {$cy - 39.6}]
+        incr index
+    }
+    set height [expr {$cy + 41.63}]
+
+    # ------------------------------------------------------------------------
+    # Tracks, pins and risers
+    # ------------------------------------------------------------------------
+
+    set extent [dict create]
+    foreach pin $::bias_pins {
+        lassign $pin channel net x ypin width
+        lassign [dict get $tracks $channel $net] yt tw
+        set half [expr {$width / 2.0}]
+        bias_rect metal2 [expr {$x - $half}] [expr {min($ypin, $yt - $tw / 2.0)}] \
+            [expr {$x + $half}] [expr {max($ypin, $yt + $tw / 2.0)}]
+        bias_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
+            [expr {$x + $half - 0.05}] [expr {$yt + $tw / 2.0 - 0.05}]
+        dict lappend extent "$channel $net" [expr {$x - $half}] [expr {$x + $half}]
+    }
+    foreach {net channel} $edge_ports {
+        set x [expr {$cell_width - 1.25}]
+        dict lappend extent "$channel $net" $x [expr {$cell_width - 0.3}]
+        set yt [lindex [dict get $tracks $channel $net] 0]
+        bias_via $x $yt 0.3
+        bias_rect metal2 [expr {$x - 0.6}] [expr {$yt - 0.3}] [expr {$x + 0.6}] [expr {$yt + 0.3}]
+        bias_rect via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        bias_pad $net [expr {$cell_width - $pad_size}] [expr {$yt - 1.25}] $cell_width [expr {$yt + 1.25}]
+    }
+    dict for {net riser} $risers {
+        lassign $riser x width
+        set half [expr {$width / 2.0}]
+        set low  1e9
+        set high -1e9
+        dict for {channel nets} $tracks {
+            if {![dict exists $nets $net]} continue
+            lassign [dict get $nets $net] yt tw
+            dict lappend extent "$channel $net" [expr {$x - $half}] [expr {$x + $half}]
+            bias_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
+                [expr {$x + $half - 0.05}] [expr {$yt + $tw / 2.0 - 0.05}]
+            set low  [expr {min($low, $yt - $tw / 2.0)}]
+            set high [expr {max($high, $yt + $tw / 2.0)}]
+        }
+        set port [lsearch -exact $top_ports $net]
+        if {$port >= 0} {
+            set padwidth [lindex $top_ports [expr {$port + 2}]]
+            set high $height
+            bias_rect via2 [expr {$x - $half + 0.1}] [expr {$height - 2.7}] \
+                [expr {$x + $half - 0.1}] [expr {$height - 0.3}]
+            bias_pad $net [expr {$x - $padwidth / 2.0}] [expr {$height - 3.0}] \
+                [expr {$x + $padwidth / 2.0}] $height
+        }
+        bias_rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    }
+    dict for {key span} $extent {
+        lassign $key channel net
+        lassign [dict get $tracks $channel $net] yt tw
+        set span [lsort -real $span]
+        bias_rect metal1 [lindex $span 0] [expr {$yt - $tw / 2.0}] [lindex $span end] [expr {$yt + $tw / 2.0}]
+    }
+
+
+    select top cell
+    save grulna_bias
+}
