@@ -11,10 +11,12 @@ grulna design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through it by hand calculation from the kit's model cards. A second review of the plan
 and the specification added cases R1 and R2. Case R3 was found in simulation of the first cut
-and changes the sizing rule of Q1, so it is listed here too. The figures of DR1 to DR10 are the
-reviewers' hand calculations, and those of R3 come from scratch simulations of the first-cut
-schematics with ideal bias sources, whose decks are not kept. The table below gives each failing case, its
-severity, the fix now in the design, and the test or run that covers it.
+and changes the sizing rule of Q1. A review of the first cut, with short scratch simulations on
+copies of its schematics, accepted R3 and added cases R4 to R8. The figures of DR1 to DR10 are
+the reviewers' hand calculations, and those of R3 to R8 are marked as simulated or hand
+calculated. Figures of the design as it stands come from the sign-off run recorded in
+doc/runs/signoff_table.md. The table below gives each failing case, its severity, the fix now
+in the design, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +104,11 @@ severity, the fix now in the design, and the test or run that covers it.
        the stages would pass every check, and the interstage, supply and ground wiring would be
        missing from the extracted figures.
      - serious
-     - Not built yet. The core is to be placed and routed as one cell holding both stages, the
-       bias and the DAC, with the inductor nodes as ports, checked in its own analog
-       configuration, and its extracted netlist is to replace the schematics in the main one.
-     - not yet covered (listed as pending with the drawn core)
+     - The core is one drawn cell, grulna_core, holding both stages, the bias, the DAC and the
+       VDD decoupling, with the inductor nodes as ports. It has its own analog configuration,
+       and its extracted netlist replaces the schematics in the main one.
+     - signoff/grulna_core.toml (DRC, LVS, gain_4p5 on the extracted core at five corners, and
+       the planted fault that swaps VB1 and VB2, which LVS must refuse)
    * - R2
      - Rs1 and Rs2 sat in the stages and Rref1 and Rref2 in the bias cell, so no Rs/Rref pair
        could be drawn as one interleaved row. A 1 % ratio error moves Q1's current by 1 %,
@@ -113,15 +116,62 @@ severity, the fix now in the design, and the test or run that covers it.
      - serious
      - Rs1 and Rs2 are in grulna_bias, between its VDD port and its VCC1 and VCC2 ports, built
        from the same unit as their reference. The bypass capacitors stay in the stages.
-     - schematic structure; the interleaved row is not yet covered (listed with the drawn core)
+     - schematic structure, the drawn interleaved rows (22 units for Rs2 and Rref2, 20 for
+       Rs1 and Rref1), LVS of the core
    * - R3
      - Q1 sized for Ropt = 50 ohm at the minimum-noise density (nine Nx = 10 instances, Cbc about
        167 fF) gave 15.3 dB at 4.5 GHz at tt and 13.5 dB at ss_hot. The Miller share of Cbc uses
        up the input capacitance that the fixed 2.8 nH Lb allows.
-     - blocking
+     - blocking (accepted)
      - Q1 is five instances at 1.59 mA/um2, on the flat part of the Fmin curve (0.29 dB against
-       0.29 dB at the optimum density) with Ropt near 105 ohm. A base-emitter MIM restores the
-       input resonance. The whole chain's noise figure went down. This change has had no
-       separate review yet.
+       0.29 dB at the optimum density), bare-device Ropt near 105 ohm. The input capacitance
+       budget at 4.24 GHz is 484 fF for Lb, Le and Cin. By the kit's card (hand calculation)
+       five instances take Cbe of about 167 fF and Cbc of about 93 fF, Cex takes 96 fF, the
+       drawn emitter plate over the base comb 28 fF and the B1 wiring 41 fF (extracted), about
+       425 fF in all, which leaves about 60 fF for the Miller share of Cbc. With Cex and Le the
+       optimum source impedance of Q1 is 75 + j85 ohm and Fmin 0.34 dB (simulated).
      - make q1-device (doc/runs/q1_device_tt.txt), rows gain_4p5, nf_max and s11_max at every
        corner
+   * - R4
+     - Slow transistors with fast passives (ss_fastrc, trim code 4) gave 15.36 dB at 4.5 GHz
+       (simulated), because the gain rests on absolute rppd values.
+     - blocking
+     - The corner is locked as ss_fastrc. Q2 was raised to three Nx = 6 instances at 3.0 mA
+       (Rs2 of twelve units against ten in Rref2), which gives the gain a share that rests on
+       the trimmed current ratio rather than on rppd. The gain at ss_fastrc is 16.6 dB on the
+       extracted core, short of the 17.0 dB schematic target.
+     - every row at ss_fastrc in signoff run
+   * - R5
+     - Each 50 pH between Q1's emitters and E1 costs about 0.4 dB, the MIMs in the signal path
+       had no plate parasitics, and a bundle of plausible parasitics took ss_hot to 16.31 dB
+       and an NF of 3.84 dB (simulated).
+     - serious
+     - Cin, Cex, Cc, Cf, Cout and the bypass capacitors are cap_rfcmim. The drawn emitter plate
+       is 16 um long and 120 um wide (about 2 pH, hand estimate), and Le is sized net of it and
+       of the 50 pH ground pin. The design was retuned with the wiring loads of the drawn stages
+       and then on the extracted core.
+     - every RF row on the extracted core at every corner
+   * - R6
+     - Every 0.3 ohm in series with Rs1 moves Q1's current by 1 % and the trim can't see it.
+     - serious
+     - Each Rs/Rref pair is one interleaved row from one VDD star point, and VCC1 and VCC2 are
+       sensed at the bank terminals by their own lines through RG1 and RG2 to the follower
+       gates. The combs are stacked Metal2 and Metal3, about 0.2 ohm from bank to port (hand
+       estimate), which the Kelvin line keeps out of the sense.
+     - make crossings (rs1_wiring: 0.3 ohm gives -0.99 % on the schematic), row ic_trimmed on
+       the extracted core
+   * - R7
+     - The sense followers' 240 um2 gates sat directly on VCC1 and VCC2, and about 0.4 dB of
+       gain rested on their quasi-static gate capacitance (simulated).
+     - serious
+     - RG1 and RG2 (rppd, about 20 kohm) feed the follower gates, so each VCC node's RF load is
+       its MIM bypass. The loop bench breaks each servo at that gate.
+     - rows gain_4p5, gain_ripple and loop_margin at every corner
+   * - R8
+     - With 1 nH and 0.5 ohm in series with VDD the ripple at ss_hot was 3.16 dB, and 2 nH gave
+       4.1 dB at ff_cold (simulated). The benches' ideal VDD hid the return path of both loads.
+     - serious
+     - The core carries two 7.4 pF cap_rfcmim decoupling capacitors damped by about 8 ohm, and
+       every RF bench feeds VDD through 1 nH and 0.5 ohm.
+     - rows gain_ripple, s11_max, s22_max, stability_k and stability_b1, make crossings (VDD pin
+       at 0 and 2 nH at ss_hot and ff_cold)

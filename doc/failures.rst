@@ -9,10 +9,11 @@ grulna design failures
 ------------
 
 Each note gives the failure as it was seen in simulation, its cause and the fix that was made.
-The figures in these notes come from scratch simulations of the schematics made while the
-cells were designed, some with ideal bias sources standing in for grulna_bias. Those decks are
-not kept. The figures of the design as it stands come from the sign-off run recorded in
-doc/runs/signoff_table.md.
+The figures in these notes come from scratch simulations made while the cells were designed,
+some with ideal bias sources standing in for grulna_bias, and, from note 1.9 on, from scratch
+runs of the schematics with the wiring loads of the drawn stages or of the extracted core with
+changed inductors. Those decks are not kept. The figures of the design as it stands come from
+the sign-off run recorded in doc/runs/signoff_table.md.
 
 1.1 Le sized from fT gave too little input resistance
    Le chosen from wT Le = 50 ohm gave a real input part near 19 ohm instead of about 65. The
@@ -60,6 +61,28 @@ doc/runs/signoff_table.md.
    Cf grown to 6.7 pF during RF tuning loads Q2's base inside the servo loop, and servo 2's
    phase margin at ff_cold fell to 44.6 degrees. Cf was set back to 1.35 pF, which costs 0.02 dB
    of ripple, and the margin is 62 degrees.
+
+1.9 The rfcmim capacitors cost noise figure
+   With Cin and Cex as cap_rfcmim the noise figure at ss_hot rose from 3.63 to 3.89 dB. The
+   substrate network under each bottom plate is a lossy shunt at IN1 and E1. Cex was cut from
+   12.1 to 8 um a side (0.1 pF), which alone took 0.6 dB off at ss_hot, and its share of the
+   input resonance went to a larger Cin.
+
+1.10 The drawn stages' wiring took the gain below the row
+   The extracted stages carry 74 fF on B1, 79 fF on C1 and 71 fF on B2, against the 10 to
+   15 fF estimated before drawing. With those loads the gain at ss_fastrc fell to 14.6 dB and
+   the noise figure rose to 4.2 dB. Q2 went to three Nx = 6 instances at 3.0 mA, which raised
+   the gain by about 1.1 dB at every corner for 0.6 mW, and the passives were retuned with the
+   drawn loads.
+
+1.11 Ripple of 3.4 dB on the extracted core
+   The first extracted core gave 3.39 dB of ripple at ss_hot with L1 = 1.55 nH, because the
+   6 GHz gain fell 3.4 dB below the peak near 4 GHz. L1 was cut to 1.4 nH, which moves the
+   stage-1 resonance up and brings the ripple to 2.87 dB.
+
+1.12 The third Q2 instance shorted C2 and VCC2 to VSS
+   The core script placed the C2 and VCC2 pins at fixed points, and the longer transistor row
+   put its VSS emitter plate under them. The core now derives both pins from the row.
 
 2. Bias and trim DAC
 -------------------
@@ -124,3 +147,43 @@ doc/runs/signoff_table.md.
 3.6 A start-up run failed with NaN at near-zero current
    The HBT self-heating model returns NaN when the banks carry almost no current early in the
    ramp. The start-up testbench sets abstol=1e-14 and vntol=1e-7.
+
+3.7 Operating points failed with the supply pin model
+   With 1 nH and 0.5 ohm in series with VDD, the sp and noise operating points failed at some
+   corners. The first Newton step from zero drove an HBT's thermal node to NaN, and every
+   homotopy after it failed too. Option changes (noopiter, a shunt on every node, a nodeset on
+   VDD) each mended some cases and broke others. The plain decks now take the operating point
+   from a 20 us transient with the supplies on (optran), which settles the gain to within
+   0.01 dB. The trim and loop benches, which need an exact point and can read the netlist,
+   hold every HBT's thermal node at zero rise for the first step with a nodeset.
+
+3.8 Trim searches failed at their fourth code
+   On the extracted core 9 of 180 trim runs failed when the code changed, because every op
+   starts again from zero. A retry by transient took ten minutes a sample and read up to 0.5 %
+   off the settled current. The thermal nodesets of note 3.7 fixed both.
+
+3.9 The tone testbench stopped on its last step
+   The run stopped 60 fs after a PWL breakpoint of the tone, and on the extracted core the step
+   collapsed there at two corners. The stop time now falls between two breakpoints.
+
+3.10 Loop probes by instance name found nothing in the extracted core
+   The extracted core is flat and its devices are renumbered. The probe now moves the elements
+   on the loop's net that a rule accepts (by model and terminal). A first rule that broke the
+   servos at VB1 left one of the two series RZ pieces on the load side, a path around the
+   break, so each servo is broken at its follower gate behind RG1 or RG2 instead.
+
+4. Layout
+---------
+
+4.1 The first Rref unit touched the VCC comb
+   RR1_1 and RR2_1 were drawn with contacts on both heads, so their lower ends met the VCC
+   comb, and LVS showed VCC1 and VCC2 with one resistor end too many. The VCC comb was moved
+   down and joined to the Rs units alone by short Metal2 links.
+
+4.2 Port labels were not written
+   A label given with the justification FREE is taken as a font name and nothing is placed.
+   Ports are labelled with a justification and made ports with port make.
+
+4.3 A stale cell replaced the one being drawn
+   Magic reloads a .mag file left in its working folder, with subcells that were never saved,
+   and the GDS write then failed. The core is built in a fresh folder under build/.

@@ -17,10 +17,13 @@ ROOT    = pathlib.Path(__file__).resolve().parent.parent
 OSDI_FILES = ("psp103.osdi", "r3_cmc.osdi", "psp103_nqs.osdi", "mosvar.osdi")
 
 # Return codes of ngSpice_Command are always 0, so failures are found in
-# the text that ngspice writes to stderr.
+# the text that ngspice writes to stderr. A singular matrix met during gmin
+# stepping is only a warning when the stepping completes; a failed analysis
+# still prints an error, and op() checks for its new plot.
 ERROR_PATTERN = re.compile(
     r"error|no such|not available|abort|singular|too small|no convergence|"
     r"iteration limit|cannot|can't|not found|fatal", re.IGNORECASE)
+RECOVERED = re.compile(r"^Warning: singular matrix:", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -105,7 +108,8 @@ class Session:
         if self.exited is not None:
             raise NgspiceError(f"ngspice exited with status {self.exited} during {what}")
         errors = [line[7:] for line in self.lines[start:]
-                  if line.startswith("stderr") and ERROR_PATTERN.search(line)]
+                  if line.startswith("stderr") and ERROR_PATTERN.search(line)
+                  and not RECOVERED.search(line[7:])]
         if errors:
             raise NgspiceError(f"{what}: " + " | ".join(errors[:5]))
 

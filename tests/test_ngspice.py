@@ -78,6 +78,24 @@ FLAT = "\n".join([
 ])
 
 
+def lines_checked(lines):
+    session = object.__new__(ngspice.Session)
+    session.lines, session.exited = lines, None
+    session._check(0, "op")
+
+
+def test_recovered_singular_matrix_passes():
+    lines_checked(["stderr Note: Starting dynamic gmin stepping",
+                   "stderr Warning: singular matrix:  check node x1.n3",
+                   "stderr Note: Dynamic gmin stepping completed"])
+
+
+def test_failed_operating_point_raises():
+    with pytest.raises(ngspice.NgspiceError, match="could not be simulated"):
+        lines_checked(["stderr Warning: singular matrix:  check node x1.n3",
+                       "stderr Error: The operating point could not be simulated successfully."])
+
+
 def test_q1_found_by_nets_in_the_schematic():
     assert ngspice.q1_transistors([HIERARCHY]) == ["xdut.xcore.xs1.xq1", "xdut.xcore.xs1.xq12"]
 
