@@ -156,8 +156,8 @@ in the design, and the test or run that covers it.
      - serious
      - Each Rs/Rref pair is one interleaved row from one VDD star point, and VCC1 and VCC2 are
        sensed at the bank terminals by their own lines through RG1 and RG2 to the follower
-       gates. The combs are stacked Metal2 and Metal3, about 0.2 ohm from bank to port (hand
-       estimate), which the Kelvin line keeps out of the sense.
+       gates. The combs are Metal2 and Metal3 doubled on TopMetal1, and the Kelvin line keeps
+       their drop out of the sense.
      - make crossings (rs1_wiring: 0.3 ohm gives -0.99 % on the schematic), row ic_trimmed on
        the extracted core
    * - R7

@@ -142,33 +142,9 @@ set bias_riser_x       26.00
 # Drawing helpers
 # ============================================================================
 
-proc bias_rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
 proc bias_via {x y {size 0.5}} {
     set half [expr {$size / 2.0}]
-    bias_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc bias_pad {name x1 y1 x2 y2} {
-    bias_rect metal3 $x1 $y1 $x2 $y2
-    label $name c metal3
-    port make
-}
-
-# Via stack between two metal levels over one box. TopMetal1 needs more
-# enclosure around TopVia1, so it is grown further.
-proc bias_stack {x1 y1 x2 y2 low high} {
-    for {set level $low} {$level <= $high} {incr level} {
-        set grow [expr {$level == 6 ? 0.5 : 0.3}]
-        bias_rect metal$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        bias_rect via$level $x1 $y1 $x2 $y2
-    }
+    draw_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Record a vertical Metal2 pin that ends on its net's track in a channel
@@ -199,8 +175,8 @@ proc bias_mos {channel name type fingers width length gate outer inner x y} {
 
     # gate tap left of the first strip
     set gx [expr {$first - 1.0}]
-    bias_rect metal1 [expr {$gx - 0.2}] [expr {$y + 0.07}] $first [expr {$y + 0.23}]
-    bias_rect metal1 [expr {$gx - 0.25}] [expr {$y - 0.1}] [expr {$gx + 0.25}] [expr {$y + 0.4}]
+    draw_rect metal1 [expr {$gx - 0.2}] [expr {$y + 0.07}] $first [expr {$y + 0.23}]
+    draw_rect metal1 [expr {$gx - 0.25}] [expr {$y - 0.1}] [expr {$gx + 0.25}] [expr {$y + 0.4}]
     bias_via $gx [expr {$y + 0.15}] 0.3
     bias_pin $channel $gate $gx [expr {$y + 0.15}]
 }
@@ -221,7 +197,7 @@ proc bias_chain {name width length pieces pitch ends x y} {
     for {set piece 0} {$piece < $pieces - 1} {incr piece} {
         set far [expr {($piece % 2 == 0) == ($ends eq "top")}]
         lassign [expr {$far ? $bottom : $top}] y1 y2
-        bias_rect metal2 [expr {[lindex $centres $piece] - $halfpad}] $y1 \
+        draw_rect metal2 [expr {[lindex $centres $piece] - $halfpad}] $y1 \
             [expr {[lindex $centres [expr {$piece + 1}]] + $halfpad}] $y2
     }
     lassign [expr {$ends eq "top" ? $top : $bottom}] y1 y2
@@ -275,14 +251,14 @@ proc grulna_bias {} {
             # collector to base, left clear of the emitter
             set net   [dict get $netof $type]
             set right [expr {$x0 + $npn_width + [dict get $offsets $net]}]
-            bias_rect metal1 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$cx + 1.1}] [expr {$cy + 1.25}]
+            draw_rect metal1 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$cx + 1.1}] [expr {$cy + 1.25}]
             bias_via [expr {$cx + 0.85}] [expr {$cy - 2.35}]
-            bias_rect metal2 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$right + 0.25}] [expr {$cy - 2.1}]
+            draw_rect metal2 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$right + 0.25}] [expr {$cy - 2.1}]
             bias_via $right [expr {$cy - 2.35}]
 
             # emitter strap to the gap on the left
             set vss [expr {$x0 - $npn_gapx + [dict get $offsets VSS]}]
-            bias_rect metal2 [expr {$vss - 0.25}] [expr {$cy - 0.3}] [expr {$cx - 0.5}] [expr {$cy + 0.3}]
+            draw_rect metal2 [expr {$vss - 0.25}] [expr {$cy - 0.3}] [expr {$cx - 0.5}] [expr {$cy + 0.3}]
             bias_via $vss $cy
         }
     }
@@ -296,13 +272,13 @@ proc grulna_bias {} {
         foreach {net offset} $offsets {
             set x  [expr {$gx + $offset}]
             set yb [expr {$bottom - [dict get $buses $net]}]
-            bias_rect metal1 [expr {$x - 0.25}] [expr {$yb - 0.25}] [expr {$x + 0.25}] [expr {$top - 0.5}]
+            draw_rect metal1 [expr {$x - 0.25}] [expr {$yb - 0.25}] [expr {$x + 0.25}] [expr {$top - 0.5}]
             bias_via $x $yb
         }
     }
     foreach {net offset} $buses {
         set yb [expr {$bottom - $offset}]
-        bias_rect metal2 [expr {$first}] [expr {$yb - 0.3}] [expr {$last}] [expr {$yb + 0.3}]
+        draw_rect metal2 [expr {$first}] [expr {$yb - 0.3}] [expr {$last}] [expr {$yb + 0.3}]
     }
 
     # ------------------------------------------------------------------------
@@ -334,7 +310,7 @@ proc grulna_bias {} {
             if {$offset < 0 || $offset >= 2 * $bank_units || $offset % 2 == 0} {
                 magic::gencell sg13g2::rppd RS${bank}_$index \
                     w $bank_width l $length bar 0 guard 0 vias 1
-                bias_rect metal2 [expr {$cx - 1.63}] [expr {$cy - $head - 1.1}] \
+                draw_rect metal2 [expr {$cx - 1.63}] [expr {$cy - $head - 1.1}] \
                     [expr {$cx + 1.23}] [expr {$cy - $head - 0.1}]
             } else {
                 set vias [expr {$index == 1 ? 1 : 0}]
@@ -350,33 +326,39 @@ proc grulna_bias {} {
             if {$index % 2 == 1} {
                 set yh [expr {$cy - $head - 0.385}]
                 set yl [expr {$yh - 0.9}]
-                bias_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xa + 0.25}] [expr {$yh + 0.29}]
-                bias_rect metal1 [expr {$xb - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yh + 0.29}]
-                bias_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yl + 0.5}]
+                draw_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xa + 0.25}] [expr {$yh + 0.29}]
+                draw_rect metal1 [expr {$xb - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yh + 0.29}]
+                draw_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yl + 0.5}]
             } else {
                 set yh [expr {$cy + $head + 0.385}]
                 set yl [expr {$yh + 0.4}]
-                bias_rect metal1 [expr {$xa - 0.25}] [expr {$yh - 0.29}] [expr {$xa + 0.25}] [expr {$yl + 0.5}]
-                bias_rect metal1 [expr {$xb - 0.25}] [expr {$yh - 0.29}] [expr {$xb + 0.25}] [expr {$yl + 0.5}]
-                bias_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yl + 0.5}]
+                draw_rect metal1 [expr {$xa - 0.25}] [expr {$yh - 0.29}] [expr {$xa + 0.25}] [expr {$yl + 0.5}]
+                draw_rect metal1 [expr {$xb - 0.25}] [expr {$yh - 0.29}] [expr {$xb + 0.25}] [expr {$yl + 0.5}]
+                draw_rect metal1 [expr {$xa - 0.25}] $yl [expr {$xb + 0.25}] [expr {$yl + 0.5}]
             }
         }
 
         # VDD comb over the top heads, VCC comb under the bottom heads
         set ytop [expr {$cy + $head + 0.055}]
         set ybot [expr {$cy - $head - 0.055}]
-        bias_rect metal2 $x0 $ytop $xend [expr {$ytop + $comb_width}]
-        bias_rect via2   $x0 [expr {$ytop + 0.6}] $xend [expr {$ytop + $comb_width}]
-        bias_rect metal2 $x0 [expr {$ybot - $comb_width}] $xend [expr {$ybot - 1.0}]
-        bias_rect via2   $x0 [expr {$ybot - $comb_width}] $xend [expr {$ybot - 1.6}]
+        draw_rect metal2 $x0 $ytop $xend [expr {$ytop + $comb_width}]
+        draw_rect via2   $x0 [expr {$ytop + 0.6}] $xend [expr {$ytop + $comb_width}]
+        draw_rect metal2 $x0 [expr {$ybot - $comb_width}] $xend [expr {$ybot - 1.0}]
+        draw_rect via2   $x0 [expr {$ybot - $comb_width}] $xend [expr {$ybot - 1.6}]
+
+        # both combs doubled on TopMetal1
+        draw_stack [expr {$x0 + 0.5}] [expr {$ytop + 1.2}] [expr {$xend - 0.5}] \
+            [expr {$ytop + $comb_width - 0.6}] 3 6
+        draw_stack [expr {$x0 + 0.5}] [expr {$ybot - $comb_width + 0.6}] [expr {$xend - 0.5}] \
+            [expr {$ybot - 2.2}] 3 6
 
         # heavy VCC line to the port, Kelvin tap beside it
         set xmid [expr {($x0 + $xend) / 2.0}]
-        bias_pad VCC$bank [expr {$xmid - 4.0}] 0 [expr {$xmid + 4.0}] [expr {$ybot - 1.6}]
+        draw_pin VCC$bank metal3 [expr {$xmid - 4.0}] 0 [expr {$xmid + 4.0}] [expr {$ybot - 1.6}]
         set xs [expr {$x0 - 1.0}]
-        bias_rect metal2 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] $x0 [expr {$ybot - 1.2}]
+        draw_rect metal2 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] $x0 [expr {$ybot - 1.2}]
         bias_via $xs [expr {$ybot - 1.45}]
-        bias_rect metal1 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] [expr {$xs + 0.25}] [expr {$ytop + $comb_width + 4.0}]
+        draw_rect metal1 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] [expr {$xs + 0.25}] [expr {$ytop + $comb_width + 4.0}]
     }
 
     # ------------------------------------------------------------------------
@@ -410,18 +392,18 @@ proc grulna_bias {} {
 
         # REF node at the top head of the last Rref unit
         set xref [expr {$x0 + (2 * $bank_units - 1 + $extra) * $bank_pitch + 1.7}]
-        bias_rect metal1 [expr {$xref - 0.25}] [expr {$ytop - 0.2}] [expr {$xref + 0.25}] [expr {$ycomb + 1.2}]
+        draw_rect metal1 [expr {$xref - 0.25}] [expr {$ytop - 0.2}] [expr {$xref + 0.25}] [expr {$ycomb + 1.2}]
         bias_via $xref [expr {$ycomb + 0.9}]
         bias_pin 0 REF$bank $xref [expr {$ycomb + 0.9}]
 
         # Kelvin line on to the gate resistor
         set xs [expr {$x0 - 1.0}]
         set ykelvin [expr {$resistor_y - 1.2}]
-        bias_rect metal1 [expr {$xs - 0.25}] [expr {$ycomb + 3.5}] [expr {$xs + 0.25}] [expr {$ykelvin + 0.25}]
+        draw_rect metal1 [expr {$xs - 0.25}] [expr {$ycomb + 3.5}] [expr {$xs + 0.25}] [expr {$ykelvin + 0.25}]
         bias_via $xs $ykelvin
         set xrg [expr {[lindex $resistors [expr {[lsearch -exact $resistors RG$bank] + 6}]] + 0.25}]
-        bias_rect metal2 [expr {$xs - 0.25}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$ykelvin + 0.25}]
-        bias_rect metal2 [expr {$xrg - 0.2}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$resistor_y + 0.3}]
+        draw_rect metal2 [expr {$xs - 0.25}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$ykelvin + 0.25}]
+        draw_rect metal2 [expr {$xrg - 0.2}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$resistor_y + 0.3}]
     }
 
     # ------------------------------------------------------------------------
@@ -435,16 +417,16 @@ proc grulna_bias {} {
             bias_pin 0 $last $x2 $y2
         } else {
             # gate end climbs beside its chain
-            bias_rect metal2 [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] [expr {$x2 + 1.2}] [expr {$y2 + 0.2}]
+            draw_rect metal2 [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] [expr {$x2 + 1.2}] [expr {$y2 + 0.2}]
             bias_pin 0 $last [expr {$x2 + 1.0}] $y2
         }
     }
 
     # bottom ports of the stage bias lines
     foreach {net x} {VB1 128.0 VB2 470.0} {
-        bias_rect via2 [expr {$x - 0.9}] 0.3 [expr {$x + 0.9}] [expr {$pad_size - 0.3}]
-        bias_rect metal2 [expr {$x - 1.25}] 0 [expr {$x + 1.25}] $pad_size
-        bias_pad $net [expr {$x - 1.25}] 0 [expr {$x + 1.25}] $pad_size
+        draw_rect via2 [expr {$x - 0.9}] 0.3 [expr {$x + 0.9}] [expr {$pad_size - 0.3}]
+        draw_rect metal2 [expr {$x - 1.25}] 0 [expr {$x + 1.25}] $pad_size
+        draw_pin $net metal3 [expr {$x - 1.25}] 0 [expr {$x + 1.25}] $pad_size
         bias_pin 0 $net $x 1.0
     }
 
@@ -515,16 +497,16 @@ proc grulna_bias {} {
             set xtie [expr {$row_x - 0.5}]
             if {$channel == 4} {
                 # n-well and its tap to VDD
-                bias_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.15}] $xend [expr {$ytap + 0.85}]
-                bias_rect ntap   $row_x $ytap $xend [expr {$ytap + 1.0}]
-                bias_rect ntapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.35}] [expr {$xend - 0.3}] [expr {$ytap + 0.65}]
-                bias_rect nwell  [expr {$row_x - 0.5}] [expr {$y - 0.3}] [expr {$xend + 0.5}] [expr {$ytap + 1.5}]
+                draw_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.15}] $xend [expr {$ytap + 0.85}]
+                draw_rect ntap   $row_x $ytap $xend [expr {$ytap + 1.0}]
+                draw_rect ntapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.35}] [expr {$xend - 0.3}] [expr {$ytap + 0.65}]
+                draw_rect nwell  [expr {$row_x - 0.5}] [expr {$y - 0.3}] [expr {$xend + 0.5}] [expr {$ytap + 1.5}]
                 set tie VDD
                 set y [expr {$ytap + 2.0}]
             } else {
-                bias_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.1}] $xend [expr {$ytap + 0.7}]
-                bias_rect ptap   $row_x $ytap $xend [expr {$ytap + 0.8}]
-                bias_rect ptapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.25}] [expr {$xend - 0.3}] [expr {$ytap + 0.55}]
+                draw_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.1}] $xend [expr {$ytap + 0.7}]
+                draw_rect ptap   $row_x $ytap $xend [expr {$ytap + 0.8}]
+                draw_rect ptapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.25}] [expr {$xend - 0.3}] [expr {$ytap + 0.55}]
                 set tie VSS
                 set y [expr {$ytap + 1.3}]
             }
@@ -547,12 +529,12 @@ proc grulna_bias {} {
             [format %.3fum [expr {$cx - 35.6}]] [format %.3fum [expr {$cy - 35.6}]]
         magic::gencell sg13g2::cap_rfcmim $name w $cap_side l $cap_side
 
-        bias_rect metal5 [expr {$cx - 1.5}] [expr {$cy - 44.8}] [expr {$cx + 1.5}] [expr {$cy - 40.6}]
-        bias_stack [expr {$cx - 1.0}] [expr {$cy - 44.5}] [expr {$cx + 1.0}] [expr {$cy - 42.0}] 2 5
+        draw_rect metal5 [expr {$cx - 1.5}] [expr {$cy - 44.8}] [expr {$cx + 1.5}] [expr {$cy - 40.6}]
+        draw_stack [expr {$cx - 1.0}] [expr {$cy - 44.5}] [expr {$cx + 1.0}] [expr {$cy - 42.0}] 2 5
         bias_pin 5 $bottom $cx [expr {$cy - 43.0}]
 
-        bias_rect metal6 [expr {$cx - 22.0}] [expr {$cy - 45.0}] [expr {$cx - 18.0}] [expr {$cy - 34.0}]
-        bias_stack [expr {$cx - 21.2}] [expr {$cy - 44.5}] [expr {$cx - 18.8}] [expr {$cy - 42.0}] 2 6
+        draw_rect metal6 [expr {$cx - 22.0}] [expr {$cy - 45.0}] [expr {$cx - 18.0}] [expr {$cy - 34.0}]
+        draw_stack [expr {$cx - 21.2}] [expr {$cy - 44.5}] [expr {$cx - 18.8}] [expr {$cy - 42.0}] 2 6
         bias_pin 5 $top [expr {$cx - 20.0}] [expr {$cy - 43.0}]
 
         bias_via [expr {$cx + 20.0}] [expr {$cy - 39.6}]
@@ -570,9 +552,9 @@ proc grulna_bias {} {
         lassign $pin channel net x ypin width
         lassign [dict get $tracks $channel $net] yt tw
         set half [expr {$width / 2.0}]
-        bias_rect metal2 [expr {$x - $half}] [expr {min($ypin, $yt - $tw / 2.0)}] \
+        draw_rect metal2 [expr {$x - $half}] [expr {min($ypin, $yt - $tw / 2.0)}] \
             [expr {$x + $half}] [expr {max($ypin, $yt + $tw / 2.0)}]
-        bias_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
+        draw_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
             [expr {$x + $half - 0.05}] [expr {$yt + $tw / 2.0 - 0.05}]
         dict lappend extent "$channel $net" [expr {$x - $half}] [expr {$x + $half}]
     }
@@ -581,9 +563,9 @@ proc grulna_bias {} {
         dict lappend extent "$channel $net" $x [expr {$cell_width - 0.3}]
         set yt [lindex [dict get $tracks $channel $net] 0]
         bias_via $x $yt 0.3
-        bias_rect metal2 [expr {$x - 0.6}] [expr {$yt - 0.3}] [expr {$x + 0.6}] [expr {$yt + 0.3}]
-        bias_rect via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-        bias_pad $net [expr {$cell_width - $pad_size}] [expr {$yt - 1.25}] $cell_width [expr {$yt + 1.25}]
+        draw_rect metal2 [expr {$x - 0.6}] [expr {$yt - 0.3}] [expr {$x + 0.6}] [expr {$yt + 0.3}]
+        draw_rect via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        draw_pin $net metal3 [expr {$cell_width - $pad_size}] [expr {$yt - 1.25}] $cell_width [expr {$yt + 1.25}]
     }
     dict for {net riser} $risers {
         lassign $riser x width
@@ -594,7 +576,7 @@ proc grulna_bias {} {
             if {![dict exists $nets $net]} continue
             lassign [dict get $nets $net] yt tw
             dict lappend extent "$channel $net" [expr {$x - $half}] [expr {$x + $half}]
-            bias_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
+            draw_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
                 [expr {$x + $half - 0.05}] [expr {$yt + $tw / 2.0 - 0.05}]
             set low  [expr {min($low, $yt - $tw / 2.0)}]
             set high [expr {max($high, $yt + $tw / 2.0)}]
@@ -603,18 +585,18 @@ proc grulna_bias {} {
         if {$port >= 0} {
             set padwidth [lindex $top_ports [expr {$port + 2}]]
             set high $height
-            bias_rect via2 [expr {$x - $half + 0.1}] [expr {$height - 2.7}] \
+            draw_rect via2 [expr {$x - $half + 0.1}] [expr {$height - 2.7}] \
                 [expr {$x + $half - 0.1}] [expr {$height - 0.3}]
-            bias_pad $net [expr {$x - $padwidth / 2.0}] [expr {$height - 3.0}] \
+            draw_pin $net metal3 [expr {$x - $padwidth / 2.0}] [expr {$height - 3.0}] \
                 [expr {$x + $padwidth / 2.0}] $height
         }
-        bias_rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        draw_rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
     }
     dict for {key span} $extent {
         lassign $key channel net
         lassign [dict get $tracks $channel $net] yt tw
         set span [lsort -real $span]
-        bias_rect metal1 [lindex $span 0] [expr {$yt - $tw / 2.0}] [lindex $span end] [expr {$yt + $tw / 2.0}]
+        draw_rect metal1 [lindex $span 0] [expr {$yt - $tw / 2.0}] [lindex $span end] [expr {$yt + $tw / 2.0}]
     }
 
 

@@ -24,10 +24,6 @@ proc grulna_decap {} {
         decap_res_pieces decap_port_w decap_vss_h decap_cap_x decap_res_y \
         decap_res_gap decap_ring decap_margin
 
-    set rect {{x1 y1 x2 y2 args} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        foreach layer $args {paint $layer}
-    }}
 
     load grulna_decap
     edit
@@ -67,39 +63,38 @@ proc grulna_decap {} {
     set head_y1 [expr {$decap_res_y + $decap_res_l + 1.045}]
     set via_y1  [expr {$head_y1 + 0.6}]
     set via_y2  [expr {$via_y1 + 0.8}]
-    apply $rect $head_x1 $head_y1 $head_x2 $via_y2 m2
-    apply $rect $head_x1 $head_y1 $head_x2 [expr {$cap_y - $decap_ring}] m3 m4 m5
+    draw_rect m2 $head_x1 $head_y1 $head_x2 $via_y2
+    draw_rect m3 $head_x1 $head_y1 $head_x2 [expr {$cap_y - $decap_ring}]
+    draw_rect m4 $head_x1 $head_y1 $head_x2 [expr {$cap_y - $decap_ring}]
+    draw_rect m5 $head_x1 $head_y1 $head_x2 [expr {$cap_y - $decap_ring}]
     set third [expr {($head_x2 - $head_x1) / 3.0}]
     foreach index {0 1 2} via {via2 via3 via4} {
         set x1 [expr {$head_x1 + $index * $third + 0.3}]
-        apply $rect $x1 $via_y1 [expr {$x1 + $third - 0.6}] $via_y2 $via
+        draw_rect $via $x1 $via_y1 [expr {$x1 + $third - 0.6}] $via_y2
     }
 
     # ------------------------------------------------------------ VSS
     set spine_x1 1.0
     set spine_x2 3.0
-    apply $rect 0 0 $decap_port_w $decap_vss_h m3
-    apply $rect 0.5 0.5 [expr {$decap_port_w - 0.5}] [expr {$decap_vss_h - 0.5}] m1 m2
-    apply $rect 0.7 0.7 [expr {$decap_port_w - 0.7}] 3.7 via1
-    apply $rect 0.7 4.3 [expr {$decap_port_w - 0.7}] [expr {$decap_vss_h - 0.7}] via2
-    apply $rect $spine_x1 0.5 $spine_x2 [expr {$top_y - 1.0}] m1
+    draw_rect m3 0 0 $decap_port_w $decap_vss_h
+    draw_rect m1 0.5 0.5 [expr {$decap_port_w - 0.5}] [expr {$decap_vss_h - 0.5}]
+    draw_rect m2 0.5 0.5 [expr {$decap_port_w - 0.5}] [expr {$decap_vss_h - 0.5}]
+    draw_rect via1 0.7 0.7 [expr {$decap_port_w - 0.7}] 3.7
+    draw_rect via2 0.7 4.3 [expr {$decap_port_w - 0.7}] [expr {$decap_vss_h - 0.7}]
+    draw_rect m1 $spine_x1 0.5 $spine_x2 [expr {$top_y - 1.0}]
 
     # lower head and guard ring of the resistor
     set low_y1 [expr {$decap_res_y + 0.565}]
-    apply $rect [expr {$decap_port_w - 0.5}] $low_y1 $head_x2 \
-        [expr {$low_y1 + 0.37}] m2
-    apply $rect $spine_x2 [expr {$decap_res_y + 1.3}] [expr {$res_x + 0.05}] \
-        [expr {$decap_res_y + 1.8}] m1
+    draw_rect m2 [expr {$decap_port_w - 0.5}] $low_y1 $head_x2 [expr {$low_y1 + 0.37}]
+    draw_rect m1 $spine_x2 [expr {$decap_res_y + 1.3}] [expr {$res_x + 0.05}] [expr {$decap_res_y + 1.8}]
 
     # capacitor guard rings
     # Abutting rings leave a 0.14 um Metal1 notch, which is filled.
     for {set index 1} {$index <= $decap_cap_count} {incr index} {
         set y [expr {$cap_y + ($index - 1) * $cap_pitch}]
-        apply $rect $spine_x2 [expr {$y + $plate_h / 2.0 - 2.0}] [expr {$decap_cap_x - 4.0}] \
-            [expr {$y + $plate_h / 2.0 + 2.0}] m1
+        draw_rect m1 $spine_x2 [expr {$y + $plate_h / 2.0 - 2.0}] [expr {$decap_cap_x - 4.0}] [expr {$y + $plate_h / 2.0 + 2.0}]
         if {$index > 1} {
-            apply $rect [expr {$decap_cap_x - 4.93}] [expr {$y - 6.93}] \
-                [expr {$decap_cap_x + $plate_w + 4.93}] [expr {$y - 3.07}] m1
+            draw_rect m1 [expr {$decap_cap_x - 4.93}] [expr {$y - 6.93}] [expr {$decap_cap_x + $plate_w + 4.93}] [expr {$y - 3.07}]
         }
     }
 
@@ -110,13 +105,16 @@ proc grulna_decap {} {
     set vdd_y2 [expr {$top_y - 1.0}]
     set plate_y1 [expr {$cap_y - $decap_ring}]
     set plate_y2 [expr {$cap_y + ($decap_cap_count - 1) * $cap_pitch + $plate_h + $decap_ring}]
-    apply $rect 0 $vdd_y1 $decap_port_w $vdd_y2 m3 m4 m5 m6
+    draw_rect m3 0 $vdd_y1 $decap_port_w $vdd_y2
+    draw_rect m4 0 $vdd_y1 $decap_port_w $vdd_y2
+    draw_rect m5 0 $vdd_y1 $decap_port_w $vdd_y2
+    draw_rect m6 0 $vdd_y1 $decap_port_w $vdd_y2
     set third [expr {($vdd_y2 - $vdd_y1) / 3.0}]
     foreach index {0 1 2} via {via3 via4 via5} {
         set y1 [expr {$vdd_y1 + $index * $third + 0.6}]
-        apply $rect 0.6 $y1 [expr {$decap_port_w - 0.6}] [expr {$y1 + $third - 1.2}] $via
+        draw_rect $via 0.6 $y1 [expr {$decap_port_w - 0.6}] [expr {$y1 + $third - 1.2}]
     }
-    apply $rect 0 $plate_y1 [expr {$decap_cap_x + 2.0}] $plate_y2 m6
+    draw_rect m6 0 $plate_y1 [expr {$decap_cap_x + 2.0}] $plate_y2
 
     # ------------------------------------------------------------ ports
     box 0um 0um ${decap_port_w}um ${decap_vss_h}um

@@ -24,29 +24,63 @@ set core_right     586.73
 set core_top       592.0
 
 # ---------------------------------------------------------------- helpers
+# Shared by the block files. Coordinates are in um.
 
-proc core_rect {layer x0 y0 x1 y1} {
+proc draw_rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
 
-# Via stack from metal level low to high over one box, with each metal
-# grown enough to enclose its cuts.
-proc core_stack {x0 y0 x1 y1 low high} {
+# Via stack from metal level low to high over one box. TopMetal1 needs
+# 0.32 um around TopVia1 and 1.64 um of width, so it is grown more.
+proc draw_stack {x0 y0 x1 y1 low high} {
     for {set level $low} {$level <= $high} {incr level} {
         set grow [expr {$level == 6 ? 0.5 : 0.3}]
-        core_rect m$level [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
+        draw_rect m$level [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
             [expr {$x1 + $grow}] [expr {$y1 + $grow}]
     }
     for {set level $low} {$level < $high} {incr level} {
-        core_rect via$level $x0 $y0 $x1 $y1
+        draw_rect via$level $x0 $y0 $x1 $y1
     }
 }
 
-proc core_pin {name layer x0 y0 x1 y1} {
-    core_rect $layer $x0 $y0 $x1 $y1
+proc draw_label {name layer x0 y0 x1 y1} {
+    draw_rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
+}
+
+proc draw_pin {name layer x0 y0 x1 y1} {
+    draw_label $name $layer $x0 $y0 $x1 $y1
     port make
+}
+
+# Capacitors and resistors are placed by their centre.
+proc place_capacitor {device name side centre args} {
+    lassign $centre x y
+    set half [expr {($side + 1.2) / 2.0}]
+    box [expr {$x - $half}]um [expr {$y - $half}]um \
+        [expr {$x - $half}]um [expr {$y - $half}]um
+    magic::gencell sg13g2::$device $name w $side l $side {*}$args
+}
+
+proc place_resistor {name width length x y} {
+    box [expr {$x - ($width + 1.12) / 2.0}]um \
+        [expr {$y - ($length + 1.98) / 2.0}]um \
+        [expr {$x - ($width + 1.12) / 2.0}]um \
+        [expr {$y - ($length + 1.98) / 2.0}]um
+    magic::gencell sg13g2::rppd $name w $width l $length bar 0
+}
+
+# Head pad (Metal2) of an rppd placed at x y: returns x0 y0 x1 y1.
+proc resistor_head {width length x y side} {
+    set inner [expr {$length / 2.0 + 0.055}]
+    set outer [expr {$length / 2.0 + 0.425}]
+    if {$side eq "top"} {
+        return [list [expr {$x - $width / 2.0 + 0.07}] [expr {$y + $inner}] \
+                     [expr {$x + $width / 2.0 - 0.07}] [expr {$y + $outer}]]
+    }
+    return [list [expr {$x - $width / 2.0 + 0.07}] [expr {$y - $outer}] \
+                 [expr {$x + $width / 2.0 - 0.07}] [expr {$y - $inner}]]
 }
 
 # ---------------------------------------------------------------- blocks
@@ -78,104 +112,104 @@ foreach cell {grulna_stage1 grulna_stage2 grulna_bias grulna_trimdac grulna_deca
 # ---------------------------------------------------------------- interstage
 # C1 runs straight from the first stage's collector strap to Cc.
 
-core_rect m3 218.0   23.5 242.0   27.0
+draw_rect m3 218.0   23.5 242.0   27.0
 
 # ---------------------------------------------------------------- stage to bias channel
 # Metal3 rises from each port, Metal4 runs across on its own track.
 
 # VB1
-core_rect m3  80.0  142.0  84.0  152.0
-core_stack    80.5  150.3  83.5  151.7  3 4
-core_rect m4  80.0  150.0 129.5  152.0
-core_rect m3 126.75 150.0 129.25 197.5
-core_stack   126.9  150.3 129.1  151.7  3 4
+draw_rect m3  80.0  142.0  84.0  152.0
+draw_stack    80.5  150.3  83.5  151.7  3 4
+draw_rect m4  80.0  150.0 129.5  152.0
+draw_rect m3 126.75 150.0 129.25 197.5
+draw_stack   126.9  150.3 129.1  151.7  3 4
 
 # VCC1, 6 um wide for the 5 mA of the first stage
-core_rect m3 215.0  142.0 220.0  162.0
-core_stack   215.3  156.3 219.7  161.7  3 4
-core_rect m4  68.0  156.0 220.0  162.0
-core_rect m3  68.0  156.0  76.0  206.0
-core_stack    68.3  156.3  75.7  161.7  3 4
+draw_rect m3 215.0  142.0 220.0  162.0
+draw_stack   215.3  156.3 219.7  161.7  3 4
+draw_rect m4  68.0  156.0 220.0  162.0
+draw_rect m3  68.0  156.0  76.0  206.0
+draw_stack    68.3  156.3  75.7  161.7  3 4
 
 # VSS from both stages to the trunk on the left and the decoupling
-core_rect m3 150.0  139.0 156.0  172.0
-core_stack   150.3  166.3 155.7  171.7  3 4
-core_rect m3 330.0  159.0 336.0  172.0
-core_stack   330.3  166.3 335.7  171.7  3 4
-core_rect m4 $core_left 166.0 504.0  172.0
-core_rect m3 500.0  166.0 504.0  203.0
-core_stack   500.3  166.3 503.7  171.7  3 4
+draw_rect m3 150.0  139.0 156.0  172.0
+draw_stack   150.3  166.3 155.7  171.7  3 4
+draw_rect m3 330.0  159.0 336.0  172.0
+draw_stack   330.3  166.3 335.7  171.7  3 4
+draw_rect m4 $core_left 166.0 504.0  172.0
+draw_rect m3 500.0  166.0 504.0  203.0
+draw_stack   500.3  166.3 503.7  171.7  3 4
 
 # VB2
-core_rect m3 284.0  162.0 288.0  178.0
-core_stack   284.3  176.2 287.7  177.8  3 4
-core_rect m4 284.0  176.0 471.25 178.0
-core_rect m3 468.75 176.0 471.25 197.5
-core_stack   468.9  176.2 471.1  177.8  3 4
+draw_rect m3 284.0  162.0 288.0  178.0
+draw_stack   284.3  176.2 287.7  177.8  3 4
+draw_rect m4 284.0  176.0 471.25 178.0
+draw_rect m3 468.75 176.0 471.25 197.5
+draw_stack   468.9  176.2 471.1  177.8  3 4
 
 # VCC2
-core_rect m3 $vcc2_x 162.0 [expr {$vcc2_x + 5.0}] 188.0
-core_stack   [expr {$vcc2_x + 0.3}] 182.3 [expr {$vcc2_x + 4.7}] 187.7  3 4
-core_rect m4 348.0  182.0 [expr {$vcc2_x + 5.0}] 188.0
-core_rect m3 348.0  182.0 356.0  206.0
-core_stack   348.3  182.3 355.7  187.7  3 4
+draw_rect m3 $vcc2_x 162.0 [expr {$vcc2_x + 5.0}] 188.0
+draw_stack   [expr {$vcc2_x + 0.3}] 182.3 [expr {$vcc2_x + 4.7}] 187.7  3 4
+draw_rect m4 348.0  182.0 [expr {$vcc2_x + 5.0}] 188.0
+draw_rect m3 348.0  182.0 356.0  206.0
+draw_stack   348.3  182.3 355.7  187.7  3 4
 
 # ---------------------------------------------------------------- bias to DAC
 
 # IM
-core_rect m3 477.5  354.0 486.0  356.2
-core_stack   484.3  354.3 485.7  355.9  3 4
-core_rect m4 484.0  354.0 486.0  400.7
-core_rect m3 484.0  398.7 501.5  400.7
-core_stack   484.3  399.0 485.7  400.4  3 4
+draw_rect m3 477.5  354.0 486.0  356.2
+draw_stack   484.3  354.3 485.7  355.9  3 4
+draw_rect m4 484.0  354.0 486.0  400.7
+draw_rect m3 484.0  398.7 501.5  400.7
+draw_stack   484.3  399.0 485.7  400.4  3 4
 
 # VBP
-core_rect m3 477.5  427.7 492.0  429.9
-core_stack   490.3  428.0 491.7  429.6  3 4
-core_rect m4 490.0  406.5 492.0  429.9
-core_rect m3 490.0  406.5 501.5  408.5
-core_stack   490.3  406.8 491.7  408.2  3 4
+draw_rect m3 477.5  427.7 492.0  429.9
+draw_stack   490.3  428.0 491.7  429.6  3 4
+draw_rect m4 490.0  406.5 492.0  429.9
+draw_rect m3 490.0  406.5 501.5  408.5
+draw_stack   490.3  406.8 491.7  408.2  3 4
 
 # ---------------------------------------------------------------- supplies
 # VSS runs on Metal4 along the top edge and down the left side, VDD on
 # Metal5 just below it, so the Metal3 signal pins cross both.
 
-core_rect m4 $core_left 582.0 $core_right $core_top
-core_rect m4 $core_left 166.0 [expr {$core_left + 10.0}] $core_top
-core_rect m5 $core_left 566.0 $core_right 576.0
+draw_rect m4 $core_left 582.0 $core_right $core_top
+draw_rect m4 $core_left 166.0 [expr {$core_left + 10.0}] $core_top
+draw_rect m5 $core_left 566.0 $core_right 576.0
 
 # bias VSS, VDD and ITEST
-core_rect m3   0.0  542.7  10.0 $core_top
-core_stack     0.3  582.3   9.7  591.7  3 4
-core_rect m3  11.0  542.7  21.0  576.0
-core_stack    11.3  566.3  20.7  575.7  3 5
+draw_rect m3   0.0  542.7  10.0 $core_top
+draw_stack     0.3  582.3   9.7  591.7  3 4
+draw_rect m3  11.0  542.7  21.0  576.0
+draw_stack    11.3  566.3  20.7  575.7  3 5
 
 # decoupling and DAC VDD
-core_rect m3 500.0  361.0 504.0  383.0
-core_rect m3 545.0  380.0 556.0  383.0
-core_rect m3 550.0  380.0 556.0  576.0
-core_stack   550.3  566.3 555.7  575.7  3 5
+draw_rect m3 500.0  361.0 504.0  383.0
+draw_rect m3 545.0  380.0 556.0  383.0
+draw_rect m3 550.0  380.0 556.0  576.0
+draw_stack   550.3  566.3 555.7  575.7  3 5
 
 # DAC VSS
-core_rect m3 536.0  425.0 542.0 $core_top
-core_stack   536.3  582.3 541.7  591.7  3 4
+draw_rect m3 536.0  425.0 542.0 $core_top
+draw_stack   536.3  582.3 541.7  591.7  3 4
 
 # ---------------------------------------------------------------- pins
 # Every port is labelled on metal at the core's edge.
 
-core_pin IN1    m3 $core_left  64.5    4.0   69.5
-core_pin E1     m3 140.0       0.0   150.0    2.0
-core_pin C1     m3 208.0       0.0   213.0    3.0
-core_pin VCC1   m3 215.0       0.0   220.0    3.0
-core_pin C2     m3 $c2_x       0.0   [expr {$c2_x + 5.0}]   3.0
-core_pin VCC2   m3 $vcc2_x     0.0   [expr {$vcc2_x + 5.0}] 3.0
-core_pin RFOUT  m3 478.0      41.0  $core_right 46.0
-core_pin VSS    m4 $core_left 582.0 [expr {$core_left + 10.0}] $core_top
-core_pin VDD    m5  30.0     566.0    40.0  $core_top
-core_pin ITEST  m3  22.25    542.7    24.75 $core_top
+draw_pin IN1    m3 $core_left  64.5    4.0   69.5
+draw_pin E1     m3 140.0       0.0   150.0    2.0
+draw_pin C1     m3 208.0       0.0   213.0    3.0
+draw_pin VCC1   m3 215.0       0.0   220.0    3.0
+draw_pin C2     m3 $c2_x       0.0   [expr {$c2_x + 5.0}]   3.0
+draw_pin VCC2   m3 $vcc2_x     0.0   [expr {$vcc2_x + 5.0}] 3.0
+draw_pin RFOUT  m3 478.0      41.0  $core_right 46.0
+draw_pin VSS    m4 $core_left 582.0 [expr {$core_left + 10.0}] $core_top
+draw_pin VDD    m5  30.0     566.0    40.0  $core_top
+draw_pin ITEST  m3  22.25    542.7    24.75 $core_top
 set trim_x {TRIM0 513.015 TRIM1 517.215 TRIM2 521.415 TRIM3 525.615}
 foreach {name x} $trim_x {
-    core_pin $name m3 [expr {$x - 1.0}] 425.6 [expr {$x + 1.0}] $core_top
+    draw_pin $name m3 [expr {$x - 1.0}] 425.6 [expr {$x + 1.0}] $core_top
 }
 
 save grulna_core

@@ -46,57 +46,6 @@ proc grulna_stage1 {} {
     load grulna_stage1 -silent
     edit
 
-    # ------------------------------------------------------------ helpers
-    set rect {{layer x0 y0 x1 y1} {
-        box ${x0}um ${y0}um ${x1}um ${y1}um
-        paint $layer
-    }}
-    # Via stack between two metal levels (1 to 6) over one box. TopMetal1
-    # needs 0.32 um around TopVia1 and 1.64 um of width, so it is grown more.
-    set stack {{x0 y0 x1 y1 low high} {
-        for {set level $low} {$level <= $high} {incr level} {
-            set grow [expr {$level == 6 ? 0.5 : 0.3}]
-            box [expr {$x0 - $grow}]um [expr {$y0 - $grow}]um \
-                [expr {$x1 + $grow}]um [expr {$y1 + $grow}]um
-            paint m$level
-        }
-        box ${x0}um ${y0}um ${x1}um ${y1}um
-        for {set level $low} {$level < $high} {incr level} {
-            paint via$level
-        }
-    }}
-    set pin {{name layer x0 y0 x1 y1} {
-        box ${x0}um ${y0}um ${x1}um ${y1}um
-        paint $layer
-        label $name c $layer
-    }}
-    # Capacitors and resistors are placed by their centre.
-    set capacitor {{device name side centre args} {
-        lassign $centre x y
-        set half [expr {($side + 1.2) / 2.0}]
-        box [expr {$x - $half}]um [expr {$y - $half}]um \
-            [expr {$x - $half}]um [expr {$y - $half}]um
-        magic::gencell sg13g2::$device $name w $side l $side {*}$args
-    }}
-    set resistor {{name width length x y} {
-        box [expr {$x - ($width + 1.12) / 2.0}]um \
-            [expr {$y - ($length + 1.98) / 2.0}]um \
-            [expr {$x - ($width + 1.12) / 2.0}]um \
-            [expr {$y - ($length + 1.98) / 2.0}]um
-        magic::gencell sg13g2::rppd $name w $width l $length bar 0
-    }}
-    # Head pad (Metal2) of an rppd placed at x y: returns x0 y0 x1 y1.
-    set head {{width length x y side} {
-        set inner [expr {$length / 2.0 + 0.055}]
-        set outer [expr {$length / 2.0 + 0.425}]
-        if {$side eq "top"} {
-            return [list [expr {$x - $width / 2.0 + 0.07}] [expr {$y + $inner}] \
-                         [expr {$x + $width / 2.0 - 0.07}] [expr {$y + $outer}]]
-        }
-        return [list [expr {$x - $width / 2.0 + 0.07}] [expr {$y - $outer}] \
-                     [expr {$x + $width / 2.0 - 0.07}] [expr {$y - $inner}]]
-    }}
-
     # ------------------------------------------------------------ Q1 row
     # Five npn13G2 (Nx=10) in one row. Each cell's origin sits on its first
     # emitter; the emitter is a Metal2 strip from y -0.785 to 0.77, the base
@@ -125,11 +74,11 @@ proc grulna_stage1 {} {
     # edge, so the strap is as wide as the row and about 16 um long.
 
     foreach x $origins {
-        apply $rect via2 [expr {$x - 0.8}] [expr {$emitter_low + 0.085}] \
+        draw_rect via2 [expr {$x - 0.8}] [expr {$emitter_low + 0.085}] \
             [expr {$x + 17.45}] [expr {$emitter_high - 0.09}]
     }
-    apply $rect m3 [expr {$row_left - 1.0}] 0 $row_right $emitter_high
-    apply $pin E1 m3 [expr {$row_centre - 5.0}] 0 [expr {$row_centre + 5.0}] 2.0
+    draw_rect m3 [expr {$row_left - 1.0}] 0 $row_right $emitter_high
+    draw_label E1 m3 [expr {$row_centre - 5.0}] 0 [expr {$row_centre + 5.0}] 2.0
 
     # ------------------------------------------------------------ base comb
     # Metal1 comb under the E1 plate, fed at the centre device. B1 arrives
@@ -141,16 +90,16 @@ proc grulna_stage1 {} {
     set trunk_low  4.0
     set trunk_high 8.8
     foreach x $origins {
-        apply $rect m1 [expr {$x + 7.425}] $bus_low [expr {$x + 9.225}] $base_high
+        draw_rect m1 [expr {$x + 7.425}] $bus_low [expr {$x + 9.225}] $base_high
     }
-    apply $rect m1 [expr {[lindex $origins 0] + 7.425}] $bus_low \
+    draw_rect m1 [expr {[lindex $origins 0] + 7.425}] $bus_low \
         [expr {[lindex $origins end] + 9.225}] $bus_high
     box [expr {$row_centre - 3.0}]um 2.5um [expr {$row_centre + 3.0}]um \
         [expr {$bus_low + 0.5}]um
     erase m3
-    apply $stack [expr {$row_centre - 1.6}] [expr {$trunk_low + 0.4}] \
+    draw_stack [expr {$row_centre - 1.6}] [expr {$trunk_low + 0.4}] \
         [expr {$row_centre + 1.6}] [expr {$trunk_low + 3.6}] 1 6
-    apply $rect m1 [expr {$row_centre - 0.9}] [expr {$trunk_low + 0.4}] \
+    draw_rect m1 [expr {$row_centre - 0.9}] [expr {$trunk_low + 0.4}] \
         [expr {$row_centre + 0.9}] $bus_high
 
     # ------------------------------------------------------------ collector strap
@@ -158,36 +107,36 @@ proc grulna_stage1 {} {
     set strap_low  [expr {$collector_low + 0.05}]
     set strap_high [expr {$strap_low + 4.0}]
     foreach x $origins {
-        apply $rect via1 [expr {$x - 0.8}] [expr {$collector_low + 0.06}] \
+        draw_rect via1 [expr {$x - 0.8}] [expr {$collector_low + 0.06}] \
             [expr {$x + 17.45}] [expr {$collector_low + 0.38}]
     }
     set c1_left  [expr {$row_right + 2.0}]
     set c1_right [expr {$c1_left + 5.0}]
-    apply $rect m2 [expr {$row_left + 0.5}] $strap_low $c1_right $strap_high
-    apply $rect m2 $c1_left 0 $c1_right $strap_high
-    apply $rect m3 $c1_left 0 $c1_right [expr {$strap_high + 6.0}]
-    apply $rect via2 [expr {$c1_left + 0.3}] 0.3 [expr {$c1_right - 0.3}] \
+    draw_rect m2 [expr {$row_left + 0.5}] $strap_low $c1_right $strap_high
+    draw_rect m2 $c1_left 0 $c1_right $strap_high
+    draw_rect m3 $c1_left 0 $c1_right [expr {$strap_high + 6.0}]
+    draw_rect via2 [expr {$c1_left + 0.3}] 0.3 [expr {$c1_right - 0.3}] \
         [expr {$strap_high - 0.3}]
-    apply $pin C1 m3 $c1_left 0 $c1_right 3.0
-    apply $pin C1 m3 $c1_left [expr {$strap_high + 0.5}] $width \
+    draw_label C1 m3 $c1_left 0 $c1_right 3.0
+    draw_label C1 m3 $c1_left [expr {$strap_high + 0.5}] $width \
         [expr {$strap_high + 6.0}]
 
     # ------------------------------------------------------------ VCC1 rail
     set rail_left [expr {$width - 5.0}]
-    apply $rect m2 $rail_left 0 [expr {$width - 0.5}] $height
-    apply $rect via2 [expr {$rail_left + 0.3}] 0.3 [expr {$width - 0.8}] 2.7
-    apply $rect via2 [expr {$rail_left + 0.3}] [expr {$height - 2.7}] \
+    draw_rect m2 $rail_left 0 [expr {$width - 0.5}] $height
+    draw_rect via2 [expr {$rail_left + 0.3}] 0.3 [expr {$width - 0.8}] 2.7
+    draw_rect via2 [expr {$rail_left + 0.3}] [expr {$height - 2.7}] \
         [expr {$width - 0.8}] [expr {$height - 0.3}]
-    apply $pin VCC1 m3 $rail_left 0 $width 3.0
-    apply $pin VCC1 m3 $rail_left [expr {$height - 3.0}] $width $height
+    draw_label VCC1 m3 $rail_left 0 $width 3.0
+    draw_label VCC1 m3 $rail_left [expr {$height - 3.0}] $width $height
 
     # ------------------------------------------------------------ Cex
-    apply $capacitor cap_rfcmim Cex $cex_side $cex_centre tconnect 0 bconnect 0
+    place_capacitor cap_rfcmim Cex $cex_side $cex_centre tconnect 0 bconnect 0
     lassign $cex_centre x y
     set plate [expr {$cex_side / 2.0 + 0.6}]
-    apply $rect m5 [expr {$x - 3.0}] 0.3 [expr {$x + 3.0}] [expr {$y - $plate + 1.0}]
-    apply $stack [expr {$x - 2.5}] 0.8 [expr {$x + 2.5}] 2.6 3 5
-    apply $rect m3 [expr {$x - 3.0}] 0 $row_left 3.0
+    draw_rect m5 [expr {$x - 3.0}] 0.3 [expr {$x + 3.0}] [expr {$y - $plate + 1.0}]
+    draw_stack [expr {$x - 2.5}] 0.8 [expr {$x + 2.5}] 2.6 3 5
+    draw_rect m3 [expr {$x - 3.0}] 0 $row_left 3.0
 
     # ------------------------------------------------------------ B1 node
     # Cin and Cex top plates are joined on TopMetal1, and a TopMetal1 trunk
@@ -195,20 +144,20 @@ proc grulna_stage1 {} {
 
     set tap_x0 80.4
     set tap_x1 83.6
-    apply $stack $tap_x0 [expr {$trunk_low + 0.4}] $tap_x1 [expr {$trunk_low + 3.6}] 2 6
-    apply $rect m6 [expr {$x + $cex_side / 2.0 - 2.0}] [expr {$trunk_low - 0.1}] \
+    draw_stack $tap_x0 [expr {$trunk_low + 0.4}] $tap_x1 [expr {$trunk_low + 3.6}] 2 6
+    draw_rect m6 [expr {$x + $cex_side / 2.0 - 2.0}] [expr {$trunk_low - 0.1}] \
         [expr {$x + $cex_side / 2.0 + 4.0}] [expr {$y - 2.0}]
-    apply $rect m6 [expr {$x + $cex_side / 2.0 - 2.0}] [expr {$trunk_low - 0.1}] \
+    draw_rect m6 [expr {$x + $cex_side / 2.0 - 2.0}] [expr {$trunk_low - 0.1}] \
         [expr {$row_centre + 2.1}] $trunk_high
     lassign $cin_centre cx cy
-    apply $rect m6 [expr {$x - 4.0}] $y [expr {$x + 1.0}] $cy
+    draw_rect m6 [expr {$x - 4.0}] $y [expr {$x + 1.0}] $cy
 
     # ------------------------------------------------------------ Cin
-    apply $capacitor cap_rfcmim Cin $cin_side $cin_centre tconnect 0 bconnect 0
+    place_capacitor cap_rfcmim Cin $cin_side $cin_centre tconnect 0 bconnect 0
     set plate [expr {$cin_side / 2.0 + 0.6}]
-    apply $rect m5 0.3 [expr {$cy - 3.0}] [expr {$cx - $plate + 1.0}] [expr {$cy + 3.0}]
-    apply $stack 0.8 [expr {$cy - 2.0}] 3.4 [expr {$cy + 2.0}] 3 5
-    apply $pin IN m3 0 [expr {$cy - 2.5}] 4.0 [expr {$cy + 2.5}]
+    draw_rect m5 0.3 [expr {$cy - 3.0}] [expr {$cx - $plate + 1.0}] [expr {$cy + 3.0}]
+    draw_stack 0.8 [expr {$cy - 2.0}] 3.4 [expr {$cy + 2.0}] 3 5
+    draw_label IN m3 0 [expr {$cy - 2.5}] 4.0 [expr {$cy + 2.5}]
 
     # ------------------------------------------------------------ base feed
     # Rb1 and Rbf1 stand in one column above the B1 stack, with Cbf1 at
@@ -216,73 +165,73 @@ proc grulna_stage1 {} {
 
     set rb_y  [expr {$bias_y + ($rb_length + 1.98) / 2.0}]
     set rbf_y [expr {$bias_y + $rb_length + 1.98 + 3.0 + ($rbf_length + 1.98) / 2.0}]
-    apply $resistor Rb1 $rb_width $rb_length $bias_x $rb_y
-    apply $resistor Rbf1 $rbf_width $rbf_length $bias_x $rbf_y
+    place_resistor Rb1 $rb_width $rb_length $bias_x $rb_y
+    place_resistor Rbf1 $rbf_width $rbf_length $bias_x $rbf_y
 
-    lassign [apply $head $rb_width $rb_length $bias_x $rb_y bottom] x0 y0 x1 y1
-    apply $rect m2 [expr {$bias_x - 0.5}] [expr {$trunk_low + 0.4}] \
+    lassign [resistor_head $rb_width $rb_length $bias_x $rb_y bottom] x0 y0 x1 y1
+    draw_rect m2 [expr {$bias_x - 0.5}] [expr {$trunk_low + 0.4}] \
         [expr {$bias_x + 0.5}] $y1
 
-    lassign [apply $head $rb_width $rb_length $bias_x $rb_y top] x0 y0 x1 y1
+    lassign [resistor_head $rb_width $rb_length $bias_x $rb_y top] x0 y0 x1 y1
     set junction_low $y0
-    lassign [apply $head $rbf_width $rbf_length $bias_x $rbf_y bottom] x0 y0 x1 y1
-    apply $rect m2 [expr {$bias_x - 0.5}] $junction_low [expr {$bias_x + 0.5}] $y1
+    lassign [resistor_head $rbf_width $rbf_length $bias_x $rbf_y bottom] x0 y0 x1 y1
+    draw_rect m2 [expr {$bias_x - 0.5}] $junction_low [expr {$bias_x + 0.5}] $y1
 
     lassign $cbf_centre fx fy
     set junction_y [expr {($junction_low + $y1) / 2.0}]
-    apply $rect m2 [expr {$bias_x - 0.5}] [expr {$junction_y - 0.8}] \
+    draw_rect m2 [expr {$bias_x - 0.5}] [expr {$junction_y - 0.8}] \
         86.6 [expr {$junction_y + 0.8}]
-    apply $stack 85.0 [expr {$junction_y - 1.6}] 88.2 [expr {$junction_y + 1.6}] 2 6
-    apply $rect m6 84.5 [expr {$junction_y - 2.1}] $fx [expr {$junction_y + 2.1}]
-    apply $capacitor cap_cmim Cbf1 $cbf_side $cbf_centre tconnect 0 bconnect 0
+    draw_stack 85.0 [expr {$junction_y - 1.6}] 88.2 [expr {$junction_y + 1.6}] 2 6
+    draw_rect m6 84.5 [expr {$junction_y - 2.1}] $fx [expr {$junction_y + 2.1}]
+    place_capacitor cap_cmim Cbf1 $cbf_side $cbf_centre tconnect 0 bconnect 0
 
-    lassign [apply $head $rbf_width $rbf_length $bias_x $rbf_y top] x0 y0 x1 y1
-    apply $rect m2 [expr {$bias_x - 1.0}] $y0 [expr {$bias_x + 1.0}] $height
-    apply $rect via2 [expr {$bias_x - 0.7}] [expr {$height - 2.7}] \
+    lassign [resistor_head $rbf_width $rbf_length $bias_x $rbf_y top] x0 y0 x1 y1
+    draw_rect m2 [expr {$bias_x - 1.0}] $y0 [expr {$bias_x + 1.0}] $height
+    draw_rect via2 [expr {$bias_x - 0.7}] [expr {$height - 2.7}] \
         [expr {$bias_x + 0.7}] [expr {$height - 0.3}]
-    apply $pin VB1 m3 [expr {$bias_x - 2.0}] [expr {$height - 3.0}] \
+    draw_label VB1 m3 [expr {$bias_x - 2.0}] [expr {$height - 3.0}] \
         [expr {$bias_x + 2.0}] $height
 
     # ------------------------------------------------------------ VSS strip
     set vss_left  [expr {$bias_x + 8.0}]
     set vss_right [expr {$rail_left - 2.5}]
-    apply $pin VSS m3 $vss_left [expr {$height - 6.0}] $vss_right $height
+    draw_label VSS m3 $vss_left [expr {$height - 6.0}] $vss_right $height
 
     set plate [expr {$cbf_side / 2.0 + 0.6}]
-    apply $rect m5 [expr {$fx - 3.0}] [expr {$fy + $plate - 1.0}] \
+    draw_rect m5 [expr {$fx - 3.0}] [expr {$fy + $plate - 1.0}] \
         [expr {$fx + 3.0}] [expr {$fy + $plate + 4.0}]
-    apply $stack [expr {$fx - 2.5}] [expr {$fy + $plate + 0.5}] \
+    draw_stack [expr {$fx - 2.5}] [expr {$fy + $plate + 0.5}] \
         [expr {$fx + 2.5}] [expr {$fy + $plate + 3.5}] 3 5
-    apply $rect m3 [expr {$fx - 3.0}] [expr {$fy + $plate}] \
+    draw_rect m3 [expr {$fx - 3.0}] [expr {$fy + $plate}] \
         [expr {$fx + 3.0}] [expr {$height - 3.0}]
 
     # ------------------------------------------------------------ Rd1
     lassign $rd_centre x y
-    apply $resistor Rd1 $rd_width $rd_length $x $y
-    lassign [apply $head $rd_width $rd_length $x $y bottom] x0 y0 x1 y1
-    apply $rect m2 $x0 $strap_low $x1 $y1
-    lassign [apply $head $rd_width $rd_length $x $y top] x0 y0 x1 y1
+    place_resistor Rd1 $rd_width $rd_length $x $y
+    lassign [resistor_head $rd_width $rd_length $x $y bottom] x0 y0 x1 y1
+    draw_rect m2 $x0 $strap_low $x1 $y1
+    lassign [resistor_head $rd_width $rd_length $x $y top] x0 y0 x1 y1
     set top [expr {$y + $rd_length / 2.0 + 3.0}]
-    apply $rect m2 $x0 $y0 $x1 $top
-    apply $rect m2 $x0 [expr {$top - 2.0}] [expr {$width - 0.5}] $top
+    draw_rect m2 $x0 $y0 $x1 $top
+    draw_rect m2 $x0 [expr {$top - 2.0}] [expr {$width - 0.5}] $top
 
     # ------------------------------------------------------------ Cbyp1
-    apply $capacitor cap_rfcmim Cbyp1 $cbyp_side $cbyp_centre tconnect 0 bconnect 0
+    place_capacitor cap_rfcmim Cbyp1 $cbyp_side $cbyp_centre tconnect 0 bconnect 0
     lassign $cbyp_centre x y
     set plate [expr {$cbyp_side / 2.0 + 0.6}]
-    apply $rect m6 $x [expr {$y - 2.5}] [expr {$width - 0.5}] [expr {$y + 2.5}]
-    apply $stack [expr {$rail_left + 0.6}] [expr {$y - 1.6}] \
+    draw_rect m6 $x [expr {$y - 2.5}] [expr {$width - 0.5}] [expr {$y + 2.5}]
+    draw_stack [expr {$rail_left + 0.6}] [expr {$y - 1.6}] \
         [expr {$width - 1.1}] [expr {$y + 1.6}] 2 6
-    apply $rect m5 [expr {$x - 3.0}] [expr {$y + $plate - 1.0}] \
+    draw_rect m5 [expr {$x - 3.0}] [expr {$y + $plate - 1.0}] \
         [expr {$x + 3.0}] [expr {$height - 0.5}]
-    apply $stack [expr {$x - 2.5}] [expr {$height - 5.5}] \
+    draw_stack [expr {$x - 2.5}] [expr {$height - 5.5}] \
         [expr {$x + 2.5}] [expr {$height - 1.0}] 3 5
 
     # Substrate tie: the guard ring of Cbyp1 is the one ptap wired to VSS.
     set ring [expr {$y + $plate + 4.93}]
-    apply $rect m1 [expr {$x + 6.0}] [expr {$ring - 1.5}] \
+    draw_rect m1 [expr {$x + 6.0}] [expr {$ring - 1.5}] \
         [expr {$x + 12.0}] [expr {$height - 0.5}]
-    apply $stack [expr {$x + 6.5}] [expr {$height - 5.5}] \
+    draw_stack [expr {$x + 6.5}] [expr {$height - 5.5}] \
         [expr {$x + 11.5}] [expr {$height - 1.0}] 1 3
 
     select clear

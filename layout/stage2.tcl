@@ -53,57 +53,6 @@ proc grulna_stage2 {} {
     load grulna_stage2 -silent
     edit
 
-    # ------------------------------------------------------------ helpers
-    set rect {{layer x0 y0 x1 y1} {
-        box ${x0}um ${y0}um ${x1}um ${y1}um
-        paint $layer
-    }}
-    # Via stack between two metal levels (1 to 6) over one box. TopMetal1
-    # needs 0.32 um around TopVia1 and 1.64 um of width, so it is grown more.
-    set stack {{x0 y0 x1 y1 low high} {
-        for {set level $low} {$level <= $high} {incr level} {
-            set grow [expr {$level == 6 ? 0.5 : 0.3}]
-            box [expr {$x0 - $grow}]um [expr {$y0 - $grow}]um \
-                [expr {$x1 + $grow}]um [expr {$y1 + $grow}]um
-            paint m$level
-        }
-        box ${x0}um ${y0}um ${x1}um ${y1}um
-        for {set level $low} {$level < $high} {incr level} {
-            paint via$level
-        }
-    }}
-    set pin {{name layer x0 y0 x1 y1} {
-        box ${x0}um ${y0}um ${x1}um ${y1}um
-        paint $layer
-        label $name c $layer
-    }}
-    # Capacitors and resistors are placed by their centre.
-    set capacitor {{device name side centre args} {
-        lassign $centre x y
-        set half [expr {($side + 1.2) / 2.0}]
-        box [expr {$x - $half}]um [expr {$y - $half}]um \
-            [expr {$x - $half}]um [expr {$y - $half}]um
-        magic::gencell sg13g2::$device $name w $side l $side {*}$args
-    }}
-    set resistor {{name width length x y} {
-        box [expr {$x - ($width + 1.12) / 2.0}]um \
-            [expr {$y - ($length + 1.98) / 2.0}]um \
-            [expr {$x - ($width + 1.12) / 2.0}]um \
-            [expr {$y - ($length + 1.98) / 2.0}]um
-        magic::gencell sg13g2::rppd $name w $width l $length bar 0
-    }}
-    # Head pad (Metal2) of an rppd placed at x y: returns x0 y0 x1 y1.
-    set head {{width length x y side} {
-        set inner [expr {$length / 2.0 + 0.055}]
-        set outer [expr {$length / 2.0 + 0.425}]
-        if {$side eq "top"} {
-            return [list [expr {$x - $width / 2.0 + 0.07}] [expr {$y + $inner}] \
-                         [expr {$x + $width / 2.0 - 0.07}] [expr {$y + $outer}]]
-        }
-        return [list [expr {$x - $width / 2.0 + 0.07}] [expr {$y - $outer}] \
-                     [expr {$x + $width / 2.0 - 0.07}] [expr {$y - $inner}]]
-    }}
-
     # ------------------------------------------------------------ Q2 pair
     # Two npn13G2 (Nx=6) side by side, laid out as the stage 1 row: the
     # emitter is a Metal2 strip, the base a Metal1 line below it and the
@@ -132,13 +81,13 @@ proc grulna_stage2 {} {
     # bottom VSS strip. A riser joins it to the top strip.
 
     foreach x $origins {
-        apply $rect via2 [expr {$x - 0.8}] [expr {$emitter_low + 0.085}] \
+        draw_rect via2 [expr {$x - 0.8}] [expr {$emitter_low + 0.085}] \
             [expr {$x + 10.05}] [expr {$emitter_high - 0.09}]
     }
-    apply $rect m3 [expr {$row_left - 1.0}] 0 $row_right $emitter_high
-    apply $pin VSS m3 $riser_x 0 $row_left 3.0
-    apply $rect m3 $riser_x 0 [expr {$riser_x + 6.0}] $height
-    apply $pin VSS m3 $riser_x [expr {$height - 6.0}] 140.0 $height
+    draw_rect m3 [expr {$row_left - 1.0}] 0 $row_right $emitter_high
+    draw_label VSS m3 $riser_x 0 $row_left 3.0
+    draw_rect m3 $riser_x 0 [expr {$riser_x + 6.0}] $height
+    draw_label VSS m3 $riser_x [expr {$height - 6.0}] 140.0 $height
 
     # ------------------------------------------------------------ base comb
     # B2 reaches the centre of the comb on TopMetal1 through a window in
@@ -148,20 +97,20 @@ proc grulna_stage2 {} {
     set bus_high   [expr {$bus_low + 1.5}]
     set trunk_low  5.0
     foreach x $origins {
-        apply $rect m1 [expr {$x + 3.725}] $bus_low [expr {$x + 5.525}] $base_high
+        draw_rect m1 [expr {$x + 3.725}] $bus_low [expr {$x + 5.525}] $base_high
     }
-    apply $rect m1 [expr {[lindex $origins 0] + 3.725}] $bus_low \
+    draw_rect m1 [expr {[lindex $origins 0] + 3.725}] $bus_low \
         [expr {[lindex $origins end] + 5.525}] $bus_high
     set tap_x0 92.0
     set tap_x1 95.2
     box [expr {$row_centre - 3.0}]um 2.5um [expr {$row_centre + 3.0}]um \
         [expr {$bus_low + 0.5}]um
     erase m3
-    apply $stack [expr {$row_centre - 1.6}] $trunk_low [expr {$row_centre + 1.6}] \
+    draw_stack [expr {$row_centre - 1.6}] $trunk_low [expr {$row_centre + 1.6}] \
         [expr {$trunk_low + 3.2}] 1 6
-    apply $rect m1 [expr {$row_centre - 0.9}] $trunk_low \
+    draw_rect m1 [expr {$row_centre - 0.9}] $trunk_low \
         [expr {$row_centre + 0.9}] $bus_high
-    apply $rect m6 [expr {$tap_x0 - 0.5}] [expr {$trunk_low - 0.5}] \
+    draw_rect m6 [expr {$tap_x0 - 0.5}] [expr {$trunk_low - 0.5}] \
         [expr {$row_centre + 2.1}] [expr {$trunk_low + 3.7}]
 
     # ------------------------------------------------------------ collector strap
@@ -169,146 +118,146 @@ proc grulna_stage2 {} {
     set strap_low  [expr {$collector_low + 0.05}]
     set strap_high [expr {$strap_low + 4.0}]
     foreach x $origins {
-        apply $rect via1 [expr {$x - 0.8}] [expr {$collector_low + 0.06}] \
+        draw_rect via1 [expr {$x - 0.8}] [expr {$collector_low + 0.06}] \
             [expr {$x + 10.05}] [expr {$collector_low + 0.38}]
     }
     set c2_left  [expr {$row_right + 2.0}]
     set c2_right [expr {$c2_left + 5.0}]
     set c2_top   [expr {$strap_high + 5.5}]
-    apply $rect m2 [expr {$row_left + 0.5}] $strap_low $c2_right $strap_high
-    apply $rect m2 $c2_left 0 $c2_right $c2_top
-    apply $rect m3 $c2_left 0 $c2_right $c2_top
-    apply $rect via2 [expr {$c2_left + 0.3}] 0.3 [expr {$c2_right - 0.3}] \
+    draw_rect m2 [expr {$row_left + 0.5}] $strap_low $c2_right $strap_high
+    draw_rect m2 $c2_left 0 $c2_right $c2_top
+    draw_rect m3 $c2_left 0 $c2_right $c2_top
+    draw_rect via2 [expr {$c2_left + 0.3}] 0.3 [expr {$c2_right - 0.3}] \
         [expr {$strap_high - 0.3}]
-    apply $pin C2 m3 $c2_left 0 $c2_right 3.0
+    draw_label C2 m3 $c2_left 0 $c2_right 3.0
 
     # ------------------------------------------------------------ VCC2 rail
     set rail_left  [expr {$c2_right + 4.5}]
     set rail_right [expr {$rail_left + 5.0}]
-    apply $rect m2 $rail_left 0 $rail_right $height
-    apply $rect via2 [expr {$rail_left + 0.3}] 0.3 [expr {$rail_right - 0.3}] 2.7
-    apply $rect via2 [expr {$rail_left + 0.3}] [expr {$height - 2.7}] \
+    draw_rect m2 $rail_left 0 $rail_right $height
+    draw_rect via2 [expr {$rail_left + 0.3}] 0.3 [expr {$rail_right - 0.3}] 2.7
+    draw_rect via2 [expr {$rail_left + 0.3}] [expr {$height - 2.7}] \
         [expr {$rail_right - 0.3}] [expr {$height - 0.3}]
-    apply $pin VCC2 m3 $rail_left 0 $rail_right 3.0
-    apply $pin VCC2 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
+    draw_label VCC2 m3 $rail_left 0 $rail_right 3.0
+    draw_label VCC2 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
 
     # ------------------------------------------------------------ Cout
-    apply $capacitor cap_rfcmim Cout $cout_side $cout_centre tconnect 0 bconnect 0
+    place_capacitor cap_rfcmim Cout $cout_side $cout_centre tconnect 0 bconnect 0
     lassign $cout_centre x y
     set plate [expr {$cout_side / 2.0 + 0.6}]
     set stack_low [expr {$strap_high + 1.1}]
-    apply $stack [expr {$c2_left + 0.8}] $stack_low [expr {$c2_right - 0.8}] \
+    draw_stack [expr {$c2_left + 0.8}] $stack_low [expr {$c2_right - 0.8}] \
         [expr {$c2_top - 0.6}] 2 6
-    apply $rect m6 [expr {$c2_left + 0.3}] [expr {$stack_low - 0.5}] $x \
+    draw_rect m6 [expr {$c2_left + 0.3}] [expr {$stack_low - 0.5}] $x \
         [expr {$c2_top - 0.1}]
-    apply $rect m5 [expr {$x + $plate - 1.0}] [expr {$y - 3.0}] \
+    draw_rect m5 [expr {$x + $plate - 1.0}] [expr {$y - 3.0}] \
         [expr {$width - 0.3}] [expr {$y + 3.0}]
-    apply $stack [expr {$width - 3.4}] [expr {$y - 2.0}] [expr {$width - 0.8}] \
+    draw_stack [expr {$width - 3.4}] [expr {$y - 2.0}] [expr {$width - 0.8}] \
         [expr {$y + 2.0}] 3 5
-    apply $pin OUT m3 [expr {$width - 4.0}] [expr {$y - 2.5}] $width [expr {$y + 2.5}]
+    draw_label OUT m3 [expr {$width - 4.0}] [expr {$y - 2.5}] $width [expr {$y + 2.5}]
 
     # ------------------------------------------------------------ Rd2
     lassign $rd_centre x y
-    apply $resistor Rd2 $rd_width $rd_length $x $y
-    lassign [apply $head $rd_width $rd_length $x $y bottom] x0 y0 x1 y1
-    apply $rect m2 $x0 $strap_low $x1 $y1
-    lassign [apply $head $rd_width $rd_length $x $y top] x0 y0 x1 y1
+    place_resistor Rd2 $rd_width $rd_length $x $y
+    lassign [resistor_head $rd_width $rd_length $x $y bottom] x0 y0 x1 y1
+    draw_rect m2 $x0 $strap_low $x1 $y1
+    lassign [resistor_head $rd_width $rd_length $x $y top] x0 y0 x1 y1
     set top [expr {$y + $rd_length / 2.0 + 3.5}]
-    apply $rect m2 $x0 $y0 $x1 $top
-    apply $rect m2 $x0 [expr {$top - 2.0}] $rail_right $top
+    draw_rect m2 $x0 $y0 $x1 $top
+    draw_rect m2 $x0 [expr {$top - 2.0}] $rail_right $top
 
     # ------------------------------------------------------------ feedback
     # Rf stands on the collector strap and Cf sits right above it, so the
     # loop C2, Rf, Cf, B2 closes within the height of Cf.
 
     lassign $rf_centre x y
-    apply $resistor Rf $rf_width $rf_length $x $y
-    lassign [apply $head $rf_width $rf_length $x $y bottom] x0 y0 x1 y1
-    apply $rect m2 $x0 $strap_low $x1 $y1
-    lassign [apply $head $rf_width $rf_length $x $y top] x0 y0 x1 y1
+    place_resistor Rf $rf_width $rf_length $x $y
+    lassign [resistor_head $rf_width $rf_length $x $y bottom] x0 y0 x1 y1
+    draw_rect m2 $x0 $strap_low $x1 $y1
+    lassign [resistor_head $rf_width $rf_length $x $y top] x0 y0 x1 y1
     set feedback_low [expr {$y + $rf_length / 2.0 + 4.0}]
-    apply $rect m2 $x0 $y0 $x1 [expr {$feedback_low + 1.0}]
-    apply $stack [expr {$x - 1.6}] $feedback_low [expr {$x + 1.6}] \
+    draw_rect m2 $x0 $y0 $x1 [expr {$feedback_low + 1.0}]
+    draw_stack [expr {$x - 1.6}] $feedback_low [expr {$x + 1.6}] \
         [expr {$feedback_low + 3.2}] 2 6
     lassign $cf_centre fx fy
-    apply $rect m6 [expr {$x - 2.1}] [expr {$feedback_low - 0.5}] \
+    draw_rect m6 [expr {$x - 2.1}] [expr {$feedback_low - 0.5}] \
         [expr {$x + 2.1}] $fy
 
-    apply $capacitor cap_rfcmim Cf $cf_side $cf_centre tconnect 0 bconnect 0
+    place_capacitor cap_rfcmim Cf $cf_side $cf_centre tconnect 0 bconnect 0
     set plate [expr {$cf_side / 2.0 + 0.6}]
-    apply $rect m5 [expr {$tap_x0 - 0.3}] [expr {$fy - 3.0}] \
+    draw_rect m5 [expr {$tap_x0 - 0.3}] [expr {$fy - 3.0}] \
         [expr {$fx - $plate + 1.0}] [expr {$fy + 3.0}]
-    apply $rect m5 [expr {$tap_x0 - 0.3}] [expr {$trunk_low - 0.3}] \
+    draw_rect m5 [expr {$tap_x0 - 0.3}] [expr {$trunk_low - 0.3}] \
         [expr {$tap_x1 + 0.3}] [expr {$fy + 3.0}]
 
     # ------------------------------------------------------------ B2 node
-    apply $stack $tap_x0 $trunk_low $tap_x1 [expr {$trunk_low + 3.2}] 2 6
+    draw_stack $tap_x0 $trunk_low $tap_x1 [expr {$trunk_low + 3.2}] 2 6
 
-    apply $capacitor cap_rfcmim Cc $cc_side $cc_centre tconnect 0 bconnect 0
+    place_capacitor cap_rfcmim Cc $cc_side $cc_centre tconnect 0 bconnect 0
     lassign $cc_centre cx cy
     set plate [expr {$cc_side / 2.0 + 0.6}]
-    apply $rect m6 [expr {$cx + $cc_side / 2.0 - 2.0}] [expr {$trunk_low - 0.5}] \
+    draw_rect m6 [expr {$cx + $cc_side / 2.0 - 2.0}] [expr {$trunk_low - 0.5}] \
         [expr {$tap_x1 + 0.5}] [expr {$cy - $cc_side / 2.0 + 2.0}]
-    apply $rect m5 0.3 [expr {$cy - 3.0}] [expr {$cx - $plate + 1.0}] [expr {$cy + 3.0}]
-    apply $stack 0.8 [expr {$cy - 2.0}] 3.4 [expr {$cy + 2.0}] 3 5
-    apply $pin IN m3 0 [expr {$cy - 2.5}] 4.0 [expr {$cy + 2.5}]
+    draw_rect m5 0.3 [expr {$cy - 3.0}] [expr {$cx - $plate + 1.0}] [expr {$cy + 3.0}]
+    draw_stack 0.8 [expr {$cy - 2.0}] 3.4 [expr {$cy + 2.0}] 3 5
+    draw_label IN m3 0 [expr {$cy - 2.5}] 4.0 [expr {$cy + 2.5}]
 
     # Substrate tie: the guard ring of Cc is wired to the VSS riser.
     set ring [expr {$cx + $plate + 4.93}]
-    apply $rect m1 [expr {$ring - 1.5}] [expr {$cy - 3.0}] \
+    draw_rect m1 [expr {$ring - 1.5}] [expr {$cy - 3.0}] \
         [expr {$riser_x + 5.5}] [expr {$cy + 3.0}]
-    apply $stack [expr {$riser_x + 1.0}] [expr {$cy - 2.5}] \
+    draw_stack [expr {$riser_x + 1.0}] [expr {$cy - 2.5}] \
         [expr {$riser_x + 5.0}] [expr {$cy + 2.5}] 1 3
 
     # ------------------------------------------------------------ base feed
     set rb_y  [expr {$bias_y + ($rb_length + 1.98) / 2.0}]
     set rbf_y [expr {$bias_y + $rb_length + 1.98 + 3.0 + ($rbf_length + 1.98) / 2.0}]
-    apply $resistor Rb2 $rb_width $rb_length $bias_x $rb_y
-    apply $resistor Rbf2 $rbf_width $rbf_length $bias_x $rbf_y
+    place_resistor Rb2 $rb_width $rb_length $bias_x $rb_y
+    place_resistor Rbf2 $rbf_width $rbf_length $bias_x $rbf_y
 
-    lassign [apply $head $rb_width $rb_length $bias_x $rb_y bottom] x0 y0 x1 y1
-    apply $rect m2 [expr {$bias_x - 0.5}] $trunk_low [expr {$bias_x + 0.5}] $y1
-    apply $rect m2 [expr {$bias_x - 0.5}] $trunk_low $tap_x1 [expr {$trunk_low + 1.5}]
+    lassign [resistor_head $rb_width $rb_length $bias_x $rb_y bottom] x0 y0 x1 y1
+    draw_rect m2 [expr {$bias_x - 0.5}] $trunk_low [expr {$bias_x + 0.5}] $y1
+    draw_rect m2 [expr {$bias_x - 0.5}] $trunk_low $tap_x1 [expr {$trunk_low + 1.5}]
 
-    lassign [apply $head $rb_width $rb_length $bias_x $rb_y top] x0 y0 x1 y1
+    lassign [resistor_head $rb_width $rb_length $bias_x $rb_y top] x0 y0 x1 y1
     set junction_low $y0
-    lassign [apply $head $rbf_width $rbf_length $bias_x $rbf_y bottom] x0 y0 x1 y1
-    apply $rect m2 [expr {$bias_x - 0.5}] $junction_low [expr {$bias_x + 0.5}] $y1
+    lassign [resistor_head $rbf_width $rbf_length $bias_x $rbf_y bottom] x0 y0 x1 y1
+    draw_rect m2 [expr {$bias_x - 0.5}] $junction_low [expr {$bias_x + 0.5}] $y1
 
     lassign $cbf_centre fx fy
     set junction_y [expr {($junction_low + $y1) / 2.0}]
-    apply $rect m2 [expr {$bias_x - 4.2}] [expr {$junction_y - 0.8}] \
+    draw_rect m2 [expr {$bias_x - 4.2}] [expr {$junction_y - 0.8}] \
         [expr {$bias_x + 0.5}] [expr {$junction_y + 0.8}]
-    apply $stack [expr {$bias_x - 6.8}] [expr {$junction_y - 1.6}] \
+    draw_stack [expr {$bias_x - 6.8}] [expr {$junction_y - 1.6}] \
         [expr {$bias_x - 3.6}] [expr {$junction_y + 1.6}] 2 6
-    apply $rect m6 $fx [expr {$junction_y - 2.1}] [expr {$bias_x - 3.1}] $fy
-    apply $capacitor cap_cmim Cbf2 $cbf_side $cbf_centre tconnect 0 bconnect 0
+    draw_rect m6 $fx [expr {$junction_y - 2.1}] [expr {$bias_x - 3.1}] $fy
+    place_capacitor cap_cmim Cbf2 $cbf_side $cbf_centre tconnect 0 bconnect 0
 
     set plate [expr {$cbf_side / 2.0 + 0.6}]
-    apply $rect m5 [expr {$fx + $plate - 1.0}] [expr {$fy + 4.0}] \
+    draw_rect m5 [expr {$fx + $plate - 1.0}] [expr {$fy + 4.0}] \
         [expr {$riser_x + 5.5}] [expr {$fy + 10.0}]
-    apply $stack [expr {$riser_x + 0.8}] [expr {$fy + 5.0}] \
+    draw_stack [expr {$riser_x + 0.8}] [expr {$fy + 5.0}] \
         [expr {$riser_x + 5.2}] [expr {$fy + 9.0}] 3 5
 
-    lassign [apply $head $rbf_width $rbf_length $bias_x $rbf_y top] x0 y0 x1 y1
-    apply $rect m2 [expr {$bias_x - 1.0}] $y0 [expr {$bias_x + 1.0}] $height
-    apply $rect via2 [expr {$bias_x - 0.7}] [expr {$height - 2.7}] \
+    lassign [resistor_head $rbf_width $rbf_length $bias_x $rbf_y top] x0 y0 x1 y1
+    draw_rect m2 [expr {$bias_x - 1.0}] $y0 [expr {$bias_x + 1.0}] $height
+    draw_rect via2 [expr {$bias_x - 0.7}] [expr {$height - 2.7}] \
         [expr {$bias_x + 0.7}] [expr {$height - 0.3}]
-    apply $pin VB2 m3 [expr {$bias_x - 2.0}] [expr {$height - 3.0}] \
+    draw_label VB2 m3 [expr {$bias_x - 2.0}] [expr {$height - 3.0}] \
         [expr {$bias_x + 2.0}] $height
 
     # ------------------------------------------------------------ Cbyp2
-    apply $capacitor cap_rfcmim Cbyp2 $cbyp_side $cbyp_centre tconnect 0 bconnect 0
+    place_capacitor cap_rfcmim Cbyp2 $cbyp_side $cbyp_centre tconnect 0 bconnect 0
     lassign $cbyp_centre x y
     set plate [expr {$cbyp_side / 2.0 + 0.6}]
-    apply $rect m6 [expr {$rail_left + 0.1}] [expr {$y - 2.5}] $x [expr {$y + 2.5}]
-    apply $stack [expr {$rail_left + 0.6}] [expr {$y - 1.6}] \
+    draw_rect m6 [expr {$rail_left + 0.1}] [expr {$y - 2.5}] $x [expr {$y + 2.5}]
+    draw_stack [expr {$rail_left + 0.6}] [expr {$y - 1.6}] \
         [expr {$rail_right - 0.6}] [expr {$y + 1.6}] 2 6
     # Its VSS plate crosses over the VCC2 rail on Metal5 to the top strip.
-    apply $rect m5 [expr {$x - 3.0}] [expr {$y + $plate - 1.0}] \
+    draw_rect m5 [expr {$x - 3.0}] [expr {$y + $plate - 1.0}] \
         [expr {$x + 3.0}] [expr {$height - 0.5}]
-    apply $rect m5 132.0 [expr {$height - 4.5}] [expr {$x + 3.0}] [expr {$height - 0.3}]
-    apply $stack 132.5 [expr {$height - 4.0}] 137.5 [expr {$height - 1.0}] 3 5
+    draw_rect m5 132.0 [expr {$height - 4.5}] [expr {$x + 3.0}] [expr {$height - 0.3}]
+    draw_stack 132.5 [expr {$height - 4.0}] 137.5 [expr {$height - 1.0}] 3 5
 
     select clear
     save grulna_stage2

@@ -41,10 +41,6 @@ proc grulna_trimdac {} {
         dac_tap_x dac_array_x dac_array_y dac_bus_x dac_track_y dac_bit_pitch dac_pad \
         dac_vdd_h dac_vss_h
 
-    set rect {{x1 y1 x2 y2 args} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        foreach layer $args {paint $layer}
-    }}
     # via with 0.05 um of metal on every side
     set via {{x y {layer via1}} {
         box [expr {$x - 0.145}]um [expr {$y - 0.145}]um \
@@ -144,8 +140,7 @@ proc grulna_trimdac {} {
             set x [expr {$dac_array_x + $column * $dac_pitch_x}]
             set kind $cell($row,$column)
             if {$kind eq "D"} {
-                apply $rect [expr {$x + 0.33}] [expr {$y + 0.38}] \
-                    [expr {$x + $source_x + 0.13}] [expr {$y + $gate_y + 0.08}] m1
+                draw_rect m1 [expr {$x + 0.33}] [expr {$y + 0.38}] [expr {$x + $source_x + 0.13}] [expr {$y + $gate_y + 0.08}]
                 apply $via [expr {$x + $dac_pitch_x / 2.0}] $vdd_y
                 continue
             }
@@ -156,11 +151,9 @@ proc grulna_trimdac {} {
             apply $via [expr {$x + $source_x}] $vdd_y
             set last($net) [expr {$x + $drain_x + 0.2}]
         }
-        apply $rect $dac_array_x [expr {$vdd_y - 0.2}] [expr {$vdd_x1 + 1.0}] \
-            [expr {$vdd_y + 0.2}] m2
+        draw_rect m2 $dac_array_x [expr {$vdd_y - 0.2}] [expr {$vdd_x1 + 1.0}] [expr {$vdd_y + 0.2}]
         foreach net $order {
-            apply $rect [expr {$bus($net) - 0.15}] [expr {$track($net) - 0.2}] \
-                $last($net) [expr {$track($net) + 0.2}] m2
+            draw_rect m2 [expr {$bus($net) - 0.15}] [expr {$track($net) - 0.2}] $last($net) [expr {$track($net) + 0.2}]
             apply $via $bus($net) $track($net)
             lappend taps($net) $track($net)
         }
@@ -169,11 +162,9 @@ proc grulna_trimdac {} {
         if {$first_active >= 0} {
             set x1 [expr {$dac_array_x + $first_active * $dac_pitch_x}]
             set x2 [expr {$dac_array_x + $last_active * $dac_pitch_x + $source_x - 0.21}]
-            apply $rect [expr {$x1 - 0.145}] [expr {$y + $gate_y - 0.08}] $x2 \
-                [expr {$y + $gate_y + 0.08}] m1
+            draw_rect m1 [expr {$x1 - 0.145}] [expr {$y + $gate_y - 0.08}] $x2 [expr {$y + $gate_y + 0.08}]
             apply $via $x1 [expr {$y + $gate_y}]
-            apply $rect [expr {$bus(VBP) - 0.15}] [expr {$y + $gate_y - 0.2}] \
-                [expr {$x1 + 0.145}] [expr {$y + $gate_y + 0.2}] m2
+            draw_rect m2 [expr {$bus(VBP) - 0.15}] [expr {$y + $gate_y - 0.2}] [expr {$x1 + 0.145}] [expr {$y + $gate_y + 0.2}]
             apply $via $bus(VBP) [expr {$y + $gate_y}]
             lappend taps(VBP) [expr {$y + $gate_y}]
         }
@@ -192,20 +183,16 @@ proc grulna_trimdac {} {
     magic::gencell sg13g2::sg13_lv_pmos XMU0_27 w $dac_trim_w l $dac_unit_l \
         nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
     set vdd_line [expr {$switch_y + 1.76}]
-    apply $rect [expr {$frac_x + 0.33}] $band(IM) [expr {$frac_x + 0.59}] \
-        [expr {$frac_y + 1.0}] m1
+    draw_rect m1 [expr {$frac_x + 0.33}] $band(IM) [expr {$frac_x + 0.59}] [expr {$frac_y + 1.0}]
     apply $via [expr {$frac_x + $drain_x}] $band(IM)
     set band_end(IM) [expr {$frac_x + $drain_x}]
     apply $via [expr {$frac_x + $source_x}] [expr {$frac_y + 0.6}]
-    apply $rect [expr {$frac_x + $source_x - 0.145}] [expr {$frac_y + 0.6}] \
-        [expr {$frac_x + $source_x + 0.145}] $vdd_line m2
+    draw_rect m2 [expr {$frac_x + $source_x - 0.145}] [expr {$frac_y + 0.6}] [expr {$frac_x + $source_x + 0.145}] $vdd_line
     set frac_gate [expr {$frac_y + $dac_trim_w + 0.71}]
     set frac_mid  [expr {$frac_x + $dac_pitch_x / 2.0}]
-    apply $rect [expr {$frac_mid - 0.14}] [expr {$frac_gate - 0.26}] \
-        [expr {$frac_mid + 0.14}] [expr {$frac_gate + 0.145}] m1
+    draw_rect m1 [expr {$frac_mid - 0.14}] [expr {$frac_gate - 0.26}] [expr {$frac_mid + 0.14}] [expr {$frac_gate + 0.145}]
     apply $via $frac_mid $frac_gate
-    apply $rect [expr {$bus(VBP) - 0.15}] [expr {$frac_gate - 0.2}] \
-        [expr {$frac_mid + 0.145}] [expr {$frac_gate + 0.2}] m2
+    draw_rect m2 [expr {$bus(VBP) - 0.15}] [expr {$frac_gate - 0.2}] [expr {$frac_mid + 0.145}] [expr {$frac_gate + 0.2}]
     apply $via $bus(VBP) $frac_gate
     lappend taps(VBP) $frac_gate
 
@@ -232,40 +219,32 @@ proc grulna_trimdac {} {
             nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 
         # switch drain to IM, source to its bit line
-        apply $rect [expr {$x + 0.33}] $band(IM) [expr {$x + 0.59}] \
-            [expr {$switch_y + 1.0}] m1
+        draw_rect m1 [expr {$x + 0.33}] $band(IM) [expr {$x + 0.59}] [expr {$switch_y + 1.0}]
         apply $via [expr {$x + 0.46}] $band(IM)
-        apply $rect [expr {$x + 0.84}] $band(DB$bit) [expr {$x + 1.10}] \
-            [expr {$switch_y + 1.0}] m1
+        draw_rect m1 [expr {$x + 0.84}] $band(DB$bit) [expr {$x + 1.10}] [expr {$switch_y + 1.0}]
         apply $via [expr {$x + 0.97}] $band(DB$bit)
         set band_end(IM) [expr {$x + 0.46}]
         set band_end(DB$bit) [expr {$x + 0.97}]
 
         # inverter gate, output and switch gate
-        apply $rect [expr {$ix + 0.65}] [expr {$p_y + 0.9}] [expr {$ix + 0.78}] \
-            [expr {$n_y + 0.1}] poly
-        apply $rect [expr {$ix + 0.33}] [expr {$p_y + 0.38}] [expr {$ix + 0.59}] \
-            [expr {$n_y + 0.41}] m1
-        apply $rect [expr {$x + 0.585}] [expr {$switch_y + $dac_switch_w + 0.45}] \
-            [expr {$ix + 0.59}] [expr {$switch_y + $dac_switch_w + 0.61}] m1
+        draw_rect poly [expr {$ix + 0.65}] [expr {$p_y + 0.9}] [expr {$ix + 0.78}] [expr {$n_y + 0.1}]
+        draw_rect m1 [expr {$ix + 0.33}] [expr {$p_y + 0.38}] [expr {$ix + 0.59}] [expr {$n_y + 0.41}]
+        draw_rect m1 [expr {$x + 0.585}] [expr {$switch_y + $dac_switch_w + 0.45}] [expr {$ix + 0.59}] [expr {$switch_y + $dac_switch_w + 0.61}]
 
         # inverter supplies
         apply $via [expr {$ix + 0.97}] $vdd_line
-        apply $rect [expr {$ix + 0.84}] [expr {$n_y - 0.1}] [expr {$ix + 1.10}] \
-            [expr {$n_y + 0.41}] m1
+        draw_rect m1 [expr {$ix + 0.84}] [expr {$n_y - 0.1}] [expr {$ix + 1.10}] [expr {$n_y + 0.41}]
         apply $via [expr {$ix + 0.97}] [expr {$vss_line + 0.045}]
 
         # TRIM input from the top edge
         set trim_x [expr {$ix + 0.715}]
         set trim_y [expr {$n_y + 1.05}]
-        apply $rect [expr {$ix + 0.585}] [expr {$n_y + 0.62}] [expr {$ix + 0.845}] \
-            $trim_y m1
+        draw_rect m1 [expr {$ix + 0.585}] [expr {$n_y + 0.62}] [expr {$ix + 0.845}] $trim_y
         apply $via $trim_x $trim_y
-        apply $rect [expr {$trim_x - 0.15}] $trim_y [expr {$trim_x + 0.15}] \
-            [expr {$top_y - 0.8}] m2
+        draw_rect m2 [expr {$trim_x - 0.15}] $trim_y [expr {$trim_x + 0.15}] [expr {$top_y - 0.8}]
         apply $via $trim_x [expr {$top_y - 0.9}] via2
         set pad_x [expr {$trim_x - $dac_pad / 2.0}]
-        apply $rect $pad_x [expr {$top_y - $dac_pad}] [expr {$pad_x + $dac_pad}] $top_y m3
+        draw_rect m3 $pad_x [expr {$top_y - $dac_pad}] [expr {$pad_x + $dac_pad}] $top_y
         box ${pad_x}um [expr {$top_y - $dac_pad}]um [expr {$pad_x + $dac_pad}]um ${top_y}um
         label TRIM$bit c metal3
     }
@@ -273,15 +252,13 @@ proc grulna_trimdac {} {
 
     # band lines out to the last device on each
     foreach net $band_nets {
-        apply $rect [expr {$bus($net) - 0.15}] [expr {$band($net) - 0.2}] \
-            [expr {$band_end($net) + 0.145}] [expr {$band($net) + 0.2}] m2
+        draw_rect m2 [expr {$bus($net) - 0.15}] [expr {$band($net) - 0.2}] [expr {$band_end($net) + 0.145}] [expr {$band($net) + 0.2}]
     }
 
     # ------------------------------------------------------------ bus lines
     foreach net {VBP IM DB0 DB1 DB2 DB3} {
         set ys [lsort -real $taps($net)]
-        apply $rect [expr {$bus($net) - 0.15}] [expr {[lindex $ys 0] - 0.145}] \
-            [expr {$bus($net) + 0.15}] [expr {[lindex $ys end] + 0.145}] m1
+        draw_rect m1 [expr {$bus($net) - 0.15}] [expr {[lindex $ys 0] - 0.145}] [expr {$bus($net) + 0.15}] [expr {[lindex $ys end] + 0.145}]
     }
 
     # ------------------------------------------------------------ VDD
@@ -289,64 +266,51 @@ proc grulna_trimdac {} {
     # over a second tap column, which also feeds the switch band. The tap
     # column on the left keeps the array centre within the 20 um latch-up
     # distance (LU.a).
-    apply $rect 0 0 $right_x $dac_vdd_h m3
-    apply $rect $dac_array_x 0.4 $right_x 2.6 m2
-    apply $rect [expr {$dac_array_x + 0.3}] 0.6 [expr {$right_x - 0.3}] 2.4 via2
-    apply $rect $dac_tap_x 1.0 $vdd_x2 1.9 m1
-    apply $rect $dac_tap_x 1.0 [expr {$dac_tap_x + 0.8}] [expr {$array_y2 - 0.5}] m1
-    apply $rect [expr {$dac_tap_x + 0.1}] 1.0 [expr {$dac_tap_x + 0.7}] \
-        [expr {$array_y2 - 0.6}] nsd
-    apply $rect [expr {$dac_tap_x + 0.25}] 1.15 [expr {$dac_tap_x + 0.55}] \
-        [expr {$array_y2 - 0.75}] nsc
-    apply $rect [expr {$dac_array_x + 0.1}] 1.0 [expr {$vdd_x2 - 0.1}] 1.6 nsd
-    apply $rect [expr {$dac_array_x + 0.2}] 1.15 [expr {$vdd_x2 - 0.2}] 1.45 nsc
-    apply $rect [expr {$dac_array_x + 0.3}] 1.6 [expr {$vdd_x2 - 0.3}] 1.8 via1
-    apply $rect $vdd_x1 0.4 $vdd_x2 [expr {$vdd_line + 0.2}] m2
-    apply $rect [expr {$vdd_x1 + 0.3}] 1.0 [expr {$vdd_x2 - 0.3}] $array_y2 m1
-    apply $rect [expr {$vdd_x1 + 0.3}] 1.0 [expr {$vdd_x1 + 0.9}] \
-        [expr {$array_y2 - 0.1}] nsd
-    apply $rect [expr {$vdd_x1 + 0.45}] 1.15 [expr {$vdd_x1 + 0.75}] \
-        [expr {$array_y2 - 0.25}] nsc
-    apply $rect [expr {$vdd_x1 + 1.1}] 2.0 [expr {$vdd_x1 + 1.5}] \
-        [expr {$array_y2 - 0.5}] via1
-    apply $rect [expr {$frac_x + $source_x - 0.145}] [expr {$vdd_line - 0.2}] $vdd_x2 \
-        [expr {$vdd_line + 0.2}] m2
-    apply $rect [expr {$dac_tap_x - 0.4}] 0.5 [expr {$right_x - 0.1}] \
-        [expr {$p_y + 1.12}] nwell
+    draw_rect m3 0 0 $right_x $dac_vdd_h
+    draw_rect m2 $dac_array_x 0.4 $right_x 2.6
+    draw_rect via2 [expr {$dac_array_x + 0.3}] 0.6 [expr {$right_x - 0.3}] 2.4
+    draw_rect m1 $dac_tap_x 1.0 $vdd_x2 1.9
+    draw_rect m1 $dac_tap_x 1.0 [expr {$dac_tap_x + 0.8}] [expr {$array_y2 - 0.5}]
+    draw_rect nsd [expr {$dac_tap_x + 0.1}] 1.0 [expr {$dac_tap_x + 0.7}] [expr {$array_y2 - 0.6}]
+    draw_rect nsc [expr {$dac_tap_x + 0.25}] 1.15 [expr {$dac_tap_x + 0.55}] [expr {$array_y2 - 0.75}]
+    draw_rect nsd [expr {$dac_array_x + 0.1}] 1.0 [expr {$vdd_x2 - 0.1}] 1.6
+    draw_rect nsc [expr {$dac_array_x + 0.2}] 1.15 [expr {$vdd_x2 - 0.2}] 1.45
+    draw_rect via1 [expr {$dac_array_x + 0.3}] 1.6 [expr {$vdd_x2 - 0.3}] 1.8
+    draw_rect m2 $vdd_x1 0.4 $vdd_x2 [expr {$vdd_line + 0.2}]
+    draw_rect m1 [expr {$vdd_x1 + 0.3}] 1.0 [expr {$vdd_x2 - 0.3}] $array_y2
+    draw_rect nsd [expr {$vdd_x1 + 0.3}] 1.0 [expr {$vdd_x1 + 0.9}] [expr {$array_y2 - 0.1}]
+    draw_rect nsc [expr {$vdd_x1 + 0.45}] 1.15 [expr {$vdd_x1 + 0.75}] [expr {$array_y2 - 0.25}]
+    draw_rect via1 [expr {$vdd_x1 + 1.1}] 2.0 [expr {$vdd_x1 + 1.5}] [expr {$array_y2 - 0.5}]
+    draw_rect m2 [expr {$frac_x + $source_x - 0.145}] [expr {$vdd_line - 0.2}] $vdd_x2 [expr {$vdd_line + 0.2}]
+    draw_rect nwell [expr {$dac_tap_x - 0.4}] 0.5 [expr {$right_x - 0.1}] [expr {$p_y + 1.12}]
     box 0um 0um ${right_x}um ${dac_vdd_h}um
     label VDD c metal3
 
     # ------------------------------------------------------------ VSS
     set vss_x1 [expr {$bits_x2 + 0.5}]
-    apply $rect [expr {$bit_x0 + 2.5}] [expr {$vss_line - 0.155}] [expr {$right_x - 0.3}] \
-        [expr {$vss_line + 0.245}] m2
-    apply $rect [expr {$bit_x0 + 1.8}] [expr {$tap_y - 0.05}] [expr {$right_x - 0.3}] \
-        [expr {$tap_y + 0.45}] m1
-    apply $rect [expr {$bit_x0 + 1.8}] [expr {$tap_y - 0.05}] [expr {$right_x - 0.3}] \
-        [expr {$tap_y + 0.45}] psd
-    apply $rect [expr {$bit_x0 + 1.95}] [expr {$tap_y + 0.05}] [expr {$right_x - 0.45}] \
-        [expr {$tap_y + 0.35}] psc
-    apply $rect [expr {$right_x - 1.3}] [expr {$vss_line - 0.155}] [expr {$right_x - 0.3}] \
-        [expr {$tap_y + 0.45}] m1
+    draw_rect m2 [expr {$bit_x0 + 2.5}] [expr {$vss_line - 0.155}] [expr {$right_x - 0.3}] [expr {$vss_line + 0.245}]
+    draw_rect m1 [expr {$bit_x0 + 1.8}] [expr {$tap_y - 0.05}] [expr {$right_x - 0.3}] [expr {$tap_y + 0.45}]
+    draw_rect psd [expr {$bit_x0 + 1.8}] [expr {$tap_y - 0.05}] [expr {$right_x - 0.3}] [expr {$tap_y + 0.45}]
+    draw_rect psc [expr {$bit_x0 + 1.95}] [expr {$tap_y + 0.05}] [expr {$right_x - 0.45}] [expr {$tap_y + 0.35}]
+    draw_rect m1 [expr {$right_x - 1.3}] [expr {$vss_line - 0.155}] [expr {$right_x - 0.3}] [expr {$tap_y + 0.45}]
     apply $via [expr {$right_x - 0.8}] [expr {$vss_line + 0.045}]
-    apply $rect $vss_x1 [expr {$top_y - $dac_vss_h}] $right_x $top_y m3
-    apply $rect [expr {$vss_x1 + 0.3}] [expr {$vss_line - 0.1}] [expr {$right_x - 1.6}] \
-        [expr {$vss_line + 0.19}] via2
+    draw_rect m3 $vss_x1 [expr {$top_y - $dac_vss_h}] $right_x $top_y
+    draw_rect via2 [expr {$vss_x1 + 0.3}] [expr {$vss_line - 0.1}] [expr {$right_x - 1.6}] [expr {$vss_line + 0.19}]
     box ${vss_x1}um [expr {$top_y - $dac_vss_h}]um ${right_x}um ${top_y}um
     label VSS c metal3
 
     # ------------------------------------------------------------ left ports
     set vbp_y [lindex [lsort -real $taps(VBP)] [expr {[llength $taps(VBP)] / 2}]]
     apply $via [expr {$bus(VBP) + 0.5}] $vbp_y via2
-    apply $rect 0 [expr {$vbp_y - $dac_pad / 2.0}] $dac_pad [expr {$vbp_y + $dac_pad / 2.0}] m3
+    draw_rect m3 0 [expr {$vbp_y - $dac_pad / 2.0}] $dac_pad [expr {$vbp_y + $dac_pad / 2.0}]
     box 0um [expr {$vbp_y - $dac_pad / 2.0}]um ${dac_pad}um [expr {$vbp_y + $dac_pad / 2.0}]um
     label VBP c metal3
 
     set im_taps [lsort -real $taps(IM)]
     set im_y [lindex $im_taps [expr {[llength $im_taps] / 2 - 1}]]
-    apply $rect [expr {$bus(IM) - 0.65}] [expr {$im_y - 0.2}] $bus(IM) [expr {$im_y + 0.2}] m2
+    draw_rect m2 [expr {$bus(IM) - 0.65}] [expr {$im_y - 0.2}] $bus(IM) [expr {$im_y + 0.2}]
     apply $via [expr {$bus(IM) - 0.5}] $im_y via2
-    apply $rect 0 [expr {$im_y - $dac_pad / 2.0}] $dac_pad [expr {$im_y + $dac_pad / 2.0}] m3
+    draw_rect m3 0 [expr {$im_y - $dac_pad / 2.0}] $dac_pad [expr {$im_y + $dac_pad / 2.0}]
     box 0um [expr {$im_y - $dac_pad / 2.0}]um ${dac_pad}um [expr {$im_y + $dac_pad / 2.0}]um
     label IM c metal3
 

@@ -672,11 +672,11 @@ T {nulling, 3 k} 1280 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1320 550 0 0 {name=RZ2 w=3u l=35u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 520 0 1 {name=l431 lab=Z2}
 C {lab_pin.sym} 1320 580 0 1 {name=l432 lab=VB2}
-T {gate isolation} -760 210 0 0 0.2 0.2 {}
+T {RG 20 k: VCC sets no RF load on the gate. Pole near 3 MHz, 15 x the loop crossover} -760 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -720 300 0 0 {name=RG1 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -720 270 0 1 {name=lg1a lab=VCC1}
 C {lab_pin.sym} -720 330 0 1 {name=lg1b lab=G1}
-T {gate isolation} -760 460 0 0 0.2 0.2 {}
+T {RG 20 k: VCC sets no RF load on the gate. Pole near 3 MHz, 15 x the loop crossover} -760 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -720 550 0 0 {name=RG2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -720 520 0 1 {name=lg2a lab=VCC2}
 C {lab_pin.sym} -720 580 0 1 {name=lg2b lab=G2}

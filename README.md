@@ -58,7 +58,52 @@ TRIM3 to TRIM0 and ITEST, all labelled on metal at its edge.
 
 ## 3. Results
 
-RESULTS
+All figures below come from the extracted core: grulna_core drawn in Magic and extracted with
+its wiring capacitance, with the four inductors, the pad models, 50 pH in each ground pin and
+1 nH with 0.5 ohm in the VDD pin, simulated in ngspice with the kit's corner models. They are
+from one `signoff run signoff/grulna.toml` on 2026-12-21, whose tables are kept in
+`doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md` (`make record`). The corners are
+tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V, -40 C), ss_cold (1.14 V, -40 C) and
+ss_fastrc (1.14 V, 85 C, slow transistors with fast resistors and capacitors), each at its own
+trim code. The run ends `SIGNOFF OPEN`, with only the model's row pending.
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
+|---|---|---|---|---|---|---|
+| Gain at 4.5 GHz (dB) | >= 16 | 18.46 | 18.15 | 18.67 | 18.48 | 16.65 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 2.44 | 2.88 | 2.03 | 2.83 | 2.50 |
+| Noise figure, worst in band (dB) | <= 4.0 | 2.77 | 3.56 | 2.05 | 2.45 | 3.69 |
+| S11, worst in band (dB) | <= -5 | -6.02 | -6.39 | -5.38 | -6.35 | -7.21 |
+| S22, worst in band (dB) | <= -10 | -14.3 | -13.2 | -14.7 | -13.3 | -15.4 |
+| Least K, 0.1 to 20 GHz | > 1 | 2.99 | 3.03 | 2.94 | 2.93 | 3.52 |
+| Least B1, 0.1 to 20 GHz | > 0 | 0.029 | 0.037 | 0.022 | 0.037 | 0.024 |
+| Tone gain after power-up (dB) | >= 16 | 18.34 | 18.03 | 18.55 | 18.35 | 16.53 |
+| Least bias loop phase margin (deg) | >= 45 | 76 | 84 | 62 | 76 | 83 |
+| Reference after a supply ramp, share | >= 0.7 | 1.02 | 0.93 | 1.13 | 0.94 | 1.13 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.54 | 2.45 | 3.27 | - | - |
+
+The trim figures are taken at 27 C at the process of each corner, over 20 mismatch samples at
+each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -13.3 % to +20.7 % of its
+5.0 mA target over the same samples. At the typical corner the supply power is 10.15 mW (limit
+19 mW), and the average noise figure over the band is 2.15 dB (stretch limit 3.0 dB). The model's
+gain against the transistors has no figure yet and stands in `signoff/pending` with every other
+part not built yet. IIP3 was last measured on the first-cut schematic (-17.8 dBm at tt,
+`doc/runs/iip3_tt.txt`) and has not been run again on the extracted core.
+
+The drawn core is 602.7 um by 592.0 um (0.357 mm2, the core sign-off's grulna_core.area_um2).
+`signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
+KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 16.65 to
+18.67 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages,
+which LVS refuses. Its picture is doc/grulna_core.png (`make picture`).
+
+![grulna_core layout](doc/grulna_core.png)
+
+The design was retuned with the wiring loads of the drawn stages and then on the extracted
+core. The schematic targets set for that retune (gain at least 17.0 dB, ripple at most 2.5 dB,
+S11 at most -6.0 dB and noise figure at most 3.6 dB at every corner) were not all reached. The
+table above shows the extracted figures against the rows. The bare schematics, which carry no
+wiring loads since the core is drawn, read S11 of -4.7 dB at ff_cold and 3.07 dB of ripple at
+ss_cold (`signoff sim signoff/grulna.toml sp noise --schematic`, not kept), because the input
+and interstage were tuned with the drawn wiring in place.
 
 ## 4. Set-up
 

@@ -3,14 +3,14 @@ signoff run signoff/grulna.toml, the worst value of each row at each corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Gain at 4.5 GHz (dB) | >= 16 | 18.46 | 18.13 | 18.66 | 18.48 | 16.64 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 2.43 | 2.87 | 2.02 | 2.82 | 2.49 |
-| Noise figure, worst in band (dB) | <= 4.0 | 2.77 | 3.58 | 2.05 | 2.45 | 3.69 |
-| S11, worst in band (dB) | <= -5 | -6.03 | -6.39 | -5.39 | -6.35 | -7.23 |
-| S22, worst in band (dB) | <= -10 | -14.3 | -13.2 | -14.6 | -13.3 | -15.4 |
-| Least K, 0.1 to 20 GHz | > 1 | 2.99 | 3.03 | 2.95 | 2.93 | 3.53 |
+| Gain at 4.5 GHz (dB) | >= 16 | 18.46 | 18.15 | 18.67 | 18.48 | 16.65 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 2.44 | 2.88 | 2.03 | 2.83 | 2.50 |
+| Noise figure, worst in band (dB) | <= 4.0 | 2.77 | 3.56 | 2.05 | 2.45 | 3.69 |
+| S11, worst in band (dB) | <= -5 | -6.02 | -6.39 | -5.38 | -6.35 | -7.21 |
+| S22, worst in band (dB) | <= -10 | -14.3 | -13.2 | -14.7 | -13.3 | -15.4 |
+| Least K, 0.1 to 20 GHz | > 1 | 2.99 | 3.03 | 2.94 | 2.93 | 3.52 |
 | Least B1, 0.1 to 20 GHz | > 0 | 0.029 | 0.037 | 0.022 | 0.037 | 0.024 |
-| Tone gain after power-up (dB) | >= 16 | 18.32 | 18.03 | 18.53 | 18.34 | 16.51 |
+| Tone gain after power-up (dB) | >= 16 | 18.34 | 18.03 | 18.55 | 18.35 | 16.53 |
 | Least bias loop phase margin (deg) | >= 45 | 76 | 84 | 62 | 76 | 83 |
 | Reference after a supply ramp, share | >= 0.7 | 1.02 | 0.93 | 1.13 | 0.94 | 1.13 |
 | Q1 current after trim, worst (%) | <= 4.0 | 2.54 | 2.45 | 3.27 | - | - |
