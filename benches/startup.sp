@@ -21,9 +21,11 @@ Xdut   rfin rfout vdd 0 0 t3 t2 t1 t0 itest  grulna
 Bdesign design 0 v = 50u*(temper+273.15)/300.15*(0.79+0.03*trim_code)
 
 * The tight abstol and vntol keep the HBT self-heating model from stalling at
-* the near-zero bank currents early in the ramp. The reading is taken 100 us
-* after the ramp, well past the settling of the core at every corner.
-.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
+* the near-zero bank currents early in the ramp. An abstol of 1e-14 made the
+* step collapse once the extracted core had settled, so it stops at 1e-13.
+* The reading is taken 100 us after the ramp, well past the settling of the
+* core at every corner.
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 .save i(vitest) v(design)
 .tran {tramp/100} {tramp+100u} 0 1u
 

@@ -174,4 +174,5 @@ in the design, and the test or run that covers it.
      - The core carries two 7.4 pF cap_rfcmim decoupling capacitors damped by about 8 ohm, and
        every RF bench feeds VDD through 1 nH and 0.5 ohm.
      - rows gain_ripple, s11_max, s22_max, stability_k and stability_b1, make crossings (VDD pin
-       at 0 and 2 nH at ss_hot and ff_cold)
+       at 0 and 2 nH at ss_hot and ff_cold; with 0 nH at ss_hot the ripple is 3.19 dB, which
+       stands in signoff/pending)

@@ -166,24 +166,40 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    The run stopped 60 fs after a PWL breakpoint of the tone, and on the extracted core the step
    collapsed there at two corners. The stop time now falls between two breakpoints.
 
-3.10 Loop probes by instance name found nothing in the extracted core
+3.10 The start-up testbench crawled at a crossing
+   With fast HBTs and slow passives at -40 C the start-up run of the extracted core had not
+   finished after 30 minutes. The core was settled after 15 us, but with abstol at 1e-14 the
+   time step kept shrinking. abstol is now 1e-13 (vntol stays 1e-7), which runs the 30 us in
+   6 s there and gives the same reading at the five corners.
+
+3.11 Loop probes by instance name found nothing in the extracted core
    The extracted core is flat and its devices are renumbered. The probe now moves the elements
    on the loop's net that a rule accepts (by model and terminal). A first rule that broke the
    servos at VB1 left one of the two series RZ pieces on the load side, a path around the
    break, so each servo is broken at its follower gate behind RG1 or RG2 instead.
 
-4. Layout
+4. Crossings
+------------
+
+4.1 Ripple above 3 dB at three crossings
+   make crossings (doc/runs/crossings.txt) found the gain ripple at 3.23 dB and 3.19 dB with
+   fast HBTs and slow passives (cold at 1.26 V, hot at 1.14 V) and at 3.19 dB at ss_hot with no
+   VDD pin inductance. The gain there peaks near 4 GHz and falls about 3.2 dB by 6 GHz. The
+   damped decoupling was checked at 4 and 16 ohm (2.90 and 3.12 dB at ss_hot against 2.88 dB
+   at 8 ohm). It is not mended and stands in signoff/pending.
+
+5. Layout
 ---------
 
-4.1 The first Rref unit touched the VCC comb
+5.1 The first Rref unit touched the VCC comb
    RR1_1 and RR2_1 were drawn with contacts on both heads, so their lower ends met the VCC
    comb, and LVS showed VCC1 and VCC2 with one resistor end too many. The VCC comb was moved
    down and joined to the Rs units alone by short Metal2 links.
 
-4.2 Port labels were not written
+5.2 Port labels were not written
    A label given with the justification FREE is taken as a font name and nothing is placed.
    Ports are labelled with a justification and made ports with port make.
 
-4.3 A stale cell replaced the one being drawn
+5.3 A stale cell replaced the one being drawn
    Magic reloads a .mag file left in its working folder, with subcells that were never saved,
    and the GDS write then failed. The core is built in a fresh folder under build/.

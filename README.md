@@ -89,6 +89,14 @@ gain against the transistors has no figure yet and stands in `signoff/pending` w
 part not built yet. IIP3 was last measured on the first-cut schematic (-17.8 dBm at tt,
 `doc/runs/iip3_tt.txt`) and has not been run again on the extracted core.
 
+Each block's shortest benches were also run once at the crossings of the specification's
+ranges, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core). Every row holds
+fast and hot at 1.14 V and with slow HBTs and fast passives at -40 C. With fast HBTs and slow
+passives the ripple is 3.23 dB (1.26 V, -40 C) and 3.19 dB (1.14 V, 85 C), and at ss_hot with
+no VDD pin inductance it is 3.19 dB. These three misses of the 3.0 dB ripple row stand in
+`signoff/pending`. With 0.3 ohm in series with the Rs1 bank on the schematic, Q1's current
+moves by -0.99 %.
+
 The drawn core is 602.7 um by 592.0 um (0.357 mm2, the core sign-off's grulna_core.area_um2).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
 KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 16.65 to
