@@ -41,10 +41,11 @@ $(LAYOUT)/npn.gds: layout/npn.py
 	@mkdir -p $(LAYOUT)
 	KLAYOUT_PATH=$(KIT)/klayout klayout -zz -rd out=$(abspath $@) -r $<
 
-# Magic runs in a fresh folder, because it reloads any .mag left there.
+# Magic runs in a fresh folder, because it reloads any .mag left there, and
+# the old GDS goes first, because Magic exits 0 after a script error.
 $(CORE_GDS): layout/grulna_core.tcl layout/stage1.tcl layout/stage2.tcl layout/bias.tcl \
              layout/trimdac.tcl layout/decap.tcl layout/extblock.py $(LAYOUT)/npn.gds
-	rm -rf $(LAYOUT)/magic && mkdir -p $(LAYOUT)/magic
+	rm -rf $(LAYOUT)/magic $@ && mkdir -p $(LAYOUT)/magic
 	cd $(LAYOUT)/magic && NPN_GDS=$(abspath $(LAYOUT)/npn.gds) CORE_GDS=$(abspath $@) \
 	    magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc \
 	    $(abspath layout/grulna_core.tcl) > ../magic.log 2>&1 || { tail -20 ../magic.log; exit 1; }

@@ -54,6 +54,21 @@ proc draw_pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# A row of npn13G2 cells, named PREFIX_1 to PREFIX_count. Each cell's origin
+# sits on its first emitter, 3.28 um right of and 3.26 um above the corner of
+# its bounding box; the origins are returned.
+proc place_npn_row {cell prefix x0 y count pitch} {
+    set origins {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$x0 + $index * $pitch}]
+        lappend origins $x
+        box [expr {$x - 3.28}]um [expr {$y - 3.26}]um [expr {$x - 3.28}]um [expr {$y - 3.26}]um
+        getcell $cell
+        identify ${prefix}_[expr {$index + 1}]
+    }
+    return $origins
+}
+
 # Capacitors and resistors are placed by their centre.
 proc place_capacitor {device name side centre args} {
     lassign $centre x y

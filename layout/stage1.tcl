@@ -56,15 +56,7 @@ proc grulna_stage1 {} {
     set base_low     [expr {$q1_y - 1.26}]
     set base_high    [expr {$q1_y - 1.02}]
     set collector_low [expr {$q1_y + 1.02}]
-    set origins {}
-    for {set index 0} {$index < $q1_count} {incr index} {
-        set x [expr {$q1_x + $index * $q1_pitch}]
-        lappend origins $x
-        box [expr {$x - 3.28}]um [expr {$q1_y - 3.26}]um \
-            [expr {$x - 3.28}]um [expr {$q1_y - 3.26}]um
-        getcell npn13g2_nx10
-        identify Q1_[expr {$index + 1}]
-    }
+    set origins [place_npn_row npn13g2_nx10 Q1 $q1_x $q1_y $q1_count $q1_pitch]
     set row_left  [expr {$q1_x - 3.35}]
     set row_right [expr {[lindex $origins end] + 20.0}]
     set row_centre [expr {[lindex $origins 2] + 8.325}]

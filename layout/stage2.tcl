@@ -63,15 +63,7 @@ proc grulna_stage2 {} {
     set base_low     [expr {$q2_y - 1.26}]
     set base_high    [expr {$q2_y - 1.02}]
     set collector_low [expr {$q2_y + 1.02}]
-    set origins {}
-    for {set index 0} {$index < $q2_count} {incr index} {
-        set x [expr {$q2_x + $index * $q2_pitch}]
-        lappend origins $x
-        box [expr {$x - 3.28}]um [expr {$q2_y - 3.26}]um \
-            [expr {$x - 3.28}]um [expr {$q2_y - 3.26}]um
-        getcell npn13g2_nx6
-        identify Q2_[expr {$index + 1}]
-    }
+    set origins [place_npn_row npn13g2_nx6 Q2 $q2_x $q2_y $q2_count $q2_pitch]
     set row_left  [expr {$q2_x - 3.35}]
     set row_right [expr {[lindex $origins end] + 12.6}]
     set row_centre [expr {([lindex $origins 0] + [lindex $origins end]) / 2.0 + 4.625}]

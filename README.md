@@ -86,8 +86,8 @@ each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -13.3 % to 
 5.0 mA target over the same samples. At the typical corner the supply power is 10.15 mW (limit
 19 mW), and the average noise figure over the band is 2.15 dB (stretch limit 3.0 dB). The model's
 gain against the transistors has no figure yet and stands in `signoff/pending` with every other
-part not built yet. IIP3 was last measured on the first-cut schematic (-17.8 dBm at tt,
-`doc/runs/iip3_tt.txt`) and has not been run again on the extracted core.
+part not built yet. IIP3 at 4.5 GHz is -17.4 dBm at tt on the extracted core (stretch limit -18 dBm), from
+`make iip3`, a two-tone run outside CI recorded in `doc/runs/iip3_tt.txt`.
 
 Each block's shortest benches were also run once at the crossings of the specification's
 ranges, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core). Every row holds
