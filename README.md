@@ -7,9 +7,9 @@ so that every channel runs at the same collector current.
 
 The first stage is an inductively degenerated common-emitter npn13G2 stage, as in cryogenic SiGe
 readout LNAs. Q1 is five Nx = 10 instances at 5 mA (1.59 mA/um2), on the flat part of the Fmin
-curve. The bare device's optimum source resistance at that size is about 105 ohm, not 50 ohm: the
-count that gives 50 ohm (nine instances) carries so much Cbc that its Miller share uses up the
-input capacitance the 2.8 nH base inductor can resonate, and the gain fell to 15.3 dB. A small
+curve. The bare device's optimum source resistance at that size is about 105 ohm, not 50 ohm.
+The count that gives 50 ohm (nine instances) carries so much Cbc that its Miller share uses up
+the input capacitance the 2.8 nH base inductor can resonate, and the gain fell to 15.3 dB. A small
 base-emitter MIM (Cex) restores the input resonance, and with Cex and Le the optimum moves to
 75 + j85 ohm with an Fmin of 0.34 dB (`make q1-device`, doc/runs/q1_device_tt.txt). The second
 stage is a shunt-feedback common-emitter stage that sets the 50 ohm output. A PTAT bias holds
@@ -86,8 +86,8 @@ each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -13.3 % to 
 5.0 mA target over the same samples. At the typical corner the supply power is 10.15 mW (limit
 19 mW), and the average noise figure over the band is 2.15 dB (stretch limit 3.0 dB). The model's
 gain against the transistors has no figure yet and stands in `signoff/pending` with every other
-part not built yet. IIP3 at 4.5 GHz is -17.4 dBm at tt on the extracted core (stretch limit -18 dBm), from
-`make iip3`, a two-tone run outside CI recorded in `doc/runs/iip3_tt.txt`.
+part not built yet. IIP3 at 4.5 GHz is -17.4 dBm at tt on the extracted core (stretch limit
+-18 dBm), from `make iip3`, a two-tone run outside CI recorded in `doc/runs/iip3_tt.txt`.
 
 Each block's shortest benches were also run once at the crossings of the specification's
 ranges, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core). Every row holds
