@@ -3,11 +3,10 @@
 # loop.py  phase margin of the servo and PTAT loops
 # ----------------------------------------------------------------------------
 # The probes go into copies of the netlists that signoff passes. Each loop is
-# broken on its net, with the driver side found by the nets it also touches,
+# broken on its net, with the driver side found by model and terminal,
 # because the extracted core is flat and its devices are renumbered.
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from grulna.loop import (LoopError, by_model, drive_node, insert_probe,  # noqa: E402
                          phase_margin, probe_names, read_wrdata, return_ratio)
-from grulna.ngspice import npn_devices  # noqa: E402
+from grulna.ngspice import npn_devices, subcircuits  # noqa: E402
 
 # Each servo is broken at its sense follower's gate, behind the isolation
 # resistor, and the PTAT loop at the amplifier output, behind the drains
@@ -34,12 +33,6 @@ LOOPS = [
 
 SWEEP = "ac dec 20 10 1e9"
 
-
-def flat_core(text):
-    """True when grulna_core is given flat, as extracted, and not as the schematic."""
-    body = re.search(r"^\s*\.subckt\s+grulna_core\s(.*?)^\s*\.ends", text,
-                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    return body is not None and re.search(r"\sgrulna_bias\b", body.group(1), re.IGNORECASE) is None
 
 FIXTURE = """\
 Vdd    vdd  0  {vdd}
@@ -78,12 +71,11 @@ def main():
     # The drawn core comes flat, its bias nets prefixed with xbias_; the
     # schematic core is the project's own netlist above the bias cell.
     top = (ROOT / "netlist" / "grulna.spice").read_text()
-    if flat_core(cells):
-        core = ""
+    given = subcircuits([cells]).get("grulna_core")
+    core = "" if given else (ROOT / "netlist" / "grulna_core.spice").read_text()
+    if given and not any(words[-1].lower() == "grulna_bias" for words in given["instances"]):
         places = {name: ("grulna_core", "xdut.xcore.", flat) for name, _net, flat, _test in LOOPS}
     else:
-        core = "" if re.search(r"^\s*\.subckt\s+grulna_core\s", cells, re.I | re.M) else \
-            (ROOT / "netlist" / "grulna_core.spice").read_text()
         places = {name: ("grulna_bias", "xdut.xcore.xbias.", net)
                   for name, net, _flat, _test in LOOPS}
 

@@ -61,18 +61,6 @@ def probe_names(tag):
     return f"vloop_{tag}", f"iloop_{tag}"
 
 
-def by_neighbours(nets):
-    """Driver test: the element also touches one of these nets."""
-    wanted = {name.lower() for name in nets}
-    if not wanted:
-        raise LoopError("no neighbour net given")
-
-    def test(model, nodes, net):
-        return bool(wanted & {node.lower() for node in nodes})
-    test.about = ", ".join(sorted(wanted))
-    return test
-
-
 def by_model(models, terminals=None):
     """Driver test: the element is one of these models, on one of these terminals."""
     wanted = {name.lower() for name in models}

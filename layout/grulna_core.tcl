@@ -111,9 +111,8 @@ foreach cell {grulna_stage1 grulna_stage2 grulna_bias grulna_trimdac grulna_deca
 }
 
 # The second stage's C2 and VCC2 ports follow its transistor row.
-set q2_right  [expr {$stage2_q2_x + ($stage2_q2_count - 1) * $stage2_q2_pitch + 12.6}]
-set c2_x      [expr {[lindex $origin(grulna_stage2) 0] + $q2_right + 2.0}]
-set vcc2_x    [expr {$c2_x + 9.5}]
+set c2_x      [expr {[lindex $origin(grulna_stage2) 0] + $stage2_c2_port}]
+set vcc2_x    [expr {[lindex $origin(grulna_stage2) 0] + $stage2_vcc2_port}]
 
 load grulna_core -silent
 edit

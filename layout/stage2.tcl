@@ -126,6 +126,9 @@ proc grulna_stage2 {} {
     # ------------------------------------------------------------ VCC2 rail
     set rail_left  [expr {$c2_right + 4.5}]
     set rail_right [expr {$rail_left + 5.0}]
+    # The core places its C2 and VCC2 pins on these two ports.
+    set ::stage2_c2_port   $c2_left
+    set ::stage2_vcc2_port $rail_left
     draw_rect m2 $rail_left 0 $rail_right $height
     draw_rect via2 [expr {$rail_left + 0.3}] 0.3 [expr {$rail_right - 0.3}] 2.7
     draw_rect via2 [expr {$rail_left + 0.3}] [expr {$height - 2.7}] \

@@ -8,8 +8,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from grulna.loop import (LoopError, by_model, by_neighbours, drive_node, insert_probe,
-                         phase_margin, probe_names, read_wrdata, return_ratio)
+from grulna.loop import (LoopError, by_model, drive_node, insert_probe, phase_margin,
+                         probe_names, read_wrdata, return_ratio)
+
+# the transconductor G1 drives the loop's output node
+DRIVER = by_model(["g"], terminals=(0,))
 
 # two-pole loop: transconductor with output resistance, RC load, buffered RC
 GM, RO, R1, C1, R4, C2 = 2e-3, 100e3, 100e3, 3.1831e-9, 1e3, 1.5915e-9
@@ -45,7 +48,7 @@ def test_synthetic_probe_data_give_the_return_ratio():
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_two_pole_loop_matches_analytic(tmp_path):
-    netlist = insert_probe(LOOP, "twopole", "out", by_neighbours(["m"]), "t")
+    netlist = insert_probe(LOOP, "twopole", "out", DRIVER, "t")
     voltage, current = probe_names("t")
     deck = "\n".join([
         "* two-pole loop", netlist, "X1 out twopole", ".control", "set num_threads=1",
@@ -72,8 +75,8 @@ def test_two_pole_loop_matches_analytic(tmp_path):
 
 # ---------------------------------------------------------------- bad input
 
-def test_driver_found_by_its_nets():
-    netlist = insert_probe(LOOP, "twopole", "out", by_neighbours(["m"]), "t")
+def test_driver_found_by_its_model():
+    netlist = insert_probe(LOOP, "twopole", "out", DRIVER, "t")
     assert "G1 out_t_drive 0 m 0 0.002" in netlist
     assert "Ro  out  0" in netlist
     assert "vloop_t out_t_drive out dc 0 ac 0" in netlist
@@ -111,19 +114,19 @@ def test_gate_is_no_channel_driver():
                      by_model(["sg13_lv_nmos"], terminals=(0, 2)), "p")
 
 
-def test_missing_neighbour_is_refused():
-    with pytest.raises(LoopError, match="(?i)nowhere"):
-        insert_probe(LOOP, "twopole", "out", by_neighbours(["nowhere"]), "t")
+def test_missing_driver_is_refused():
+    with pytest.raises(LoopError, match="rppd"):
+        insert_probe(LOOP, "twopole", "out", by_model(["rppd"]), "t")
 
 
 def test_net_missing_in_the_cell_is_refused():
     with pytest.raises(LoopError, match="on vb9"):
-        insert_probe(LOOP, "twopole", "vb9", by_neighbours(["m"]), "t")
+        insert_probe(LOOP, "twopole", "vb9", DRIVER, "t")
 
 
 def test_missing_cell_is_refused():
     with pytest.raises(LoopError, match="not found"):
-        insert_probe(LOOP, "other", "out", by_neighbours(["m"]), "t")
+        insert_probe(LOOP, "other", "out", DRIVER, "t")
 
 
 def test_garbled_wrdata_is_refused(tmp_path):
