@@ -17,41 +17,14 @@ import math
 
 import numpy as np
 
+from grulna.netedit import NetEditError, by_model, move_connections  # noqa: F401
+
 
 class LoopError(ValueError):
     pass
 
 
 # ---------------------------------------------------------------- netlist edit
-
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
-# nodes of each element letter; subcircuit calls are counted from the line
-NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
-         "g": 4, "e": 4, "m": 4}
-
-
-def _node_count(tokens):
-    letter = tokens[0][0].lower()
-    if letter in NODES:
-        return NODES[letter]
-    if letter != "x":
-        raise LoopError(f"element kind not handled: {' '.join(tokens)}")
-    # An X line is "name nodes... subckt params...": the subcircuit name is the
-    # last token before the first parameter.
-    body = [token for token in tokens[1:] if "=" not in token]
-    if len(body) < 2:
-        raise LoopError(f"instance line without nodes: {' '.join(tokens)}")
-    return len(body) - 1
-
 
 def drive_node(net, tag):
     return f"{net}_{tag}_drive"
@@ -61,62 +34,19 @@ def probe_names(tag):
     return f"vloop_{tag}", f"iloop_{tag}"
 
 
-def by_model(models, terminals=None):
-    """Driver test: the element is one of these models, on one of these terminals."""
-    wanted = {name.lower() for name in models}
-
-    def test(model, nodes, net):
-        if model not in wanted:
-            return False
-        places = [index for index, node in enumerate(nodes) if node.lower() == net]
-        return terminals is None or any(index in terminals for index in places)
-    test.about = "a " + " or ".join(sorted(wanted))
-    return test
-
-
 def insert_probe(netlist, cell, net, driver, tag):
     """Return netlist with the loop probe `tag` on `net` inside `.subckt cell`.
 
     Every element on NET that `driver` accepts moves to a new node
-    NET_TAG_drive, and every other connection stays on NET. Drivers are found
-    by their nets and models, not by instance names, so the same call serves
-    a schematic and an extracted netlist, whose devices are renumbered.
+    NET_TAG_drive, and every other connection stays on NET.
     """
-    lines = _logical_lines(netlist)
     drive = drive_node(net, tag)
     voltage, current = probe_names(tag)
-
-    inside = found_cell = False
-    moved = 0
-    result = []
-    for line in lines:
-        tokens = line.split()
-        keyword = tokens[0].lower() if tokens else ""
-        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
-            inside = found_cell = True
-        elif inside and keyword == ".ends":
-            result.append(f"{voltage} {drive} {net} dc 0 ac 0")
-            result.append(f"{current} 0 {net} dc 0 ac 0")
-            inside = False
-        elif inside and keyword and not keyword.startswith(("*", ".")):
-            count = _node_count(tokens)
-            nodes = tokens[1:1 + count]
-            model = tokens[1 + count].lower() if tokens[0][0] in "xX" else tokens[0][0].lower()
-            on_net = net.lower() in {node.lower() for node in nodes}
-            if on_net and driver(model, nodes, net.lower()):
-                tokens[1:1 + count] = [drive if node.lower() == net.lower() else node
-                                       for node in nodes]
-                line = " ".join(tokens)
-                moved += 1
-        result.append(line)
-
-    if not found_cell:
-        raise LoopError(f"subcircuit {cell} not found")
-    if inside:
-        raise LoopError(f"subcircuit {cell} has no .ends")
-    if not moved:
-        raise LoopError(f"no element in {cell} on {net} is {driver.about}")
-    return "\n".join(result) + "\n"
+    extra = [f"{voltage} {drive} {net} dc 0 ac 0", f"{current} 0 {net} dc 0 ac 0"]
+    try:
+        return move_connections(netlist, cell, net, driver, drive, extra)
+    except NetEditError as error:
+        raise LoopError(str(error)) from error
 
 
 # ---------------------------------------------------------------- results
