@@ -11,7 +11,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 CONFIG     := signoff/grulna.toml
 WITH_VENV  := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all netlists venv test typical signoff layout picture q1-device iip3 crossings record clean
+.PHONY: all netlists venv test typical signoff layout picture schematics q1-device iip3 crossings record clean
 
 all: netlists layout typical
 
@@ -56,6 +56,25 @@ $(CORE_GDS): layout/grulna_core.tcl layout/stage1.tcl layout/stage2.tcl layout/b
 picture: $(CORE_GDS)
 	KLAYOUT_PATH=$(KIT)/klayout klayout -zz -rd gds=$(abspath $(CORE_GDS)) \
 	    -rd png=$(abspath doc/grulna_core.png) -r layout/png.py
+
+# Pictures of the two gain-stage schematics for the documents, committed in
+# doc/. PNG export needs an X display, hence xvfb-run. PDK is set because the
+# kit's xschemrc sources the Tcl files of the kit that PDK names and stops at
+# the first missing one.
+SCHEMATIC_PNG := doc/grulna_stage1.png doc/grulna_stage2.png
+
+schematics: $(SCHEMATIC_PNG)
+
+$(SCHEMATIC_PNG): doc/%.png: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(XSCHEM_HOME)/.xschem
+	rm -f $@
+	PDK=ihp-sg13g2 HOME=$(XSCHEM_HOME) xvfb-run -a xschem --rcfile xschem/xschemrc -r \
+	    --tcl 'set dark_colorscheme 0' \
+	    --command 'lassign [xschem get bbox] x1 y1 x2 y2; \
+	        set h [expr {round(1200 * ($$y2 - $$y1 + 40) / ($$x2 - $$x1 + 40))}]; \
+	        xschem print png $(abspath $@) 1200 $$h [expr {$$x1 - 20}] [expr {$$y1 - 20}] \
+	            [expr {$$x2 + 20}] [expr {$$y2 + 20}]; exit' $< > /dev/null
+	@test -s $@ || { echo "no picture written for $<"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # python environment
