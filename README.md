@@ -113,6 +113,9 @@ wiring loads since the core is drawn, read S11 of -4.7 dB at ff_cold and 3.07 dB
 ss_cold (`signoff sim signoff/grulna.toml sp noise --schematic`, not kept), because the input
 and interstage were tuned with the drawn wiring in place.
 
+The [grulna datasheet](doc/datasheet.rst) gives these results with the pins, the trim flow
+and the area.
+
 ## 4. Set-up
 
 Required tools, as installed on the build machine: `signoff` (the project's sign-off), ngspice
