@@ -22,6 +22,7 @@ ROWS = [
     ("loop_margin",  "Least bias loop phase margin (deg)",     ">= 45",  "{:.0f}"),
     ("startup",      "Reference after a supply ramp, share",   ">= 0.7", "{:.2f}"),
     ("ic_trimmed",   "Q1 current after trim, worst (%)",       "<= 4.0", "{:.2f}"),
+    ("model_gain",   "Model gain against transistors (dB)",    "<= 1.0", "{:.2f}"),
 ]
 
 # rows where the worst value is the least one

@@ -178,6 +178,24 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    servos at VB1 left one of the two series RZ pieces on the load side, a path around the
    break, so each servo is broken at its follower gate behind RG1 or RG2 instead.
 
+3.12 Every analysis of the block testbench took the 20 us transient again
+   The first block testbench took its operating point from the same optran transient as the
+   sp testbench, and ngspice solved it again before each of its five analyses, so the run
+   took 108 s at tt. Newton from the thermal-node nodesets, as in the loop testbench, brought
+   the run to 65 s, and its gain at 4.5 GHz lies within 0.02 dB of the sp testbench.
+
+3.13 The large coupling capacitors missed their fit by 22 % and 29 %
+   Cin and Cout, fitted as a capacitor with series resistance, missed their measured impedance
+   by 22 % and 29 % RMS. At 6 to 12 pF the cap_rfcmim feed inductance takes the impedance
+   through zero near the top of the fit range. The capacitor form now carries a series
+   inductance (35 pH and 39 pH at tt), and both fits are within 2 %.
+
+3.14 The supply nodes missed their fit by up to 19 %
+   VCC1 and VCC2 were fitted as a conductance and a capacitance, and missed by up to 19 %
+   because the bypass capacitor's own resistance and inductance raise the conductance of
+   VCC2 thirteenfold from 1 to 9 GHz. Each supply node is now a conductance for the sense bank and a bypass
+   capacitor with series resistance and inductance, within 6 %.
+
 4. Crossings
 ------------
 

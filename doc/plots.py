@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plots.py  S-parameter and noise figure plots of a sign-off run
+# plots.py  datasheet plots from a sign-off run
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -113,7 +113,8 @@ def read_run(run, corners):
     date = run_date(run_file(run, "sp", corners[0][0], "sp.s2p"))
     sp_data = {corner: read_sparams(run, corner) for corner, _ in corners}
     noise_data = {corner: read_noise(run, corner) for corner, _ in corners}
-    return date, sp_data, noise_data
+    model_data = read_model(run, corners)
+    return date, sp_data, noise_data, model_data
 
 
 # ----------------------------------------------------------------------------
@@ -230,6 +231,83 @@ def plot_noise(noise_data, corners, rows, date):
 
 
 # ----------------------------------------------------------------------------
+# model against transistors
+# ----------------------------------------------------------------------------
+
+def read_csv(path, columns):
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise FigureError(f"{path}: {error}") from None
+    header = path.read_text().splitlines()[0].split(",")
+    if header != columns or data.shape[1] != len(columns) or data.shape[0] < 2:
+        raise FigureError(f"{path}: expected columns {','.join(columns)}")
+    if not np.all(np.isfinite(data)):
+        raise FigureError(f"{path}: NaN or infinite values")
+    return data
+
+
+def printed_figure(path, name):
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise FigureError(f"{path} prints no {name}")
+
+
+def read_model(run, corners):
+    """Model and transistor curves of every corner, and each gain difference."""
+    data = {}
+    for corner, _label in corners:
+        check_extracted(run, "model", corner)
+        gain = read_csv(run_file(run, "model", corner, "model_curves.csv"),
+                        ["frequency_hz", "gain_model_db", "gain_transistors_db"])
+        figure = read_csv(run_file(run, "model", corner, "model_noise.csv"),
+                          ["frequency_hz", "nf_model_db", "nf_transistors_db"])
+        delta = printed_figure(run_file(run, "model", corner, "command.log"), "gain_delta_db")
+        data[corner] = (gain, figure, delta)
+    return data
+
+
+def plot_model(model_data, corners, date):
+    labels = dict(corners)
+    others = [corner for corner, _label in corners[1:]]
+    worst = max(others, key=lambda corner: model_data[corner][2])
+    shown = [(corners[0][0], "black"), (worst, "tab:red")]
+
+    figure, axes = plt.subplots(1, 2, figsize=(WIDTH_IN, 4.0))
+    for corner, colour in shown:
+        gain, noise_figure, delta = model_data[corner]
+        axes[0].plot(gain[:, 0] / 1e9, gain[:, 2], color=colour, linewidth=1.5,
+                     label=f"{labels[corner]}, transistors")
+        axes[0].plot(gain[:, 0] / 1e9, gain[:, 1], color=colour, linewidth=1.5, linestyle="--",
+                     label=f"model ({delta:.2f} dB off at 4.5 GHz)")
+        axes[1].plot(noise_figure[:, 0] / 1e9, noise_figure[:, 2], color=colour, linewidth=1.5)
+        axes[1].plot(noise_figure[:, 0] / 1e9, noise_figure[:, 1], color=colour,
+                     linewidth=1.5, linestyle="--")
+
+    for axis, name in zip(axes, ["S21 (dB)", "Noise figure (dB)"]):
+        mark_band(axis)
+        axis.set_xlabel("Frequency (GHz)")
+        axis.set_ylabel(name)
+        axis.grid(True, color="0.8", linewidth=0.5)
+    axes[0].set_ylim(0, 22)
+    axes[1].set_ylim(0, 5)
+    axes[1].set_xlim(sparams.BAND_LOW / 1e9, sparams.BAND_HIGH / 1e9)
+    axes[0].legend(loc="lower center", fontsize=7)
+    axes[0].set_title("Gain, model dashed", fontsize=10)
+    axes[1].set_title("Noise figure, model dashed", fontsize=10)
+
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    figure.text(0.01, 0.008,
+                f"Verilog-A model fitted at each corner against the extracted core's transistors, "
+                f"typical and the corner of largest gain difference.\n"
+                f"From {COMMAND}, simulated on {date.isoformat()}.",
+                fontsize=7, color="0.3", ha="left", va="bottom")
+    save(figure, "model_vs_transistors.png")
+
+
+# ----------------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------------
 
@@ -241,9 +319,10 @@ def main(argv=None):
 
     try:
         corners, rows = read_limits()
-        date, sp_data, noise_data = read_run(pathlib.Path(arguments.run), corners)
+        date, sp_data, noise_data, model_data = read_run(pathlib.Path(arguments.run), corners)
         plot_sparams(sp_data, corners, rows, date)
         plot_noise(noise_data, corners, rows, date)
+        plot_model(model_data, corners, date)
     except KeyError as error:
         print(f"plots: {LIMITS.relative_to(ROOT)} has no {error}", file=sys.stderr)
         return 1

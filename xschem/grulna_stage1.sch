@@ -13,7 +13,7 @@ strap overlap. Its substrate loss
 sits at E1, so it is kept small} 20 -80 0 0 0.2 0.2 {}
 T {Q1: 5 x Nx=10 at 1.59 mA/um2, Ropt near 105 ohm. Fewer emitters than
 the 50 ohm count (9) cut Cbc, which caps the stage-1 gain} 480 150 0 0 0.25 0.25 {}
-T {Rd1 about 150 ohm: with L1 1.55 nH and Q2 input the load stays damped} 940 -200 0 1 0.2 0.2 {}
+T {Rd1 about 150 ohm: with L1 1.4 nH and Q2 input the load stays damped} 940 -200 0 1 0.2 0.2 {}
 T {Keep Rd1 under 200 ohm. Q1 Cbc times an inductive load gives negative input resistance} 940 -175 0 1 0.2 0.2 {}
 T {Cbyp1 2.4 pF: its series resonance with L1
 near 2.5 GHz trims the low-band gain peak} 70 -210 0 0 0.2 0.2 {}

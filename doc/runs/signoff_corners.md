@@ -14,5 +14,6 @@ signoff run signoff/grulna.toml, the worst value of each row at each corner.
 | Least bias loop phase margin (deg) | >= 45 | 76 | 84 | 62 | 76 | 83 |
 | Reference after a supply ramp, share | >= 0.7 | 1.02 | 0.93 | 1.13 | 0.94 | 1.13 |
 | Q1 current after trim, worst (%) | <= 4.0 | 2.54 | 2.45 | 3.27 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.12 | 0.08 | 0.11 | 0.10 |
 
 Netlists: configured.
