@@ -12,11 +12,11 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 cases through it by hand calculation from the kit's model cards. A second review of the plan
 and the specification added cases R1 and R2. Case R3 was found in simulation of the first cut
 and changes the sizing rule of Q1. A review of the first cut, with short scratch simulations on
-copies of its schematics, accepted R3 and added cases R4 to R8. The figures of DR1 to DR10 are
-the reviewers' hand calculations, and those of R3 to R8 are marked as simulated or hand
-calculated. Figures of the design as it stands come from the sign-off run recorded in
-doc/runs/signoff_table.md. The table below gives each failing case, its severity, the fix now
-in the design, and the test or run that covers it.
+copies of its schematics, accepted R3 and added cases R4 to R8, and the crossing runs of the
+drawn core added R9. The figures of DR1 to DR10 are the reviewers' hand calculations, and those
+of R3 to R9 are marked as simulated or hand calculated. Figures of the design as it stands come
+from the sign-off run recorded in doc/runs/signoff_table.md. The table below gives each failing
+case, its severity, the fix now in the design, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +176,12 @@ in the design, and the test or run that covers it.
      - rows gain_ripple, s11_max, s22_max, stability_k and stability_b1, make crossings (VDD pin
        at 0 and 2 nH at ss_hot and ff_cold; with 0 nH at ss_hot the ripple is 3.19 dB, which
        stands in signoff/pending)
+   * - R9
+     - With fast HBTs and slow passives the ripple is 3.23 dB at 1.26 V and -40 C and 3.19 dB at
+       1.14 V and 85 C, and 3.19 dB at ss_hot with no VDD pin inductance (simulated, extracted
+       core). The first two lose gain at 3 GHz, the third at 6 GHz.
+     - serious
+     - None. Three retunes of L2, Lb and L1 trade one end of the band against the other (best
+       3.15, 3.11 and 2.78 dB), and a lower-Q stage-1 load would cost the 0.65 dB of gain left
+       at ss_fastrc. The case stands in signoff/pending.
+     - make crossings, make crossing-attempts (doc/runs/crossing_attempts.txt)

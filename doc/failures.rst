@@ -202,9 +202,16 @@ the sign-off run recorded in doc/runs/signoff_table.md.
 4.1 Ripple above 3 dB at three crossings
    make crossings (doc/runs/crossings.txt) found the gain ripple at 3.23 dB and 3.19 dB with
    fast HBTs and slow passives (cold at 1.26 V, hot at 1.14 V) and at 3.19 dB at ss_hot with no
-   VDD pin inductance. The gain there peaks near 4 GHz and falls about 3.2 dB by 6 GHz. The
+   VDD pin inductance. With fast HBTs and slow passives the gain peaks at 20.2 dB near 4.5 GHz
+   and is lowest at 3 GHz, and with no pin inductance at ss_hot it is lowest at 6 GHz. The
    damped decoupling was checked at 4 and 16 ohm (2.90 and 3.12 dB at ss_hot against 2.88 dB
-   at 8 ohm). It is not mended and stands in signoff/pending.
+   at 8 ohm). Three retunes of the inductors outside the core were run at the crossings and the
+   nearest corners (make crossing-attempts, doc/runs/crossing_attempts.txt). L2 at 6.3 nH gave
+   3.15, 3.11 and 3.21 dB, Lb at 2.9 nH gave 3.16, 3.12 and 3.35 dB with 3.04 dB at ss_hot,
+   and L1 at 1.3 nH gave 3.67, 3.63 and 2.78 dB with 3.15 dB at ss_hot. Each retune moves the
+   gain slope one way, which helps one end of the band and hurts the other. A flatter response
+   needs a lower-Q stage-1 load, which costs gain at ss_fastrc, where 0.65 dB is left. It is
+   not mended and stands in signoff/pending.
 
 5. Layout
 ---------
