@@ -36,17 +36,18 @@ module grulna_stage1(b1, e1, c1, vss);
     parameter real l1_r   = 1.4     from (0:inf);
     parameter real l1_rp  = 650     from (0:inf);
 
-    // node shunts to VSS: collector, VCC1 with bypass and sense bank
+    // collector node shunt to VSS
     parameter real c1_g   = 1e-9    from (0:inf);
     parameter real c1_c   = 110e-15 from (0:inf);
+
+    // VCC1: sense bank conductance, bypass capacitor with its losses
     parameter real vcc1_g = 0.03    from (0:inf);
     parameter real vcc1_c = 3e-12   from (0:inf);
     parameter real vcc1_r = 0.5     from (0:inf);
     parameter real vcc1_l = 10e-12  from (0:inf);
 
-    branch (b1, cex_mid) cex_flux;
-    branch (c1, l1_mid)  l1_flux;
-
+    branch (b1, cex_mid)      cex_flux;
+    branch (c1, l1_mid)       l1_flux;
     branch (vcc1, bypass_mid) bypass_flux;
 
     analog begin

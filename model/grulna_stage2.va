@@ -47,23 +47,24 @@ module grulna_stage2(c1, rfout, vss);
     parameter real cout_r = 0.5     from (0:inf);
     parameter real cout_l = 1e-12   from (0:inf);
 
-    // node shunts to VSS: base, collector, VCC2, output pin
+    // node shunts to VSS: base, collector, output pin
     parameter real b2_g   = 0.13e-3 from (0:inf);
     parameter real b2_c   = 100e-15 from (0:inf);
     parameter real c2_g   = 1e-5    from (0:inf);
     parameter real c2_c   = 40e-15  from (0:inf);
+    parameter real rfout_g = 45e-6  from (0:inf);
+    parameter real rfout_c = 90e-15 from (0:inf);
+
+    // VCC2: sense bank conductance, bypass capacitor with its losses
     parameter real vcc2_g = 0.03    from (0:inf);
     parameter real vcc2_c = 6e-12   from (0:inf);
     parameter real vcc2_r = 0.5     from (0:inf);
     parameter real vcc2_l = 10e-12  from (0:inf);
-    parameter real rfout_g = 45e-6  from (0:inf);
-    parameter real rfout_c = 90e-15 from (0:inf);
 
-    branch (c1, cc_mid)   cc_flux;
-    branch (c2, fb_mid)   fb_flux;
-    branch (c2, l2_mid)   l2_flux;
-    branch (c2, cout_mid) cout_flux;
-
+    branch (c1, cc_mid)       cc_flux;
+    branch (c2, fb_mid)       fb_flux;
+    branch (c2, l2_mid)       l2_flux;
+    branch (c2, cout_mid)     cout_flux;
     branch (vcc2, bypass_mid) bypass_flux;
 
     analog begin
