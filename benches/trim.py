@@ -42,6 +42,7 @@ def main():
     # untrimmed
     tester.write_trim(trim.START_CODE)
     before = tester.q1_current()
+    print(f"ic_before_pct = {100 * (before / IC_TARGET - 1):.4f}", flush=True)
 
     # search and trimmed current
     result = trim.trim(tester)
@@ -52,13 +53,27 @@ def main():
             report.write(f"code {code:2d}  itest {reading:.6e} A\n")
         report.write(f"chosen {result.code}  q1 before {before:.6e} A  after {after:.6e} A\n")
 
-    print(f"ic_before_pct = {100 * (before / IC_TARGET - 1):.4f}")
     print(f"ic_error_pct = {100 * abs(after / IC_TARGET - 1):.4f}")
 
 
+# The reason is also left in the run's folder, so that a mismatch run can
+# list every refused sample. The exit stays non-zero, because a refused part
+# is not a trimmed part.
+def record_failure(folder, reason):
+    if folder:
+        try:
+            (folder / "trim_error.txt").write_text(reason + "\n")
+        except OSError as error:
+            print(f"trim: cannot write {folder / 'trim_error.txt'}: {error}", file=sys.stderr)
+
+
 if __name__ == "__main__":
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    run_folder = pathlib.Path(run_folder).resolve() if run_folder else None
     try:
         main()
     except Exception as error:
-        print(f"trim: {type(error).__name__}: {error}", file=sys.stderr)
+        reason = f"{type(error).__name__}: {error}"
+        print(f"trim: {reason}", file=sys.stderr)
+        record_failure(run_folder, reason)
         sys.exit(1)
