@@ -54,7 +54,8 @@ def read_run(folder):
     else:
         lines = [line.strip() for line in text.splitlines() if line.strip()]
         run["outcome"] = "failed"
-        run["reason"] = lines[-1] if lines else "no output and no figure"
+        last = lines[-1] if lines else "nothing"
+        run["reason"] = f"no trimmed figure and no reason given (last output: {last})"
     return run
 
 
