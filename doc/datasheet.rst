@@ -24,8 +24,9 @@ MIM capacitor and a damped choke L2. It sets the 50 ohm output and flattens the 
 
 A ΔVBE PTAT core biases both stages, so gm and the input match hold from -40 to 85 C. Each stage
 current is set by a collector-current servo that compares the drop across a small sense resistor
-in the stage's supply feed with the drop of the reference current across a 1:100 replica of that
-feed. A 4-bit DAC trims the reference current in steps of 3 %. The four inductors are lumped
+in the stage's supply feed (Rs1, Rs2) with the drop of a PTAT sink current across a replica
+resistor built from the same units (Rref1, Rref2). Rref1 is 100 times Rs1 and Rref2 120 times
+Rs2. A 4-bit DAC trims the reference current in steps of 3 %. The four inductors are lumped
 models outside the drawn core, grulna_core.
 
 The signal path runs left to right in the block diagram below. The dotted frame is the edge of
@@ -161,7 +162,7 @@ pins and the supply and ground pin models of section 8. The noise figure is refe
 
 The table gives the worst value of each row at each corner. Every figure is from the extracted
 core (grulna_core extracted with its wiring capacitance, with the four lumped inductors) in
-``signoff run signoff/grulna.toml`` of 2026-12-21, as recorded by ``make record``. The limits are
+``signoff run signoff/grulna.toml`` of 2026-12-22, as recorded by ``make record``. The limits are
 the specification's.
 
 =======================================  =======  ======  ======  =======  =======  =========
@@ -190,15 +191,15 @@ Parameter                                          Limit        Value           
 =================================================  ===========  =================  ==============  ===============================
 Supply power, tt                                   <= 19 mW     10.15 mW           extracted core  signoff run signoff/grulna.toml
 Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    2.15 dB            extracted core  signoff run signoff/grulna.toml
-IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -17.4 dBm          extracted core  make iip3, outside CI
+IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -17.4 dBm          extracted core  signoff run signoff/grulna.toml
 Q1 with Cex and Le, optimum source impedance                    74.7 + j85.1 ohm   schematic       make q1-device, outside CI
 Q1 with Cex and Le, Fmin                                        0.34 dB            schematic       make q1-device, outside CI
 Q1 with Cex and Le, noise figure from 50 ohm                    0.66 dB            schematic       make q1-device, outside CI
-Model gain difference at 4.5 GHz (model_gain)      <= 1 dB      MODEL ROW TO FILL  model           signoff run signoff/grulna.toml
+Model gain difference at 4.5 GHz, worst corner     <= 1 dB      0.12 dB            model           signoff run signoff/grulna.toml
 =================================================  ===========  =================  ==============  ===============================
 
 The model row gives the absolute difference of the model's gain from that of the extracted
-transistors. The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1 as drawn, at
+transistors, at ss_hot (section 4.4). The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1 as drawn, at
 5 mA. The trimmed collector current is given in section 6.
 
 4.3 Crossings outside the corners
@@ -207,15 +208,78 @@ transistors. The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1
 The shortest benches of each block were run once outside CI at the crossings of the
 specification's ranges (``make crossings``, extracted core). Every row holds fast and hot at
 1.14 V and with slow transistors and fast passives at -40 C. The gain ripple misses its 3.0 dB
-row with fast transistors and slow passives at the two crossings below, and at ss_hot with no
-VDD pin inductance (section 8.3). These three misses are not mended and stand as pending.
+row with fast transistors and slow passives at the two crossings below, where the gain is
+lowest at 3 GHz, and at ss_hot with no VDD pin inductance (section 8.3), where it is lowest at
+6 GHz. Three retunes of the inductors outside the core were run at these conditions and at the
+nearest corners (``make crossing-attempts``, doc/runs/crossing_attempts.txt). Each moves the
+gain slope one way and trades one end of the band against the other, so the three misses are
+not mended and stand as pending. The table gives the ripple as built and with each retune.
 
-=============================================  ======  =====  ============
-Crossing                                       VDD     Temp   Ripple (dB)
-=============================================  ======  =====  ============
-fast HBT, slow passives                        1.26    -40    3.23
-fast HBT, slow passives                        1.14    85     3.19
-=============================================  ======  =====  ============
+=============================================  ======  =====  ==========  ==========  ==========  ==========
+Ripple (dB)                                    VDD     Temp   as built    L2 6.3 nH   Lb 2.9 nH   L1 1.3 nH
+=============================================  ======  =====  ==========  ==========  ==========  ==========
+fast HBT, slow passives                        1.26    -40    3.23        3.15        3.16        3.67
+fast HBT, slow passives                        1.14    85     3.19        3.11        3.12        3.63
+ss_hot, 0 nH VDD pin                           1.14    85     3.19        3.21        3.35        2.78
+ss_hot, 1 nH VDD pin                           1.14    85     2.88        2.91        3.04        3.15
+=============================================  ======  =====  ==========  ==========  ==========  ==========
+
+4.4 Model
+~~~~~~~~~
+
+The Verilog-A model (model/, compiled with OpenVAF) has one module for the input network and one
+for each gain stage, built from ddt elements and white-noise sources. It names the hybrid-π
+elements of Q1 and Q2 (rb, re, rπ, Cπ, Cbc, gm, ro and Cce), the series elements Lb, Le, Cin,
+Cex, Cc, Cout, Rd1, Rd2, L1 and L2 with their losses, the feedback Rf and Cf, and a shunt to
+VSS at every node. Its noise is the shot noise of each transistor's DC base and collector
+currents and the thermal noise of every resistive element.
+
+The parameters are fitted at each corner from block testbenches on the extracted core. The
+whole macro runs in the sp testbench's fixture, so every stage is biased by its servo and
+loaded by the next stage. Zero-volt sources split the nets at the elements that the model names.
+Two AC runs, one from each port, give each series element's impedance, each node's shunt
+admittance, and the common-emitter Y parameters of each transistor group, and each is fitted by
+least squares from 1 to 9 GHz. The same run gives the transistors' S-parameters and noise,
+against which the model is compared. The table gives the comparison at each corner from
+``signoff run signoff/grulna.toml`` of 2026-12-22.
+
+=======================================  =======  ======  ======  =======  =======  =========
+Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
+=======================================  =======  ======  ======  =======  =======  =========
+Model gain at 4.5 GHz (dB)                        18.57   18.28   18.76    18.60    16.76
+Transistor gain at 4.5 GHz (dB)                   18.48   18.16   18.68    18.49    16.66
+Gain difference (dB)                     <= 1.0   0.10    0.12    0.08     0.11     0.10
+Largest NF difference, 3 to 6 GHz (dB)            0.17    0.25    0.11     0.23     0.24
+=======================================  =======  ======  ======  =======  =======  =========
+
+The model's noise figure lies 0.1 to 0.25 dB below the transistors'. The fitted rb is the
+small-signal equivalent of the kit's distributed base resistance, and the model carries neither
+the kit model's correlated base and collector noise nor the noise of the bias circuit.
+
+A planted fault swaps L1 and L2 at the top level (section 4.5), and it moves the model as it
+moves the transistors. ``make model-fault`` records both runs at tt in doc/runs/model_fault.txt.
+
+4.5 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+Each sign-off plants the faults below in a copy of the project and requires that the named row
+fails.
+
+=======================  =====================================================  ==========  =============
+Fault                    Slip                                                   Row failed  Configuration
+=======================  =====================================================  ==========  =============
+swapped_stage_loads      L1 and L2 swapped at the top level, 5.76 nH on C1 and  s22_max     grulna
+                         1.4 nH on C2
+startup_resistor_to_vss  supply end of the start-up resistor RSU drawn to VSS   startup     grulna
+                         in place of VDD in the layout
+swapped_servo_outputs    VB1 and VB2 routed to the wrong stages in the layout   lvs         grulna_core
+=======================  =====================================================  ==========  =============
+
+With the loads swapped, S22 at tt rises to -3.1 dB and the gain at 4.5 GHz falls from 18.46 to
+17.77 dB on the transistors. The model follows, from 18.57 to 17.90 dB, and stays within
+0.10 dB of the transistors (doc/runs/model_fault.txt). With the start-up resistor on VSS the
+bias core stays off after the supply ramp at tt (1 µs ramp), ff_cold and ss_cold, where the
+reference reaches less than 0.001 of its design value. At 85 C leakage still starts it.
 
 5. Typical curves
 -----------------
@@ -314,10 +378,23 @@ After trim, worst at ss_hot                 2.45 %                     4.0 %
 After trim, worst at ff_cold                3.27 % (1.20 V, sample 6)  4.0 %
 ==========================================  =========================  ========
 
-A longer fixed-seed mismatch run of the same procedure was made outside CI. Its spread of Q1's
-collector current before and after trim is given below.
+A longer fixed-seed mismatch run of the same procedure was made outside CI (``make trim-mc``,
+doc/runs/trim_mc.txt), on 200 samples (seeds 1 to 200) at each of the nine conditions above,
+extracted core. No sample was refused. One sample, ff_cold at 1.20 V with seed 138, failed in
+ngspice at its first operating point and has no figure. The table gives Q1's error in percent
+before trim (signed) and after trim (magnitude) at each corner, over its three supplies.
 
-TRIM MC TO FILL
+==========  =======  ============  ===========  ============  ===========  ==========  ===========
+Corner      Trimmed  Before worst  Before mean  Before sigma  After worst  After mean  After sigma
+==========  =======  ============  ===========  ============  ===========  ==========  ===========
+tt          600      +11.93        +1.54 to      3.82 to      2.99         0.87 to     0.57 to
+                                   +1.74         3.83                      0.91        0.63
+ss_hot      600      -19.15        -7.68 to      3.48 to      2.58         0.89 to     0.61
+                                   -7.84         3.50                      0.90
+ff_cold     599      +24.61        +13.09 to     4.22 to      3.27         0.99 to     0.71 to
+                                   +13.33        4.24                      1.02        0.74
+all         1799     +24.61        +2.35         9.40         3.27         0.93        0.65
+==========  =======  ============  ===========  ============  ===========  ==========  ===========
 
 7. Area
 -------

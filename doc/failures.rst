@@ -85,7 +85,7 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    put its VSS emitter plate under them. The core now derives both pins from the row.
 
 2. Bias and trim DAC
--------------------
+--------------------
 
 2.1 Start-up kick leaked into the PTAT amplifier
    A strong start-up pull-down held its sense node at 0.49 V, and the kick leaked 50 nA into
@@ -195,6 +195,15 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    because the bypass capacitor's own resistance and inductance raise the conductance of
    VCC2 thirteenfold from 1 to 9 GHz. Each supply node is now a conductance for the sense bank and a bypass
    capacitor with series resistance and inductance, within 6 %.
+
+3.15 One sample of the long trim run failed at its operating point
+   make trim-mc (doc/runs/trim_mc.txt) trimmed 1799 of 1800 samples. At ff_cold and 1.20 V the
+   sample of seed 138 failed at its first operating point, with NaN node voltages after Newton,
+   gmin and source stepping and the transient fallback had all failed at Q1. Every sample's log
+   reports NaN in the HBT temperature limiting function, and in this one the NaN reached the
+   solution. The same seed trims at 1.14 V and 1.26 V. The cause is not established and the
+   sample is not mended. It is recorded as failed in the run, and the 20 samples of the
+   sign-off do not include it.
 
 4. Crossings
 ------------

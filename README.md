@@ -61,11 +61,11 @@ TRIM3 to TRIM0 and ITEST, all labelled on metal at its edge.
 All figures below come from the extracted core: grulna_core drawn in Magic and extracted with
 its wiring capacitance, with the four inductors, the pad models, 50 pH in each ground pin and
 1 nH with 0.5 ohm in the VDD pin, simulated in ngspice with the kit's corner models. They are
-from one `signoff run signoff/grulna.toml` on 2026-12-21, whose tables are kept in
+from one `signoff run signoff/grulna.toml` on 2026-12-22, whose tables are kept in
 `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md` (`make record`). The corners are
 tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V, -40 C), ss_cold (1.14 V, -40 C) and
 ss_fastrc (1.14 V, 85 C, slow transistors with fast resistors and capacitors), each at its own
-trim code. The run ends `SIGNOFF OPEN`, with only the model's row pending.
+trim code. The run ends `SIGNOFF PASS`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
@@ -80,22 +80,38 @@ trim code. The run ends `SIGNOFF OPEN`, with only the model's row pending.
 | Least bias loop phase margin (deg) | >= 45 | 76 | 84 | 62 | 76 | 83 |
 | Reference after a supply ramp, share | >= 0.7 | 1.02 | 0.93 | 1.13 | 0.94 | 1.13 |
 | Q1 current after trim, worst (%) | <= 4.0 | 2.54 | 2.45 | 3.27 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.12 | 0.08 | 0.11 | 0.10 |
 
 The trim figures are taken at 27 C at the process of each corner, over 20 mismatch samples at
 each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -13.3 % to +20.7 % of its
-5.0 mA target over the same samples. At the typical corner the supply power is 10.15 mW (limit
-19 mW), and the average noise figure over the band is 2.15 dB (stretch limit 3.0 dB). The model's
-gain against the transistors has no figure yet and stands in `signoff/pending` with every other
-part not built yet. IIP3 at 4.5 GHz is -17.4 dBm at tt on the extracted core (stretch limit
--18 dBm), from `make iip3`, a two-tone run outside CI recorded in `doc/runs/iip3_tt.txt`.
+5.0 mA target over the same samples. A longer run outside CI (`make trim-mc`,
+doc/runs/trim_mc.txt, 200 fixed-seed samples at each of the nine conditions) trimmed 1799 of
+1800 samples to within 3.27 % (mean 0.93 %, sigma 0.65 %) from a spread of -19.2 % to +24.6 %
+before trim. No sample was refused, and one (ff_cold, 1.20 V, seed 138) failed in ngspice at
+its first operating point and has no figure. At the typical corner the supply power
+is 10.15 mW (limit 19 mW), the average noise figure over the band is 2.15 dB (stretch limit
+3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -17.4 dBm (stretch limit -18 dBm).
+
+The model row compares the Verilog-A model (model/, one module for the input network and one
+for each stage) with the transistors at 4.5 GHz. Its elements are fitted at each corner from
+block testbenches on the extracted core in use, and its noise figure lies 0.1 to 0.25 dB below
+the transistors' over the band. The datasheet describes the model and plots it against the
+transistors. The sign-off plants two circuit faults, and each fails its row: L1 and L2 swapped
+at the top level take S22 to -3.1 dB at tt and move the model's gain from 18.57 to 17.90 dB
+(`make model-fault`, doc/runs/model_fault.txt), and the start-up resistor drawn to VSS in
+place of VDD leaves the bias core off after power-up at tt, ff_cold and ss_cold (reference below
+0.001 of its design value), which fails the start-up row.
 
 Each block's shortest benches were also run once at the crossings of the specification's
 ranges, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core). Every row holds
 fast and hot at 1.14 V and with slow HBTs and fast passives at -40 C. With fast HBTs and slow
 passives the ripple is 3.23 dB (1.26 V, -40 C) and 3.19 dB (1.14 V, 85 C), and at ss_hot with
-no VDD pin inductance it is 3.19 dB. These three misses of the 3.0 dB ripple row stand in
-`signoff/pending`. With 0.3 ohm in series with the Rs1 bank on the schematic, Q1's current
-moves by -0.99 %.
+no VDD pin inductance it is 3.19 dB. The first two lose gain at 3 GHz and the third at 6 GHz,
+and three recorded retunes of L2, Lb and L1 (`make crossing-attempts`,
+doc/runs/crossing_attempts.txt) trade one end of the band against the other, with best figures
+of 3.15, 3.11 and 2.78 dB. These three misses of the 3.0 dB ripple row stand in
+`signoff/pending`. With 0.3 ohm in series with the Rs1 bank on the schematic, Q1's current moves
+by -0.99 %.
 
 The drawn core is 602.7 um by 592.0 um (0.357 mm2, the core sign-off's grulna_core.area_um2).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
@@ -113,30 +129,34 @@ wiring loads since the core is drawn, read S11 of -4.7 dB at ff_cold and 3.07 dB
 ss_cold (`signoff sim signoff/grulna.toml sp noise --schematic`, not kept), because the input
 and interstage were tuned with the drawn wiring in place.
 
-The [grulna datasheet](doc/datasheet.rst) gives these results with the pins, the trim flow
-and the area.
+The [grulna datasheet](doc/datasheet.rst) gives these results with the pins, the trim flow,
+the model and the area.
 
 ## 4. Set-up
 
 Required tools, as installed on the build machine: `signoff` (the project's sign-off), ngspice
-45 with libngspice, xschem, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, the
-IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11. The sign-off verdict is the last
-line that `signoff run` prints, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failing item stands in `signoff/pending` with its reason.
+45 with libngspice, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module in
+`$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11. The sign-off
+verdict is the last line that `signoff run` prints, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 Two commands do the set-up on a fresh machine:
 
 ```
 make          # netlists from xschem, the drawn core, Python environment, typical benches
-make test     # pytest on the trim procedure, RF figures, loop probe and ngspice back end
+make test     # pytest on the trim procedure, RF figures, model fit, loop probe and ngspice back end
 ```
 
 `make signoff` runs the sign-off of the whole macro, and `make layout` draws the core into
 `build/layout/grulna_core.gds`. The design runs kept out of CI are `make q1-device`,
-`make crossings` and `make iip3`, and `make record` copies the tables of the last sign-off runs
-into `doc/runs/`. CI runs `.ci/run`, which installs what it uses, builds the netlists and the
-core, runs `make test` and then `signoff run` on every configuration in `signoff/`. numpy,
-scipy, scikit-rf, pytest and matplotlib come from PyPI into `build/venv`.
+`make crossings`, `make crossing-attempts`, `make model-fault` and `make trim-mc`, each recorded
+in `doc/runs/`, and `make iip3` records the sign-off's two-tone run alone. `make record` copies the tables of the last sign-off runs into
+`doc/runs/`, and `make plots` draws the datasheet's curves from the last sign-off run.
+`make picture` and `make schematics` draw the layout and the two stage schematics, and the
+latter needs `xvfb-run` (Debian packages xvfb and xauth). CI runs `.ci/run`, which installs what
+it uses, builds the netlists and the core, runs `make test` and then `signoff run` on every
+configuration in `signoff/`. numpy, scipy, scikit-rf, pytest, matplotlib and pillow come from
+PyPI into `build/venv`.
 
 ## 5. Files
 
@@ -147,8 +167,9 @@ The project is laid out as below.
 | xschem/   | leaf cell schematics (stage 1, stage 2, bias, trim DAC)         |
 | netlist/  | top level, drawn core, lumped inductor model, testbench pad     |
 | layout/   | Magic script of the core (one file a block), npn and GDS steps  |
+| model/    | Verilog-A model, one module for the input network and each stage |
 | benches/  | ngspice testbenches, their post scripts, design and crossing runs |
-| grulna/   | Python package: trim procedure, tester back end, RF figures     |
+| grulna/   | Python package: trim procedure, tester back end, RF figures, model fit |
 | signoff/  | sign-off configurations, locked limits, pending list            |
-| tests/    | pytest tests, their inputs and the planted layout fault         |
-| doc/      | design review table, design failure notes, recorded runs, plots |
+| tests/    | pytest tests, their inputs and the planted faults               |
+| doc/      | datasheet, design review table, design failure notes, recorded runs, plots |
