@@ -154,6 +154,11 @@ crossings: netlists venv layout
 	  for log in $(CROSS_DIR)/*.log; do echo; echo "## $$(basename $$log .log)"; \
 	      grep -vE '^(Not a sign-off|\s*$$)' $$log; done; } > $(CROSS_LOG)
 
+# A copy of the project's tracked files with the built netlists and core, in
+# which a design run can change a file.
+copy_project = git ls-files | tar -cf - -T - | tar -xf - -C $(1) && \
+               cp -r $(BUILD)/netlist $(BUILD)/layout $(1)/build/
+
 # Three retunes of the inductors outside the core against the ripple misses
 # of the crossings, each on a copy of the project, at the two crossings of
 # fast HBTs with slow passives, at ss_hot with 0 nH in the VDD pin, and at
@@ -167,8 +172,7 @@ crossing-attempts: netlists venv layout
 	rm -rf $(ATTEMPT_DIR) && mkdir -p $(ATTEMPT_DIR) doc/runs
 	for attempt in $(ATTEMPTS); do \
 	    copy=$(abspath $(ATTEMPT_DIR))/$$attempt; mkdir -p $$copy/build/crossings; \
-	    git ls-files | tar -cf - -T - | tar -xf - -C $$copy; \
-	    cp -r $(BUILD)/netlist $(BUILD)/layout $$copy/build/; \
+	    $(call copy_project,$$copy); \
 	    sed -i "/^$${attempt%=*} /s/l=[^ ]*/l=$${attempt#*=}/" $$copy/netlist/grulna.spice; \
 	    sed 's/^Lvdd .*/Lvdd   vpin     vdd   1f/' benches/sp.sp > $$copy/build/crossings/sp_vdd0.sp; \
 	    for corner in $(ATTEMPT_RUNS); do \
@@ -195,8 +199,7 @@ FAULT_COPY  := $(FAULT_DIR)/copy
 
 model-fault: netlists venv layout
 	rm -rf $(FAULT_DIR) && mkdir -p $(FAULT_COPY)/build doc/runs
-	git ls-files | tar -cf - -T - | tar -xf - -C $(FAULT_COPY)
-	cp -r $(BUILD)/netlist $(BUILD)/layout $(FAULT_COPY)/build/
+	$(call copy_project,$(FAULT_COPY))
 	patch -d $(FAULT_COPY) -p1 --quiet < $(MODEL_FAULT)
 	$(WITH_VENV) signoff sim $(CONFIG) model sp --corner tt \
 	    --out $(FAULT_DIR)/clean > $(FAULT_DIR)/clean.log

@@ -7,7 +7,6 @@
 # because the extracted core is flat and its devices are renumbered.
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from grulna.loop import (LoopError, by_model, drive_node, insert_probe,  # noqa: E402
                          phase_margin, probe_names, read_wrdata, return_ratio)
-from grulna.ngspice import npn_devices, subcircuits  # noqa: E402
+from grulna.ngspice import (NgspiceError, run_batch, subcircuits,  # noqa: E402
+                            thermal_nodesets)
 
 # Each servo is broken at its sense follower's gate, behind the isolation
 # resistor, and the PTAT loop at the amplifier output, behind the drains
@@ -86,21 +86,13 @@ def main():
     (work / "loop_cells.spice").write_text(cells + core)
     (work / "loop_grulna.spice").write_text(top)
 
-    # The first Newton step from zero can drive an HBT's thermal node to
-    # NaN, so the thermal nodes are held at zero rise for that step.
-    thermal = [f".nodeset v({path}.t)=0" for path, _nets in npn_devices([cells + core])]
+    thermal = thermal_nodesets([cells + core])
 
     deck = ["* loop gain of the bias loops", f".include {header}", ".include loop_cells.spice",
             ".include loop_grulna.spice", FIXTURE, *thermal]
     (work / "loop.sp").write_text("\n".join(deck + control_lines(places)) + "\n")
 
-    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True)
-    (work / "loop.log").write_text(run.stdout + run.stderr)
-    failed = [line for line in (run.stdout + run.stderr).splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line]
-    if run.returncode != 0 or failed:
-        print(f"ngspice failed: {failed[0] if failed else 'exit ' + str(run.returncode)}")
-        return 1
+    run_batch(work, "loop.sp", "loop.log")
 
     margins = {}
     for name, *_rest in LOOPS:
@@ -120,6 +112,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LoopError, OSError, KeyError) as error:
+    except (LoopError, NgspiceError, OSError, KeyError) as error:
         print(f"loop bench failed: {error}")
         sys.exit(1)

@@ -8,7 +8,6 @@
 # names, and two AC runs, one from each port, give each element's voltage
 # and current. The same run gives the transistors' S parameters and noise.
 
-import os
 import pathlib
 import subprocess
 import sys
@@ -20,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from grulna import model, noise, sparams  # noqa: E402
 from grulna.netedit import NetEditError, by_model, move_connections  # noqa: E402
-from grulna.ngspice import npn_devices, subcircuits  # noqa: E402
+from grulna.ngspice import (NgspiceError, bench_setting, run_batch,  # noqa: E402
+                            subcircuits, thermal_nodesets)
 
 FIT_SWEEP   = "ac lin 33 1G 9G"
 SP_SWEEP    = "sp lin 33 1G 9G"
@@ -126,30 +126,11 @@ def block_deck(header, cells, top, thermal):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, deck, log):
-    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    text = run.stdout + run.stderr
-    (folder / log).write_text(text)
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line
-              or "doanalyses" in line.lower()]
-    if run.returncode != 0 or failed:
-        raise BenchError(f"ngspice {deck}: {failed[0] if failed else 'exit ' + str(run.returncode)}")
-    return text.splitlines()
-
-
 # ---------------------------------------------------------------- main
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set")
-    return value
-
-
 def measure(folder):
-    header = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
-    cells = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    header = pathlib.Path(bench_setting("SIGNOFF_HEADER")).resolve()
+    cells = pathlib.Path(bench_setting("SIGNOFF_NETLIST")).read_text()
     core = subcircuits([cells]).get("grulna_core")
     if not core or any(words[-1].lower() == "grulna_stage1" for words in core["instances"]):
         raise BenchError("the block benches need the flat extracted grulna_core")
@@ -158,11 +139,9 @@ def measure(folder):
     (folder / "blocks_cells.spice").write_text(cells)
     (folder / "blocks_grulna.spice").write_text(top)
 
-    # The first Newton step from zero can drive an HBT's thermal node to
-    # NaN, so the thermal nodes are held at zero rise for that step.
-    thermal = [f".nodeset v({path}.t)=0" for path, _nets in npn_devices([cells])]
+    thermal = thermal_nodesets([cells])
     (folder / "blocks.sp").write_text(block_deck(header, cells, top, thermal))
-    return run_ngspice(folder, "blocks.sp", "blocks.log")
+    return run_batch(folder, "blocks.sp", "blocks.log")
 
 
 def excitation(table):
@@ -207,9 +186,9 @@ def curves(folder, name):
 
 
 def main():
-    folder = pathlib.Path(environment("SIGNOFF_DIR")).resolve()
-    header = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
-    temp = float(environment("SIGNOFF_TEMP"))
+    folder = pathlib.Path(bench_setting("SIGNOFF_DIR")).resolve()
+    header = pathlib.Path(bench_setting("SIGNOFF_HEADER")).resolve()
+    temp = float(bench_setting("SIGNOFF_TEMP"))
     log = measure(folder)
 
     # block data and fit
@@ -238,7 +217,7 @@ def main():
     (folder / "model_cards.spice").write_text("\n".join(cards) + "\n")
     libraries = compile_model(folder)
     (folder / "model.sp").write_text(model_deck(header, libraries, cards))
-    run_ngspice(folder, "model.sp", "model.log")
+    run_batch(folder, "model.sp", "model.log")
 
     # model against transistors
     freq, gain, noise_freq, figure = curves(folder, "model")
@@ -279,6 +258,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.FitError, sparams.FigureError, OSError) as error:
+    except (BenchError, NgspiceError, model.FitError, sparams.FigureError, OSError) as error:
         print(f"model bench failed: {error}")
         sys.exit(1)

@@ -16,19 +16,12 @@ IC_TARGET  = 5.0e-3
 TRIM_TEMP  = 27.0
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RuntimeError(f"${name} is not set")
-    return value
-
-
 def main():
-    header  = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).resolve()
-    vdd     = float(environment("SIGNOFF_VDD"))
-    temp    = float(environment("SIGNOFF_TEMP"))
-    folder  = pathlib.Path(environment("SIGNOFF_DIR"))
+    header  = pathlib.Path(ngspice.bench_setting("SIGNOFF_HEADER")).resolve()
+    netlist = pathlib.Path(ngspice.bench_setting("SIGNOFF_NETLIST")).resolve()
+    vdd     = float(ngspice.bench_setting("SIGNOFF_VDD"))
+    temp    = float(ngspice.bench_setting("SIGNOFF_TEMP"))
+    folder  = pathlib.Path(ngspice.bench_setting("SIGNOFF_DIR"))
 
     # The code is chosen at 27 C by definition, so any other temperature is
     # a configuration fault rather than a figure.

@@ -19,7 +19,7 @@ from PIL import Image  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from grulna import noise, sparams  # noqa: E402
+from grulna import model, noise, sparams  # noqa: E402
 from grulna.sparams import FigureError  # noqa: E402
 
 LIMITS     = ROOT / "signoff/grulna.limits.toml"
@@ -247,14 +247,6 @@ def read_csv(path, columns):
     return data
 
 
-def printed_figure(path, name):
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise FigureError(f"{path} prints no {name}")
-
-
 def read_model(run, corners):
     """Model and transistor curves of every corner, and each gain difference."""
     data = {}
@@ -264,7 +256,12 @@ def read_model(run, corners):
                         ["frequency_hz", "gain_model_db", "gain_transistors_db"])
         figure = read_csv(run_file(run, "model", corner, "model_noise.csv"),
                           ["frequency_hz", "nf_model_db", "nf_transistors_db"])
-        delta = printed_figure(run_file(run, "model", corner, "command.log"), "gain_delta_db")
+        log = run_file(run, "model", corner, "command.log")
+        try:
+            delta = model.read_printed(log.read_text(errors="replace").splitlines(),
+                                       ["gain_delta_db"])["gain_delta_db"]
+        except model.FitError as error:
+            raise FigureError(f"{log}: {error}") from error
         data[corner] = (gain, figure, delta)
     return data
 

@@ -198,15 +198,12 @@ def fit_hybrid_pi(freq, y, ic, ib, temp_c):
              "cbc": cbc, "gm": gm, "ro": 2e3, "cce": 1e-15}
     names = tuple(HBT_BOUNDS)
 
-    # Each Y parameter is weighted by its own size, because y21 is two
-    # orders of magnitude above y12.
-    flat = y.reshape(freq.size, 4)
-    scale = np.maximum(np.abs(flat), 1e-12)
-
+    # least_squares weighs every point by its own size, so y12 counts as
+    # much as y21, two orders of magnitude above it.
     def function(freq, **values):
-        return hybrid_pi_y(freq, **values).reshape(freq.size, 4) / scale
+        return hybrid_pi_y(freq, **values).reshape(freq.size, 4)
 
-    return least_squares(function, names, guess, freq, flat / scale, HBT_BOUNDS)
+    return least_squares(function, names, guess, freq, y.reshape(freq.size, 4), HBT_BOUNDS)
 
 
 def two_port_y(voltages, currents):

@@ -8,6 +8,7 @@ import multiprocessing
 import os
 import pathlib
 import re
+import subprocess
 
 from grulna.tester import Tester, check_code
 
@@ -270,6 +271,15 @@ def q1_transistors(texts, collector="C1", emitter="E1"):
     return found
 
 
+def thermal_nodesets(texts, top="grulna_core", prefix="xdut.xcore."):
+    """Nodesets that hold every HBT's thermal node at zero rise.
+
+    Every op starts from zero, and the first Newton step can drive an HBT's
+    thermal node to NaN, after which every homotopy fails.
+    """
+    return [f".nodeset v({path}.t)=0" for path, _nets in npn_devices(texts, top, prefix)]
+
+
 def defines(text, name):
     pattern = rf"^\s*(\.subckt\s+{name}\s|\.include\s+\S*\b{name}\.spice)"
     return re.search(pattern, text, re.IGNORECASE | re.MULTILINE) is not None
@@ -303,10 +313,7 @@ class MacroTester(Tester):
         texts = [path.read_text() for path in includes[1:]]
         self.transistors = q1_transistors(texts)
 
-        # Every op starts from zero, and the first Newton step can drive an
-        # HBT's thermal node to NaN, after which every homotopy fails.
-        # Holding the thermal nodes at zero rise for that step avoids it.
-        thermal = [f".nodeset v({path}.t)=0" for path, _nets in npn_devices(texts)]
+        thermal = thermal_nodesets(texts)
 
         levels = trim_levels(self.code, self.vdd)
         deck = ["* grulna trim session"]
@@ -354,6 +361,35 @@ class MacroTester(Tester):
         if solve:
             self.solve()
         return sum(self.session.value(f"@q.{path}.qnpn13g2[ic]") for path in self.transistors)
+
+
+# ----------------------------------------------------------------------------
+# batch runs of command benches
+# ----------------------------------------------------------------------------
+
+def bench_setting(name):
+    """A value that signoff passes to a command bench, such as $SIGNOFF_DIR."""
+    value = os.environ.get(name)
+    if not value:
+        raise NgspiceError(f"${name} is not set")
+    return value
+
+
+def run_batch(folder, deck, log):
+    """ngspice -b on `deck` in `folder`, its output kept in `log`.
+
+    Returns the output lines, or raises on an error line or an abort.
+    """
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    (pathlib.Path(folder) / log).write_text(text)
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "simulation(s) aborted" in line
+              or "doanalyses" in line.lower()]
+    if run.returncode != 0 or failed:
+        raise NgspiceError(f"ngspice {deck}: "
+                           f"{failed[0] if failed else 'exit ' + str(run.returncode)}")
+    return text.splitlines()
 
 
 # ----------------------------------------------------------------------------
