@@ -61,6 +61,25 @@ let settle = 100*(ie1early/ie1 - 1)
 echo "ie1_ma = $&ie1_ma"
 echo "il2_ma = $&il2_ma"
 echo "ie1_settle_pct = $&settle"
+
+* settling after power-up, the last time that each stage current is
+* outside 1 % of its value just before the tone. The window ends there,
+* because the tone moves both currents by about 2 %.
+let ie1_dev = abs(i(vie1)/ie1 - 1)
+let il2_dev = abs(@l.xdut.xl2.l1[i]/il2 - 1)
+meas tran ts_ie1   when ie1_dev=0.01 cross=last to=19.9u
+meas tran ts_il2   when il2_dev=0.01 cross=last to=19.9u
+meas tran ie1_late find i(vie1)            at=17.9u
+meas tran il2_late find @l.xdut.xl2.l1[i]  at=17.9u
+let ts_ie1_us     = 1e6*ts_ie1
+let ts_il2_us     = 1e6*ts_il2
+let ie1_drift_pct = 100*(ie1/ie1_late - 1)
+let il2_drift_pct = 100*(il2/il2_late - 1)
+echo "ts_ie1_us = $&ts_ie1_us"
+echo "ts_il2_us = $&ts_il2_us"
+echo "ie1_drift_pct = $&ie1_drift_pct"
+echo "il2_drift_pct = $&il2_drift_pct"
+
 let vce1 = vc1 - ve1
 let vce2 = vc2
 echo "vce1_v = $&vce1"
