@@ -130,6 +130,10 @@ set bias_track_width   0.50
 set bias_supply_width  1.50
 set bias_supply_riser  6.00
 set bias_feed_width    4.00
+set bias_vcc_width     20.00
+set bias_trunk_y       28.00
+set bias_trunk_width   10.00
+set bias_tab_width     10.00
 set bias_channel0_y    106.00
 set bias_cap_x         60.00
 
@@ -352,9 +356,10 @@ proc grulna_bias {} {
         draw_stack [expr {$x0 + 0.5}] [expr {$ybot - $comb_width + 0.6}] [expr {$xend - 0.5}] \
             [expr {$ybot - 2.2}] 3 6
 
-        # heavy VCC line to the port, Kelvin tap beside it
+        # heavy VCC line to the port on TopMetal1, Kelvin tap beside it
         set xmid [expr {($x0 + $xend) / 2.0}]
-        draw_pin VCC$bank metal3 [expr {$xmid - 4.0}] 0 [expr {$xmid + 4.0}] [expr {$ybot - 1.6}]
+        draw_pin VCC$bank metal6 [expr {$xmid - $vcc_width / 2.0}] 0 \
+            [expr {$xmid + $vcc_width / 2.0}] [expr {$ybot - 2.2}]
         set xs [expr {$x0 - 1.0}]
         draw_rect metal2 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] $x0 [expr {$ybot - 1.2}]
         bias_via $xs [expr {$ybot - 1.45}]
@@ -386,9 +391,11 @@ proc grulna_bias {} {
         set extra  [set bank${bank}_extra]
         set xend   [expr {$x0 + (2 * $bank_units + 2 * $extra) * $bank_pitch}]
 
-        # VDD star point at the middle of the comb
+        # VDD star point at the middle of the comb, fed from the trunk
         set xmid [expr {($x0 + $xend) / 2.0}]
         bias_pin 0 VDD $xmid [expr {$ycomb - 1.0}] 2.0
+        draw_rect metal6 [expr {$xmid - $tab_width / 2.0}] [expr {$ycomb - 1.0}] \
+            [expr {$xmid + $tab_width / 2.0}] [expr {$trunk_y + 0.5}]
 
         # REF node at the top head of the last Rref unit
         set xref [expr {$x0 + (2 * $bank_units - 1 + $extra) * $bank_pitch + 1.7}]
@@ -405,6 +412,9 @@ proc grulna_bias {} {
         draw_rect metal2 [expr {$xs - 0.25}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$ykelvin + 0.25}]
         draw_rect metal2 [expr {$xrg - 0.2}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$resistor_y + 0.3}]
     }
+
+    # VDD trunk on TopMetal1 across the cell, below the PTAT array
+    draw_label VDD metal6 0 $trunk_y $cell_width [expr {$trunk_y + $trunk_width}]
 
     # ------------------------------------------------------------------------
     # Resistors below the first channel

@@ -138,12 +138,13 @@ draw_rect m4  80.0  150.0 129.5  152.0
 draw_rect m3 126.75 150.0 129.25 197.5
 draw_stack   126.9  150.3 129.1  151.7  3 4
 
-# VCC1, 6 um wide for the 5 mA of the first stage
-draw_rect m3 215.0  142.0 220.0  162.0
-draw_stack   215.3  156.3 219.7  161.7  3 4
-draw_rect m4  68.0  156.0 220.0  162.0
-draw_rect m3  68.0  156.0  76.0  206.0
-draw_stack    68.3  156.3  75.7  161.7  3 4
+# VCC1 on TopMetal1, dropped onto the rail's top end. The drop's Metal4
+# stops 0.3 um short of the VSS trunk at y 166.
+draw_rect m6  62.0  176.0  82.0  196.0
+draw_rect m6  62.0  176.0 220.0  192.0
+draw_rect m6 215.0  146.0 220.0  192.0
+draw_rect m3 215.0  142.0 220.0  165.7
+draw_stack   215.5  146.5 219.5  165.4  3 6
 
 # VSS from both stages to the trunk on the left and the decoupling
 draw_rect m3 150.0  139.0 156.0  172.0
@@ -161,12 +162,15 @@ draw_rect m4 284.0  176.0 471.25 178.0
 draw_rect m3 468.75 176.0 471.25 197.5
 draw_stack   468.9  176.2 471.1  177.8  3 4
 
-# VCC2
-draw_rect m3 $vcc2_x 162.0 [expr {$vcc2_x + 5.0}] 188.0
-draw_stack   [expr {$vcc2_x + 0.3}] 182.3 [expr {$vcc2_x + 4.7}] 187.7  3 4
-draw_rect m4 348.0  182.0 [expr {$vcc2_x + 5.0}] 188.0
-draw_rect m3 348.0  182.0 356.0  206.0
-draw_stack   348.3  182.3 355.7  187.7  3 4
+# VCC2 on TopMetal1 from the bank. The stage's VSS crossing on Metal5 and
+# the VSS trunk on Metal4 leave no room for a stack at the rail's top, so
+# Metal3 rises to a wide island between the VSS trunk and VB2.
+draw_rect m6 342.0  176.0 362.0  196.0
+draw_rect m6 342.0  176.0 [expr {$vcc2_x + 10.0}] 192.0
+draw_rect m3 $vcc2_x 162.0 [expr {$vcc2_x + 5.0}] 175.7
+draw_stack   [expr {$vcc2_x - 4.5}] 172.6 [expr {$vcc2_x + 9.5}] 175.4  3 5
+draw_rect m5 [expr {$vcc2_x - 5.0}] 172.3 [expr {$vcc2_x + 10.0}] 192.0
+draw_stack   [expr {$vcc2_x - 4.5}] 176.5 [expr {$vcc2_x + 9.5}] 191.5  5 6
 
 # ---------------------------------------------------------------- bias to DAC
 
@@ -185,12 +189,19 @@ draw_rect m3 490.0  406.5 501.5  408.5
 draw_stack   490.3  406.8 491.7  408.2  3 4
 
 # ---------------------------------------------------------------- supplies
-# VSS runs on Metal4 along the top edge and down the left side, VDD on
-# Metal5 just below it, so the Metal3 signal pins cross both.
+# VSS runs on Metal4 along the top edge and down the left side. VDD enters
+# on the left edge and runs on the bias cell's TopMetal1 trunk past both
+# bank star points to the decoupling. A Metal5 rail below the top edge
+# joins the bias's top VDD port to the DAC.
 
 draw_rect m4 $core_left 582.0 $core_right $core_top
 draw_rect m4 $core_left 166.0 [expr {$core_left + 10.0}] $core_top
 draw_rect m5 $core_left 566.0 $core_right 576.0
+
+set trunk_low  [expr {[lindex $origin(grulna_bias) 1] + $bias_trunk_y}]
+set trunk_high [expr {$trunk_low + $bias_trunk_width}]
+draw_rect m6 $core_left $trunk_low   0.0 $trunk_high
+draw_rect m6 480.0      $trunk_low 504.0 $trunk_high
 
 # bias VSS, VDD and ITEST
 draw_rect m3   0.0  542.7  10.0 $core_top
@@ -199,7 +210,11 @@ draw_rect m3  11.0  542.7  21.0  576.0
 draw_stack    11.3  566.3  20.7  575.7  3 5
 
 # decoupling and DAC VDD
+# The DAC is fed by its own stack from the decoupling's TopMetal1 plates.
+# The decoupling's VDD strip changes layer once a third of its height, so
+# its Metal3 end is about 40 squares of thin metal from the plates.
 draw_rect m3 500.0  361.0 504.0  383.0
+draw_stack   500.5  362.0 503.5  378.0  3 6
 draw_rect m3 545.0  380.0 556.0  383.0
 draw_rect m3 550.0  380.0 556.0  576.0
 draw_stack   550.3  566.3 555.7  575.7  3 5
@@ -219,7 +234,7 @@ draw_pin C2     m3 $c2_x       0.0   [expr {$c2_x + 5.0}]   3.0
 draw_pin VCC2   m3 $vcc2_x     0.0   [expr {$vcc2_x + 5.0}] 3.0
 draw_pin RFOUT  m3 478.0      41.0  $core_right 46.0
 draw_pin VSS    m4 $core_left 582.0 [expr {$core_left + 10.0}] $core_top
-draw_pin VDD    m5  30.0     566.0    40.0  $core_top
+draw_pin VDD    m6 $core_left $trunk_low [expr {$core_left + 6.0}] $trunk_high
 draw_pin ITEST  m3  22.25    542.7    24.75 $core_top
 set trim_x {TRIM0 513.015 TRIM1 517.215 TRIM2 521.415 TRIM3 525.615}
 foreach {name x} $trim_x {

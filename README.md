@@ -117,7 +117,9 @@ The drawn core is 602.7 um by 592.0 um (0.357 mm2, the core sign-off's grulna_co
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
 KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 16.65 to
 18.67 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages,
-which LVS refuses. Its picture is doc/grulna_core.png (`make picture`).
+which LVS refuses. Its picture is doc/grulna_core.png (`make picture`). Its supply feeds run on
+TopMetal1, and doc/routes.rst counts them by hand from the layout scripts: each feed drops at
+most 15 mV at 85 C and stays within the kit's electromigration limits.
 
 ![grulna_core layout](doc/grulna_core.png)
 
