@@ -42,7 +42,7 @@ Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 Vtrim0 t0   0  {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 Rin    rfin   0  50
 Rout   rfout  0  50
-Xdut   rfin rfout vdd 0 0 t3 t2 t1 t0 vdd  grulna
+Xdut   rfin rfout vdd 0 0 0 t3 t2 t1 t0 vdd  grulna
 """
 
 

@@ -5,27 +5,36 @@
 .include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
+* host: supply pin, RFIN pad, and the join between the two RF grounds
+.param lvdd_pin = 1n
+.param cpad_in  = 80f
+.param ljoin    = 0.3n
+
 .param tramp = 1u
 
 * supply and trim pins ramp together from 0 V, the supply through
 * 1 nH and 0.5 ohm of bond wire and package
 Vdd    vsupply  0  pwl(0 0 {tramp} {vdd})
 Rvdd   vsupply  vpin  0.5
-Lvdd   vpin     vdd   1n
+Lvdd   vpin     vdd   {lvdd_pin}
 Vtrim3 t3   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
 Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
 Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
 Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
 
 * ground pins, 50 pH each
-Lvss   vss    0  50p
-Lvssrf vssrf  0  50p
+* ground pins, 50 pH each, and the host's join between the input and
+* output sides
+Lvss    vss     0     50p
+Lvssrf  vssrf   0     50p
+Lvssout vssout  hout  50p
+Ljoin   hout    0     {ljoin}
 
-Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
-Xpadin  rfin  0  grulna_pad
-Xpadout rfout 0  grulna_pad
+Xdut    rfin rfout vdd vss vssrf vssout t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0     grulna_pad  cpad={cpad_in}
+Xpadout rfout hout  grulna_pad
 Rsrc   rfin  0  50
-Rload  rfout 0  50
+Rload  rfout hout  50
 
 .control
 set num_threads=1

@@ -5,10 +5,15 @@
 .include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
-* supply pin, 1 nH and 0.5 ohm of bond wire and package
+* host: supply pin, RFIN pad, and the join between the two RF grounds
+.param lvdd_pin = 1n
+.param cpad_in  = 80f
+.param ljoin    = 0.3n
+
+* supply pin, 0.5 ohm of bond wire and package
 Vdd    vsupply  0  {vdd}
 Rvdd   vsupply  vpin  0.5
-Lvdd   vpin     vdd   1n
+Lvdd   vpin     vdd   {lvdd_pin}
 
 * trim code
 Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
@@ -16,18 +21,21 @@ Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 Vtrim0 t0   0  {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 
-* ground pins, 50 pH each
-Lvss   vss    0  50p
-Lvssrf vssrf  0  50p
+* ground pins, 50 pH each, and the host's join between the input and
+* output sides
+Lvss    vss     0     50p
+Lvssrf  vssrf   0     50p
+Lvssout vssout  hout  50p
+Ljoin   hout    0     {ljoin}
 
 * ITEST is tied to VDD in use
-Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
-Xpadin  rfin  0  grulna_pad
-Xpadout rfout 0  grulna_pad
+Xdut    rfin rfout vdd vss vssrf vssout t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0     grulna_pad  cpad={cpad_in}
+Xpadout rfout hout  grulna_pad
 
-* 50 ohm ports
-Vport1 rfin  0  dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout 0  dc 0 ac 1 portnum 2 z0 50
+* 50 ohm ports, port 2 referenced to the output side
+Vport1 rfin  0     dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout hout  dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1

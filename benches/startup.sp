@@ -15,7 +15,7 @@ Etrim0 t0   0  vdd 0  {floor(trim_code/1)-2*floor(trim_code/2)}
 Vitest vdd  itest  0
 Rin    rfin   0  50
 Rout   rfout  0  50
-Xdut   rfin rfout vdd 0 0 t3 t2 t1 t0 itest  grulna
+Xdut   rfin rfout vdd 0 0 0 t3 t2 t1 t0 itest  grulna
 
 * design value of the reference current
 Bdesign design 0 v = 50u*(temper+273.15)/300.15*(0.79+0.03*trim_code)

@@ -5,6 +5,11 @@
 .include $ROOT/netlist/grulna_core.spice
 .include $ROOT/netlist/pad.spice
 
+* host: supply pin, RFIN pad, and the join between the two RF grounds
+.param lvdd_pin = 1n
+.param cpad_in  = 80f
+.param ljoin    = 0.3n
+
 .param tramp  = 1u
 .param tone   = 20u
 .param famp   = 2m
@@ -14,32 +19,38 @@
 * 1 nH and 0.5 ohm of bond wire and package
 Vdd    vsupply  0  pwl(0 0 {tramp} {vdd})
 Rvdd   vsupply  vpin  0.5
-Lvdd   vpin     vdd   1n
+Lvdd   vpin     vdd   {lvdd_pin}
 Vtrim3 t3   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
 Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
 Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
 Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
 
-* ground pins, 50 pH each; VSSRF carries Q1's emitter current alone
-Lvss   vss    0  50p
-Lvssrf vssrf  ie1  50p
-Vie1   ie1    0  0
+* ground pins, 50 pH each, and the host's join between the input and
+* output sides. VSSRF carries Q1's emitter current alone, but for the
+* small share of the RF ground plane's DC current that the host's join
+* takes.
+Lvss    vss     0     50p
+Lvssrf  vssrf   ie1   50p
+Vie1    ie1     0     0
+Lvssout vssout  hout  50p
+Ljoin   hout    0     {ljoin}
 
-Xdut   rfin rfout vdd vss vssrf t3 t2 t1 t0 vdd  grulna
-Xpadin  rfin  0  grulna_pad
-Xpadout rfout 0  grulna_pad
+Xdut    rfin rfout vdd vss vssrf vssout t3 t2 t1 t0 vdd  grulna
+Xpadin  rfin  0     grulna_pad  cpad={cpad_in}
+Xpadout rfout hout  grulna_pad
 
 * 2 mV EMF tone at 4.5 GHz from 50 ohm, starting once the bias has settled.
 * The sine is written as a repeated 20-point PWL, because its breakpoints
 * hold the time step short during the tone only; its peaks are exact.
 Vsrc   src   0      pwl(0.000p 0.00u 11.111p 618.03u 22.222p 1175.57u 33.333p 1618.03u 44.444p 1902.11u 55.556p 2000.00u 66.667p 1902.11u 77.778p 1618.03u 88.889p 1175.57u 100.000p 618.03u 111.111p 0.00u 122.222p -618.03u 133.333p -1175.57u 144.444p -1618.03u 155.556p -1902.11u 166.667p -2000.00u 177.778p -1902.11u 188.889p -1618.03u 200.000p -1175.57u 211.111p -618.03u 222.222p -0.00u) r=0 td={tone}
 Rsrc   src   rfin   50
-Rload  rfout 0      50
+Rload  rfout hout   50
+Eout   vout  0      rfout hout  1
 
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
+save v(vout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
 save i(vie1) @l.xdut.xl2.l1[i]
 tran 20n 20.006505u 0 20n
 
@@ -89,8 +100,8 @@ echo "vb2_v = $&vb2"
 
 * output swing over 3 ns of the tone. The run stops between two PWL
 * breakpoints, because a stop time 60 fs past one stalled the step.
-meas tran vomax max v(rfout) from=20.003u to=20.006u
-meas tran vomin min v(rfout) from=20.003u to=20.006u
+meas tran vomax max v(vout) from=20.003u to=20.006u
+meas tran vomin min v(vout) from=20.003u to=20.006u
 let gain = 20*log10((vomax-vomin)/2/(famp/2))
 echo "gain_db = $&gain"
 .endc

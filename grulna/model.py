@@ -401,10 +401,10 @@ MODULES = {
 }
 
 MACRO = """\
-.subckt grulna RFIN RFOUT VDD VSS VSSRF TRIM3 TRIM2 TRIM1 TRIM0 ITEST
+.subckt grulna RFIN RFOUT VDD VSS VSSRF VSSOUT TRIM3 TRIM2 TRIM1 TRIM0 ITEST
 Ninput   RFIN  B1  E1  VSSRF  VSS  grulna_input_fit
-Nstage1  B1    E1  C1  VSS         grulna_stage1_fit
-Nstage2  C1    RFOUT   VSS         grulna_stage2_fit
+Nstage1  B1    E1  C1  VSSOUT      grulna_stage1_fit
+Nstage2  C1    RFOUT   VSSOUT      grulna_stage2_fit
 .ends grulna
 """
 

@@ -322,11 +322,12 @@ class MacroTester(Tester):
             "Vdd     vdd    0  {vdd}",
             "Lvss    vss    0  50p",
             "Lvssrf  vssrf  0  50p",
+            "Lvssout vssout 0  50p",
             "Rrfin   rfin   0  50",
             "Rrfout  rfout  0  50",
             *[f"Vtrim{bit}  trim{bit}  0  {levels[f'vtrim{bit}']!r}" for bit in (3, 2, 1, 0)],
             f"Vitest  itest  0  {float(itest_voltage)!r}",
-            "Xdut rfin rfout vdd vss vssrf trim3 trim2 trim1 trim0 itest grulna",
+            "Xdut rfin rfout vdd vss vssrf vssout trim3 trim2 trim1 trim0 itest grulna",
             *thermal,
             ".end",
         ]

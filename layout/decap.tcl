@@ -84,8 +84,10 @@ proc grulna_decap {} {
     draw_rect m1 $spine_x1 0.5 $spine_x2 [expr {$top_y - 1.0}]
 
     # lower head and guard ring of the resistor
+    # The lower head returns to the RF ground plane under the cell.
     set low_y1 [expr {$decap_res_y + 0.565}]
-    draw_rect m2 [expr {$decap_port_w - 0.5}] $low_y1 $head_x2 [expr {$low_y1 + 0.37}]
+    draw_rect m2 $head_x1 -6.0 $head_x2 [expr {$low_y1 + 0.37}]
+    draw_stack [expr {$head_x1 + 0.6}] -5.4 [expr {$head_x2 - 0.6}] -1.6 2 7
     draw_rect m1 $spine_x2 [expr {$decap_res_y + 1.3}] [expr {$res_x + 0.05}] [expr {$decap_res_y + 1.8}]
 
     # capacitor guard rings

@@ -14,7 +14,7 @@ set out_gds    $env(CORE_GDS)
 # inductor nodes leave the core, and the bias spans both of them.
 
 set origin(grulna_stage1)   {0.0    0.0}
-set origin(grulna_stage2)   {240.0  0.0}
+set origin(grulna_stage2)   {310.0  0.0}
 set origin(grulna_bias)     {0.0    195.0}
 set origin(grulna_decap)    {500.0  195.0}
 set origin(grulna_trimdac)  {500.0  380.0}
@@ -31,11 +31,11 @@ proc draw_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Via stack from metal level low to high over one box. TopMetal1 needs
-# 0.32 um around TopVia1 and 1.64 um of width, so it is grown more.
+# Via stack from metal level low to high over one box. The top metals
+# need more room around their vias and more width, so they are grown more.
 proc draw_stack {x0 y0 x1 y1 low high} {
     for {set level $low} {$level <= $high} {incr level} {
-        set grow [expr {$level == 6 ? 0.5 : 0.3}]
+        set grow [expr {$level >= 6 ? 0.5 : 0.3}]
         draw_rect m$level [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
             [expr {$x1 + $grow}] [expr {$y1 + $grow}]
     }
@@ -113,6 +113,11 @@ foreach cell {grulna_stage1 grulna_stage2 grulna_bias grulna_trimdac grulna_deca
 # The second stage's C2 and VCC2 ports follow its transistor row.
 set c2_x      [expr {[lindex $origin(grulna_stage2) 0] + $stage2_c2_port}]
 set vcc2_x    [expr {[lindex $origin(grulna_stage2) 0] + $stage2_vcc2_port}]
+set vcc1_x    [expr {[lindex $origin(grulna_stage1) 0] + $stage1_vcc1_port}]
+set out_x     [expr {[lindex $origin(grulna_stage2) 0] + $stage2_out_port}]
+lassign $stage2_grf_landing grf_x0 grf_x1
+set grf_x0    [expr {[lindex $origin(grulna_stage2) 0] + $grf_x0}]
+set grf_x1    [expr {[lindex $origin(grulna_stage2) 0] + $grf_x1}]
 
 load grulna_core -silent
 edit
@@ -126,7 +131,7 @@ foreach cell {grulna_stage1 grulna_stage2 grulna_bias grulna_trimdac grulna_deca
 # ---------------------------------------------------------------- interstage
 # C1 runs straight from the first stage's collector strap to Cc.
 
-draw_rect m3 218.0   23.5 242.0   27.0
+draw_rect m3 300.0   23.5 312.0   27.0
 
 # ---------------------------------------------------------------- stage to bias channel
 # Metal3 rises from each port, Metal4 runs across on its own track.
@@ -149,22 +154,22 @@ draw_stack   215.5  146.5 219.5  165.4  3 6
 # VSS from both stages to the trunk on the left and the decoupling
 draw_rect m3 150.0  139.0 156.0  172.0
 draw_stack   150.3  166.3 155.7  171.7  3 4
-draw_rect m3 330.0  159.0 336.0  172.0
-draw_stack   330.3  166.3 335.7  171.7  3 4
+draw_rect m3 360.0  159.0 366.0  172.0
+draw_stack   360.3  166.3 365.7  171.7  3 4
 draw_rect m4 $core_left 166.0 504.0  172.0
 draw_rect m3 500.0  166.0 504.0  203.0
 draw_stack   500.3  166.3 503.7  171.7  3 4
 
 # VB2
-draw_rect m3 284.0  162.0 288.0  178.0
-draw_stack   284.3  176.2 287.7  177.8  3 4
-draw_rect m4 284.0  176.0 471.25 178.0
-draw_rect m3 468.75 176.0 471.25 197.5
-draw_stack   468.9  176.2 471.1  177.8  3 4
+draw_rect m3 354.0  162.0 358.0  179.0
+draw_stack   354.3  177.2 357.7  178.8  3 4
+draw_rect m4 354.0  177.0 471.25 179.0
+draw_rect m3 468.75 177.0 471.25 197.5
+draw_stack   468.9  177.2 471.1  178.8  3 4
 
-# VCC2 on TopMetal1 from the bank. The stage's VSS crossing on Metal5 and
-# the VSS trunk on Metal4 leave no room for a stack at the rail's top, so
-# Metal3 rises to a wide island between the VSS trunk and VB2.
+# VCC2 on TopMetal1 from the bank. The VSS trunk on Metal4 leaves no room
+# for a stack at the rail's top, so Metal3 rises to a wide island above
+# the trunk, under VB2's Metal4.
 draw_rect m6 342.0  176.0 362.0  196.0
 draw_rect m6 342.0  176.0 [expr {$vcc2_x + 10.0}] 192.0
 draw_rect m3 $vcc2_x 162.0 [expr {$vcc2_x + 5.0}] 175.7
@@ -223,16 +228,74 @@ draw_stack   550.3  566.3 555.7  575.7  3 5
 draw_rect m3 536.0  425.0 542.0 $core_top
 draw_stack   536.3  582.3 541.7  591.7  3 4
 
+# ---------------------------------------------------------------- RF ground plane
+# One TopMetal2 plane over both stages carries every RF return: Q2's
+# emitters, the top plates of Cbyp1 and Cbyp2, the base-feed filters and
+# the VDD decoupling. It reaches the bottom edge at two landings, beside
+# RFIN and under Q2 beside RFOUT, and stays clear of the signal capacitors,
+# whose top plates would otherwise load B1, B2, FB and C2.
+#
+# The kit allows no solid TopMetal2 wider than 30 um, so the plane is cut
+# into 27 um bands by 3 um slots that run along the current, bridged every
+# 80 um.
+
+set plane_bottom 6.0
+set plane_top    148.0
+set slot_rows    {28.0 58.0 88.0 118.0}
+set slot_height  3.0
+
+draw_rect m7   4.0   0.0           78.0  28.0
+draw_rect m7  78.0   $plane_bottom 306.0 $plane_top
+draw_rect m7 306.0   $plane_bottom 548.0 $plane_top
+draw_rect m7 $grf_x0 0.0           $grf_x1 $plane_bottom
+
+foreach cap {cc cf cout} {
+    lassign [set stage2_${cap}_centre] x y
+    set x [expr {$x + [lindex $origin(grulna_stage2) 0]}]
+    set half [expr {[set stage2_${cap}_side] / 2.0 + 2.5}]
+    set low [expr {$cap eq "cf" ? $y - $half : 0.0}]
+    box [expr {$x - $half}]um ${low}um [expr {$x + $half}]um [expr {$y + $half}]um
+    erase m7
+}
+
+foreach y $slot_rows {
+    for {set x 98.0} {$x < 548.0} {set x [expr {$x + 80.0}]} {
+        box ${x}um ${y}um [expr {min($x + 60.0, 548.0)}]um [expr {$y + $slot_height}]um
+        erase m7
+    }
+}
+
+# Cbyp1 and Cbyp2 top plates to the plane, band by band
+foreach {stage cap} {stage1 cbyp stage2 cbyp} {
+    lassign [set ${stage}_${cap}_centre] x y
+    set x [expr {$x + [lindex $origin(grulna_$stage) 0]}]
+    set inner [expr {[set ${stage}_${cap}_side] / 2.0 - 2.0}]
+    set edges [concat $plane_bottom $slot_rows $plane_top]
+    for {set index 0} {$index < [llength $edges] - 1} {incr index} {
+        set low  [expr {[lindex $edges $index] + ($index == 0 ? 0.0 : $slot_height) + 1.0}]
+        set high [expr {[lindex $edges [expr {$index + 1}]] - 1.0}]
+        set low  [expr {max($low, $y - $inner)}]
+        set high [expr {min($high, $y + $inner)}]
+        if {$high - $low < 2.0} continue
+        draw_rect via6 [expr {$x - $inner}] $low [expr {$x + $inner}] $high
+    }
+}
+
+# decoupling ground down to the plane
+draw_rect m7 532.0 140.0 560.0 194.0
+
 # ---------------------------------------------------------------- pins
 # Every port is labelled on metal at the core's edge.
 
 draw_pin IN1    m3 $core_left  64.5    4.0   69.5
 draw_pin E1     m3 140.0       0.0   150.0    2.0
 draw_pin C1     m3 208.0       0.0   213.0    3.0
-draw_pin VCC1   m3 215.0       0.0   220.0    3.0
+draw_pin VCC1   m3 $vcc1_x     0.0   [expr {$vcc1_x + 10.0}] 3.0
 draw_pin C2     m3 $c2_x       0.0   [expr {$c2_x + 5.0}]   3.0
 draw_pin VCC2   m3 $vcc2_x     0.0   [expr {$vcc2_x + 5.0}] 3.0
-draw_pin RFOUT  m3 478.0      41.0  $core_right 46.0
+draw_pin RFOUT  m3 $out_x      0.0   [expr {$out_x + 10.0}]  3.0
+draw_pin GRF    m7  12.0       0.0    56.0    4.0
+draw_pin GRF    m7 $grf_x0     0.0   $grf_x1  4.0
 draw_pin VSS    m4 $core_left 582.0 [expr {$core_left + 10.0}] $core_top
 draw_pin VDD    m6 $core_left $trunk_low [expr {$core_left + 6.0}] $trunk_high
 draw_pin ITEST  m3  22.25    542.7    24.75 $core_top

@@ -10,7 +10,7 @@ set stage1_q1_pitch     24.0
 
 set stage1_cin_side     60.0
 set stage1_cex_side     8.0
-set stage1_cbyp_side    40.1
+set stage1_cbyp_side    66.0
 set stage1_cbf_side     25.8
 
 set stage1_rb_width     1.0
@@ -24,7 +24,8 @@ set stage1_rd_length    5.4
 # Outline and device anchors in um. Capacitors are placed by their centre
 # and keep room for about 40 % more capacitance.
 
-set stage1_width        220.0
+set stage1_width        302.0
+set stage1_rail_x       215.0
 set stage1_height       145.0
 
 set stage1_q1_x         90.0
@@ -32,7 +33,7 @@ set stage1_q1_y         16.0
 
 set stage1_cin_centre   {41.0 67.0}
 set stage1_cex_centre   {66.0 15.0}
-set stage1_cbyp_centre  {182.5 105.5}
+set stage1_cbyp_centre  {262.0 42.0}
 set stage1_cbf_centre   {104.0 56.0}
 set stage1_rd_centre    {200.0 33.0}
 set stage1_bias_x       82.0
@@ -114,13 +115,18 @@ proc grulna_stage1 {} {
         [expr {$strap_high + 6.0}]
 
     # ------------------------------------------------------------ VCC1 rail
-    set rail_left [expr {$width - 5.0}]
-    draw_rect m2 $rail_left 0 [expr {$width - 0.5}] $height
-    draw_rect via2 [expr {$rail_left + 0.3}] 0.3 [expr {$width - 0.8}] 2.7
-    draw_rect via2 [expr {$rail_left + 0.3}] [expr {$height - 2.7}] \
-        [expr {$width - 0.8}] [expr {$height - 0.3}]
-    draw_label VCC1 m3 $rail_left 0 $width 3.0
-    draw_label VCC1 m3 $rail_left [expr {$height - 3.0}] $width $height
+    # Metal2 to Metal4 in parallel from the bias feed down to Cbyp1
+    set rail_left  $rail_x
+    set rail_right [expr {$rail_x + 4.5}]
+    set rail_low   30.0
+    draw_rect m2 $rail_left $rail_low $rail_right $height
+    draw_rect m3 $rail_left $rail_low $rail_right $height
+    draw_rect m4 $rail_left $rail_low $rail_right $height
+    foreach via {via2 via3} {
+        draw_rect $via [expr {$rail_left + 0.3}] [expr {$rail_low + 0.3}] \
+            [expr {$rail_right - 0.3}] [expr {$height - 0.3}]
+    }
+    draw_label VCC1 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
 
     # ------------------------------------------------------------ Cex
     place_capacitor cap_rfcmim Cex $cex_side $cex_centre tconnect 0 bconnect 0
@@ -189,13 +195,12 @@ proc grulna_stage1 {} {
     set vss_right [expr {$rail_left - 2.5}]
     draw_label VSS m3 $vss_left [expr {$height - 6.0}] $vss_right $height
 
+    # Cbf1 bottom plate up to the RF ground plane
     set plate [expr {$cbf_side / 2.0 + 0.6}]
     draw_rect m5 [expr {$fx - 3.0}] [expr {$fy + $plate - 1.0}] \
-        [expr {$fx + 3.0}] [expr {$fy + $plate + 4.0}]
-    draw_stack [expr {$fx - 2.5}] [expr {$fy + $plate + 0.5}] \
-        [expr {$fx + 2.5}] [expr {$fy + $plate + 3.5}] 3 5
-    draw_rect m3 [expr {$fx - 3.0}] [expr {$fy + $plate}] \
-        [expr {$fx + 3.0}] [expr {$height - 3.0}]
+        [expr {$fx + 3.0}] [expr {$fy + $plate + 10.0}]
+    draw_stack [expr {$fx - 2.5}] [expr {$fy + $plate + 5.5}] \
+        [expr {$fx + 2.5}] [expr {$fy + $plate + 9.5}] 5 7
 
     # ------------------------------------------------------------ Rd1
     lassign $rd_centre x y
@@ -205,26 +210,26 @@ proc grulna_stage1 {} {
     lassign [resistor_head $rd_width $rd_length $x $y top] x0 y0 x1 y1
     set top [expr {$y + $rd_length / 2.0 + 3.0}]
     draw_rect m2 $x0 $y0 $x1 $top
-    draw_rect m2 $x0 [expr {$top - 2.0}] [expr {$width - 0.5}] $top
+    draw_rect m2 $x0 [expr {$top - 2.0}] $rail_right $top
 
     # ------------------------------------------------------------ Cbyp1
+    # Cbyp1 sits where L1 lands, and the VCC1 port is a tab of its bottom
+    # plate. The top plate is the RF ground, which the core ties to the plane
+    # through the whole plate.
+
     place_capacitor cap_rfcmim Cbyp1 $cbyp_side $cbyp_centre tconnect 0 bconnect 0
     lassign $cbyp_centre x y
     set plate [expr {$cbyp_side / 2.0 + 0.6}]
-    draw_rect m6 $x [expr {$y - 2.5}] [expr {$width - 0.5}] [expr {$y + 2.5}]
-    draw_stack [expr {$rail_left + 0.6}] [expr {$y - 1.6}] \
-        [expr {$width - 1.1}] [expr {$y + 1.6}] 2 6
-    draw_rect m5 [expr {$x - 3.0}] [expr {$y + $plate - 1.0}] \
-        [expr {$x + 3.0}] [expr {$height - 0.5}]
-    draw_stack [expr {$x - 2.5}] [expr {$height - 5.5}] \
-        [expr {$x + 2.5}] [expr {$height - 1.0}] 3 5
 
-    # Substrate tie: the guard ring of Cbyp1 is the one ptap wired to VSS.
-    set ring [expr {$y + $plate + 4.93}]
-    draw_rect m1 [expr {$x + 6.0}] [expr {$ring - 1.5}] \
-        [expr {$x + 12.0}] [expr {$height - 0.5}]
-    draw_stack [expr {$x + 6.5}] [expr {$height - 5.5}] \
-        [expr {$x + 11.5}] [expr {$height - 1.0}] 1 3
+    set tab_x [expr {$x - $plate + 12.0}]
+    draw_rect m5 [expr {$tab_x - 5.0}] 0.3 [expr {$tab_x + 5.0}] [expr {$y - $plate + 1.0}]
+    draw_stack [expr {$tab_x - 4.5}] 0.8 [expr {$tab_x + 4.5}] 2.6 3 5
+    draw_label VCC1 m3 [expr {$tab_x - 5.0}] 0 [expr {$tab_x + 5.0}] 3.0
+    set ::stage1_vcc1_port [expr {$tab_x - 5.0}]
+
+    # bottom plate to the rail
+    draw_rect m5 [expr {$rail_left + 0.1}] 36.0 [expr {$x - $plate + 1.0}] 46.0
+    draw_stack [expr {$rail_left + 0.3}] 36.3 [expr {$rail_right - 0.3}] 45.7 4 5
 
     select clear
     save grulna_stage1

@@ -11,7 +11,8 @@ set stage2_q2_pitch     17.0
 set stage2_cc_side      35.0
 set stage2_cf_side      30.0
 set stage2_cout_side    65.2
-set stage2_cbyp_side    57.7
+set stage2_cbyp_side    60.0
+set stage2_cout_out_offset 20.0
 set stage2_cbf_side     25.8
 
 set stage2_rb_width     1.0
@@ -37,7 +38,7 @@ set stage2_q2_y         16.0
 set stage2_cc_centre    {24.0 26.0}
 set stage2_cf_centre    {117.0 64.0}
 set stage2_cout_centre  {196.5 43.5}
-set stage2_cbyp_centre  {200.0 125.5}
+set stage2_cbyp_centre  {205.5 124.5}
 set stage2_cbf_centre   {24.0 128.0}
 set stage2_rf_centre    {110.0 32.0}
 set stage2_rd_centre    {128.0 32.0}
@@ -68,16 +69,22 @@ proc grulna_stage2 {} {
     set row_right [expr {[lindex $origins end] + 12.6}]
     set row_centre [expr {([lindex $origins 0] + [lindex $origins end]) / 2.0 + 4.625}]
 
-    # ------------------------------------------------------------ VSS
-    # The emitters sit on a Metal3 plate that runs straight down into the
-    # bottom VSS strip. A riser joins it to the top strip.
+    # ------------------------------------------------------------ GRF
+    # The emitters sit on a Metal3 plate that runs straight down to the
+    # bottom edge, where the plate is the output-side landing of the RF
+    # ground. Stacks beside and above the B2 window lift it to TopMetal2.
 
     foreach x $origins {
         draw_rect via2 [expr {$x - 0.8}] [expr {$emitter_low + 0.085}] \
             [expr {$x + 10.05}] [expr {$emitter_high - 0.09}]
     }
     draw_rect m3 [expr {$row_left - 1.0}] 0 $row_right $emitter_high
-    draw_label VSS m3 $riser_x 0 $row_left 3.0
+    draw_label GRF m3 $row_left 0 $row_right 3.0
+    set ::stage2_grf_landing [list [expr {$row_left - 1.0}] $row_right]
+
+    # ------------------------------------------------------------ VSS
+    # The riser ties the guard ring of Cc to the top strip.
+
     draw_rect m3 $riser_x 0 [expr {$riser_x + 6.0}] $height
     draw_label VSS m3 $riser_x [expr {$height - 6.0}] 140.0 $height
 
@@ -105,6 +112,13 @@ proc grulna_stage2 {} {
     draw_rect m6 [expr {$tap_x0 - 0.5}] [expr {$trunk_low - 0.5}] \
         [expr {$row_centre + 2.1}] [expr {$trunk_low + 3.7}]
 
+    # emitter plate to the plane, clear of the B2 trunk
+    set trunk_right [expr {$row_centre + 2.1}]
+    draw_stack [expr {$row_left + 1.5}] [expr {$trunk_low + 6.2}] \
+        [expr {$trunk_right - 1.0}] [expr {$emitter_high - 1.0}] 3 7
+    draw_stack [expr {$trunk_right + 2.5}] 1.0 \
+        [expr {$row_right - 1.0}] [expr {$emitter_high - 1.0}] 3 7
+
     # ------------------------------------------------------------ collector strap
     # Via1 lands on the collector line itself, which keeps C2 small.
     set strap_low  [expr {$collector_low + 0.05}]
@@ -129,10 +143,14 @@ proc grulna_stage2 {} {
     # The core places its C2 and VCC2 pins on these two ports.
     set ::stage2_c2_port   $c2_left
     set ::stage2_vcc2_port $rail_left
+    # Metal2 to Metal4 in parallel, 34 mohm per square at 85 C
     draw_rect m2 $rail_left 0 $rail_right $height
-    draw_rect via2 [expr {$rail_left + 0.3}] 0.3 [expr {$rail_right - 0.3}] 2.7
-    draw_rect via2 [expr {$rail_left + 0.3}] [expr {$height - 2.7}] \
-        [expr {$rail_right - 0.3}] [expr {$height - 0.3}]
+    draw_rect m3 $rail_left 0 $rail_right $height
+    draw_rect m4 $rail_left 0 $rail_right $height
+    foreach via {via2 via3} {
+        draw_rect $via [expr {$rail_left + 0.3}] 0.3 [expr {$rail_right - 0.3}] \
+            [expr {$height - 0.3}]
+    }
     draw_label VCC2 m3 $rail_left 0 $rail_right 3.0
     draw_label VCC2 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
 
@@ -145,11 +163,12 @@ proc grulna_stage2 {} {
         [expr {$c2_top - 0.6}] 2 6
     draw_rect m6 [expr {$c2_left + 0.3}] [expr {$stack_low - 0.5}] $x \
         [expr {$c2_top - 0.1}]
-    draw_rect m5 [expr {$x + $plate - 1.0}] [expr {$y - 3.0}] \
-        [expr {$width - 0.3}] [expr {$y + 3.0}]
-    draw_stack [expr {$width - 3.4}] [expr {$y - 2.0}] [expr {$width - 0.8}] \
-        [expr {$y + 2.0}] 3 5
-    draw_label OUT m3 [expr {$width - 4.0}] [expr {$y - 2.5}] $width [expr {$y + 2.5}]
+    # OUT leaves the bottom plate straight down to the bottom edge
+    set out_x [expr {$x + $cout_out_offset}]
+    draw_rect m5 [expr {$out_x - 5.0}] 0.3 [expr {$out_x + 5.0}] [expr {$y - $plate + 1.0}]
+    draw_stack [expr {$out_x - 4.5}] 0.8 [expr {$out_x + 4.5}] 2.6 3 5
+    draw_label OUT m3 [expr {$out_x - 5.0}] 0 [expr {$out_x + 5.0}] 3.0
+    set ::stage2_out_port [expr {$out_x - 5.0}]
 
     # ------------------------------------------------------------ Rd2
     lassign $rd_centre x y
@@ -228,11 +247,12 @@ proc grulna_stage2 {} {
     draw_rect m6 $fx [expr {$junction_y - 2.1}] [expr {$bias_x - 3.1}] $fy
     place_capacitor cap_cmim Cbf2 $cbf_side $cbf_centre tconnect 0 bconnect 0
 
+    # bottom plate up to the RF ground plane
     set plate [expr {$cbf_side / 2.0 + 0.6}]
     draw_rect m5 [expr {$fx + $plate - 1.0}] [expr {$fy + 4.0}] \
-        [expr {$riser_x + 5.5}] [expr {$fy + 10.0}]
-    draw_stack [expr {$riser_x + 0.8}] [expr {$fy + 5.0}] \
-        [expr {$riser_x + 5.2}] [expr {$fy + 9.0}] 3 5
+        [expr {$riser_x - 0.2}] [expr {$fy + 10.0}]
+    draw_stack [expr {$riser_x - 4.5}] [expr {$fy + 5.0}] \
+        [expr {$riser_x - 0.7}] [expr {$fy + 9.0}] 5 7
 
     lassign [resistor_head $rbf_width $rbf_length $bias_x $rbf_y top] x0 y0 x1 y1
     draw_rect m2 [expr {$bias_x - 1.0}] $y0 [expr {$bias_x + 1.0}] $height
@@ -242,17 +262,16 @@ proc grulna_stage2 {} {
         [expr {$bias_x + 2.0}] $height
 
     # ------------------------------------------------------------ Cbyp2
+    # The top plate is the RF ground, which the core ties to the plane
+    # through the whole plate. The bottom plate reaches the VCC2 rail on
+    # Metal5.
     place_capacitor cap_rfcmim Cbyp2 $cbyp_side $cbyp_centre tconnect 0 bconnect 0
     lassign $cbyp_centre x y
     set plate [expr {$cbyp_side / 2.0 + 0.6}]
-    draw_rect m6 [expr {$rail_left + 0.1}] [expr {$y - 2.5}] $x [expr {$y + 2.5}]
-    draw_stack [expr {$rail_left + 0.6}] [expr {$y - 1.6}] \
-        [expr {$rail_right - 0.6}] [expr {$y + 1.6}] 2 6
-    # Its VSS plate crosses over the VCC2 rail on Metal5 to the top strip.
-    draw_rect m5 [expr {$x - 3.0}] [expr {$y + $plate - 1.0}] \
-        [expr {$x + 3.0}] [expr {$height - 0.5}]
-    draw_rect m5 132.0 [expr {$height - 4.5}] [expr {$x + 3.0}] [expr {$height - 0.3}]
-    draw_stack 132.5 [expr {$height - 4.0}] 137.5 [expr {$height - 1.0}] 3 5
+    draw_rect m5 [expr {$rail_left + 0.1}] [expr {$y - 5.0}] \
+        [expr {$x - $plate + 1.0}] [expr {$y + 5.0}]
+    draw_rect via4 [expr {$rail_left + 0.4}] [expr {$y - 4.7}] \
+        [expr {$rail_right - 0.4}] [expr {$y + 4.7}]
 
     select clear
     save grulna_stage2

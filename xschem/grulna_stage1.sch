@@ -15,8 +15,9 @@ T {Q1: 5 x Nx=10 at 1.59 mA/um2, Ropt near 105 ohm. Fewer emitters than
 the 50 ohm count (9) cut Cbc, which caps the stage-1 gain} 480 150 0 0 0.25 0.25 {}
 T {Rd1 about 150 ohm: with L1 1.4 nH and Q2 input the load stays damped} 940 -200 0 1 0.2 0.2 {}
 T {Keep Rd1 under 200 ohm. Q1 Cbc times an inductive load gives negative input resistance} 940 -175 0 1 0.2 0.2 {}
-T {Cbyp1 2.4 pF: its series resonance with L1
-near 2.5 GHz trims the low-band gain peak} 70 -210 0 0 0.2 0.2 {}
+T {Cbyp1 6.5 pF where L1 lands: the stage current
+closes here, not through Rs1 and VDD.
+Top plate on the RF ground GRF} 70 -210 0 0 0.2 0.2 {}
 T {Rb1 6 k: base feed, keeps VB1 under VDD - 0.15 V at ss_hot} 120 170 0 0 0.2 0.2 {}
 T {Rbf1 5 k with Cbf1 1 pF: corner near 30 MHz, servo noise kept out of band} 200 320 0 0 0.2 0.2 {}
 N -180 0 -110 0 {lab=IN}
@@ -71,16 +72,14 @@ N -60 -240 960 -240 {lab=VCC1}
 N 960 -240 960 -190 {lab=VCC1}
 N -180 -240 -60 -240 {lab=VCC1}
 N -60 -240 -60 -210 {lab=VCC1}
-N -60 -150 -60 -120 {lab=VSS}
+N -60 -150 -60 -120 {lab=GRF}
 N -130 -180 -90 -180 {lab=VSS}
 N -130 -180 -130 -120 {lab=VSS}
-N -130 -120 -60 -120 {lab=VSS}
 N -180 300 -110 300 {lab=VB1}
 N 0 210 0 300 {lab=BF1}
 N -50 300 0 300 {lab=BF1}
 N 0 300 100 300 {lab=BF1}
-N 100 360 100 390 {lab=VSS}
-N -180 390 100 390 {lab=VSS}
+N -180 390 -120 390 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 390 0 0 0 {name=Q1_2 model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 540 0 0 0 {name=Q1_3 model=npn13G2 spiceprefix=X Nx=10}
@@ -91,7 +90,7 @@ C {sg13g2_pr/rppd.sym} 0 180 2 1 {name=Rb1 w=1e-6 l=23e-6 model=rppd body=VSS sp
 C {sg13g2_pr/rppd.sym} -80 300 3 0 {name=Rbf1 w=1e-6 l=19.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/cap_cmim.sym} 100 330 0 0 {name=Cbf1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 960 -160 0 0 {name=Rd1 w=10e-6 l=5.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/cap_rfcmim.sym} -60 -180 0 0 {name=Cbyp1 model=cap_rfcmim w=40.1e-6 l=40.1e-6 wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -60 -180 2 1 {name=Cbyp1 model=cap_rfcmim w=66e-6 l=66e-6 wfeed=5u spiceprefix=X}
 C {sg13g2_pr/cap_rfcmim.sym} 120 40 0 0 {name=Cex model=cap_rfcmim w=8e-6 l=8e-6 wfeed=5u spiceprefix=X}
 C {lab_pin.sym} -80 -80 0 0 {name=l1 lab=VSS}
 C {lab_wire.sym} -20 0 0 0 {name=l2 lab=B1}
@@ -102,6 +101,9 @@ C {lab_pin.sym} 600 0 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 750 0 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 900 0 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} -130 -120 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} -60 -120 0 1 {name=l11 lab=GRF}
+C {lab_pin.sym} 100 360 0 1 {name=l12 lab=GRF}
+C {lab_pin.sym} -120 390 0 1 {name=l13 lab=VSS}
 C {lab_wire.sym} 50 300 0 0 {name=l10 lab=BF1}
 C {ipin.sym} -180 0 0 0 {name=p1 lab=IN}
 C {iopin.sym} 1060 70 0 0 {name=p2 lab=E1}
@@ -109,3 +111,4 @@ C {iopin.sym} 1060 -80 0 0 {name=p3 lab=C1}
 C {iopin.sym} -180 -240 0 1 {name=p4 lab=VCC1}
 C {ipin.sym} -180 300 0 0 {name=p5 lab=VB1}
 C {iopin.sym} -180 390 0 1 {name=p6 lab=VSS}
+C {iopin.sym} -180 450 0 1 {name=p7 lab=GRF}
