@@ -34,7 +34,7 @@ set bias_bank2_length  6.68
 set bias_bank_pitch    5.20
 set bias_bank_units    10
 set bias_bank1_extra   0
-set bias_bank2_extra   1
+set bias_bank2_extra   0
 set bias_comb_width    6.00
 
 # Other resistors: name, width, piece length, pieces, pitch, ends, x, first, last
@@ -299,8 +299,9 @@ proc grulna_bias {} {
         set units  [expr {2 * $bank_units + 2 * $extra}]
         set xend   [expr {$x0 + $units * $bank_pitch}]
 
-        # Rs and Rref units alternate along the row. Rs2 has two more units
-        # than Rref2, one at each end, so the row stays symmetric.
+        # Rs and Rref units alternate along the row. A bank whose Rs has two
+        # more units than its Rref takes one at each end, so the row stays
+        # symmetric.
         set spare $bank_units
         for {set unit 0} {$unit < $units} {incr unit} {
             set cx [expr {$x0 + $unit * $bank_pitch + 1.7}]

@@ -131,7 +131,7 @@ foreach cell {grulna_stage1 grulna_stage2 grulna_bias grulna_trimdac grulna_deca
 # ---------------------------------------------------------------- interstage
 # C1 runs straight from the first stage's collector strap to Cc.
 
-draw_rect m3 300.0   23.5 312.0   27.0
+draw_rect m3 300.0   23.5 312.0   33.0
 
 # ---------------------------------------------------------------- stage to bias channel
 # Metal3 rises from each port, Metal4 runs across on its own track.
@@ -154,16 +154,18 @@ draw_stack   215.5  146.5 219.5  165.4  3 6
 # VSS from both stages to the trunk on the left and the decoupling
 draw_rect m3 150.0  139.0 156.0  172.0
 draw_stack   150.3  166.3 155.7  171.7  3 4
-draw_rect m3 360.0  159.0 366.0  172.0
-draw_stack   360.3  166.3 365.7  171.7  3 4
+set riser2_x [expr {[lindex $origin(grulna_stage2) 0] + $stage2_riser_x}]
+draw_rect m3 $riser2_x 159.0 [expr {$riser2_x + 6.0}] 172.0
+draw_stack   [expr {$riser2_x + 0.3}] 166.3 [expr {$riser2_x + 5.7}] 171.7  3 4
 draw_rect m4 $core_left 166.0 504.0  172.0
 draw_rect m3 500.0  166.0 504.0  203.0
 draw_stack   500.3  166.3 503.7  171.7  3 4
 
 # VB2
-draw_rect m3 354.0  162.0 358.0  179.0
-draw_stack   354.3  177.2 357.7  178.8  3 4
-draw_rect m4 354.0  177.0 471.25 179.0
+set vb2_x [expr {[lindex $origin(grulna_stage2) 0] + $stage2_bias_x - 2.0}]
+draw_rect m3 $vb2_x 162.0 [expr {$vb2_x + 4.0}] 179.0
+draw_stack   [expr {$vb2_x + 0.3}] 177.2 [expr {$vb2_x + 3.7}] 178.8  3 4
+draw_rect m4 $vb2_x 177.0 471.25 179.0
 draw_rect m3 468.75 177.0 471.25 197.5
 draw_stack   468.9  177.2 471.1  178.8  3 4
 
@@ -231,8 +233,9 @@ draw_stack   536.3  582.3 541.7  591.7  3 4
 # ---------------------------------------------------------------- RF ground plane
 # One TopMetal2 plane over both stages carries every RF return: Q2's
 # emitters, the top plates of Cbyp1 and Cbyp2, the base-feed filters and
-# the VDD decoupling. It reaches the bottom edge at two landings, beside
-# RFIN and under Q2 beside RFOUT, and stays clear of the signal capacitors,
+# the VDD decoupling. It reaches the bottom edge at two landings of VSS,
+# for the macro's VSSRF beside RFIN and VSSOUT under Q2 beside RFOUT, and
+# stays clear of the signal capacitors,
 # whose top plates would otherwise load B1, B2, FB and C2.
 #
 # The kit allows no solid TopMetal2 wider than 30 um, so the plane is cut
@@ -254,7 +257,10 @@ foreach cap {cc cf cout} {
     set x [expr {$x + [lindex $origin(grulna_stage2) 0]}]
     set half [expr {[set stage2_${cap}_side] / 2.0 + 2.5}]
     set low [expr {$cap eq "cf" ? $y - $half : 0.0}]
-    box [expr {$x - $half}]um ${low}um [expr {$x + $half}]um [expr {$y + $half}]um
+    set high [expr {$y + $half}]
+    # Cc's clearance reaches the first slot row, which leaves no sliver.
+    if {$cap eq "cc"} {set high [expr {max($high, [lindex $slot_rows 1])}]}
+    box [expr {$x - $half}]um ${low}um [expr {$x + $half}]um ${high}um
     erase m7
 }
 
@@ -265,8 +271,8 @@ foreach y $slot_rows {
     }
 }
 
-# Cbyp1 and Cbyp2 top plates to the plane, band by band
-foreach {stage cap} {stage1 cbyp stage2 cbyp} {
+# Ct1, Cbyp1 and Cbyp2 top plates to the plane, band by band
+foreach {stage cap} {stage1 ct stage1 cbyp stage2 cbyp} {
     lassign [set ${stage}_${cap}_centre] x y
     set x [expr {$x + [lindex $origin(grulna_$stage) 0]}]
     set inner [expr {[set ${stage}_${cap}_side] / 2.0 - 2.0}]
@@ -284,6 +290,11 @@ foreach {stage cap} {stage1 cbyp stage2 cbyp} {
 # decoupling ground down to the plane
 draw_rect m7 532.0 140.0 560.0 194.0
 
+# The bias, DAC and substrate ground meets the plane at the first stage's
+# VSS strip, so the substrate under the stages returns on the plane and
+# not through the VSS pin at the far corner.
+draw_stack 100.0 140.0 200.0 144.0 3 7
+
 # ---------------------------------------------------------------- pins
 # Every port is labelled on metal at the core's edge.
 
@@ -294,8 +305,8 @@ draw_pin VCC1   m3 $vcc1_x     0.0   [expr {$vcc1_x + 10.0}] 3.0
 draw_pin C2     m3 $c2_x       0.0   [expr {$c2_x + 5.0}]   3.0
 draw_pin VCC2   m3 $vcc2_x     0.0   [expr {$vcc2_x + 5.0}] 3.0
 draw_pin RFOUT  m3 $out_x      0.0   [expr {$out_x + 10.0}]  3.0
-draw_pin GRF    m7  12.0       0.0    56.0    4.0
-draw_pin GRF    m7 $grf_x0     0.0   $grf_x1  4.0
+draw_pin VSS    m7  12.0       0.0    56.0    4.0
+draw_pin VSS    m7 $grf_x0     0.0   $grf_x1  4.0
 draw_pin VSS    m4 $core_left 582.0 [expr {$core_left + 10.0}] $core_top
 draw_pin VDD    m6 $core_left $trunk_low [expr {$core_left + 6.0}] $trunk_high
 draw_pin ITEST  m3  22.25    542.7    24.75 $core_top

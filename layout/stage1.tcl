@@ -9,8 +9,9 @@ set stage1_q1_count     5
 set stage1_q1_pitch     24.0
 
 set stage1_cin_side     60.0
-set stage1_cex_side     8.0
-set stage1_cbyp_side    66.0
+set stage1_cex_side     9.4
+set stage1_ct_side      25.8
+set stage1_cbyp_side    70.0
 set stage1_cbf_side     25.8
 
 set stage1_rb_width     1.0
@@ -18,7 +19,9 @@ set stage1_rb_length    23.0
 set stage1_rbf_width    1.0
 set stage1_rbf_length   19.1
 set stage1_rd_width     10.0
-set stage1_rd_length    5.4
+set stage1_rd_length    10.2
+set stage1_rt_width     20.0
+set stage1_rt_length    3.0
 
 # ---------------------------------------------------------------- floorplan
 # Outline and device anchors in um. Capacitors are placed by their centre
@@ -33,7 +36,9 @@ set stage1_q1_y         16.0
 
 set stage1_cin_centre   {41.0 67.0}
 set stage1_cex_centre   {66.0 15.0}
-set stage1_cbyp_centre  {262.0 42.0}
+set stage1_ct_centre    {241.0 22.0}
+set stage1_cbyp_centre  {263.3 101.3}
+set stage1_rt_centre    {290.0 22.0}
 set stage1_cbf_centre   {104.0 56.0}
 set stage1_rd_centre    {200.0 33.0}
 set stage1_bias_x       82.0
@@ -114,11 +119,11 @@ proc grulna_stage1 {} {
     draw_label C1 m3 $c1_left [expr {$strap_high + 0.5}] $width \
         [expr {$strap_high + 6.0}]
 
-    # ------------------------------------------------------------ VCC1 rail
+    # ------------------------------------------------------------ VF1 rail
     # Metal2 to Metal4 in parallel from the bias feed down to Cbyp1
     set rail_left  $rail_x
     set rail_right [expr {$rail_x + 4.5}]
-    set rail_low   30.0
+    set rail_low   90.0
     draw_rect m2 $rail_left $rail_low $rail_right $height
     draw_rect m3 $rail_left $rail_low $rail_right $height
     draw_rect m4 $rail_left $rail_low $rail_right $height
@@ -126,7 +131,7 @@ proc grulna_stage1 {} {
         draw_rect $via [expr {$rail_left + 0.3}] [expr {$rail_low + 0.3}] \
             [expr {$rail_right - 0.3}] [expr {$height - 0.3}]
     }
-    draw_label VCC1 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
+    draw_label VF1 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
 
     # ------------------------------------------------------------ Cex
     place_capacitor cap_rfcmim Cex $cex_side $cex_centre tconnect 0 bconnect 0
@@ -202,6 +207,23 @@ proc grulna_stage1 {} {
     draw_stack [expr {$fx - 2.5}] [expr {$fy + $plate + 5.5}] \
         [expr {$fx + 2.5}] [expr {$fy + $plate + 9.5}] 5 7
 
+    # ------------------------------------------------------------ Ct1
+    # Ct1 sits where L1 lands, and the VCC1 port is a tab of its bottom
+    # plate. Its top plate, and that of Cbyp1, is the RF ground, which the
+    # core ties to the plane through the whole plate.
+
+    place_capacitor cap_rfcmim Ct1 $ct_side $ct_centre tconnect 0 bconnect 0
+    lassign $ct_centre x y
+    set plate [expr {$ct_side / 2.0 + 0.6}]
+    set ct_left  [expr {$x - $plate}]
+    set ct_right [expr {$x + $plate}]
+
+    set tab_x [expr {$ct_left + 12.0}]
+    draw_rect m5 [expr {$tab_x - 5.0}] 0.3 [expr {$tab_x + 5.0}] [expr {$y - $plate + 1.0}]
+    draw_stack [expr {$tab_x - 4.5}] 0.8 [expr {$tab_x + 4.5}] 2.6 3 5
+    draw_label VCC1 m3 [expr {$tab_x - 5.0}] 0 [expr {$tab_x + 5.0}] 3.0
+    set ::stage1_vcc1_port [expr {$tab_x - 5.0}]
+
     # ------------------------------------------------------------ Rd1
     lassign $rd_centre x y
     place_resistor Rd1 $rd_width $rd_length $x $y
@@ -210,26 +232,38 @@ proc grulna_stage1 {} {
     lassign [resistor_head $rd_width $rd_length $x $y top] x0 y0 x1 y1
     set top [expr {$y + $rd_length / 2.0 + 3.0}]
     draw_rect m2 $x0 $y0 $x1 $top
-    draw_rect m2 $x0 [expr {$top - 2.0}] $rail_right $top
+    draw_rect m2 $x0 [expr {$top - 2.0}] [expr {$ct_left + 3.0}] $top
+    draw_rect m2 [expr {$ct_left - 1.0}] 28.0 [expr {$ct_left + 3.0}] $top
+    draw_stack [expr {$ct_left - 0.7}] 28.3 [expr {$ct_left + 2.7}] 31.7 2 5
+
+    # ------------------------------------------------------------ Rt1
+    # Rt1 runs from the Ct1 plate up to the Cbyp1 plate on Metal2.
+    lassign $rt_centre x y
+    place_resistor Rt1 $rt_width $rt_length $x $y
+    lassign [resistor_head $rt_width $rt_length $x $y bottom] x0 y0 x1 y1
+    set link_low 9.0
+    draw_rect m2 [expr {$ct_right - 3.0}] $link_low $x1 [expr {$link_low + 4.0}]
+    draw_rect m2 $x0 $link_low $x1 $y1
+    draw_stack [expr {$ct_right - 2.7}] [expr {$link_low + 0.3}] [expr {$ct_right + 1.0}] \
+        [expr {$link_low + 3.7}] 2 5
+
+    lassign [resistor_head $rt_width $rt_length $x $y top] x0 y0 x1 y1
+    lassign $cbyp_centre bx by
+    set cbyp_plate [expr {$cbyp_side / 2.0 + 0.6}]
+    set feed_low [expr {$by - $cbyp_plate + 1.0}]
+    draw_rect m2 [expr {$x - 2.0}] $y0 [expr {$x + 2.0}] [expr {$feed_low + 4.0}]
+    draw_rect m2 $x0 $y0 $x1 $y1
+    draw_stack [expr {$x - 1.7}] [expr {$feed_low + 0.3}] [expr {$x + 1.7}] \
+        [expr {$feed_low + 3.7}] 2 5
 
     # ------------------------------------------------------------ Cbyp1
-    # Cbyp1 sits where L1 lands, and the VCC1 port is a tab of its bottom
-    # plate. The top plate is the RF ground, which the core ties to the plane
-    # through the whole plate.
-
+    # Cbyp1 holds the feed at RF ground, so the bias and VDD stay out of the
+    # stage-1 load.
     place_capacitor cap_rfcmim Cbyp1 $cbyp_side $cbyp_centre tconnect 0 bconnect 0
-    lassign $cbyp_centre x y
-    set plate [expr {$cbyp_side / 2.0 + 0.6}]
-
-    set tab_x [expr {$x - $plate + 12.0}]
-    draw_rect m5 [expr {$tab_x - 5.0}] 0.3 [expr {$tab_x + 5.0}] [expr {$y - $plate + 1.0}]
-    draw_stack [expr {$tab_x - 4.5}] 0.8 [expr {$tab_x + 4.5}] 2.6 3 5
-    draw_label VCC1 m3 [expr {$tab_x - 5.0}] 0 [expr {$tab_x + 5.0}] 3.0
-    set ::stage1_vcc1_port [expr {$tab_x - 5.0}]
-
-    # bottom plate to the rail
-    draw_rect m5 [expr {$rail_left + 0.1}] 36.0 [expr {$x - $plate + 1.0}] 46.0
-    draw_stack [expr {$rail_left + 0.3}] 36.3 [expr {$rail_right - 0.3}] 45.7 4 5
+    draw_rect m5 [expr {$rail_left + 0.1}] [expr {$by - 5.0}] \
+        [expr {$bx - $cbyp_plate + 1.0}] [expr {$by + 5.0}]
+    draw_stack [expr {$rail_left + 0.3}] [expr {$by - 4.7}] [expr {$rail_right - 0.3}] \
+        [expr {$by + 4.7}] 4 5
 
     select clear
     save grulna_stage1

@@ -8,7 +8,7 @@
 set stage2_q2_count     3
 set stage2_q2_pitch     17.0
 
-set stage2_cc_side      35.0
+set stage2_cc_side      44.9
 set stage2_cf_side      30.0
 set stage2_cout_side    65.2
 set stage2_cbyp_side    60.0
@@ -20,9 +20,9 @@ set stage2_rb_length    38.4
 set stage2_rbf_width    1.0
 set stage2_rbf_length   19.1
 set stage2_rf_width     2.0
-set stage2_rf_length    2.2
+set stage2_rf_length    2.88
 set stage2_rd_width     4.0
-set stage2_rd_length    2.94
+set stage2_rd_length    1.81
 
 # ---------------------------------------------------------------- floorplan
 # Outline and device anchors in um. Capacitors are placed by their centre
@@ -35,16 +35,16 @@ set stage2_height       165.0
 set stage2_q2_x         104.0
 set stage2_q2_y         16.0
 
-set stage2_cc_centre    {24.0 26.0}
+set stage2_cc_centre    {30.5 30.5}
 set stage2_cf_centre    {117.0 64.0}
 set stage2_cout_centre  {196.5 43.5}
 set stage2_cbyp_centre  {205.5 124.5}
 set stage2_cbf_centre   {24.0 128.0}
 set stage2_rf_centre    {110.0 32.0}
 set stage2_rd_centre    {128.0 32.0}
-set stage2_bias_x       46.0
-set stage2_bias_y       50.0
-set stage2_riser_x      50.0
+set stage2_bias_x       70.0
+set stage2_bias_y       64.0
+set stage2_riser_x      54.0
 
 proc grulna_stage2 {} {
     foreach name [info globals stage2_*] {
@@ -86,7 +86,7 @@ proc grulna_stage2 {} {
     # The riser ties the guard ring of Cc to the top strip.
 
     draw_rect m3 $riser_x 0 [expr {$riser_x + 6.0}] $height
-    draw_label VSS m3 $riser_x [expr {$height - 6.0}] 140.0 $height
+    draw_label VSS m3 $riser_x [expr {$height - 6.0}] [expr {$bias_x - 3.0}] $height
 
     # ------------------------------------------------------------ base comb
     # B2 reaches the centre of the comb on TopMetal1 through a window in

@@ -471,7 +471,7 @@ C {lab_pin.sym} -120 130 0 1 {name=l314 lab=REF2N9}
 C {sg13g2_pr/rppd.sym} -60 100 0 0 {name=RR2_10 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -60 70 0 1 {name=l315 lab=REF2N9}
 C {lab_pin.sym} -60 130 0 1 {name=l316 lab=REF2}
-T {Rs2, twelve of the same units in parallel: 50 ohm, Q2 at 3.0 mA} 20 10 0 0 0.2 0.2 {}
+T {Rs2, ten of the same units in parallel: 60 ohm, Q2 at 2.5 mA} 20 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 100 0 0 {name=RS2_1 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 70 0 1 {name=l317 lab=VDD}
 C {lab_pin.sym} 60 130 0 1 {name=l318 lab=VCC2}
@@ -502,12 +502,6 @@ C {lab_pin.sym} 540 130 0 1 {name=l334 lab=VCC2}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RS2_10 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 70 0 1 {name=l335 lab=VDD}
 C {lab_pin.sym} 600 130 0 1 {name=l336 lab=VCC2}
-C {sg13g2_pr/rppd.sym} 660 100 0 0 {name=RS2_11 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 70 0 1 {name=lrs2_11a lab=VDD}
-C {lab_pin.sym} 660 130 0 1 {name=lrs2_11b lab=VCC2}
-C {sg13g2_pr/rppd.sym} 720 100 0 0 {name=RS2_12 w=3u l=6.68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 70 0 1 {name=lrs2_12a lab=VDD}
-C {lab_pin.sym} 720 130 0 1 {name=lrs2_12b lab=VCC2}
 T {level shift, 240 um2} -640 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=MF1A w=24u l=10u ng=1 as=8.16e-12 ad=8.16e-12 ps=4.868e-05 pd=4.868e-05 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}

@@ -15,9 +15,11 @@ T {Q1: 5 x Nx=10 at 1.59 mA/um2, Ropt near 105 ohm. Fewer emitters than
 the 50 ohm count (9) cut Cbc, which caps the stage-1 gain} 480 150 0 0 0.25 0.25 {}
 T {Rd1 about 150 ohm: with L1 1.4 nH and Q2 input the load stays damped} 940 -200 0 1 0.2 0.2 {}
 T {Keep Rd1 under 200 ohm. Q1 Cbc times an inductive load gives negative input resistance} 940 -175 0 1 0.2 0.2 {}
-T {Cbyp1 6.5 pF where L1 lands: the stage current
-closes here, not through Rs1 and VDD.
-Top plate on the RF ground GRF} 70 -210 0 0 0.2 0.2 {}
+T {Ct1 and Rt1 at the cold end of L1 shape the
+stage-1 load: the series resonance of L1 and Ct1
+below the band trims the low-band gain, Rt1 damps it.
+Cbyp1 holds the feed VF1 at RF ground, so the shape
+does not depend on Rs1 or the VDD pin} 70 -210 0 0 0.2 0.2 {}
 T {Rb1 6 k: base feed, keeps VB1 under VDD - 0.15 V at ss_hot} 120 170 0 0 0.2 0.2 {}
 T {Rbf1 5 k with Cbf1 1 pF: corner near 30 MHz, servo noise kept out of band} 200 320 0 0 0.2 0.2 {}
 N -180 0 -110 0 {lab=IN}
@@ -71,6 +73,9 @@ N 960 -130 960 -80 {lab=C1}
 N -60 -240 960 -240 {lab=VCC1}
 N 960 -240 960 -190 {lab=VCC1}
 N -180 -240 -60 -240 {lab=VCC1}
+N -260 -240 -180 -240 {lab=VCC1}
+N -440 -240 -320 -240 {lab=VF1}
+N -380 -240 -380 -210 {lab=VF1}
 N -60 -240 -60 -210 {lab=VCC1}
 N -60 -150 -60 -120 {lab=GRF}
 N -130 -180 -90 -180 {lab=VSS}
@@ -89,9 +94,9 @@ C {sg13g2_pr/cap_rfcmim.sym} -80 0 1 0 {name=Cin model=cap_rfcmim w=60e-6 l=60e-
 C {sg13g2_pr/rppd.sym} 0 180 2 1 {name=Rb1 w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/rppd.sym} -80 300 3 0 {name=Rbf1 w=1e-6 l=19.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/cap_cmim.sym} 100 330 0 0 {name=Cbf1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 960 -160 0 0 {name=Rd1 w=10e-6 l=5.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/cap_rfcmim.sym} -60 -180 2 1 {name=Cbyp1 model=cap_rfcmim w=66e-6 l=66e-6 wfeed=5u spiceprefix=X}
-C {sg13g2_pr/cap_rfcmim.sym} 120 40 0 0 {name=Cex model=cap_rfcmim w=8e-6 l=8e-6 wfeed=5u spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 960 -160 0 0 {name=Rd1 w=10e-6 l=10.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/cap_rfcmim.sym} -60 -180 2 1 {name=Ct1 model=cap_rfcmim w=25.8e-6 l=25.8e-6 wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 120 40 0 0 {name=Cex model=cap_rfcmim w=9.4e-6 l=9.4e-6 wfeed=5u spiceprefix=X}
 C {lab_pin.sym} -80 -80 0 0 {name=l1 lab=VSS}
 C {lab_wire.sym} -20 0 0 0 {name=l2 lab=B1}
 C {lab_pin.sym} 90 40 0 0 {name=l3 lab=VSS}
@@ -109,6 +114,11 @@ C {ipin.sym} -180 0 0 0 {name=p1 lab=IN}
 C {iopin.sym} 1060 70 0 0 {name=p2 lab=E1}
 C {iopin.sym} 1060 -80 0 0 {name=p3 lab=C1}
 C {iopin.sym} -180 -240 0 1 {name=p4 lab=VCC1}
+C {sg13g2_pr/rppd.sym} -290 -240 3 0 {name=Rt1 w=20e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/cap_rfcmim.sym} -380 -180 2 1 {name=Cbyp1 model=cap_rfcmim w=70e-6 l=70e-6 wfeed=5u spiceprefix=X}
+C {lab_pin.sym} -380 -150 0 1 {name=l14 lab=GRF}
+C {lab_pin.sym} -410 -180 0 0 {name=l15 lab=VSS}
+C {iopin.sym} -440 -240 0 1 {name=p8 lab=VF1}
 C {ipin.sym} -180 300 0 0 {name=p5 lab=VB1}
 C {iopin.sym} -180 390 0 1 {name=p6 lab=VSS}
 C {iopin.sym} -180 450 0 1 {name=p7 lab=GRF}

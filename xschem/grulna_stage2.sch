@@ -74,13 +74,13 @@ N -180 390 -120 390 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/npn13G2.sym} 450 0 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=6}
-C {sg13g2_pr/cap_rfcmim.sym} -80 0 1 0 {name=Cc model=cap_rfcmim w=35e-6 l=35e-6 wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -80 0 1 0 {name=Cc model=cap_rfcmim w=44.9e-6 l=44.9e-6 wfeed=5u spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 180 2 1 {name=Rb2 w=1e-6 l=38.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/rppd.sym} -80 300 3 0 {name=Rbf2 w=1e-6 l=19.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/cap_cmim.sym} 100 330 0 0 {name=Cbf2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 220 -160 1 0 {name=Rf w=2e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 220 -160 1 0 {name=Rf w=2e-6 l=2.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/cap_rfcmim.sym} 110 -160 1 0 {name=Cf model=cap_rfcmim w=30e-6 l=30e-6 wfeed=5u spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 720 -190 0 0 {name=Rd2 w=4e-6 l=2.94e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 720 -190 0 0 {name=Rd2 w=4e-6 l=1.81e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/cap_rfcmim.sym} 900 -80 3 0 {name=Cout model=cap_rfcmim w=65.2e-6 l=65.2e-6 wfeed=5u spiceprefix=X}
 C {sg13g2_pr/cap_rfcmim.sym} -60 -240 2 1 {name=Cbyp2 model=cap_rfcmim w=60e-6 l=60e-6 wfeed=5u spiceprefix=X}
 C {lab_pin.sym} -80 -80 0 0 {name=l1 lab=VSS}
