@@ -45,6 +45,9 @@ def main():
         for code, reading in result.readings:
             report.write(f"code {code:2d}  itest {reading:.6e} A\n")
         report.write(f"chosen {result.code}  q1 before {before:.6e} A  after {after:.6e} A\n")
+        if tester.restart:
+            code, reason = tester.restart
+            report.write(f"restart at code {code} from a supply ramp after: {reason}\n")
 
     print(f"ic_error_pct = {100 * abs(after / IC_TARGET - 1):.4f}")
 

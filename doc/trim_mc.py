@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # trim_mc.py  summary of the trim mismatch run
 # ----------------------------------------------------------------------------
-# Usage: python3 doc/trim_mc.py OUT_FOLDER SAMPLES CORNERS VDDS > RECORD
+# Usage: python3 doc/trim_mc.py OUT_FOLDER SAMPLES CORNERS VDDS [FIRST] > RECORD
 
 import math
 import pathlib
@@ -13,6 +13,8 @@ REFUSALS = ("RangeError", "OrderError", "ToleranceError", "ReadingError")
 
 FIGURE = re.compile(r"^(ic_before_pct|ic_error_pct)\s*=\s*(\S+)\s*$", re.MULTILINE)
 SEED   = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.MULTILINE | re.IGNORECASE)
+RESTART = re.compile(r"^restart at code (\d+)", re.MULTILINE)
+CHOSEN  = re.compile(r"^chosen (\d+)", re.MULTILINE)
 FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[\d.]+)_vdd_(?P<vdd>[\d.]+)"
                     r"_sample_(?P<sample>\d+)$")
 
@@ -22,13 +24,24 @@ FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[\d.]+)_vdd_(?P<vdd>[\d.]+
 # ----------------------------------------------------------------------------
 
 def read_run(folder):
-    run = {"seed": None, "before": None, "after": None, "outcome": "not run", "reason": ""}
+    run = {"seed": None, "before": None, "after": None, "outcome": "not run", "reason": "",
+           "restart": None, "code": None}
 
     header = folder / "header.spice"
     if header.is_file():
         found = SEED.search(header.read_text())
         if found:
             run["seed"] = int(found.group(1))
+
+    report = folder / "trim.txt"
+    if report.is_file():
+        lines = report.read_text(errors="replace")
+        found = RESTART.search(lines)
+        if found:
+            run["restart"] = int(found.group(1))
+        found = CHOSEN.search(lines)
+        if found:
+            run["code"] = int(found.group(1))
 
     log = folder / "command.log"
     if not log.is_file():
@@ -110,7 +123,22 @@ def print_table(header, rows):
 # record
 # ----------------------------------------------------------------------------
 
-def main(out, samples, corners, vdds):
+def print_samples(runs, conditions, first, samples):
+    header = ["condition", "sample", "seed", "outcome", "before", "after", "code", "restart"]
+    rows = []
+    for corner, vdd in conditions:
+        for sample in range(first, samples + 1):
+            run = runs[corner, vdd, sample]
+            rows.append([f"{corner} {vdd:.2f} V", str(sample),
+                         str(run["seed"]) if run["seed"] is not None else "-", run["outcome"],
+                         f"{run['before']:+.2f}" if run["before"] is not None else "-",
+                         f"{run['after']:.2f}" if run["after"] is not None else "-",
+                         str(run["code"]) if run["code"] is not None else "-",
+                         f"from code {run['restart']}" if run["restart"] is not None else "-"])
+    print_table(header, rows)
+
+
+def main(out, samples, corners, vdds, first=None):
     out = pathlib.Path(out)
     runs_folder = out / "spec" / "trim"
     if not runs_folder.is_dir():
@@ -130,7 +158,8 @@ def main(out, samples, corners, vdds):
             entry = found.get((corner, vdd, sample))
             if entry is None:
                 runs[corner, vdd, sample] = {"seed": None, "before": None, "after": None,
-                                             "outcome": "not run", "reason": "no run folder"}
+                                             "outcome": "not run", "reason": "no run folder",
+                                             "restart": None, "code": None}
                 continue
             temp, folder = entry
             if abs(temp - 27.0) > 0.5:
@@ -183,6 +212,26 @@ def main(out, samples, corners, vdds):
                   f"{run['reason']}")
     else:
         print("No sample was refused by the trim procedure or failed in simulation.")
+
+    restarted = [(key, run) for key, run in runs.items() if run["restart"] is not None]
+    print()
+    if restarted:
+        print("Samples whose operating point was taken again from a supply ramp after a")
+        print("failed op (trim.txt of the run):")
+        print()
+        for (corner, vdd, sample), run in restarted:
+            seed = run["seed"] if run["seed"] is not None else "?"
+            print(f"{corner} {vdd:.2f} V  sample {sample}  seed {seed}  "
+                  f"from code {run['restart']}  {run['outcome']}")
+    else:
+        print("No sample needed its operating point taken again from a supply ramp.")
+
+    if first is not None:
+        print()
+        print(f"Samples {first} to {samples} one by one, errors in percent as in the table above,")
+        print("with the chosen code and the code of any op taken again from a supply ramp.")
+        print()
+        print_samples(runs, conditions, first, samples)
     if missing:
         print()
         print("Samples without a result:")
@@ -195,7 +244,8 @@ def main(out, samples, corners, vdds):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: trim_mc.py OUT_FOLDER SAMPLES CORNERS VDDS")
+    if len(sys.argv) not in (5, 6):
+        sys.exit("usage: trim_mc.py OUT_FOLDER SAMPLES CORNERS VDDS [FIRST]")
     main(sys.argv[1], int(sys.argv[2]), sys.argv[3].split(","),
-         [float(vdd) for vdd in sys.argv[4].split(",")])
+         [float(vdd) for vdd in sys.argv[4].split(",")],
+         int(sys.argv[5]) if len(sys.argv) == 6 else None)

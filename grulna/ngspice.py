@@ -75,6 +75,8 @@ class Session:
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # Callbacks are kept on the instance so that ctypes does not free them.
         self.callbacks = (SEND_CHAR(self._send_char), SEND_STAT(self._send_stat),
@@ -159,6 +161,14 @@ class Session:
 
     def value(self, name):
         return self.vector(name)[-1]
+
+    def vector_names(self, plot=None):
+        plot = plot or self.plot()
+        names = self.library.ngSpice_AllVecs(plot.encode())
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
     def alter(self, device, value):
         self.command(f"alter {device} = {value!r}")
@@ -289,6 +299,21 @@ def trim_levels(code, vdd):
     return {f"vtrim{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(4)}
 
 
+# A failed op is taken again from the state that a supply ramp settles to,
+# as the part powers up. The options are those of the start-up testbench.
+RAMP_SUPPLY  = "pwl(0 0 10u {vdd})"
+RAMP_OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
+RAMP_TRAN    = "tran 10n 110u 0 100n"
+
+
+def node_voltages(session):
+    """Every node voltage at the last point of the current plot."""
+    plot = session.plot()
+    names = [name for name in session.vector_names(plot)
+             if name != "time" and "#" not in name and not name.startswith("@")]
+    return {name: session.value(f"{plot}.{name}") for name in names}
+
+
 class MacroTester(Tester):
     """The grulna macro in one ngspice session, seen through the tester interface."""
 
@@ -300,6 +325,8 @@ class MacroTester(Tester):
 
         self.vdd = float(vdd)
         self.code = check_code(code)
+        self.itest_voltage = float(itest_voltage)
+        self.restart = None
 
         # A second definition of a subcircuit is ignored with a warning and
         # then breaks its parameters, so the project's files are added only
@@ -311,34 +338,57 @@ class MacroTester(Tester):
             if not defines(given, name):
                 includes.append(root / f"netlist/{name}.spice")
         texts = [path.read_text() for path in includes[1:]]
+        self.includes = includes
         self.transistors = q1_transistors(texts)
+        self.thermal = thermal_nodesets(texts)
 
-        thermal = thermal_nodesets(texts)
+        self.deck = self._deck("{vdd}", self.thermal)
 
+        self.session = Session(log=log)
+        load_init(self.session)
+        self.session.load(self.deck)
+        self.session.command("set num_threads=1")
+
+    def _deck(self, supply, settings):
         levels = trim_levels(self.code, self.vdd)
         deck = ["* grulna trim session"]
-        deck += [f".include {path}" for path in includes]
+        deck += [f".include {path}" for path in self.includes]
         deck += [
-            "Vdd     vdd    0  {vdd}",
+            f"Vdd     vdd    0  {supply}",
             "Lvss    vss    0  50p",
             "Lvssrf  vssrf  0  50p",
             "Rrfin   rfin   0  50",
             "Rrfout  rfout  0  50",
             *[f"Vtrim{bit}  trim{bit}  0  {levels[f'vtrim{bit}']!r}" for bit in (3, 2, 1, 0)],
-            f"Vitest  itest  0  {float(itest_voltage)!r}",
+            f"Vitest  itest  0  {self.itest_voltage!r}",
             "Xdut rfin rfout vdd vss vssrf trim3 trim2 trim1 trim0 itest grulna",
-            *thermal,
+            *settings,
             ".end",
         ]
-        self.deck = deck
+        return deck
 
-        self.session = Session(log=log)
-        load_init(self.session)
-        self.session.load(deck)
-        self.session.command("set num_threads=1")
+    # The sample is drawn again from the header's seed at each load, so the
+    # ramp and the reloaded deck hold the same mismatch as the first.
+    def start_from_ramp(self):
+        self.session.load(self._deck(RAMP_SUPPLY, [RAMP_OPTIONS]))
+        self.session.command(RAMP_TRAN)
+        settled = node_voltages(self.session)
+        if abs(settled.get("vdd", 0.0) - self.vdd) > 1e-3:
+            raise NgspiceError(f"supply ramp ended at {settled.get('vdd')} V, not {self.vdd:.4g} V")
+
+        nodesets = [f".nodeset v({name})={value!r}" for name, value in settled.items()]
+        self.deck = self._deck("{vdd}", nodesets)
+        self.session.load(self.deck)
 
     def solve(self):
-        self.session.op()
+        try:
+            self.session.op()
+        except NgspiceError as error:
+            if self.restart is not None:
+                raise
+            self.restart = (self.code, str(error))
+            self.start_from_ramp()
+            self.session.op()
         supply = self.session.value("v(vdd)")
         if abs(supply - self.vdd) > 1e-3:
             raise NgspiceError(f"header vdd {supply:.4g} V differs from {self.vdd:.4g} V")
@@ -351,7 +401,8 @@ class MacroTester(Tester):
             self.session.alter(source, level)
 
     def set_itest_voltage(self, voltage):
-        self.session.alter("vitest", float(voltage))
+        self.itest_voltage = float(voltage)
+        self.session.alter("vitest", self.itest_voltage)
 
     def read_itest(self):
         self.solve()
@@ -424,6 +475,13 @@ def itest_tracking(header, netlist, vdd, voltages, root=ROOT):
         itest = tester.read_itest()
         pairs.append((voltage, itest, tester.q1_current(solve=False)))
     return pairs
+
+
+def ramp_restart_readings(header, netlist, vdd, code=7, root=ROOT):
+    tester = MacroTester(header, netlist, vdd, code=code, root=root)
+    first = tester.read_itest()
+    tester.start_from_ramp()
+    return first, tester.read_itest()
 
 
 def op_values(deck, vectors):

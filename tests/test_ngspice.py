@@ -119,6 +119,48 @@ def test_project_files_are_added_once():
     assert not ngspice.defines("XL1 a b ind_q10 l=1n", "ind_q10")
 
 
+class FailingSession:
+    def __init__(self, failures):
+        self.failures = failures
+        self.ops = 0
+
+    def op(self):
+        self.ops += 1
+        if self.ops <= self.failures:
+            raise ngspice.NgspiceError("op: Error: Transient op failed, timestep too small")
+
+    def value(self, name):
+        return 1.2
+
+
+def failing_tester(failures):
+    tester = object.__new__(ngspice.MacroTester)
+    tester.vdd, tester.code, tester.restart = 1.2, 4, None
+    tester.session = FailingSession(failures)
+    tester.ramps = 0
+
+    def ramp():
+        tester.ramps += 1
+    tester.start_from_ramp = ramp
+    return tester
+
+
+def test_failed_op_restarts_from_a_ramp_once():
+    tester = failing_tester(1)
+    tester.solve()
+    tester.solve()
+    assert tester.ramps == 1
+    assert tester.restart[0] == 4
+    assert "timestep too small" in tester.restart[1]
+
+
+def test_second_failed_op_raises():
+    tester = failing_tester(2)
+    with pytest.raises(ngspice.NgspiceError, match="timestep too small"):
+        tester.solve()
+    assert tester.ramps == 1
+
+
 def test_trim_levels():
     assert ngspice.trim_levels(10, 1.2) == {"vtrim0": 0.0, "vtrim1": 1.2, "vtrim2": 0.0, "vtrim3": 1.2}
 
@@ -152,3 +194,10 @@ def test_q1_follows_itest_over_pin_voltage(tmp_path, cells):
     pairs = ngspice.in_subprocess(ngspice.itest_tracking, header, cells, vdd, [0.6, vdd - 0.1])
     for voltage, itest, q1 in pairs:
         assert q1 == pytest.approx(100 * itest, rel=0.005), f"ITEST at {voltage} V"
+
+
+def test_ramp_restart_keeps_the_sample(tmp_path, cells):
+    header = ngspice.write_tt_header(tmp_path / "seed3.spice", seed=3)
+    first, restarted = ngspice.in_subprocess(ngspice.ramp_restart_readings, header, cells, 1.2)
+    assert first > 0
+    assert restarted == pytest.approx(first, rel=1e-5)

@@ -14,7 +14,8 @@ trim_mc = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim_mc)
 
 
-def make_run(out, corner, vdd, sample, before=None, after=None, error=None, log=None):
+def make_run(out, corner, vdd, sample, before=None, after=None, error=None, log=None,
+             restart=None):
     folder = out / "spec" / "trim" / f"{corner}_temp_27_vdd_{vdd}_sample_{sample}"
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(f"* {corner}\n.option seed={sample}\n.temp 27\n")
@@ -27,6 +28,9 @@ def make_run(out, corner, vdd, sample, before=None, after=None, error=None, log=
         lines.append(f"trim: {error}")
         (folder / "trim_error.txt").write_text(error + "\n")
     (folder / "command.log").write_text(log if log is not None else "\n".join(lines) + "\n")
+    if restart is not None:
+        (folder / "trim.txt").write_text(
+            f"chosen 4\nrestart at code {restart} from a supply ramp after: op: Error: x\n")
     return folder
 
 
@@ -94,3 +98,35 @@ def test_garbled_figure_is_a_failure(tmp_path, capsys):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         trim_mc.main(tmp_path, 2, ["tt"], [1.2])
+
+
+# ----------------------------------------------------------------------------
+# operating points taken again from a supply ramp
+# ----------------------------------------------------------------------------
+
+def test_restarted_samples_are_listed(tmp_path, capsys):
+    make_run(tmp_path, "ff_cold", "1.2", 1, before=13.0, after=1.0)
+    make_run(tmp_path, "ff_cold", "1.2", 2, before=11.3, after=1.2, restart=7)
+    trim_mc.main(tmp_path, 2, ["ff_cold"], [1.2])
+    text = capsys.readouterr().out
+    assert summary_row(text, "ff_cold 1.20 V")[:5] == ["2", "2", "0", "0", "0"]
+    assert "ff_cold 1.20 V  sample 2  seed 2  from code 7  trimmed" in text
+    assert "sample 1  seed 1  from code" not in text
+
+
+def test_no_restart_is_said(tmp_path, capsys):
+    make_run(tmp_path, "tt", "1.2", 1, before=1.0, after=1.0)
+    trim_mc.main(tmp_path, 1, ["tt"], [1.2])
+    assert "No sample needed its operating point taken again" in capsys.readouterr().out
+
+
+def test_samples_listed_one_by_one(tmp_path, capsys):
+    make_run(tmp_path, "ff_cold", "1.2", 1, before=13.0, after=1.0)
+    make_run(tmp_path, "ff_cold", "1.2", 2, before=11.3, after=1.2, restart=7)
+    make_run(tmp_path, "ff_cold", "1.2", 3, error="NgspiceError: op made no new plot")
+    trim_mc.main(tmp_path, 3, ["ff_cold"], [1.2], first=2)
+    text = capsys.readouterr().out
+    rows = [line.split()[3:] for line in text.splitlines()
+            if line.split()[:3] == ["ff_cold", "1.20", "V"] and line.split()[5] in ("trimmed", "failed")]
+    assert rows == [["2", "2", "trimmed", "+11.30", "1.20", "4", "from", "code", "7"],
+                    ["3", "3", "failed", "-", "-", "-", "-"]]
