@@ -387,8 +387,11 @@ class MacroTester(Tester):
             if self.restart is not None:
                 raise
             self.restart = (self.code, str(error))
-            self.start_from_ramp()
-            self.session.op()
+            try:
+                self.start_from_ramp()
+                self.session.op()
+            except NgspiceError as again:
+                raise NgspiceError(f"{error} | after a restart from a supply ramp: {again}") from None
         supply = self.session.value("v(vdd)")
         if abs(supply - self.vdd) > 1e-3:
             raise NgspiceError(f"header vdd {supply:.4g} V differs from {self.vdd:.4g} V")

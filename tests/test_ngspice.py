@@ -154,8 +154,17 @@ def test_failed_op_restarts_from_a_ramp_once():
     assert "timestep too small" in tester.restart[1]
 
 
-def test_second_failed_op_raises():
+def test_failed_restart_raises_with_both_reasons():
     tester = failing_tester(2)
+    with pytest.raises(ngspice.NgspiceError, match="too small .* after a restart from a supply ramp"):
+        tester.solve()
+    assert tester.ramps == 1
+
+
+def test_op_failing_after_a_restart_raises():
+    tester = failing_tester(1)
+    tester.solve()
+    tester.session.failures = 3
     with pytest.raises(ngspice.NgspiceError, match="timestep too small"):
         tester.solve()
     assert tester.ramps == 1
