@@ -366,7 +366,8 @@ ToleranceError  the kept reading lies more than 2 % from nominal
 The sign-off runs the procedure on the extracted core at 27 C on 20 fixed-seed mismatch samples
 at each of 1.14, 1.20 and 1.26 V, at the process and passives of tt, ss_hot and ff_cold. Each
 sample is one ngspice session, and only the TRIM sources change during the search, so that the
-sample's mismatch stays fixed. The table gives the error of Q1's collector current from its
+sample's mismatch stays fixed. An op that fails is taken again from the state that a supply ramp
+settles to, from a deck loaded again with the same seed and so the same mismatch. The table gives the error of Q1's collector current from its
 5.0 mA target in ``signoff run signoff/grulna.toml``.
 
 ==========================================  =========================  ========
@@ -381,7 +382,9 @@ After trim, worst at ff_cold                3.27 % (1.20 V, sample 6)  4.0 %
 A longer fixed-seed mismatch run of the same procedure was made outside CI (``make trim-mc``,
 doc/runs/trim_mc.txt), on 200 samples (seeds 1 to 200) at each of the nine conditions above,
 extracted core. No sample was refused. One sample, ff_cold at 1.20 V with seed 138, failed in
-ngspice at its first operating point and has no figure. The table gives Q1's error in percent
+ngspice at its first operating point and has no figure. That run predates the restart from a
+supply ramp, with which the sample trims from +11.28 % to 1.24 % (``make trim-seeds``,
+doc/runs/trim_seeds.txt, seeds 1 to 145 at ff_cold and 1.20 V, all trimmed). The table gives Q1's error in percent
 before trim (signed) and after trim (magnitude) at each corner, over its three supplies.
 
 ==========  =======  ============  ===========  ============  ===========  ==========  ===========

@@ -198,12 +198,29 @@ the sign-off run recorded in doc/runs/signoff_table.md.
 
 3.15 One sample of the long trim run failed at its operating point
    make trim-mc (doc/runs/trim_mc.txt) trimmed 1799 of 1800 samples. At ff_cold and 1.20 V the
-   sample of seed 138 failed at its first operating point, with NaN node voltages after Newton,
-   gmin and source stepping and the transient fallback had all failed at Q1. Every sample's log
-   reports NaN in the HBT temperature limiting function, and in this one the NaN reached the
-   solution. The same seed trims at 1.14 V and 1.26 V. The cause is not established and the
-   sample is not mended. It is recorded as failed in the run, and the 20 samples of the
-   sign-off do not include it.
+   sample of seed 138 failed at its first op with "Transient op failed, timestep too small" at
+   X460, the first of Q1's five Nx = 10 instances in the extracted core. Newton, gmin stepping,
+   source stepping and ngspice's transient op all failed, and every node was left at NaN.
+
+   The bias starts on that sample, so the failure lies in the solver. In scratch runs of the
+   trim session deck with the same seed, supply ramps of 1 us, 10 us and 1 ms all settle at
+   5.564 mA in Q1 and 55.55 uA in ITEST at code 7. An op from nodesets at that state converges
+   at every code of the search, and so does an op from nodesets that hold the bias off (VBP at
+   VDD, IM and the bank nodes at 0 V), which finds the same point. No stable off state was
+   found. In make trim-seeds every op of every sample fails plain Newton from the thermal
+   nodesets, every log reports NaN in an HBT's temperature limit, and dynamic gmin stepping
+   recovers. On this sample the first matrix was singular, and gmin and source stepping never
+   recovered.
+
+   When an op fails, the trim tester now loads its deck again with a 10 us supply ramp and the
+   options of the start-up testbench, runs it for 110 us, and loads the op deck again with a
+   nodeset at each node's last voltage. The header's seed draws the same sample at each load.
+   Every later op of the search starts from those nodesets, and trim.txt of the run names the
+   code that failed. Seed 138 now trims from +11.28 % to 1.24 % at code 4 (make trim-seeds,
+   doc/runs/trim_seeds.txt), with readings within 2 parts in 10^7 of an op from the same
+   nodesets in a fresh session. In that run all 145 samples at ff_cold and 1.20 V trimmed,
+   and only seed 138 took the ramp. Its failed op still costs about 9 minutes before the
+   restart, because ngspice tries its own transient op first.
 
 4. Crossings
 ------------

@@ -88,7 +88,9 @@ each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -13.3 % to 
 doc/runs/trim_mc.txt, 200 fixed-seed samples at each of the nine conditions) trimmed 1799 of
 1800 samples to within 3.27 % (mean 0.93 %, sigma 0.65 %) from a spread of -19.2 % to +24.6 %
 before trim. No sample was refused, and one (ff_cold, 1.20 V, seed 138) failed in ngspice at
-its first operating point and has no figure. At the typical corner the supply power
+its first operating point and has no figure. The trim tester now takes a failed op again from
+the state that a supply ramp settles to, and that sample trims to 1.24 % (`make trim-seeds`,
+doc/runs/trim_seeds.txt, seeds 1 to 145 at ff_cold and 1.20 V, all trimmed). At the typical corner the supply power
 is 10.15 mW (limit 19 mW), the average noise figure over the band is 2.15 dB (stretch limit
 3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -17.4 dBm (stretch limit -18 dBm).
 
