@@ -113,7 +113,7 @@ DESIGN := benches/design.toml
 # The host's ranges that the datasheet states: RFIN pad and ESD capacitance,
 # and the largest join between the two RF grounds.
 PAD_RANGE := 50f,150f
-LJOIN_MAX := 0.3n
+LJOIN_MAX := 2n
 
 q1-device: netlists venv layout
 	@mkdir -p doc/runs

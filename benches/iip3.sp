@@ -8,7 +8,7 @@
 * host: supply pin, RFIN pad, and the join between the two RF grounds
 .param lvdd_pin = 1n
 .param cpad_in  = 80f
-.param ljoin    = 0.3n
+.param ljoin    = 2n
 
 * tones 4.45 and 4.55 GHz, IM3 at 4.35 and 4.65 GHz, all on a 50 MHz grid
 .param pin_dbm = -35

@@ -63,6 +63,22 @@ def control_lines(places):
     return lines + [".endc", ".end"]
 
 
+def short_supply_route(top):
+    # The VDD route's 0.22 ohm makes the stage currents move the whole
+    # core's supply, a second path from the probe back to the sense node.
+    # The two-injection formula takes one loop only, and at 10 Hz, where the
+    # servo's return ratio is near 300, that path alone flips the sign of
+    # the result. The loops are measured with the route shorted. The route
+    # stays in every other bench, whose transients show the loops settle.
+    lines = top.splitlines()
+    routes = [index for index, line in enumerate(lines) if line.split()[:1] == ["RVDD"]]
+    if len(routes) != 1:
+        raise LoopError("netlist/grulna.spice has no single RVDD route")
+    words = lines[routes[0]].split()
+    lines[routes[0]] = " ".join(words[:3] + ["1u"])
+    return "\n".join(lines) + "\n"
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -84,7 +100,7 @@ def main():
         cell, _prefix, net = places[name]
         cells = insert_probe(cells, cell, net, driver, name)
     (work / "loop_cells.spice").write_text(cells + core)
-    (work / "loop_grulna.spice").write_text(top)
+    (work / "loop_grulna.spice").write_text(short_supply_route(top))
 
     thermal = thermal_nodesets([cells + core])
 

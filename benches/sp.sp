@@ -8,7 +8,7 @@
 * host: supply pin, RFIN pad, and the join between the two RF grounds
 .param lvdd_pin = 1n
 .param cpad_in  = 80f
-.param ljoin    = 0.3n
+.param ljoin    = 2n
 
 * supply pin, 0.5 ohm of bond wire and package
 Vdd    vsupply  0  {vdd}

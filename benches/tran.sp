@@ -8,7 +8,7 @@
 * host: supply pin, RFIN pad, and the join between the two RF grounds
 .param lvdd_pin = 1n
 .param cpad_in  = 80f
-.param ljoin    = 0.3n
+.param ljoin    = 2n
 
 .param tramp  = 1u
 .param tone   = 20u
@@ -26,12 +26,10 @@ Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
 Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
 
 * ground pins, 50 pH each, and the host's join between the input and
-* output sides. VSSRF carries Q1's emitter current alone, but for the
-* small share of the RF ground plane's DC current that the host's join
-* takes.
+* output sides. Q1's emitter current is read in Le, because the VSSRF pin
+* also carries a share of the RF ground plane's DC current.
 Lvss    vss     0     50p
-Lvssrf  vssrf   ie1   50p
-Vie1    ie1     0     0
+Lvssrf  vssrf   0     50p
 Lvssout vssout  hout  50p
 Ljoin   hout    0     {ljoin}
 
@@ -51,7 +49,7 @@ Eout   vout  0      rfout hout  1
 set num_threads=1
 option reltol=1e-4 method=gear
 save v(vout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
-save i(vie1) @l.xdut.xl2.l1[i]
+save @l.xdut.xle.l1[i] @l.xdut.xl2.l1[i]
 tran 20n 20.006505u 0 20n
 
 * operating point just before the tone
@@ -61,10 +59,10 @@ meas tran ve1  find v(xdut.e1)         at=19.9u
 meas tran vb1  find v(xdut.xcore.vb1)  at=19.9u
 meas tran vb2  find v(xdut.xcore.vb2)  at=19.9u
 
-* Q1's emitter current from its own ground pin, and the choke current,
+* Q1's emitter current in Le, and the choke current,
 * which carries all of Q2's collector current but the share through Rd2
-meas tran ie1      find i(vie1)            at=19.9u
-meas tran ie1early find i(vie1)            at=10u
+meas tran ie1      find @l.xdut.xle.l1[i]  at=19.9u
+meas tran ie1early find @l.xdut.xle.l1[i]  at=10u
 meas tran il2      find @l.xdut.xl2.l1[i]  at=19.9u
 let ie1_ma = 1000*ie1
 let il2_ma = -1000*il2
@@ -76,11 +74,11 @@ echo "ie1_settle_pct = $&settle"
 * settling after power-up, the last time that each stage current is
 * outside 1 % of its value just before the tone. The window ends there,
 * because the tone moves both currents by about 2 %.
-let ie1_dev = abs(i(vie1)/ie1 - 1)
+let ie1_dev = abs(@l.xdut.xle.l1[i]/ie1 - 1)
 let il2_dev = abs(@l.xdut.xl2.l1[i]/il2 - 1)
 meas tran ts_ie1   when ie1_dev=0.01 cross=last to=19.9u
 meas tran ts_il2   when il2_dev=0.01 cross=last to=19.9u
-meas tran ie1_late find i(vie1)            at=17.9u
+meas tran ie1_late find @l.xdut.xle.l1[i]  at=17.9u
 meas tran il2_late find @l.xdut.xl2.l1[i]  at=17.9u
 let ts_ie1_us     = 1e6*ts_ie1
 let ts_il2_us     = 1e6*ts_il2

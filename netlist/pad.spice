@@ -6,7 +6,7 @@
 * benches sweep cpad at RFIN over the range that the datasheet states for
 * the pad and its ESD protection.
 
-.subckt grulna_pad PAD GND cpad=80f
+.subckt grulna_pad PAD RET cpad=80f
 Cpad  PAD  sub  {cpad}
-Rsub  sub  GND  20
+Rsub  sub  RET  20
 .ends grulna_pad
