@@ -181,7 +181,89 @@ case, its severity, the fix now in the design, and the test or run that covers i
        1.14 V and 85 C, and 3.19 dB at ss_hot with no VDD pin inductance (simulated, extracted
        core). The first two lose gain at 3 GHz, the third at 6 GHz.
      - serious
-     - None. Three retunes of L2, Lb and L1 trade one end of the band against the other (best
-       3.15, 3.11 and 2.78 dB), and a lower-Q stage-1 load would cost the 0.65 dB of gain left
-       at ss_fastrc. The case stands in signoff/pending.
-     - make crossings, make crossing-attempts (doc/runs/crossing_attempts.txt)
+     - Mended with R12. The stage-1 load is shaped on chip by Ct1 and Rt1 (section 2), and the
+       inductors and damping were retuned with the new grounds.
+     - make crossings (doc/runs/crossings.txt)
+
+2. Review of the drawn core
+---------------------------
+
+A review of the first drawn core read the core script, the extracted results, the benches, the
+model and the trim run, and added cases R10 to R13. A review of the plan for grounds and modes,
+made by reading and by short runs on copies of the extracted core whose nets were edited to
+stand for the planned circuits, added R14 to R18. The cases on modes (R15, R16) concern the EN
+and LP modes, which are not built yet. The figures of the failing cases are the reviews' own,
+marked as simulated or counted by hand. The table gives each case with the fix now in the
+design and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Q2's emitters and the bypass grounds returned to the one VSS pin at the core's far corner
+       through about 125 squares of Metal3 and Metal4 (11 to 12 ohm by hand count), which
+       extraction does not see. 4 ohm in series with VSS alone took the ripple at ss_hot to
+       3.79 dB and S11 to -5.07 dB (simulated).
+     - blocking
+     - One TopMetal2 plane over both stages carries Q2's emitters, the top plates of Ct1, Cbyp1
+       and Cbyp2, the base-feed filters and the decoupling return, and reaches the bottom edge
+       under Q2 and beside RFIN. Q2's return to its landing is about 0.03 ohm and 5 pH by hand
+       count, and every counted route is in the macro netlist.
+     - every sp and noise row with the macro's route models, the route table of the datasheet
+   * - R11
+     - The supply feeds dropped 60 to 80 mV on 2 to 6 um Metal1 to Metal3 routes, and L1's
+       landing reached Cbyp1 through a 4.5 um Metal2 rail (about 2 ohm and 0.09 nH).
+     - serious
+     - VDD, VCC1 and VCC2 are fed on TopMetal1 and the stage rails on Metal2 to Metal4 in
+       parallel, each feed within 20 mV at 85 C and within the kit's electromigration limits.
+       L1 lands on Ct1 itself, and VCC1's port is a tab of Ct1's plate.
+     - the route table of the datasheet (hand count), the tran bench's headroom figures
+   * - R12
+     - The gain flatness rested on the host's VDD pin: ripple at ss_hot was 3.19 dB with 0 nH,
+       2.88 dB with 1 nH and 2.90 dB with 2 nH (simulated), because L1's series resonance with
+       the 2.4 pF Cbyp1 and the path through Rs1 and VDD shaped the stage-1 load.
+     - serious
+     - The cold end of L1 lands on Ct1 (about 1 pF) and Rt1 (about 40 ohm), which shape the
+       load on chip, and Rt1 feeds from VF1, which Cbyp1 (about 7.4 pF) holds at RF ground, so
+       the bias and VDD are out of the load. A strong bypass at the port alone (6.5 pF) left
+       4.36 dB of ripple and -4.54 dB of S11 at ss_hot (grulna design failures, note 6.2).
+     - make crossings (VDD pin at 0 and 2 nH at the five corners)
+   * - R13
+     - The match and the ripple were tuned to one pad capacitance: without the 80 fF pad model
+       the ripple at ss_hot was 2.95 dB and S11 -5.49 dB (simulated).
+     - serious
+     - The datasheet states 50 to 150 fF of RFIN pad and ESD capacitance, over which every row
+       holds, and the benches keep 80 fF.
+     - make crossings (both ends of the range at the five corners)
+   * - R14
+     - Two ground pins that only the host joins put the host's ground inside the signal loop:
+       0.2 nH between the two sides took S22 at ss_hot to -7.4 dB (simulated).
+     - blocking
+     - The plane joins both sides inside the core, and the bias, DAC and substrate ground VSS
+       joins the plane at the first stage's VSS strip, so the output node's substrate
+       capacitance returns on the plane (grulna design failures, note 6.3). The benches put 50 pH in
+       each ground pin, the plane's 180 pH between the two sides, and the host's join between
+       the input and output sides, with port 2 referenced to the output side.
+     - every RF row with the join at 2 nH, make crossings with the join at zero
+   * - R17
+     - A route budget in ohms alone lets through an inductive RF return: a TopMetal1 route that
+       meets 0.3 ohm can carry 150 pH, which took the ripple at ss_hot to 3.46 dB (simulated).
+     - serious
+     - Each RF return is counted in ohms and in pH (datasheet, route table). Q2's return meets
+       30 pH. The returns of Ct1, Cbyp1, Cbyp2 and the decoupling run 46 to 75 pH across the
+       plane, and the macro netlist carries the plane between the two sides at 180 pH.
+     - the route table, every RF row with the route models
+   * - R18
+     - 9.5 mW and the gain row at ss_fastrc pulled against each other: the design drew
+       10.15 mW at tt, and Q2's last 0.6 mW bought about 1.1 dB at every corner.
+     - serious
+     - Q2 runs at 2.5 mA (Rs2 of ten units, Rref2 100 times Rs2) and the retune keeps the gain
+       at ss_fastrc above 17 dB. The supply power at tt is given in the datasheet, and the
+       attempts at 9.5 mW are recorded in grulna design failures, section 6.
+     - row power, the recorded attempts

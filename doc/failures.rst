@@ -222,6 +222,23 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    and only seed 138 took the ramp. Its failed op still costs about 9 minutes before the
    restart, because ngspice tries its own transient op first.
 
+3.16 The macro netlist grounded the RF plane through its node name
+   The first macro netlist with the RF ground plane named the core's ground node GND, and the
+   pad model named its return port GND. ngspice takes GND as its global ground even inside a
+   subcircuit, so every counted ground route of the macro and the output pad's return were
+   shorted to the bench's ground. At ss_hot the gain read 17.56 dB in place of 17.84 dB and S11
+   -8.06 dB in place of -7.00 dB (signoff sim signoff/grulna.toml sp, extracted core, not kept).
+   The plane node is now PLANE and the pad's return port RET.
+
+3.17 The loop bench read the servo loops as positive feedback
+   With the macro's 0.22 ohm VDD route in place, the loop bench reported both servo loops as
+   positive feedback at 10 Hz: the driver-side voltage for 1 V injected read 1.004 in place
+   of 0.997. The stage currents move the whole core's supply through that route, a second path
+   from the probe to the sense node that the two-injection formula does not separate, and with
+   a return ratio near 300 it alone flips the sign of the result. With the route shorted the
+   reading is 0.997 again. The tran and start-up benches, which keep the route, settle. The loop
+   bench now shorts the VDD route in its copy of the macro netlist.
+
 4. Crossings
 ------------
 
@@ -236,8 +253,9 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    3.15, 3.11 and 3.21 dB, Lb at 2.9 nH gave 3.16, 3.12 and 3.35 dB with 3.04 dB at ss_hot,
    and L1 at 1.3 nH gave 3.67, 3.63 and 2.78 dB with 3.15 dB at ss_hot. Each retune moves the
    gain slope one way, which helps one end of the band and hurts the other. A flatter response
-   needs a lower-Q stage-1 load, which costs gain at ss_fastrc, where 0.65 dB is left. It is
-   not mended and stands in signoff/pending.
+   needs a lower-Q stage-1 load, which costs gain at ss_fastrc, where 0.65 dB is left. It was
+   mended by the on-chip stage-1 load of note 6.2, after which make crossings meets the row at
+   every crossing.
 
 5. Layout
 ---------
@@ -254,3 +272,64 @@ the sign-off run recorded in doc/runs/signoff_table.md.
 5.3 A stale cell replaced the one being drawn
    Magic reloads a .mag file left in its working folder, with subcells that were never saved,
    and the GDS write then failed. The core is built in a fresh folder under build/.
+
+5.4 The RF ground plane broke the slit rule
+   A solid TopMetal2 plane over both stages failed Slt.c.TM2 of the kit's deck (no TopMetal2
+   wider than 30 um without a slit) at three places. The plane is cut into bands of 27 um by
+   3 um slots that run along the current, bridged every 80 um, and Cc's clearance reaches the
+   first slot row, because a sliver of 0.35 um below it broke TM2.a.
+
+5.5 VB2 landed on the second stage's VSS strip
+   Moving the stage-2 base feed right to make room for a larger Cc put the VB2 riser across the
+   Metal3 VSS strip at the top of the stage, and LVS found VB1 and VB2 on VSS. The strip now
+   ends left of the base feed.
+
+6. Grounds, supplies and power
+------------------------------
+
+6.1 Stage 2 returned through about 11 ohm that extraction did not see
+   The first drawn core returned Q2's emitters and the bypass grounds to the one VSS pin at the
+   far corner through about 125 squares of Metal3 and Metal4, and its supply feeds dropped 60 to
+   80 mV (grulna design review, section 2, cases R10 and R11). The stages now sit under one
+   TopMetal2 plane with a landing beside RFIN and one under Q2, the supplies are fed on
+   TopMetal1, and every counted route is carried in the macro netlist (datasheet, section 8.5).
+
+6.2 A strong bypass at the VCC1 port lost the band shape
+   With Cbyp1 raised to 6.5 pF at the VCC1 port and the plane in place, the gain at ss_hot
+   peaked at 20.8 dB near 3.5 GHz, the ripple was 4.36 dB, S11 -4.54 dB and S22 -9.39 dB
+   (signoff sim signoff/grulna.toml sp --corner ss_hot, extracted core, not kept). The old
+   flatness rested on L1's series resonance with the 2.4 pF Cbyp1 and on the path through Rs1
+   and VDD behind it, which trimmed the low band. A stronger bypass alone removed both. L1 now
+   lands on Ct1 (about 1 pF), damped by Rt1 (about 40 ohm) to the feed VF1, which Cbyp1 (about
+   7.4 pF) holds at RF ground. The load is shaped on chip, and the inductors, Rd1, Rd2, Rf, Cc
+   and Cex were retuned on the extracted core at ss_hot, ff_cold and ss_fastrc together.
+
+6.3 The substrate returned through the far VSS pin
+   With the bias, DAC and substrate ground apart from the RF plane, S22 at ss_hot was -9.5 dB
+   with 0.3 nH between the two RF ground pins at the host and -7.0 dB with 0.6 nH (scratch
+   runs on an edited copy of the extracted core, not kept). The output node's capacitance to
+   the substrate, from Q2's collector and Cout's bottom plate, returned through the VSS pin at
+   the far corner and then the host's join. VSS now joins the plane at the first stage's VSS
+   strip, so the core has one ground net. The same copy then gave -11.9, -11.3 and -11.0 dB
+   with 0.3, 0.6 and 1 nH, and the retuned design keeps S22 below -13 dB up to 2 nH.
+
+6.4 The supply power stayed above 9.5 mW at tt
+   The first drawn core drew 10.15 mW at tt. Three attempts were made at 9.5 mW.
+
+   1. Q2 at 2.5 mA in place of 3.0 mA, with Rs2 of ten units in place of twelve, cost about
+      1.1 dB at every corner, which the retune of note 6.2 won back. The power bench gives
+      9.55 mW at tt (signoff sim signoff/grulna.toml power --corner tt, extracted core). This
+      is the design as built.
+   2. Q2 at 2.25 mA, with Rs2 of nine units, draws 9.27 mW and keeps every target but the
+      gain at ss_fastrc, 16.97 dB against 17.0 dB.
+   3. Q1 at 4.5 mA, with Rs1 of nine units, draws 8.97 mW and keeps every target at the five
+      corners (gain 17.48 dB at ss_fastrc, noise figure 2.67 dB, S11 -6.25 dB at ff_cold). It
+      moves the first stage off the 5 mA of its minimum-noise current density, a nine-unit
+      Rs1 breaks the symmetric interleave of the bank row, and the trim target and ITEST ratio
+      would change with it, so it was not built.
+
+   Attempts 2 and 3 are scratch runs of the sp and noise benches on copies of the extracted
+   core with one Rs2 or one Rs1 unit removed, at the five corners with the host's join at
+   2 nH, and an op of the same decks at tt for the power (not kept). The best figure that keeps
+   every design target in the design as built is 9.55 mW, 0.05 mW above the target.
+

@@ -220,7 +220,7 @@ proc grulna_stage1 {} {
 
     set tab_x [expr {$ct_left + 12.0}]
     draw_rect m5 [expr {$tab_x - 5.0}] 0.3 [expr {$tab_x + 5.0}] [expr {$y - $plate + 1.0}]
-    draw_stack [expr {$tab_x - 4.5}] 0.8 [expr {$tab_x + 4.5}] 2.6 3 5
+    draw_stack [expr {$tab_x - 4.5}] 0.8 [expr {$tab_x + 4.5}] 6.5 3 5
     draw_label VCC1 m3 [expr {$tab_x - 5.0}] 0 [expr {$tab_x + 5.0}] 3.0
     set ::stage1_vcc1_port [expr {$tab_x - 5.0}]
 
@@ -237,24 +237,32 @@ proc grulna_stage1 {} {
     draw_stack [expr {$ct_left - 0.7}] 28.3 [expr {$ct_left + 2.7}] 31.7 2 5
 
     # ------------------------------------------------------------ Rt1
-    # Rt1 runs from the Ct1 plate up to the Cbyp1 plate on Metal2.
+    # Rt1 runs from the Ct1 plate up to the Cbyp1 plate. Both links carry
+    # the stage current, so they are wide and stacked.
     lassign $rt_centre x y
     place_resistor Rt1 $rt_width $rt_length $x $y
     lassign [resistor_head $rt_width $rt_length $x $y bottom] x0 y0 x1 y1
-    set link_low 9.0
-    draw_rect m2 [expr {$ct_right - 3.0}] $link_low $x1 [expr {$link_low + 4.0}]
+    set link_low 5.0
+    draw_rect m2 [expr {$ct_right - 6.0}] $link_low $x1 [expr {$link_low + 8.0}]
     draw_rect m2 $x0 $link_low $x1 $y1
-    draw_stack [expr {$ct_right - 2.7}] [expr {$link_low + 0.3}] [expr {$ct_right + 1.0}] \
-        [expr {$link_low + 3.7}] 2 5
+    draw_stack [expr {$ct_right - 5.7}] [expr {$link_low + 0.3}] [expr {$ct_right + 1.0}] \
+        [expr {$link_low + 7.7}] 2 5
 
     lassign [resistor_head $rt_width $rt_length $x $y top] x0 y0 x1 y1
     lassign $cbyp_centre bx by
     set cbyp_plate [expr {$cbyp_side / 2.0 + 0.6}]
     set feed_low [expr {$by - $cbyp_plate + 1.0}]
-    draw_rect m2 [expr {$x - 2.0}] $y0 [expr {$x + 2.0}] [expr {$feed_low + 4.0}]
+    set riser_low 29.0
     draw_rect m2 $x0 $y0 $x1 $y1
-    draw_stack [expr {$x - 1.7}] [expr {$feed_low + 0.3}] [expr {$x + 1.7}] \
-        [expr {$feed_low + 3.7}] 2 5
+    draw_rect m2 [expr {$x - 5.0}] $y0 [expr {$x + 5.0}] [expr {$feed_low + 8.0}]
+    draw_rect m3 [expr {$x - 5.0}] $riser_low [expr {$x + 5.0}] [expr {$feed_low + 8.0}]
+    draw_rect m4 [expr {$x - 5.0}] $riser_low [expr {$x + 5.0}] [expr {$feed_low + 8.0}]
+    foreach via {via2 via3} {
+        draw_rect $via [expr {$x - 4.7}] [expr {$riser_low + 0.3}] [expr {$x + 4.7}] \
+            [expr {$feed_low + 7.7}]
+    }
+    draw_stack [expr {$x - 4.7}] [expr {$feed_low + 0.3}] [expr {$x + 4.7}] \
+        [expr {$feed_low + 7.7}] 4 5
 
     # ------------------------------------------------------------ Cbyp1
     # Cbyp1 holds the feed at RF ground, so the bias and VDD stay out of the
