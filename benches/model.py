@@ -58,7 +58,7 @@ PROBES = [
 NODES = {
     "rfin": "rfin", "in1": "xdut.in1", "b1": "xdut.xcore.xs1_b1", "e1": "xdut.e1",
     "vssrf": "vssrf", "c1": "xdut.c1", "vcc1": "xdut.vcc1", "b2": "xdut.xcore.xs2_b2",
-    "c2": "xdut.c2", "vcc2": "xdut.vcc2", "rfout": "rfout", "vss": "vss",
+    "c2": "xdut.c2", "vcc2": "xdut.vcc2", "rfout": "rfout", "vss": "xdut.plane",
 }
 
 PREFIX = {"grulna": "xdut.", "grulna_core": "xdut.xcore."}
@@ -168,7 +168,8 @@ def compile_model(folder):
 def model_deck(header, libraries, cards):
     lines = ["* grulna model in the sp bench's fixture", ".control",
              *[f"pre_osdi {library}" for library in libraries], ".endc",
-             f".include {header}", *cards, model.MACRO,
+             f".include {header}", *cards,
+             model.macro((ROOT / "netlist" / "grulna.spice").read_text()),
              f".include {ROOT / 'netlist' / 'pad.spice'}", *fixture(),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "op", SP_SWEEP, "let Rbase = 50", "wrs2p model.s2p",

@@ -17,8 +17,8 @@ XQ1_2  c  b  e  0  npn13G2  Nx=10
 XQ1_3  c  b  e  0  npn13G2  Nx=10
 XQ1_4  c  b  e  0  npn13G2  Nx=10
 XQ1_5  c  b  e  0  npn13G2  Nx=10
-XCex   b  e  0   cap_rfcmim  w=8e-6 l=8e-6 wfeed=5e-6
-XLe    e  g      ind_q10     l=0.468n
+XCex   b  e  0   cap_rfcmim  w=9.4e-6 l=9.4e-6 wfeed=5e-6
+XLe    e  g      ind_q10     l=0.333n
 Iemit  g  vee    dc 5m
 Vee    vee 0     -2
 Cemit  g  0      1

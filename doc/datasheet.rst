@@ -17,15 +17,25 @@ is trimmed once at 27 C so that every channel of a many-channel chip runs at the
 The first stage is an inductively degenerated common-emitter stage. Q1 is five npn13G2
 instances (Nx = 10) at 5 mA. The series base inductor Lb resonates the input capacitance, Le sets
 the real part of the input impedance, and a small base-emitter MIM (Cex) brings the input
-resonance into the band. Its collector load is Rd1 in parallel with L1, resonant above the band,
-so that the load stays close to resistive in and below the band. The second stage is a
-common-emitter stage (three npn13G2, Nx = 6, at 3.0 mA) with resistive shunt feedback through a
-MIM capacitor and a damped choke L2. It sets the 50 ohm output and flattens the gain.
+resonance into the band. Its collector load is L1, damped by Rd1, whose cold end lands on a
+small MIM capacitor Ct1 and a resistor Rt1 to the stage's feed VF1. L1 and Ct1 resonate below
+the band, so the load rises across the band and offsets the falling gain of the input network,
+and Rt1 damps the resonance. Cbyp1 holds VF1 at RF ground, so the shape is set on chip and does
+not depend on the sense resistor, the supply or the host's VDD pin. The second stage is a
+common-emitter stage (three npn13G2, Nx = 6, at 2.5 mA) with resistive shunt feedback through a
+MIM capacitor and a damped choke L2, bypassed by Cbyp2. It sets the 50 ohm output and flattens
+the gain.
+
+Both stages sit under one RF ground plane drawn on TopMetal2. Q2's emitters, the bypass and
+decoupling capacitors and the base-feed filters return on it, and it reaches the core's bottom
+edge at two landings, one beside RFIN for VSSRF and one under Q2 beside RFOUT for VSSOUT. The
+bias, DAC and substrate ground joins the plane inside the core, so the core has one ground net,
+VSS, and the macro's three ground pins reach it through counted routes (section 8.2).
 
 A ΔVBE PTAT core biases both stages, so gm and the input match hold from -40 to 85 C. Each stage
 current is set by a collector-current servo that compares the drop across a small sense resistor
 in the stage's supply feed (Rs1, Rs2) with the drop of a PTAT sink current across a replica
-resistor built from the same units (Rref1, Rref2). Rref1 is 100 times Rs1 and Rref2 120 times
+resistor built from the same units (Rref1, Rref2). Rref1 is 100 times Rs1 and Rref2 100 times
 Rs2. A 4-bit DAC trims the reference current in steps of 3 %. The four inductors are lumped
 models outside the drawn core, grulna_core.
 
@@ -35,16 +45,18 @@ grulna_core.
 .. code-block:: text
 
                              L1 from C1 to VCC1           L2 from C2 to VCC2
-                Lb 2.8n          LLLL                         LLLL
+               Lb 1.72n          LLLL                         LLLL
     RFIN ─pad──LLLL─┐       ┌┈┈┈┈┈┴┈┈┴┈┈┈┈┈ grulna_core ┈┈┈┈┈┈┴┈┈┴┈┈┈┈┈┈┈┈┈┈┐
                     └── IN1 ┤ grulna_stage1 ──C1── grulna_stage2 ──C2── Cout ├── RFOUT
-    VSSRF ──LLLL─────── E1  ┤ Q1 x5, Cex, Cin      Q2 x3, Rf·Cf, Cc          ┊
-              Le            ┊      ▲ VB1                ▲ VB2                ┊
+    VSSRF ─┬─LLLL────── E1  ┤ Q1 x5, Cex, Cin      Q2 x3, Rf·Cf, Cc          ┊
+           │ Le             ┊ Ct1, Rt1, Cbyp1      Cbyp2                     ┊
+           └──── route ──── ┤ RF ground plane under both stages (VSS) ──────┤── route ── VSSOUT
+                            ┊      ▲ VB1                ▲ VB2                ┊
                             ┊ grulna_bias: PTAT core, start-up, sinks,       ├── ITEST
-    TRIM[3:0] ──────────────┤ Rs/Rref rows, servos sensing VCC1 and VCC2     ┊
+    TRIM[3:0] ──────────────┤ Rs/Rref rows, servos sensing VF1 and VCC2      ┊
     VDD, VSS ───────────────┤      ▲ IM                                      ┊
                             ┊ grulna_trimdac (4 bits, 3 % LSB)    VDD decap  ┊
-                            └┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┘
+                            └┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┘
 
 The two gain stages are drawn below from their xschem schematics.
 
@@ -58,8 +70,9 @@ The two gain stages are drawn below from their xschem schematics.
 
    Stage 2, grulna_stage2.
 
-The drawn core contains both stages (bottom), the bias with its Rs/Rref rows and PTAT array
-(middle), the trim DAC and the damped VDD decoupling (right and top).
+The drawn core contains both stages under the slotted TopMetal2 RF ground plane (bottom), the
+bias with its Rs/Rref rows and PTAT array (middle), the trim DAC and the damped VDD decoupling
+(right and top).
 
 .. figure:: grulna_core.png
    :width: 70 %
@@ -78,8 +91,10 @@ Pin        Direction       Description
 RFIN       input           RF input, 50 ohm, DC-blocked inside the macro
 RFOUT      output          RF output, 50 ohm, DC-blocked inside the macro
 VDD        supply          1.14 to 1.26 V
-VSS        ground          ground of stage 2, the bias and the substrate
-VSSRF      ground          return of Le alone, kept with the ground of RFIN
+VSS        ground          ground of the bias, the DAC and the substrate, joined to the RF
+                           ground plane inside the core
+VSSRF      ground          RF ground beside RFIN, return of Le, on the RF ground plane
+VSSOUT     ground          RF ground beside RFOUT, on the RF ground plane
 TRIM3      input           trim code, most significant bit, CMOS levels to VDD, static after test
 TRIM2      input           trim code bit 2
 TRIM1      input           trim code bit 1
@@ -89,8 +104,9 @@ ITEST      analog output   current sink carrying a 1:1 copy of the reference cur
 =========  ==============  ===================================================================
 
 The drawn core grulna_core has the ports below, labelled on metal at its edge. Its inductor
-nodes are ports, so that the inductors can stay outside the cell. VDD, VSS, RFOUT, TRIM3 to
-TRIM0 and ITEST are as on the macro.
+nodes are ports, so that the inductors can stay outside the cell. VDD, RFOUT, TRIM3 to TRIM0
+and ITEST are as on the macro. The core's one ground port VSS has three labelled landings,
+listed with their places in the table after it.
 
 =========  ==============  ===================================================================
 Port       Direction       Description
@@ -98,15 +114,34 @@ Port       Direction       Description
 IN1        input           stage-1 input behind Lb, DC-blocked by Cin
 E1         analog          emitters of Q1, to Le
 C1         analog          collector of Q1 and input of stage 2, to L1
-VCC1       analog          stage-1 supply behind the sense resistor Rs1, to L1
+VCC1       analog          cold end of L1 on Ct1, fed through Rt1 from the sense resistor Rs1
 C2         analog          collector of Q2, to L2
 VCC2       analog          stage-2 supply behind the sense resistor Rs2, to L2
 RFOUT      output          RF output, DC-blocked by Cout
 VDD        supply          supply of the bias, the DAC, Rs1, Rs2 and the decoupling
-VSS        ground          ground of the core
+VSS        ground          ground of the core, with the RF ground plane
 TRIM3..0   input           trim code
 ITEST      analog output   reference current copy
 =========  ==============  ===================================================================
+
+The ports at the core's edge lie as below, in µm in the core's frame, whose bottom edge is
+y = 0. The RF pins and their inductor nodes are on the bottom edge.
+
+=========================  =========  ==========================  ======================================
+Port                       Layer      Place                       Note
+=========================  =========  ==========================  ======================================
+IN1                        Metal3     left edge, y 64.5 to 69.5
+VSS, landing of VSSRF      TopMetal2  bottom edge, x 12 to 56     beside RFIN, input side of the plane
+E1                         Metal3     bottom edge, x 140 to 150   Q1's emitter plate
+C1                         Metal3     bottom edge, x 208 to 213
+VCC1                       Metal3     bottom edge, x 234 to 244   tab of Ct1's plate
+VSS, landing of VSSOUT     TopMetal2  bottom edge, x 409 to 460   over Q2's emitter plate
+C2                         Metal3     bottom edge, x 462 to 467
+VCC2                       Metal3     bottom edge, x 472 to 477
+RFOUT                      Metal3     bottom edge, x 521 to 531   tab of Cout's plate
+VDD                        TopMetal1  left edge, y 223 to 233
+VSS                        Metal4     top left corner             bias, DAC and substrate
+=========================  =========  ==========================  ======================================
 
 3. Ratings and operating conditions
 -----------------------------------
@@ -134,6 +169,9 @@ Trim temperature                       27                    C     section 6
 Source and load impedance              50                    ohm
 TRIM3..0 levels               0                 VDD          V     static after test
 ITEST voltage at test         0.6               VDD - 0.1    V     tied to VDD in use
+VDD pin inductance            0        1        2            nH    with 0.5 ohm, section 8.3
+RFIN pad and ESD capacitance  50       80       150          fF    section 8.4
+Join of VSSRF and VSSOUT      0                 2            nH    at the host, section 8.2
 ============================  =======  =======  ===========  ====  ================================
 
 The corners of the sign-off are listed below. Each corner runs at the trim code that the trim
@@ -151,7 +189,9 @@ ss_fastrc  slow         fast         1.14   85     4
 =========  ===========  ===========  =====  =====  =========
 
 The RF testbenches drive RFIN and measure RFOUT through 50 ohm, with the pad model at both RF
-pins and the supply and ground pin models of section 8. The noise figure is referred to a
+pins and the supply and ground pin models of section 8: 1 nH with 0.5 ohm in the VDD pin,
+50 pH in each ground pin, the host's join of the two RF grounds at 2 nH, and port 2 referred to
+the output side. The noise figure is referred to a
 50 ohm source at 290 K at every corner, with a noiseless load. ITEST is tied to VDD.
 
 4. Electrical characteristics
@@ -192,9 +232,9 @@ Parameter                                          Limit        Value           
 Supply power, tt                                   <= 19 mW     10.15 mW           extracted core  signoff run signoff/grulna.toml
 Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    2.15 dB            extracted core  signoff run signoff/grulna.toml
 IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -17.4 dBm          extracted core  signoff run signoff/grulna.toml
-Q1 with Cex and Le, optimum source impedance                    74.7 + j85.1 ohm   schematic       make q1-device, outside CI
+Q1 with Cex and Le, optimum source impedance                    60.9 + j80.9 ohm   schematic       make q1-device, outside CI
 Q1 with Cex and Le, Fmin                                        0.34 dB            schematic       make q1-device, outside CI
-Q1 with Cex and Le, noise figure from 50 ohm                    0.66 dB            schematic       make q1-device, outside CI
+Q1 with Cex and Le, noise figure from 50 ohm                    0.67 dB            schematic       make q1-device, outside CI
 Model gain difference at 4.5 GHz, worst corner     <= 1 dB      0.12 dB            model           signoff run signoff/grulna.toml
 =================================================  ===========  =================  ==============  ===============================
 
@@ -420,10 +460,10 @@ figures of this datasheet hold for inductors that match the models below.
 ======  ============  ========  ===============  ==================
 Name    Between       L (nH)    Q at 5 GHz       DC resistance
 ======  ============  ========  ===============  ==================
-Lb      RFIN, IN1     2.8       10               2.8 ohm
-Le      E1, VSSRF     0.468     10               0.468 ohm
-L1      C1, VCC1      1.4       10               1.4 ohm
-L2      C2, VCC2      5.76      10               5.76 ohm
+Lb      RFIN, IN1     1.72      10               1.72 ohm
+Le      E1, VSSRF     0.333     10               0.333 ohm
+L1      C1, VCC1      1.8       10               1.8 ohm
+L2      C2, VCC2      3.9       10               3.9 ohm
 ======  ============  ========  ===============  ==================
 
 Le is sized net of the 50 pH ground pin model and of about 2 pH for the drawn emitter plate
@@ -433,35 +473,185 @@ ground inductance.
 8.2 Ground pins
 ~~~~~~~~~~~~~~~
 
-VSSRF carries the return of Le alone and must be kept with the ground of the RFIN source.
-Every other ground current returns through VSS. A shared ground pin puts its inductance in
-series with Le, and with 0.2 nH of shared ground S11 reaches -4.8 dB at 6 GHz (grulna design
-review, section 1, case DR7, a hand calculation). The testbenches put 50 pH in series with each
-of VSS and VSSRF.
+The three ground pins land on the core's one ground net. VSSRF takes Le's return beside RFIN,
+VSSOUT sits under Q2 beside RFOUT, and VSS at the far corner carries the bias and DAC ground.
+The RF ground plane joins the two RF landings inside the core, so the host's own join between
+the grounds of RFIN and RFOUT is not in the signal loop. The macro netlist carries each pin's
+counted route to the plane (section 8.5): VSSRF through the plane between the two sides,
+0.09 ohm and 180 pH, VSSOUT through 0.03 ohm and 5 pH, and VSS through the Metal4 trunk, 9.3
+ohm and 0.56 nH. The testbenches put 50 pH in each ground pin and a join of 2 nH between the
+host's input and output grounds, with port 2 referred to the output side. Every row holds with
+that join between zero and 2 nH, the largest value run (section 4.3). A shared ground pin still
+puts its inductance in series with Le, so VSSRF must stay with the ground of the RFIN source.
 
 8.3 Supply and decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both stage loads return to VDD through the sense resistors, so the supply pin is part of the RF
-path. The testbenches feed VDD through 1 nH in series with 0.5 ohm. The core carries its own
-decoupling, two cap_rfcmim capacitors of about 7.4 pF damped by about 8 ohm (grulna design
-review, section 1, case R8). The gain ripple depends on the pin inductance, as the table below
-shows (extracted core, ``make crossings`` for 0 and 2 nH, ``signoff run signoff/grulna.toml``
-for 1 nH).
-
-=========  ==========  ==========  ==========
-Corner     0 nH        1 nH        2 nH
-=========  ==========  ==========  ==========
-ss_hot     3.19 dB     2.88 dB     2.90 dB
-ff_cold    2.44 dB     2.03 dB     2.05 dB
-=========  ==========  ==========  ==========
-
-With no pin inductance the ripple at ss_hot misses the specification's 3.0 dB row.
+The stage loads close on chip. L1 lands on Ct1 and Rt1, whose feed VF1 is held at RF ground by
+Cbyp1 (about 7.4 pF), and L2 lands on its rail, bypassed by Cbyp2 (about 5.4 pF), so little RF
+current reaches the sense resistors and VDD. The core carries its own decoupling, two cap_rfcmim
+capacitors of about 7.4 pF damped by about 8 ohm to the RF ground plane (grulna design review,
+section 1, case R8). The testbenches feed VDD through 1 nH in series with 0.5 ohm, and the macro
+netlist adds the counted route from the pin to the first bank, 0.22 ohm and 57 pH. Every row
+holds with 0, 1 and 2 nH in the VDD pin at the five corners (section 4.3).
 
 8.4 Pads
 ~~~~~~~~
 
 The pads and their ESD protection belong to the host chip. The kit's bond pad model is empty,
 so the testbenches take each RF pad as 80 fF to ground in series with 20 ohm of substrate
-resistance, for a 60 µm pad over substrate. A pad of another capacitance moves the input
-match.
+resistance, for a 60 µm pad over substrate. Every row holds with 50 to 150 fF at RFIN (section
+4.3), which covers a dual-diode ESD of order 100 fF beside a small pad.
+
+8.5 Routes
+~~~~~~~~~~
+
+The extraction of grulna_core holds capacitance only, so every net of the extracted core is one
+node and no bench sees the resistance of a route. The routes that carry a stage current, a
+supply current or an RF return are counted here by hand from the rectangles of the layout
+scripts in layout/, and the via counts are taken from the core's GDS (make layout). The macro
+netlist carries the routes of the ground and supply pins in series with each pin, as section
+8.2 gives. signoff's resistance extraction can't stand in for this count (signoff/pending,
+row route_resistance).
+
+8.5.1 Supply feeds
+''''''''''''''''''
+
+VDD enters on TopMetal1 at the left edge of the core and runs on a 10 µm TopMetal1 trunk across
+the bias cell, centred 33 µm above its bottom edge. A short TopMetal1 tab joins the trunk to the
+middle of each bank's VDD comb, which is the bank's star point, and the trunk ends on the
+TopMetal1 plates of the VDD decoupling, from which a stack feeds the DAC. VCC1 and VCC2 leave the
+middle of each bank's VCC comb on TopMetal1, run below the bias cell and drop onto the top end of
+each stage's rail. Each bank keeps its own Kelvin sense line from the end of its VCC comb to
+its follower gate. A Metal5 rail along the top edge and the bias cell's Metal2 riser join the bias
+cell's top VDD port to the DAC and to the star points, and carry only the rest of the bias
+current.
+
+Each route is counted at a design current at or above the measured one. The count was first
+made at ss_fastrc, the 85 C corner with the highest currents, on the core with Q2 at 3.0 mA,
+where the extracted core drew 10.20 mA from VDD and Q1's emitter and L2 carried 6.12 mA and
+3.56 mA. With Q2 at 2.5 mA the currents are lower (section 4.2), and the count keeps 10.5 mA at the VDD pin, 6.5 mA in the Rs1 bank and VCC1, 4.5 mA in
+the Rs2 bank and VCC2, and 0.6 mA for the rest of the bias and the DAC, against a measured
+remainder of 0.52 mA. A route that shares its current with a parallel path is counted as if it
+carried all of it.
+
+The sheet resistance is the kit's maximum at 27 C raised to 85 C by its temperature coefficient
+(SG13G2 Process Specification, section 2.13): 21 mohm/sq and 3700 ppm/K for TopMetal1,
+103 mohm/sq and 3500 ppm/K for Metal2 to Metal5, 135 mohm/sq and 3400 ppm/K for Metal1. A via
+array counts the kit's maximum resistance of one via (section 2.14, 20 ohm for Via2 to Via4 and
+4 ohm for TopVia1), raised by 3500 ppm/K because the kit gives no coefficient for vias, and
+divided by the number of vias. The inductance is the partial self-inductance of a straight bar,
+L = 0.2 l (ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)) nH with l, w and t in mm, t being 2 µm
+for TopMetal1 and 0.5 µm for the thinner metals. No route has its return close beneath it, so
+these are upper estimates. The electromigration limits are those of the kit's process
+specification (section 2.15, Maximum Current Densities), set for 11 years at 105 C and so
+conservative at 85 C. The kit's layout rules (SG13G2 Layout Rules) give no such limits.
+
+The table below gives every route of the supply feeds, with coordinates in µm in the core's
+frame. Routes V, C and D are drawn for the feeds, routes S are the stages' own rails and the
+links of the stage-1 load network, and routes T and B carry only the rest of the bias current.
+Metal2-4 is Metal2 to Metal4 in parallel with via arrays along its length. Rt1 itself, about
+40 ohm, lies between S4 and S5 and drops about 0.26 V by design, and is not counted as a route.
+
+=====  ====  ========================  ========================  =========  ======  ========  =======  ============  ====  ===  ====  =============  =====
+Route  Net   From                      To                        Layer      Length  Width     Squares  Sheet         R     L    I     Density        Limit
+                                                                            µm      µm, vias           mohm/sq, ohm  mohm  pH   mA    mA/µm, mA/via
+=====  ====  ========================  ========================  =========  ======  ========  =======  ============  ====  ===  ====  =============  =====
+V1     VDD   VDD pin (-16, 228)        bank-1 star (72, 228)     TopMetal1  88.0    10        8.80     25.5          224   57   10.5  1.05           15
+V2     VDD   trunk (72, 223)           bank-1 comb (72, 216.8)   TopMetal1  6.2     10        0.62     25.5          16    1    7.1   0.71           15
+V3     VDD   bank-1 star (72, 228)     bank-2 star (352, 228)    TopMetal1  280.0   10        28.00    25.5          714   244  5.1   0.51           15
+V4     VDD   trunk (352, 223)          bank-2 comb (352, 220.2)  TopMetal1  2.8     10        0.28     25.5          7     1    5.1   0.51           15
+V5     VDD   bank-2 star (352, 228)    decoupling (500, 228)     TopMetal1  148.0   10        14.80    25.5          377   110  0.6   0.06           15
+V6     VDD   decoupling (506, 228)     DAC stack (502, 362)      TopMetal1  134.0   12.5      10.72    25.5          273   93   0.6   0.05           15
+V7a    VDD   DAC stack                                           TopVia1            57 vias            4.8           84         0.6   0.011          1.4
+V7b    VDD   DAC stack                                           Via4               198 vias           24.1          122        0.6   0.003          0.4
+V7c    VDD   DAC stack                                           Via3               198 vias           24.1          122        0.6   0.003          0.4
+V7d    VDD   DAC stack (502, 370)      DAC strip (502, 381.5)    Metal3     11.5    4         2.88     123.9         356   5    0.6   0.15           2
+T1     VDD   DAC strip (502, 381.5)    riser (553, 381.5)        Metal3     51.0    3         17.00    123.9         2106  40   0.6   0.20           2
+T2     VDD   riser (553, 381.5)        top rail (553, 571)       Metal3     189.5   6         31.58    123.9         3913  173  0.6   0.10           2
+T3a    VDD   riser stack                                         Via3               220 vias           24.1          109        0.6   0.003          0.4
+T3b    VDD   riser stack                                         Via4               220 vias           24.1          109        0.6   0.003          0.4
+T4     VDD   top rail (553, 571)       top rail (16, 571)        Metal5     537.0   10        53.70    123.9         6654  551  0.6   0.06           2
+T5a    VDD   bias port stack                                     Via4               400 vias           24.1          60         0.6   0.002          0.4
+T5b    VDD   bias port stack                                     Via3               400 vias           24.1          60         0.6   0.002          0.4
+T5c    VDD   top rail (16, 571)        bias top port (16, 544)   Metal3     27.0    10        2.70     123.9         335   12   0.6   0.06           2
+B1     VDD   bank-1 star (72, 216.9)   channel 0 (72, 306)       Metal2     89.1    2         44.55    123.9         5520  85   0.6   0.30           2
+B2     VDD   channel 0 (72, 306)       riser (16, 306)           Metal1     56.0    4         14.00    161.6         2263  42   0.6   0.15           1
+B3     VDD   riser (16, 306)           bias top port (16, 544)   Metal2     238.0   6         39.67    123.9         4915  229  0.6   0.10           2
+C1     VCC1  bank-1 comb (72, 201.7)   bar (72, 192)             TopMetal1  9.7     20        0.48     25.5          12    2    6.5   0.33           15
+C2     VCC1  bar (72, 184)             drop (217.5, 184)         TopMetal1  145.5   16        9.09     25.5          232   97   6.5   0.41           15
+C3     VCC1  drop (217.5, 184)         stack (217.5, 156)        TopMetal1  28.0    5         5.60     25.5          143   15   6.5   1.30           15
+C4a    VCC1  drop stack                                          TopVia1            110 vias           4.8           44         6.5   0.059          1.4
+C4b    VCC1  drop stack                                          Via4               312 vias           24.1          77         6.5   0.021          0.4
+C4c    VCC1  drop stack                                          Via3               312 vias           24.1          77         6.5   0.021          0.4
+C5     VCC1  drop stack (217.5, 146)   rail top (217.5, 142)     Metal3     4.0     5         0.80     123.9         99    1    6.5   1.30           2
+D1     VCC2  bank-2 comb (352, 201.7)  bar (352, 192)            TopMetal1  9.7     20        0.48     25.5          12    2    4.5   0.23           15
+D2     VCC2  bar (352, 184)            stack (474.6, 184)        TopMetal1  122.6   16        7.66     25.5          195   78   4.5   0.28           15
+D3     VCC2  TopVia1 stack                                       TopVia1            288 vias           4.8           17         4.5   0.016          1.4
+D4     VCC2  stack (474.6, 184)        island (474.6, 174)       Metal5     10.0    15        0.67     123.9         83    3    4.5   0.30           2
+D5a    VCC2  island stack                                        Via4               174 vias           24.1          138        4.5   0.026          0.4
+D5b    VCC2  island stack                                        Via3               174 vias           24.1          138        4.5   0.026          0.4
+D6     VCC2  island (474.6, 174)       rail top (474.6, 163.5)   Metal3     10.5    5         2.10     123.9         260   4    4.5   0.90           2
+S1     VF1   rail top (217.3, 145)     Cbyp1 bar (217.3, 101)    Metal2-4   43.7    4.5       9.71     41.3          401   29   6.5   0.48           2
+S2     VF1   rail (215.1, 101)         Cbyp1 plate (228.7, 101)  Metal5     13.6    10        1.36     123.9         169   4    6.5   0.65           2
+S3     VF1   Cbyp1 plate (229, 101)    Rt1 link (290, 70)        Metal5     70.0    71        0.99     123.9         123   20   6.5   0.09           2
+S4     VF1   Rt1 link (290, 70)        Rt1 top (290, 24)         Metal2-4   46.0    10        4.60     41.3          190   30   6.5   0.22           2
+S5     VCC1  Rt1 bottom (280, 13)      Ct1 plate (252, 9)        Metal2     28.0    8         3.50     123.9         434   19   6.5   0.81           2
+S6     VCC1  link stack                                          Via2-4             288 vias           24.1          251        6.5   0.023          0.4
+S7     VCC1  Ct1 plate (252, 9)        VCC1 pin (239.5, 4)       Metal5     22.0    10        2.20     123.9         273   7    6.5   0.65           2
+S8     VCC1  pin stack                                           Via3-4             300 vias           24.1          161        6.5   0.022          0.4
+S9     VCC2  rail top (474.6, 165)     VCC2 pin (474.6, 0)       Metal2-4   165.0   5         33.00    41.3          1363  103  4.5   0.30           2
+=====  ====  ========================  ========================  =========  ======  ========  =======  ============  ====  ===  ====  =============  =====
+
+The drop of each feed is the sum of its routes, as the table below gives. Every feed drops at
+most 20 mV at 85 C, and the highest current density is 1.3 mA/µm on the 5 µm Metal3 of the
+VCC1 drop, against a limit of 2 mA/µm.
+
+===========================================  ===============================  =============
+Feed                                         Routes                           Drop at 85 C
+                                                                              mV
+===========================================  ===============================  =============
+VDD pin to the bank-1 star point             V1, V2                           2.5
+VDD pin to the bank-2 star point             V1, V3, V4                       6.0
+VDD pin to the decoupling                    V1, V3, V5                       6.2
+VDD pin to the DAC's VDD strip               V1, V3, V5, V6, V7               6.8
+VDD pin to the bias top port by the DAC      V1, V3, V5, V6, V7, T1 to T5     14.8
+VDD pin to the bias top port by star 1       V1, V2, B1 to B3                 10.1
+VCC1 bank terminal to the VCC1 port          C1 to C5, S1 to S8               17.5
+VCC2 bank terminal to the VCC2 port          D1 to D6, S9                     9.9
+===========================================  ===============================  =============
+
+The bias cell's channel-0 Metal1 track also joins the two star points, in parallel with route
+V3, at about 30 times its resistance, and is left out of the count.
+
+8.5.2 RF ground routes
+''''''''''''''''''''''
+
+The RF ground plane is TopMetal2 (14.5 mohm/sq at most at 27 C and 3800 ppm/K, so 17.7 mohm/sq
+at 85 C, and 16 mA/µm, SG13G2 Process Specification, sections 2.13 and 2.15), cut into bands by
+slots that run along the current. Each RF return is counted from the ground plate of its
+element to the nearest landing of its own pin, and its inductance is that of a bar of the
+plane's width between them, an upper estimate. The table gives each return and the plane
+between the two sides. The plane's squares are counted along the current, where the slots take
+nothing from the width.
+
+=====  ========================================  ======  ==========  ========  =======  ====  ===  =====  ======  ==========
+Route  From and to                               Layer   Length      Width     Squares  R     L    I      Target  Note
+                                                         µm          µm                 mohm  pH   mA
+=====  ========================================  ======  ==========  ========  =======  ====  ===  =====  ======  ==========
+G1     Q2's emitters to the VSSOUT landing       Metal3  8           51        0.16     30    5    3.0    met     with stacks
+G2     VSSRF landing to the plane under Q2       TM2     44 and 357  28, 100   5.1      91    180  0.8    -       between the sides
+G3     Ct1 to the VSSRF landing                  TM2     163 and 44  140, 28   2.7      48    68   -      missed  in L1's loop
+G4     Cbyp1 to the VSSRF landing                TM2     229         140       2.6      46    75   -      missed  behind Rt1
+G5     Cbyp2 to the VSSOUT landing               TM2     125         27 to 60  3.8      67    50   -      missed  in L2's loop
+G6     decoupling return to the VSSOUT landing   TM2     54 and 100  28, 140   2.6      46    46   -      missed  behind 8 ohm
+G7     VSS pin to the plane                      Metal4  620         6 to 10   75       9300  560  0.6    -       bias ground
+=====  ========================================  ======  ==========  ========  =======  ====  ===  =====  ======  ==========
+
+Every RF return meets the 0.3 ohm of the design budget. Only Q2's return meets the 30 pH.
+The others cross 46 to 75 pH of the plane, because Ct1, Cbyp1 and Cbyp2 sit beside their
+inductors' landings and not on the ground landings, and none of them is in the input loop:
+G3 lies in series with L1 (1.8 nH) and G5 with L2 (3.9 nH). The macro netlist takes the
+plane as one node at the output side and carries G2 between VSSRF and that node, which puts
+all 180 pH in the paths of Ct1 and Cbyp1 to VSSRF and so overstates G3 and G4. It leaves out
+G5 and G6, which stay in series with L2 and with the decoupling's damping resistor.

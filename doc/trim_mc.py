@@ -138,6 +138,20 @@ def print_samples(runs, conditions, first, samples):
     print_table(header, rows)
 
 
+
+def print_listed(samples, heading, describe, empty):
+    print()
+    if not samples:
+        print(empty)
+        return
+    for line in heading:
+        print(line)
+    print()
+    for (corner, vdd, sample), run in samples:
+        seed = run["seed"] if run["seed"] is not None else "?"
+        print(f"{corner} {vdd:.2f} V  sample {sample}  seed {seed}  {describe(run)}")
+
+
 def main(out, samples, corners, vdds, first=None):
     out = pathlib.Path(out)
     runs_folder = out / "spec" / "trim"
@@ -200,31 +214,17 @@ def main(out, samples, corners, vdds, first=None):
     rows.append(table_row("overall", list(runs.values())))
     print_table(header, rows)
 
-    print()
-    problems = [(key, run) for key, run in runs.items()
-                if run["outcome"] in ("refused", "failed")]
-    if problems:
-        print("Samples refused by the trim procedure or failed in simulation:")
-        print()
-        for (corner, vdd, sample), run in problems:
-            seed = run["seed"] if run["seed"] is not None else "?"
-            print(f"{corner} {vdd:.2f} V  sample {sample}  seed {seed}  {run['outcome']}  "
-                  f"{run['reason']}")
-    else:
-        print("No sample was refused by the trim procedure or failed in simulation.")
-
-    restarted = [(key, run) for key, run in runs.items() if run["restart"] is not None]
-    print()
-    if restarted:
-        print("Samples whose operating point was taken again from a supply ramp after a")
-        print("failed op (trim.txt of the run):")
-        print()
-        for (corner, vdd, sample), run in restarted:
-            seed = run["seed"] if run["seed"] is not None else "?"
-            print(f"{corner} {vdd:.2f} V  sample {sample}  seed {seed}  "
-                  f"from code {run['restart']}  {run['outcome']}")
-    else:
-        print("No sample needed its operating point taken again from a supply ramp.")
+    print_listed(
+        [(key, run) for key, run in runs.items() if run["outcome"] in ("refused", "failed")],
+        ["Samples refused by the trim procedure or failed in simulation:"],
+        lambda run: f"{run['outcome']}  {run['reason']}",
+        "No sample was refused by the trim procedure or failed in simulation.")
+    print_listed(
+        [(key, run) for key, run in runs.items() if run["restart"] is not None],
+        ["Samples whose operating point was taken again from a supply ramp after a",
+         "failed op (trim.txt of the run):"],
+        lambda run: f"from code {run['restart']}  {run['outcome']}",
+        "No sample needed its operating point taken again from a supply ramp.")
 
     if first is not None:
         print()

@@ -280,7 +280,8 @@ def read_printed(lines, names):
 # block topology
 # ----------------------------------------------------------------------------
 # Each series element is measured by the probe at its first node, whose
-# current leaves that node into the element. Node shunts go to VSS.
+# current leaves that node into the element. Node shunts go to the core's
+# ground, the RF ground plane, which the benches name vss.
 
 SERIES = [
     # element  form         from    to       probe
@@ -402,11 +403,25 @@ MODULES = {
 
 MACRO = """\
 .subckt grulna RFIN RFOUT VDD VSS VSSRF VSSOUT TRIM3 TRIM2 TRIM1 TRIM0 ITEST
-Ninput   RFIN  B1  E1  VSSRF  VSS  grulna_input_fit
-Nstage1  B1    E1  C1  VSSOUT      grulna_stage1_fit
-Nstage2  C1    RFOUT   VSSOUT      grulna_stage2_fit
+Ninput   RFIN  B1  E1  VSSRF  PLANE  grulna_input_fit
+Nstage1  B1    E1  C1  PLANE         grulna_stage1_fit
+Nstage2  C1    RFOUT   PLANE         grulna_stage2_fit
+{routes}
 .ends grulna
 """
+
+# The ground routes of the macro netlist, which join its pins to the plane.
+GROUND_ROUTES = ("RGIN", "LGIN", "RGOUT", "LGOUT", "RGVSS", "LGVSS")
+
+
+def macro(top):
+    """The model's top cell, with the ground routes of the macro netlist text `top`."""
+    routes = [line for line in top.splitlines() if line.split()[:1]
+              and line.split()[0] in GROUND_ROUTES]
+    if len(routes) != len(GROUND_ROUTES):
+        raise FitError(f"the macro netlist has {len(routes)} of the "
+                       f"{len(GROUND_ROUTES)} ground routes")
+    return MACRO.format(routes="\n".join(routes))
 
 
 def model_cards(parameters):

@@ -15,12 +15,12 @@ XL1    C1    VCC1   ind_q10  l=1.8n
 XL2    C2    VCC2   ind_q10  l=3.9n
 
 * Routes that extraction leaves out, counted by hand from the layout script
-* (datasheet, route table). The core's ground VSS, with the RF ground plane,
+* (grulna datasheet, section 8.5). The core's ground VSS, with the RF ground plane,
 * is one extracted node, taken at the output side under Q2. The input-side
 * landing reaches it through the plane between the two sides, which is in
 * RGIN and LGIN, and the VSS pin through the Metal4 trunk from the far
 * corner.
-RGIN   VSSRF   GIN    0.08
+RGIN   VSSRF   GIN    0.09
 LGIN   GIN     PLANE    180p
 RGOUT  VSSOUT  GOUT   0.03
 LGOUT  GOUT    PLANE    5p

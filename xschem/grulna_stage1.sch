@@ -8,18 +8,18 @@ T {grulna_stage1.sch  input stage, inductively degenerated CE} -200 -330 0 0 0.4
 T {Cin 5.4 pF: DC block, sets
 the input resonance low enough
 for S11 at ff_cold 3 GHz} -200 125 0 0 0.2 0.2 {}
-T {Cex 0.1 pF with about 30 fF of
+T {Cex 0.13 pF with about 30 fF of
 strap overlap. Its substrate loss
 sits at E1, so it is kept small} 20 -80 0 0 0.2 0.2 {}
 T {Q1: 5 x Nx=10 at 1.59 mA/um2, Ropt near 105 ohm. Fewer emitters than
 the 50 ohm count (9) cut Cbc, which caps the stage-1 gain} 480 150 0 0 0.25 0.25 {}
-T {Rd1 about 150 ohm: with L1 1.4 nH and Q2 input the load stays damped} 940 -200 0 1 0.2 0.2 {}
-T {Keep Rd1 under 200 ohm. Q1 Cbc times an inductive load gives negative input resistance} 940 -175 0 1 0.2 0.2 {}
-T {Ct1 and Rt1 at the cold end of L1 shape the
-stage-1 load: the series resonance of L1 and Ct1
-below the band trims the low-band gain, Rt1 damps it.
-Cbyp1 holds the feed VF1 at RF ground, so the shape
-does not depend on Rs1 or the VDD pin} 70 -210 0 0 0.2 0.2 {}
+T {Rd1 about 270 ohm damps L1 1.8 nH with the Q2 input} 940 -200 0 1 0.2 0.2 {}
+T {Q1 Cbc times an inductive load gives negative input resistance: Re(Zin) stays above 30 ohm} 940 -175 0 1 0.2 0.2 {}
+T {Ct1 1.0 pF and Rt1 about 42 ohm at the cold end of L1
+shape the stage-1 load: the series resonance of L1 and
+Ct1 below the band trims the low-band gain, Rt1 damps it.
+Cbyp1 7.4 pF holds the feed VF1 at RF ground, so the
+shape does not depend on Rs1 or the VDD pin} 70 -210 0 0 0.2 0.2 {}
 T {Rb1 6 k: base feed, keeps VB1 under VDD - 0.15 V at ss_hot} 120 170 0 0 0.2 0.2 {}
 T {Rbf1 5 k with Cbf1 1 pF: corner near 30 MHz, servo noise kept out of band} 200 320 0 0 0.2 0.2 {}
 N -180 0 -110 0 {lab=IN}

@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {grulna_stage2.sch  shunt-feedback CE output stage} -200 -390 0 0 0.4 0.4 {}
-T {Cc 1.8 pF: interstage high-pass
+T {Cc 3.0 pF: interstage high-pass
 tilts the gain up} -200 125 0 0 0.2 0.2 {}
-T {Rf about 320 ohm: sets S22 with Rd2.
+T {Rf about 410 ohm: sets S22 with Rd2.
 Cf 1.35 pF blocks DC and stays small, because
 it loads the base in the servo loop} 350 -150 0 0 0.2 0.2 {}
-T {Q2: 3 x Nx=6 at 3.0 mA, 2.6 mA/um2. The larger emitter lowers rb,
+T {Q2: 3 x Nx=6 at 2.5 mA, 2.2 mA/um2. The larger emitter lowers rb,
 and the current buys stage-2 gain at ss_fastrc} 200 190 0 0 0.25 0.25 {}
-T {Rd2 about 200 ohm:
-damps the 5.76 nH choke} 690 -215 0 1 0.2 0.2 {}
+T {Rd2 about 125 ohm:
+damps the 3.9 nH choke} 690 -215 0 1 0.2 0.2 {}
 T {Cout 6.4 pF} 930 -50 0 0 0.2 0.2 {}
 T {Cbyp2 5.4 pF, top plate on the RF ground GRF} -205 -262 0 0 0.2 0.2 {}
 T {base feed 10 k, filter 5 k and 1 pF} 140 170 0 0 0.2 0.2 {}
