@@ -208,15 +208,15 @@ the specification's.
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Gain at 4.5 GHz (dB)                     >= 16    18.46   18.15   18.67    18.48    16.65
-Gain ripple, 3 to 6 GHz (dB)             <= 3.0   2.44    2.88    2.03     2.83     2.50
-Noise figure, worst in band (dB)         <= 4.0   2.77    3.56    2.05     2.45     3.69
-S11, worst in band (dB)                  <= -5    -6.02   -6.39   -5.38    -6.35    -7.21
-S22, worst in band (dB)                  <= -10   -14.3   -13.2   -14.7    -13.3    -15.4
-Least K, 0.1 to 20 GHz                   > 1      2.99    3.03    2.94     2.93     3.52
-Least B1, 0.1 to 20 GHz                  > 0      0.029   0.037   0.022    0.037    0.024
-Tone gain after power-up (dB)            >= 16    18.34   18.03   18.55    18.35    16.53
-Least bias loop phase margin (deg)       >= 45    76      84      62       76       83
+Gain at 4.5 GHz (dB)                     >= 16    19.04   18.28   19.71    18.77    17.61
+Gain ripple, 3 to 6 GHz (dB)             <= 3.0   1.74    1.75    1.80     1.67     2.28
+Noise figure, worst in band (dB)         <= 4.0   1.97    2.61    1.42     1.73     2.63
+S11, worst in band (dB)                  <= -5    -7.35   -8.17   -6.60    -7.68    -8.09
+S22, worst in band (dB)                  <= -10   -14.1   -13.3   -14.3    -13.4    -14.7
+Least K, 0.1 to 20 GHz                   > 1      4.26    4.26    4.24     4.12     4.86
+Least B1, 0.1 to 20 GHz                  > 0      0.040   0.050   0.031    0.050    0.032
+Tone gain after power-up (dB)            >= 16    18.93   18.17   19.57    18.67    17.51
+Least bias loop phase margin (deg)       >= 45    73      83      59       74       82
 Reference after a supply ramp, share     >= 0.7   1.02    0.93    1.13     0.94     1.13
 =======================================  =======  ======  ======  =======  =======  =========
 
@@ -229,40 +229,66 @@ limits gate nothing.
 =================================================  ===========  =================  ==============  ===============================
 Parameter                                          Limit        Value              Source          Run
 =================================================  ===========  =================  ==============  ===============================
-Supply power, tt                                   <= 19 mW     10.15 mW           extracted core  signoff run signoff/grulna.toml
-Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    2.15 dB            extracted core  signoff run signoff/grulna.toml
-IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -17.4 dBm          extracted core  signoff run signoff/grulna.toml
+Supply power, tt                                   <= 19 mW     9.55 mW            extracted core  signoff run signoff/grulna.toml
+Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    1.59 dB            extracted core  signoff run signoff/grulna.toml
+IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -19.1 dBm          extracted core  signoff run signoff/grulna.toml
 Q1 with Cex and Le, optimum source impedance                    60.9 + j80.9 ohm   schematic       make q1-device, outside CI
 Q1 with Cex and Le, Fmin                                        0.34 dB            schematic       make q1-device, outside CI
 Q1 with Cex and Le, noise figure from 50 ohm                    0.67 dB            schematic       make q1-device, outside CI
-Model gain difference at 4.5 GHz, worst corner     <= 1 dB      0.12 dB            model           signoff run signoff/grulna.toml
+Model gain difference at 4.5 GHz, worst corner     <= 1 dB      0.19 dB            model           signoff run signoff/grulna.toml
 =================================================  ===========  =================  ==============  ===============================
 
 The model row gives the absolute difference of the model's gain from that of the extracted
-transistors, at ss_hot (section 4.4). The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1 as drawn, at
+transistors, at ss_hot (section 4.4). The supply power misses its design target of 9.5 mW by
+0.05 mW (grulna design failures, note 6.4), and IIP3 misses its stretch limit: the first stage's
+load rises across the band and Q2 runs at 2.5 mA, both of which raise the signal at the second
+stage. The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1 as drawn, at
 5 mA. The trimmed collector current is given in section 6.
+
+After power-up with a 1 µs supply ramp, each stage current settles to within 1 % of its final
+value at the times below (``make settling``, doc/runs/tran_settling.txt, extracted core). The
+final value is read at 19.9 µs, where it moves less than 0.07 % over the last 2 µs. Q1's current
+is read in Le and Q2's in L2.
+
+==========  ===========  ===========  ==========  ==========
+Corner      Q1 settled   Q2 settled   Q1 final    Q2 final
+            µs           µs           mA          mA
+==========  ===========  ===========  ==========  ==========
+tt          10.8         10.8         5.09        2.48
+ss_hot      11.0         9.7          6.03        2.94
+ff_cold     11.5         13.4         3.98        1.93
+ss_cold     9.1          7.6          3.95        1.92
+ss_fastrc   10.1         7.8          6.10        2.96
+==========  ===========  ===========  ==========  ==========
 
 4.3 Crossings outside the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shortest benches of each block were run once outside CI at the crossings of the
-specification's ranges (``make crossings``, extracted core). Every row holds fast and hot at
-1.14 V and with slow transistors and fast passives at -40 C. The gain ripple misses its 3.0 dB
-row with fast transistors and slow passives at the two crossings below, where the gain is
-lowest at 3 GHz, and at ss_hot with no VDD pin inductance (section 8.3), where it is lowest at
-6 GHz. Three retunes of the inductors outside the core were run at these conditions and at the
-nearest corners (``make crossing-attempts``, doc/runs/crossing_attempts.txt). Each moves the
-gain slope one way and trades one end of the band against the other, so the three misses are
-not mended and stand as pending. The table gives the ripple as built and with each retune.
+The benches were run once outside CI at the crossings of the specification's ranges and at both
+ends of the host's settings of section 3.2 (``make crossings``, doc/runs/crossings.txt,
+extracted core). Each host setting was run at the five corners, with the others at their
+bench values. Every row of the specification holds everywhere, and so does every design target
+but one: with no VDD pin inductance the ripple at ss_fastrc is 2.60 dB against the 2.5 dB
+target (grulna design failures, note 6.5). The table gives the worst figure of each case.
 
-=============================================  ======  =====  ==========  ==========  ==========  ==========
-Ripple (dB)                                    VDD     Temp   as built    L2 6.3 nH   Lb 2.9 nH   L1 1.3 nH
-=============================================  ======  =====  ==========  ==========  ==========  ==========
-fast HBT, slow passives                        1.26    -40    3.23        3.15        3.16        3.67
-fast HBT, slow passives                        1.14    85     3.19        3.11        3.12        3.63
-ss_hot, 0 nH VDD pin                           1.14    85     3.19        3.21        3.35        2.78
-ss_hot, 1 nH VDD pin                           1.14    85     2.88        2.91        3.04        3.15
-=============================================  ======  =====  ==========  ==========  ==========  ==========
+=============================================  ======  ======  =====  ======  ======  =====
+Case                                           Gain    Ripple  NF     S11     S22     K
+                                               dB      dB      dB     dB      dB
+=============================================  ======  ======  =====  ======  ======  =====
+fast HBT, slow passives, 1.26 V, -40 C         20.45   1.35    1.40   -6.63   -13.24  3.75
+fast HBT, slow passives, 1.14 V, 85 C          20.12   1.45    2.09   -7.05   -13.18  3.80
+fast, 1.14 V, 85 C                             19.46   1.90    2.11   -6.99   -14.26  4.29
+slow HBT, fast passives, 1.14 V, -40 C         18.04   2.22    1.76   -7.61   -14.64  4.69
+VDD pin 0 nH, five corners                     17.09   2.60    2.85   -7.42   -13.43  4.56
+VDD pin 2 nH, five corners                     17.65   2.31    2.63   -6.50   -13.36  4.11
+RFIN pad and ESD 50 fF, five corners           17.62   2.38    2.63   -6.79   -13.30  4.07
+RFIN pad and ESD 150 fF, five corners          17.58   2.12    2.72   -6.21   -13.38  4.30
+join of the RF grounds 0 nH, five corners      17.71   2.17    2.61   -6.35   -13.14  3.02
+join of the RF grounds 2 nH, five corners      17.61   2.28    2.63   -6.60   -13.32  4.12
+=============================================  ======  ======  =====  ======  ======  =====
+
+At the four crossings of the ranges the bias loops keep at least 56 degrees of phase margin,
+and the reference reaches 0.94 to 1.16 of its design value after both supply ramps.
 
 4.4 Model
 ~~~~~~~~~
@@ -271,7 +297,7 @@ The Verilog-A model (model/, compiled with OpenVAF) has one module for the input
 for each gain stage, built from ddt elements and white-noise sources. It names the hybrid-π
 elements of Q1 and Q2 (rb, re, rπ, Cπ, Cbc, gm, ro and Cce), the series elements Lb, Le, Cin,
 Cex, Cc, Cout, Rd1, Rd2, L1 and L2 with their losses, the feedback Rf and Cf, and a shunt to
-VSS at every node. Its noise is the shot noise of each transistor's DC base and collector
+the RF ground plane at every node. Its noise is the shot noise of each transistor's DC base and collector
 currents and the thermal noise of every resistive element.
 
 The parameters are fitted at each corner from block testbenches on the extracted core. The
@@ -286,13 +312,16 @@ against which the model is compared. The table gives the comparison at each corn
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Model gain at 4.5 GHz (dB)                        18.57   18.28   18.76    18.60    16.76
-Transistor gain at 4.5 GHz (dB)                   18.48   18.16   18.68    18.49    16.66
-Gain difference (dB)                     <= 1.0   0.10    0.12    0.08     0.11     0.10
-Largest NF difference, 3 to 6 GHz (dB)            0.17    0.25    0.11     0.23     0.24
+Model gain at 4.5 GHz (dB)                        19.16   18.48   19.77    18.96    17.70
+Transistor gain at 4.5 GHz (dB)                   19.04   18.29   19.71    18.78    17.62
+Gain difference (dB)                     <= 1.0   0.12    0.19    0.06     0.18     0.08
+Largest NF difference, 3 to 6 GHz (dB)            0.11    0.18    0.07     0.16     0.18
 =======================================  =======  ======  ======  =======  =======  =========
 
-The model's noise figure lies 0.1 to 0.25 dB below the transistors'. The fitted rb is the
+The model's noise figure lies 0.07 to 0.18 dB below the transistors'. The load network of
+Ct1, Rt1 and Cbyp1 at VCC1 is fitted as the node's bypass shunt, and the model's stages and
+node shunts return to the RF ground plane, which reaches the pins through the macro netlist's
+ground routes. The fitted rb is the
 small-signal equivalent of the kit's distributed base resistance, and the model carries neither
 the kit model's correlated base and collector noise nor the noise of the bias circuit.
 
@@ -308,16 +337,16 @@ fails.
 =======================  =====================================================  ==========  =============
 Fault                    Slip                                                   Row failed  Configuration
 =======================  =====================================================  ==========  =============
-swapped_stage_loads      L1 and L2 swapped at the top level, 5.76 nH on C1 and  s22_max     grulna
-                         1.4 nH on C2
+swapped_stage_loads      L1 and L2 swapped at the top level, 3.9 nH on C1 and   s22_max     grulna
+                         1.8 nH on C2
 startup_resistor_to_vss  supply end of the start-up resistor RSU drawn to VSS   startup     grulna
                          in place of VDD in the layout
 swapped_servo_outputs    VB1 and VB2 routed to the wrong stages in the layout   lvs         grulna_core
 =======================  =====================================================  ==========  =============
 
-With the loads swapped, S22 at tt rises to -3.1 dB and the gain at 4.5 GHz falls from 18.46 to
-17.77 dB on the transistors. The model follows, from 18.57 to 17.90 dB, and stays within
-0.10 dB of the transistors (doc/runs/model_fault.txt). With the start-up resistor on VSS the
+With the loads swapped, S22 rises to -5.4 dB at every corner, and at tt the gain at 4.5 GHz
+moves from 19.04 to 20.15 dB on the transistors. The model follows, from 19.16 to 20.31 dB, and
+stays within 0.16 dB of the transistors (doc/runs/model_fault.txt). With the start-up resistor on VSS the
 bias core stays off after the supply ramp at tt (1 µs ramp), ff_cold and ss_cold, where the
 reference reaches less than 0.001 of its design value. At 85 C leakage still starts it.
 
@@ -365,6 +394,7 @@ Pin        Connection at test
 VDD        supply, 1.14 to 1.26 V
 VSS        ground
 VSSRF      ground
+VSSOUT     ground
 TRIM3..0   driven to 0 or VDD by the tester, code 0 to 15
 ITEST      current meter held between 0.6 V and VDD - 0.1 V, reading the current into
            the pin
@@ -407,19 +437,21 @@ The sign-off runs the procedure on the extracted core at 27 C on 20 fixed-seed m
 at each of 1.14, 1.20 and 1.26 V, at the process and passives of tt, ss_hot and ff_cold. Each
 sample is one ngspice session, and only the TRIM sources change during the search, so that the
 sample's mismatch stays fixed. An op that fails is taken again from the state that a supply ramp
-settles to, from a deck loaded again with the same seed and so the same mismatch. The table gives the error of Q1's collector current from its
-5.0 mA target in ``signoff run signoff/grulna.toml``.
+settles to, from a deck loaded again with the same seed and so the same mismatch. The table
+gives the error of Q1's collector current from its 5.0 mA target in
+``signoff run signoff/grulna.toml``.
 
-==========================================  =========================  ========
-Figure                                      Value                      Limit
-==========================================  =========================  ========
-Before trim, all samples                    -13.3 % to +20.7 %         no limit
-After trim, worst at tt                     2.54 %                     4.0 %
-After trim, worst at ss_hot                 2.45 %                     4.0 %
-After trim, worst at ff_cold                3.27 % (1.20 V, sample 6)  4.0 %
-==========================================  =========================  ========
+==========================================  ==========================  ========
+Figure                                      Value                       Limit
+==========================================  ==========================  ========
+Before trim, all samples                    -11.7 % to +21.1 %          no limit
+After trim, worst at tt                     2.52 % (1.14 V, sample 12)  4.0 %
+After trim, worst at ss_hot                 2.27 % (1.20 V, sample 13)  4.0 %
+After trim, worst at ff_cold                1.92 % (1.26 V, sample 17)  4.0 %
+==========================================  ==========================  ========
 
-A longer fixed-seed mismatch run of the same procedure was made outside CI (``make trim-mc``,
+A longer fixed-seed mismatch run of the same procedure was made outside CI on the first drawn
+core, before the stages were redrawn on the RF ground plane (``make trim-mc``,
 doc/runs/trim_mc.txt), on 200 samples (seeds 1 to 200) at each of the nine conditions above,
 extracted core. No sample was refused. One sample, ff_cold at 1.20 V with seed 138, failed in
 ngspice at its first operating point and has no figure. That run predates the restart from a

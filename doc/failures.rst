@@ -333,3 +333,22 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    2 nH, and an op of the same decks at tt for the power (not kept). The best figure that keeps
    every design target in the design as built is 9.55 mW, 0.05 mW above the target.
 
+6.5 The ripple target missed with no VDD pin inductance at ss_fastrc
+   make crossings (doc/runs/crossings.txt) gives 2.60 dB of ripple at ss_fastrc with 0 nH in
+   the VDD pin, against the 2.5 dB design target, with the specification's 3.0 dB row met. With
+   no pin inductance the supply is a stiff AC ground at the input side, and the damped
+   decoupling then gives the RF ground plane a second path of about 8 ohm to the input's
+   ground, beside the plane's 180 pH to VSSRF, which lowers the gain at 4.5 GHz by 0.55 dB and
+   tilts the band. Three retunes of the inductors outside the core were run on copies of the
+   extracted core (scratch runs of the sp bench with the host's join at 2 nH, not kept), each
+   at ss_fastrc with 0 nH and at ff_cold with 150 fF at RFIN, where S11 is closest to its
+   target.
+
+   1. L1 1.95 nH, L2 3.66 nH, Lb 1.51 nH, Le 0.345 nH: ripple 2.43 dB, S11 -5.86 dB.
+   2. L1 1.80 nH, L2 3.78 nH, Lb 1.57 nH, Le 0.300 nH: ripple 2.42 dB, S11 -5.78 dB.
+   3. L1 1.87 nH, L2 3.80 nH, Lb 1.62 nH, Le 0.333 nH: ripple 2.53 dB, S11 -6.02 dB.
+
+   Each trades the one target against the other, so the inductors stay as built (L1 1.8 nH,
+   L2 3.9 nH, Lb 1.72 nH, Le 0.333 nH), and the best ripple with every other target met is
+   the 2.60 dB above.
+

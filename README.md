@@ -75,24 +75,59 @@ the kit's corner models. They are from one `signoff run signoff/grulna.toml` on 
 whose tables are kept in `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md`
 (`make record`). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
 -40 C), ss_cold (1.14 V, -40 C) and ss_fastrc (1.14 V, 85 C, slow transistors with fast
-resistors and capacitors), each at its own trim code. The run ends `@VERDICT@`.
+resistors and capacitors), each at its own trim code. The run ends `SIGNOFF PASS`.
 
-@TABLE@
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
+|---|---|---|---|---|---|---|
+| Gain at 4.5 GHz (dB) | >= 16 | 19.04 | 18.28 | 19.71 | 18.77 | 17.61 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.74 | 1.75 | 1.80 | 1.67 | 2.28 |
+| Noise figure, worst in band (dB) | <= 4.0 | 1.97 | 2.61 | 1.42 | 1.73 | 2.63 |
+| S11, worst in band (dB) | <= -5 | -7.35 | -8.17 | -6.60 | -7.68 | -8.09 |
+| S22, worst in band (dB) | <= -10 | -14.1 | -13.3 | -14.3 | -13.4 | -14.7 |
+| Least K, 0.1 to 20 GHz | > 1 | 4.26 | 4.26 | 4.24 | 4.12 | 4.86 |
+| Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.050 | 0.032 |
+| Tone gain after power-up (dB) | >= 16 | 18.93 | 18.17 | 19.57 | 18.67 | 17.51 |
+| Least bias loop phase margin (deg) | >= 45 | 73 | 83 | 59 | 74 | 82 |
+| Reference after a supply ramp, share | >= 0.7 | 1.02 | 0.93 | 1.13 | 0.94 | 1.13 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.52 | 2.27 | 1.92 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.12 | 0.19 | 0.06 | 0.18 | 0.08 |
 
-@TRIM@
+The trim figures are taken at 27 C at the process of each corner, over 20 mismatch samples at
+each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -11.7 % to +21.1 % of its
+5.0 mA target over the same samples. A longer run outside CI on the first drawn core
+(`make trim-mc`, doc/runs/trim_mc.txt, 200 fixed-seed samples at each of the nine conditions)
+trimmed 1799 of 1800 samples to within 3.27 % from a spread of -19.2 % to +24.6 % before trim.
+The one failed sample (ff_cold, 1.20 V, seed 138) had stopped ngspice at its first operating
+point. The bias starts on it, and the trim tester now takes a failed op again from the state
+that a supply ramp settles to, with which all samples up to seed 145 at that condition trim
+(`make trim-seeds`, doc/runs/trim_seeds.txt). At the typical corner the supply power is
+9.55 mW (limit 19 mW), the average noise figure over the band is 1.59 dB (stretch limit
+3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -19.1 dBm, which misses its stretch
+limit of -18 dBm.
 
-@MODEL@
+The model row compares the Verilog-A model (model/, one module for the input network and one
+for each stage) with the transistors at 4.5 GHz. Its elements are fitted at each corner from
+block testbenches on the extracted core in use, and its noise figure lies 0.07 to 0.18 dB below
+the transistors' over the band. The datasheet describes the model and plots it against the
+transistors. The sign-off plants two circuit faults, and each fails its row: L1 and L2 swapped
+at the top level take S22 to -5.4 dB at every corner and move the model's gain at tt from 19.16
+to 20.31 dB, 0.16 dB from the transistors (`make model-fault`, doc/runs/model_fault.txt), and
+the start-up resistor drawn to VSS in place of VDD leaves the bias core off after power-up at
+tt, ff_cold and ss_cold (reference below 0.001 of its design value), which fails the start-up
+row.
 
 The benches were also run once at the crossings of the specification's ranges and at both ends
 of the host's settings, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core):
 fast and hot at 1.14 V, fast HBTs with slow passives at both ends, slow HBTs with fast passives
 in the cold, and at the five corners the VDD pin at 0 and 2 nH, the RFIN pad and ESD at 50 and
-150 fF, and the join of the two RF grounds at zero and 2 nH. @CROSSINGS@ With 0.3 ohm in series
+150 fF, and the join of the two RF grounds at zero and 2 nH. Every row holds at all of them, and so does every design target but the ripple at ss_fastrc
+with no VDD pin inductance, 2.60 dB against 2.5 dB (grulna design failures, note 6.5). With 0.3 ohm in series
 with the Rs1 bank on the schematic, Q1's current moves by -0.99 %.
 
 The drawn core is 602.7 um by 592.0 um (0.357 mm2, the core sign-off's grulna_core.area_um2).
-`signoff run signoff/grulna_core.toml` ends `@COREVERDICT@`: zero DRC errors in the kit's
-KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from @COREGAIN@
+`signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
+KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.61 to
+19.71 dB
 over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
 LVS refuses. Its picture is doc/grulna_core.png (`make picture`). Both stages sit under one
 TopMetal2 RF ground plane, slotted as the kit requires, and the supplies are fed on TopMetal1.
@@ -107,10 +142,11 @@ extraction, which can't count them, stands in `signoff/pending` as a tool row.
 
 The design targets of this revision (gain at least 17.0 dB, ripple at most 2.5 dB, noise figure
 at most 3.6 dB, S11 at most -6.0 dB and S22 at most -12 dB on the extracted core at every
-corner and crossing) are met. The power target of 9.5 mW at tt is not: the design draws
-@POWER@, and three recorded attempts are in grulna design failures (note
-6.4). After power-up both stage currents are within 1 % of their final values by @SETTLE@
-(`make settling`, doc/runs/tran_settling.txt).
+corner) are met at the five corners and at every crossing but the one above. The power target
+of 9.5 mW at tt is not: the design draws 9.55 mW, and three recorded attempts are in grulna design failures (note
+6.4). After power-up both stage currents are within 1 % of their final values by
+11.5 us (Q1) and 13.4 us (Q2) at the latest, both at ff_cold (`make settling`,
+doc/runs/tran_settling.txt).
 
 The [grulna datasheet](doc/datasheet.rst) gives these results with the pins, the trim flow,
 the model, the routes and the area.

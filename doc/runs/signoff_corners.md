@@ -3,17 +3,17 @@ signoff run signoff/grulna.toml, the worst value of each row at each corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Gain at 4.5 GHz (dB) | >= 16 | 18.46 | 18.15 | 18.67 | 18.48 | 16.65 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 2.44 | 2.88 | 2.03 | 2.83 | 2.50 |
-| Noise figure, worst in band (dB) | <= 4.0 | 2.77 | 3.56 | 2.05 | 2.45 | 3.69 |
-| S11, worst in band (dB) | <= -5 | -6.02 | -6.39 | -5.38 | -6.35 | -7.21 |
-| S22, worst in band (dB) | <= -10 | -14.3 | -13.2 | -14.7 | -13.3 | -15.4 |
-| Least K, 0.1 to 20 GHz | > 1 | 2.99 | 3.03 | 2.94 | 2.93 | 3.52 |
-| Least B1, 0.1 to 20 GHz | > 0 | 0.029 | 0.037 | 0.022 | 0.037 | 0.024 |
-| Tone gain after power-up (dB) | >= 16 | 18.34 | 18.03 | 18.55 | 18.35 | 16.53 |
-| Least bias loop phase margin (deg) | >= 45 | 76 | 84 | 62 | 76 | 83 |
+| Gain at 4.5 GHz (dB) | >= 16 | 19.04 | 18.28 | 19.71 | 18.77 | 17.61 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.74 | 1.75 | 1.80 | 1.67 | 2.28 |
+| Noise figure, worst in band (dB) | <= 4.0 | 1.97 | 2.61 | 1.42 | 1.73 | 2.63 |
+| S11, worst in band (dB) | <= -5 | -7.35 | -8.17 | -6.60 | -7.68 | -8.09 |
+| S22, worst in band (dB) | <= -10 | -14.1 | -13.3 | -14.3 | -13.4 | -14.7 |
+| Least K, 0.1 to 20 GHz | > 1 | 4.26 | 4.26 | 4.24 | 4.12 | 4.86 |
+| Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.050 | 0.032 |
+| Tone gain after power-up (dB) | >= 16 | 18.93 | 18.17 | 19.57 | 18.67 | 17.51 |
+| Least bias loop phase margin (deg) | >= 45 | 73 | 83 | 59 | 74 | 82 |
 | Reference after a supply ramp, share | >= 0.7 | 1.02 | 0.93 | 1.13 | 0.94 | 1.13 |
-| Q1 current after trim, worst (%) | <= 4.0 | 2.54 | 2.45 | 3.27 | - | - |
-| Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.12 | 0.08 | 0.11 | 0.10 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.52 | 2.27 | 1.92 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.12 | 0.19 | 0.06 | 0.18 | 0.08 |
 
 Netlists: configured.
