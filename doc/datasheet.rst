@@ -455,8 +455,9 @@ core, before the stages were redrawn on the RF ground plane (``make trim-mc``,
 doc/runs/trim_mc.txt), on 200 samples (seeds 1 to 200) at each of the nine conditions above,
 extracted core. No sample was refused. One sample, ff_cold at 1.20 V with seed 138, failed in
 ngspice at its first operating point and has no figure. That run predates the restart from a
-supply ramp, with which the sample trims from +11.28 % to 1.24 % (``make trim-seeds``,
-doc/runs/trim_seeds.txt, seeds 1 to 145 at ff_cold and 1.20 V, all trimmed). The table gives Q1's error in percent
+supply ramp, with which the sample trims from +11.28 % to 1.24 % on the same core
+(``make trim-seeds``, doc/runs/trim_seeds.txt, seeds 1 to 145 at ff_cold and 1.20 V, all
+trimmed). Neither run was repeated on the redrawn core. The table gives Q1's error in percent
 before trim (signed) and after trim (magnitude) at each corner, over its three supplies.
 
 ==========  =======  ============  ===========  ============  ===========  ==========  ===========

@@ -100,7 +100,7 @@ trimmed 1799 of 1800 samples to within 3.27 % from a spread of -19.2 % to +24.6 
 The one failed sample (ff_cold, 1.20 V, seed 138) had stopped ngspice at its first operating
 point. The bias starts on it, and the trim tester now takes a failed op again from the state
 that a supply ramp settles to, with which all samples up to seed 145 at that condition trim
-(`make trim-seeds`, doc/runs/trim_seeds.txt). At the typical corner the supply power is
+on the first drawn core (`make trim-seeds`, doc/runs/trim_seeds.txt). At the typical corner the supply power is
 9.55 mW (limit 19 mW), the average noise figure over the band is 1.59 dB (stretch limit
 3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -19.1 dBm, which misses its stretch
 limit of -18 dBm.
@@ -120,15 +120,15 @@ The benches were also run once at the crossings of the specification's ranges an
 of the host's settings, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core):
 fast and hot at 1.14 V, fast HBTs with slow passives at both ends, slow HBTs with fast passives
 in the cold, and at the five corners the VDD pin at 0 and 2 nH, the RFIN pad and ESD at 50 and
-150 fF, and the join of the two RF grounds at zero and 2 nH. Every row holds at all of them, and so does every design target but the ripple at ss_fastrc
-with no VDD pin inductance, 2.60 dB against 2.5 dB (grulna design failures, note 6.5). With 0.3 ohm in series
-with the Rs1 bank on the schematic, Q1's current moves by -0.99 %.
+150 fF, and the join of the two RF grounds at zero and 2 nH. Every row holds at all of them,
+and so does every design target but the ripple at ss_fastrc with no VDD pin inductance,
+2.60 dB against 2.5 dB (grulna design failures, note 6.5). With 0.3 ohm in series with the Rs1
+bank on the schematic, Q1's current moves by -0.99 %.
 
 The drawn core is 602.7 um by 592.0 um (0.357 mm2, the core sign-off's grulna_core.area_um2).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
 KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.61 to
-19.71 dB
-over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
+19.71 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
 LVS refuses. Its picture is doc/grulna_core.png (`make picture`). Both stages sit under one
 TopMetal2 RF ground plane, slotted as the kit requires, and the supplies are fed on TopMetal1.
 The datasheet (section 8.5) counts every route by hand from the layout scripts: each supply
@@ -143,8 +143,8 @@ extraction, which can't count them, stands in `signoff/pending` as a tool row.
 The design targets of this revision (gain at least 17.0 dB, ripple at most 2.5 dB, noise figure
 at most 3.6 dB, S11 at most -6.0 dB and S22 at most -12 dB on the extracted core at every
 corner) are met at the five corners and at every crossing but the one above. The power target
-of 9.5 mW at tt is not: the design draws 9.55 mW, and three recorded attempts are in grulna design failures (note
-6.4). After power-up both stage currents are within 1 % of their final values by
+of 9.5 mW at tt is not: the design draws 9.55 mW, and three recorded attempts are in grulna
+design failures (note 6.4). After power-up both stage currents are within 1 % of their final values by
 11.5 us (Q1) and 13.4 us (Q2) at the latest, both at ff_cold (`make settling`,
 doc/runs/tran_settling.txt).
 
