@@ -22,7 +22,6 @@ Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
 Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
 Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
 
-* ground pins, 50 pH each
 * ground pins, 50 pH each, and the host's join between the input and
 * output sides
 Lvss    vss     0     50p

@@ -544,7 +544,10 @@ node and no bench sees the resistance of a route. The routes that carry a stage 
 supply current or an RF return are counted here by hand from the rectangles of the layout
 scripts in layout/, and the via counts are taken from the core's GDS (make layout). The macro
 netlist carries the routes of the ground and supply pins in series with each pin, as section
-8.2 gives. signoff's resistance extraction can't stand in for this count (signoff/pending,
+8.2 gives. The feed routes inside the core, from each bank to its stage, lie on nets that
+extraction makes one node, so no bench carries them. They carry the stage currents as DC, while
+the RF currents close at Ct1, Cbyp1 and Cbyp2, and their drop is counted against the stages'
+headroom in the table of section 8.5.1. signoff's resistance extraction can't stand in for this count (signoff/pending,
 row route_resistance).
 
 8.5.1 Supply feeds
@@ -592,9 +595,9 @@ Route  Net   From                      To                        Layer      Leng
 =====  ====  ========================  ========================  =========  ======  ========  =======  ============  ====  ===  ====  =============  =====
 V1     VDD   VDD pin (-16, 228)        bank-1 star (72, 228)     TopMetal1  88.0    10        8.80     25.5          224   57   10.5  1.05           15
 V2     VDD   trunk (72, 223)           bank-1 comb (72, 216.8)   TopMetal1  6.2     10        0.62     25.5          16    1    7.1   0.71           15
-V3     VDD   bank-1 star (72, 228)     bank-2 star (352, 228)    TopMetal1  280.0   10        28.00    25.5          714   244  5.1   0.51           15
-V4     VDD   trunk (352, 223)          bank-2 comb (352, 220.2)  TopMetal1  2.8     10        0.28     25.5          7     1    5.1   0.51           15
-V5     VDD   bank-2 star (352, 228)    decoupling (500, 228)     TopMetal1  148.0   10        14.80    25.5          377   110  0.6   0.06           15
+V3     VDD   bank-1 star (72, 228)     bank-2 star (347, 228)    TopMetal1  274.8   10        27.48    25.5          701   238  5.1   0.51           15
+V4     VDD   trunk (347, 223)          bank-2 comb (347, 220.2)  TopMetal1  2.8     10        0.28     25.5          7     1    5.1   0.51           15
+V5     VDD   bank-2 star (347, 228)    decoupling (500, 228)     TopMetal1  153.2   10        15.32    25.5          391   115  0.6   0.06           15
 V6     VDD   decoupling (506, 228)     DAC stack (502, 362)      TopMetal1  134.0   12.5      10.72    25.5          273   93   0.6   0.05           15
 V7a    VDD   DAC stack                                           TopVia1            57 vias            4.8           84         0.6   0.011          1.4
 V7b    VDD   DAC stack                                           Via4               198 vias           24.1          122        0.6   0.003          0.4
@@ -618,7 +621,7 @@ C4a    VCC1  drop stack                                          TopVia1        
 C4b    VCC1  drop stack                                          Via4               312 vias           24.1          77         6.5   0.021          0.4
 C4c    VCC1  drop stack                                          Via3               312 vias           24.1          77         6.5   0.021          0.4
 C5     VCC1  drop stack (217.5, 146)   rail top (217.5, 142)     Metal3     4.0     5         0.80     123.9         99    1    6.5   1.30           2
-D1     VCC2  bank-2 comb (352, 201.7)  bar (352, 192)            TopMetal1  9.7     20        0.48     25.5          12    2    4.5   0.23           15
+D1     VCC2  bank-2 comb (347, 201.7)  bar (352, 192)            TopMetal1  9.7     20        0.48     25.5          12    2    4.5   0.23           15
 D2     VCC2  bar (352, 184)            stack (474.6, 184)        TopMetal1  122.6   16        7.66     25.5          195   78   4.5   0.28           15
 D3     VCC2  TopVia1 stack                                       TopVia1            288 vias           4.8           17         4.5   0.016          1.4
 D4     VCC2  stack (474.6, 184)        island (474.6, 174)       Metal5     10.0    15        0.67     123.9         83    3    4.5   0.30           2

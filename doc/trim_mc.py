@@ -138,7 +138,6 @@ def print_samples(runs, conditions, first, samples):
     print_table(header, rows)
 
 
-
 def print_listed(samples, heading, describe, empty):
     print()
     if not samples:

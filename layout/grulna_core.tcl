@@ -44,6 +44,17 @@ proc draw_stack {x0 y0 x1 y1 low high} {
     }
 }
 
+# Rail of Metal2 to Metal4 in parallel, with via arrays along its length,
+# about 41 mohm per square at 85 C.
+proc draw_rail {x0 y0 x1 y1} {
+    foreach layer {m2 m3 m4} {
+        draw_rect $layer $x0 $y0 $x1 $y1
+    }
+    foreach via {via2 via3} {
+        draw_rect $via [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+    }
+}
+
 proc draw_label {name layer x0 y0 x1 y1} {
     draw_rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
@@ -235,8 +246,8 @@ draw_stack   536.3  582.3 541.7  591.7  3 4
 # emitters, the top plates of Cbyp1 and Cbyp2, the base-feed filters and
 # the VDD decoupling. It reaches the bottom edge at two landings of VSS,
 # for the macro's VSSRF beside RFIN and VSSOUT under Q2 beside RFOUT, and
-# stays clear of the signal capacitors,
-# whose top plates would otherwise load B1, B2, FB and C2.
+# stays clear of the signal capacitors, whose top plates would otherwise
+# load B1, B2, FB and C2.
 #
 # The kit allows no solid TopMetal2 wider than 30 um, so the plane is cut
 # into 27 um bands by 3 um slots that run along the current, bridged every

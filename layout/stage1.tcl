@@ -120,17 +120,10 @@ proc grulna_stage1 {} {
         [expr {$strap_high + 6.0}]
 
     # ------------------------------------------------------------ VF1 rail
-    # Metal2 to Metal4 in parallel from the bias feed down to Cbyp1
+    # from the bias feed down to Cbyp1
     set rail_left  $rail_x
     set rail_right [expr {$rail_x + 4.5}]
-    set rail_low   90.0
-    draw_rect m2 $rail_left $rail_low $rail_right $height
-    draw_rect m3 $rail_left $rail_low $rail_right $height
-    draw_rect m4 $rail_left $rail_low $rail_right $height
-    foreach via {via2 via3} {
-        draw_rect $via [expr {$rail_left + 0.3}] [expr {$rail_low + 0.3}] \
-            [expr {$rail_right - 0.3}] [expr {$height - 0.3}]
-    }
+    draw_rail $rail_left 90.0 $rail_right $height
     draw_label VF1 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
 
     # ------------------------------------------------------------ Cex
@@ -254,13 +247,8 @@ proc grulna_stage1 {} {
     set feed_low [expr {$by - $cbyp_plate + 1.0}]
     set riser_low 29.0
     draw_rect m2 $x0 $y0 $x1 $y1
-    draw_rect m2 [expr {$x - 5.0}] $y0 [expr {$x + 5.0}] [expr {$feed_low + 8.0}]
-    draw_rect m3 [expr {$x - 5.0}] $riser_low [expr {$x + 5.0}] [expr {$feed_low + 8.0}]
-    draw_rect m4 [expr {$x - 5.0}] $riser_low [expr {$x + 5.0}] [expr {$feed_low + 8.0}]
-    foreach via {via2 via3} {
-        draw_rect $via [expr {$x - 4.7}] [expr {$riser_low + 0.3}] [expr {$x + 4.7}] \
-            [expr {$feed_low + 7.7}]
-    }
+    draw_rect m2 [expr {$x - 5.0}] $y0 [expr {$x + 5.0}] $riser_low
+    draw_rail [expr {$x - 5.0}] $riser_low [expr {$x + 5.0}] [expr {$feed_low + 8.0}]
     draw_stack [expr {$x - 4.7}] [expr {$feed_low + 0.3}] [expr {$x + 4.7}] \
         [expr {$feed_low + 7.7}] 4 5
 

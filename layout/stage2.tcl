@@ -143,14 +143,7 @@ proc grulna_stage2 {} {
     # The core places its C2 and VCC2 pins on these two ports.
     set ::stage2_c2_port   $c2_left
     set ::stage2_vcc2_port $rail_left
-    # Metal2 to Metal4 in parallel, 34 mohm per square at 85 C
-    draw_rect m2 $rail_left 0 $rail_right $height
-    draw_rect m3 $rail_left 0 $rail_right $height
-    draw_rect m4 $rail_left 0 $rail_right $height
-    foreach via {via2 via3} {
-        draw_rect $via [expr {$rail_left + 0.3}] 0.3 [expr {$rail_right - 0.3}] \
-            [expr {$height - 0.3}]
-    }
+    draw_rail $rail_left 0 $rail_right $height
     draw_label VCC2 m3 $rail_left 0 $rail_right 3.0
     draw_label VCC2 m3 $rail_left [expr {$height - 3.0}] $rail_right $height
 
