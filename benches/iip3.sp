@@ -10,6 +10,9 @@
 .param cpad_in  = 80f
 .param ljoin    = 2n
 
+* mode: 0 full, 1 low power
+.param lp       = 0
+
 * tones 4.45 and 4.55 GHz, IM3 at 4.35 and 4.65 GHz, all on a 50 MHz grid
 .param pin_dbm = -35
 .param emf     = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
@@ -26,6 +29,10 @@ Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 Vtrim0 t0   0  {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 
+* mode pins, static, EN high
+Ven    en   0  {vdd}
+Vlp    lp   0  {vdd*lp}
+
 * ground pins, 50 pH each, and the host's join between the input and
 * output sides
 Lvss    vss     0     50p
@@ -33,7 +40,7 @@ Lvssrf  vssrf   0     50p
 Lvssout vssout  hout  50p
 Ljoin   hout    0     {ljoin}
 
-Xdut    rfin rfout vdd vss vssrf vssout t3 t2 t1 t0 vdd  grulna
+Xdut    rfin rfout vdd vss vssrf vssout en lp t3 t2 t1 t0 vdd  grulna
 Xpadin  rfin  0     grulna_pad  cpad={cpad_in}
 Xpadout rfout hout  grulna_pad
 

@@ -40,9 +40,11 @@ Vtrim3 t3   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 Vtrim2 t2   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 Vtrim1 t1   0  {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 Vtrim0 t0   0  {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+Ven    en   0  {vdd}
+Vlp    lp   0  {vdd*lp}
 Rin    rfin   0  50
 Rout   rfout  0  50
-Xdut   rfin rfout vdd 0 0 0 t3 t2 t1 t0 vdd  grulna
+Xdut   rfin rfout vdd 0 0 0 en lp t3 t2 t1 t0 vdd  grulna
 """
 
 
@@ -61,6 +63,14 @@ def control_lines(places):
             f"alter {isource}=0",
         ]
     return lines + [".endc", ".end"]
+
+
+# LP comes as a parameter of a mode row; without one the loops run in full mode.
+def low_power_setting():
+    value = os.environ.get("SIGNOFF_LP", "0")
+    if value not in ("0", "1"):
+        raise LoopError(f"LP must be 0 or 1, not {value!r}")
+    return value
 
 
 def short_supply_route(top):
@@ -105,7 +115,7 @@ def main():
     thermal = thermal_nodesets([cells + core])
 
     deck = ["* loop gain of the bias loops", f".include {header}", ".include loop_cells.spice",
-            ".include loop_grulna.spice", FIXTURE, *thermal]
+            ".include loop_grulna.spice", f".param lp = {low_power_setting()}", FIXTURE, *thermal]
     (work / "loop.sp").write_text("\n".join(deck + control_lines(places)) + "\n")
 
     run_batch(work, "loop.sp", "loop.log")

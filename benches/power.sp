@@ -10,6 +10,9 @@
 .param cpad_in  = 80f
 .param ljoin    = 2n
 
+* mode: 0 full, 1 low power
+.param lp       = 0
+
 .param tramp = 1u
 
 * supply and trim pins ramp together from 0 V, the supply through
@@ -22,6 +25,10 @@ Vtrim2 t2   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
 Vtrim1 t1   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
 Vtrim0 t0   0  pwl(0 0 {tramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
 
+* mode pins follow the supply, EN high
+Ven    en   0  pwl(0 0 {tramp} {vdd})
+Vlp    lp   0  pwl(0 0 {tramp} {vdd*lp})
+
 * ground pins, 50 pH each, and the host's join between the input and
 * output sides
 Lvss    vss     0     50p
@@ -29,7 +36,7 @@ Lvssrf  vssrf   0     50p
 Lvssout vssout  hout  50p
 Ljoin   hout    0     {ljoin}
 
-Xdut    rfin rfout vdd vss vssrf vssout t3 t2 t1 t0 vdd  grulna
+Xdut    rfin rfout vdd vss vssrf vssout en lp t3 t2 t1 t0 vdd  grulna
 Xpadin  rfin  0     grulna_pad  cpad={cpad_in}
 Xpadout rfout hout  grulna_pad
 Rsrc   rfin  0  50

@@ -4,18 +4,22 @@
 .include $ROOT/netlist/grulna.spice
 .include $ROOT/netlist/grulna_core.spice
 
-* supply ramp, trim bits follow the supply
+.param lp = 0
+
+* supply ramp, trim bits and mode pins follow the supply
 Vdd    vdd  0  pwl(0 0 {tramp} {vdd})
 Etrim3 t3   0  vdd 0  {floor(trim_code/8)-2*floor(trim_code/16)}
 Etrim2 t2   0  vdd 0  {floor(trim_code/4)-2*floor(trim_code/8)}
 Etrim1 t1   0  vdd 0  {floor(trim_code/2)-2*floor(trim_code/4)}
 Etrim0 t0   0  vdd 0  {floor(trim_code/1)-2*floor(trim_code/2)}
+Een    en   0  vdd 0  1
+Elp    lp   0  vdd 0  {lp}
 
 * ITEST tied to VDD as in use, read through a 0 V source
 Vitest vdd  itest  0
 Rin    rfin   0  50
 Rout   rfout  0  50
-Xdut   rfin rfout vdd 0 0 0 t3 t2 t1 t0 itest  grulna
+Xdut   rfin rfout vdd 0 0 0 en lp t3 t2 t1 t0 itest  grulna
 
 * design value of the reference current
 Bdesign design 0 v = 50u*(temper+273.15)/300.15*(0.79+0.03*trim_code)

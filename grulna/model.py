@@ -402,7 +402,7 @@ MODULES = {
 }
 
 MACRO = """\
-.subckt grulna RFIN RFOUT VDD VSS VSSRF VSSOUT TRIM3 TRIM2 TRIM1 TRIM0 ITEST
+.subckt grulna RFIN RFOUT VDD VSS VSSRF VSSOUT EN LP TRIM3 TRIM2 TRIM1 TRIM0 ITEST
 Ninput   RFIN  B1  E1  VSSRF  PLANE  grulna_input_fit
 Nstage1  B1    E1  C1  PLANE         grulna_stage1_fit
 Nstage2  C1    RFOUT   PLANE         grulna_stage2_fit

@@ -327,6 +327,7 @@ class MacroTester(Tester):
         self.code = check_code(code)
         self.itest_voltage = float(itest_voltage)
         self.restart = None
+        self.low_power = False
 
         # A second definition of a subcircuit is ignored with a warning and
         # then breaks its parameters, so the project's files are added only
@@ -362,7 +363,9 @@ class MacroTester(Tester):
             "Rrfout  rfout  0  50",
             *[f"Vtrim{bit}  trim{bit}  0  {levels[f'vtrim{bit}']!r}" for bit in (3, 2, 1, 0)],
             f"Vitest  itest  0  {self.itest_voltage!r}",
-            "Xdut rfin rfout vdd vss vssrf vssout trim3 trim2 trim1 trim0 itest grulna",
+            f"Ven     en     0  {supply}",
+            f"Vlp     lp     0  {self.vdd if self.low_power else 0.0!r}",
+            "Xdut rfin rfout vdd vss vssrf vssout en lp trim3 trim2 trim1 trim0 itest grulna",
             *settings,
             ".end",
         ]
@@ -403,6 +406,12 @@ class MacroTester(Tester):
         self.code = check_code(code)
         for source, level in trim_levels(self.code, self.vdd).items():
             self.session.alter(source, level)
+
+    # The trim is taken in full mode; LP only changes the reference legs, so
+    # the code and the sample's mismatch carry over.
+    def set_low_power(self, on):
+        self.low_power = bool(on)
+        self.session.alter("vlp", self.vdd if self.low_power else 0.0)
 
     def set_itest_voltage(self, voltage):
         self.itest_voltage = float(voltage)

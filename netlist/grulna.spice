@@ -2,7 +2,7 @@
 * grulna.spice  top level of the grulna LNA macro
 * ----------------------------------------------------------------------------
 
-.subckt grulna RFIN RFOUT VDD VSS VSSRF VSSOUT TRIM3 TRIM2 TRIM1 TRIM0 ITEST
+.subckt grulna RFIN RFOUT VDD VSS VSSRF VSSOUT EN LP TRIM3 TRIM2 TRIM1 TRIM0 ITEST
 
 * input network. Le is sized net of the drawn emitter strap, which
 * extraction does not give: about 2 pH for the 16 um long, 120 um wide
@@ -31,6 +31,6 @@ LVDD   VDDC    VDDR   57p
 
 * drawn core
 XCORE  IN1  E1  C1  VCC1  C2  VCC2  RFOUT  VDDR  PLANE
-+      TRIM3  TRIM2  TRIM1  TRIM0  ITEST  grulna_core
++      EN  LP  TRIM3  TRIM2  TRIM1  TRIM0  ITEST  grulna_core
 
 .ends grulna

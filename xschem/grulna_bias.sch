@@ -14,6 +14,8 @@ C {iopin.sym} -900 -980 0 0 {name=p4 lab=VCC2}
 C {opin.sym} -900 -940 0 0 {name=p5 lab=VB1}
 C {opin.sym} -900 -900 0 0 {name=p6 lab=VB2}
 C {iopin.sym} -900 -860 0 0 {name=p7 lab=ITEST}
+C {ipin.sym} -900 -840 0 0 {name=p10 lab=EN}
+C {ipin.sym} -900 -800 0 0 {name=p11 lab=LP}
 C {iopin.sym} -900 -820 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -900 -780 0 0 {name=p9 lab=VSS}
 T {core sources, 34 DAC-unit fingers} -640 -1090 0 0 0.2 0.2 {}
