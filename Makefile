@@ -11,7 +11,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 CONFIG     := signoff/grulna.toml
 WITH_VENV  := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all netlists venv test typical signoff layout picture schematics plots q1-device iip3 \
+.PHONY: all netlists venv test typical signoff layout lef views picture schematics plots q1-device iip3 \
         crossings crossing-attempts model-fault trim-mc trim-seeds settling record clean
 
 all: netlists layout typical
@@ -52,6 +52,26 @@ $(CORE_GDS): layout/grulna_core.tcl layout/stage1.tcl layout/stage2.tcl layout/b
 	    $(abspath layout/grulna_core.tcl) > ../magic.log 2>&1 || { tail -20 ../magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; echo "no GDS written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# ----------------------------------------------------------------------------
+# views for a host: LEF abstract of the core, Touchstone files of the macro
+# ----------------------------------------------------------------------------
+VIEWS    := $(BUILD)/views
+CORE_LEF := $(VIEWS)/grulna_core.lef
+
+lef: $(CORE_LEF)
+
+$(CORE_LEF): $(CORE_GDS) layout/lef.tcl
+	rm -rf $(VIEWS)/magic $@ && mkdir -p $(VIEWS)/magic
+	cd $(VIEWS)/magic && CORE_GDS=$(abspath $(CORE_GDS)) CORE_LEF=$(abspath $@) \
+	    magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc \
+	    $(abspath layout/lef.tcl) > ../lef.log 2>&1 || { tail -20 $(VIEWS)/lef.log; exit 1; }
+	@grep -q '^MACRO grulna_core' $@ 2>/dev/null || { tail -20 $(VIEWS)/lef.log; echo "no LEF written"; exit 1; }
+
+# The Touchstone files come from the last sign-off run of the macro, one for
+# each corner and mode of its sp bench.
+views: lef
+	$(PYTHON) -m grulna.touchstone $(RUN) $(VIEWS)
 
 # Picture of the drawn core for the documents, committed as doc/grulna_core.png.
 picture: $(CORE_GDS)

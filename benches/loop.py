@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from grulna.loop import (LoopError, by_model, drive_node, insert_probe,  # noqa: E402
                          phase_margin, probe_names, read_wrdata, return_ratio)
-from grulna.ngspice import (NgspiceError, run_batch, subcircuits,  # noqa: E402
+from grulna.ngspice import (NgspiceError, low_power_setting, run_batch, subcircuits,  # noqa: E402
                             thermal_nodesets)
 
 # Each servo is broken at its sense follower's gate, behind the isolation
@@ -63,14 +63,6 @@ def control_lines(places):
             f"alter {isource}=0",
         ]
     return lines + [".endc", ".end"]
-
-
-# LP comes as a parameter of a mode row; without one the loops run in full mode.
-def low_power_setting():
-    value = os.environ.get("SIGNOFF_LP", "0")
-    if value not in ("0", "1"):
-        raise LoopError(f"LP must be 0 or 1, not {value!r}")
-    return value
 
 
 def short_supply_route(top):

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from grulna import model, noise, sparams  # noqa: E402
 from grulna.netedit import NetEditError, by_model, move_connections  # noqa: E402
-from grulna.ngspice import (NgspiceError, bench_setting, run_batch,  # noqa: E402
+from grulna.ngspice import (NgspiceError, bench_setting, low_power_setting, run_batch,  # noqa: E402
                             subcircuits, thermal_nodesets)
 
 FIT_SWEEP   = "ac lin 33 1G 9G"
@@ -78,12 +78,17 @@ def fixture():
     """The sp bench's sources, ports and pads, without its includes and analysis."""
     lines = []
     for line in (ROOT / "benches" / "sp.sp").read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
+        words = line.split()
+        word = words[0].lower() if words else ""
         if word == ".control":
             break
         if word.startswith((".include", "*")) or not word:
             continue
+        if word == ".param" and words[1].lower() == "lp":
+            line = f".param lp = {low_power_setting()}"
         lines.append(line)
+    if not any(line.startswith(".param lp") for line in lines):
+        raise BenchError("benches/sp.sp has no parameter lp")
     if not any(line.lower().startswith("vport2") for line in lines):
         raise BenchError("benches/sp.sp has no Vport2")
     return lines

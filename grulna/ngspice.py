@@ -439,6 +439,18 @@ def bench_setting(name):
     return value
 
 
+def low_power_setting():
+    """The LP pin's level from a mode row's parameter lp, 0 (full mode) without one."""
+    value = os.environ.get("SIGNOFF_LP", "0")
+    try:
+        level = float(value)
+    except ValueError:
+        level = None
+    if level not in (0.0, 1.0):
+        raise NgspiceError(f"lp must be 0 or 1, not {value!r}")
+    return int(level)
+
+
 def run_batch(folder, deck, log):
     """ngspice -b on `deck` in `folder`, its output kept in `log`.
 

@@ -174,6 +174,22 @@ def test_trim_levels():
     assert ngspice.trim_levels(10, 1.2) == {"vtrim0": 0.0, "vtrim1": 1.2, "vtrim2": 0.0, "vtrim3": 1.2}
 
 
+@pytest.mark.parametrize("value, level", [(None, 0), ("0", 0), ("1.0", 1), ("1", 1)])
+def test_low_power_setting(monkeypatch, value, level):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_LP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_LP", value)
+    assert ngspice.low_power_setting() == level
+
+
+@pytest.mark.parametrize("value", ["0.5", "2", "high", ""])
+def test_low_power_setting_refuses_other_levels(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_LP", value)
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.low_power_setting()
+
+
 # ----------------------------------------------------------------------------
 # macro, on the built cells
 # ----------------------------------------------------------------------------
@@ -210,3 +226,4 @@ def test_ramp_restart_keeps_the_sample(tmp_path, cells):
     first, restarted = ngspice.in_subprocess(ngspice.ramp_restart_readings, header, cells, 1.2)
     assert first > 0
     assert restarted == pytest.approx(first, rel=1e-5)
+
