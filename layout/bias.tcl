@@ -1,6 +1,17 @@
 # ----------------------------------------------------------------------------
 # bias.tcl  PTAT core, sense banks and servos of grulna
 # ----------------------------------------------------------------------------
+# Floorplan, from the bottom edge up:
+#   - the two sense banks, with each gate resistor left of its bank and the
+#     other resistors between the banks, under the VDD trunk on TopMetal1;
+#   - channel 0, which takes the lines of everything below it and of the
+#     right-hand column above it;
+#   - on the left the risers, then the MOS rows, each over its own channel;
+#   - on the right the loop-filter capacitors side by side on channel 0,
+#     the DAC's place above CC1 and the PTAT array above CC2.
+# Every line leaves its device as a vertical Metal2 pin down to its net's
+# Metal1 track in the channel below; nets on more than one channel climb
+# on Metal2 risers left of the rows.
 
 # ============================================================================
 # Device sizes
@@ -39,23 +50,28 @@ set bias_comb_width    6.00
 
 # Other resistors: name, width, piece length, pieces, pitch, ends, x, first, last
 # A long resistor is drawn as series pieces of one width, so that both of its
-# ends sit on the same side of the chain.
+# ends sit on the same side of the chain. RG1 and RG2 sit left of their
+# banks, on the Kelvin lines from the banks' VCC ends.
 set bias_resistors {
-    RSU  0.50 29.00 20 1.60 top    132.0 VDD  SB
-    RP   3.00  6.00  2 5.00 top    168.0 PB   PC
-    RG1  0.50 19.00  2 1.60 bottom  62.0 VCC1 G1
-    RZ1  3.00 17.50  2 5.00 top     78.0 Z1   VB1
-    RG2  0.50 19.00  2 1.60 bottom 304.0 VCC2 G2
-    RZ2  3.00 17.50  2 5.00 top    311.0 Z2   VB2
+    RSU  0.50 18.125 32 1.60 top    142.0 VDD  SB
+    RP   3.00  6.00  2 5.00 top    197.0 PB   PC
+    RG1  0.50  9.50  4 1.60 bottom   8.0 VCC1 G1
+    RZ1  3.00 17.50  2 5.00 top    131.0 Z1   VB1
+    RG2  0.50  9.50  4 1.60 bottom 284.0 VCC2 G2
+    RZ2  3.00 17.50  2 5.00 top    209.0 Z2   VB2
 }
-set bias_resistor_y    32.00
+set bias_resistor_y    1.50
 
-# Loop filter capacitors (cap_rfcmim)
+# Loop filter capacitors (cap_rfcmim). The right-hand column and the room
+# for the rows follow the side.
 set bias_cap_side      70.00
 set bias_caps          {CC1 O1 Z1 CC2 O2 Z2}
 
 # MOS rows: name, type, fingers, finger width, length, gate, outer, inner.
 # The outer diffusion strips (even) take the supply side where there is one.
+# A row may mix n and p devices: each run of one type gets its own tap
+# strip, and a p run its own n-well. Room is left at the end of every row
+# (bias_rows_right); a row that does not fit stops the build.
 set bias_row1 {
     MKM1  n  4  7.5  5 IM  VSS DM
     MKR11 n  4  7.5  5 IM  VSS DR1
@@ -79,10 +95,6 @@ set bias_row2 {
     MCT2  n  8 15.0  4 VCN DT  ITEST
     MCR12 n  8 15.0  4 VCN DR1 REF1
     MCM2  n  8 15.0  4 VCN DM  IM
-    MT1   n  1 0.72 10 IM  T1  VSS
-    MQ1   n  1 12.0 10 IM  VB1 VSS
-    MT2   n  1 0.72 10 IM  T2  VSS
-    MQ2   n  1 12.0 10 IM  VB2 VSS
 }
 set bias_row3 {
     MF1A  n  2 12.0 10 G1   VDD FC1
@@ -101,46 +113,60 @@ set bias_row3 {
 set bias_row4 {
     MPA   p 34  4.0  2 VBP VDD PA
     MPB   p 34  4.0  2 VBP VDD PB
-    MP1   p  1  4.0  2 AX  AX  VDD
-    MP2   p  1  4.0  2 AX  VBP VDD
-    MPC   p  2  4.0  2 VBP VDD VCN
     ML1A  p  2 12.0 10 X1  VDD X1
     ML1B  p  2 12.0 10 X1  VDD O1
     ML2B  p  2 12.0 10 X2  VDD O2
     ML2A  p  2 12.0 10 X2  VDD X2
+}
+set bias_row5 {
+    MT1   n  1 0.72 10 IM  T1  VSS
+    MQ1   n  1 12.0 10 IM  VB1 VSS
+    MT2   n  1 0.72 10 IM  T2  VSS
+    MQ2   n  1 12.0 10 IM  VB2 VSS
+    MP1   p  1  4.0  2 AX  AX  VDD
+    MP2   p  1  4.0  2 AX  VBP VDD
+    MPC   p  2  4.0  2 VBP VDD VCN
     MO1   p 40  5.0  1 O1  VDD VB1
     MO2   p 40  5.0  1 O2  VDD VB2
 }
+set bias_row_count 5
 
 # ============================================================================
 # Floorplan (um)
 # ============================================================================
 
-set bias_cell_width    480.00
+set bias_cell_width    497.00
 set bias_bank1_x       20.00
 set bias_bank2_x       294.80
-set bias_bank_y        12.00
-set bias_array_x       190.00
-set bias_array_y       40.00
+set bias_bank_y        6.00
 set bias_pad_size      2.50
 
 set bias_device_gap    2.50
-set bias_track_pitch   1.00
-set bias_track_width   0.50
+set bias_type_gap      4.00
+set bias_track_pitch   0.70
+set bias_track_width   0.40
 set bias_supply_width  1.50
 set bias_supply_riser  6.00
-set bias_feed_width    4.00
+set bias_feed_width    3.00
 set bias_vcc_width     20.00
-set bias_trunk_y       28.00
+set bias_trunk_y       21.50
 set bias_trunk_width   10.00
 set bias_tab_width     10.00
-set bias_channel0_y    106.00
-set bias_cap_x         60.00
+set bias_channel0_y    19.75
 
-# Port pads: right edge (net, channel), top edge (net, x, pad width)
-set bias_edge_ports    {IM 2 VBP 4}
-set bias_top_ports     {VSS 5.0 10.0 VDD 16.0 10.0 ITEST 23.5 2.5}
+# Port pads on the top edge (net, x, pad width), with a riser each; the
+# other risers follow from bias_riser_x, VDD's as wide as VSS's. Gate
+# ports (nets that come in from the core's top edge, as EN or LP would) get
+# their risers in the lane between the rows and the right-hand column.
+set bias_top_ports     {VSS 5.0 10.0 ITEST 23.5 2.5}
+set bias_gate_ports    {}
+set bias_gate_slots    3
+set bias_gate_pitch    1.60
 set bias_riser_x       26.00
+
+# Lines from the DAC's ports (IM, VBP, VDD) down to channel 0: x left of
+# the DAC and width
+set bias_dac_lines     {IM 4.0 0.4 VBP 3.1 0.4 VDD 1.8 1.2}
 
 # ============================================================================
 # Drawing helpers
@@ -172,9 +198,11 @@ proc bias_mos {channel name type fingers width length gate outer inner x y} {
         topc 0 botc 1 conn_gates 1 guard 0 viasrc 100 viadrn 100 viagate 0
     set well  [expr {$type eq "p" ? 0.31 : 0.0}]
     set first [expr {$x + $well + 0.15}]
+    # strips closer than 0.62 um (short fingers) get narrower pins
+    set pinw  [expr {min(0.4, $length + 0.38 - 0.22)}]
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set sx [expr {$first + $strip * ($length + 0.38)}]
-        bias_pin $channel [expr {$strip % 2 ? $inner : $outer}] $sx [expr {$y + 0.6}]
+        bias_pin $channel [expr {$strip % 2 ? $inner : $outer}] $sx [expr {$y + 0.6}] $pinw
     }
 
     # gate tap left of the first strip
@@ -222,68 +250,6 @@ proc grulna_bias {} {
 
     load grulna_bias -silent
     edit
-
-    # ------------------------------------------------------------------------
-    # PTAT array
-    # ------------------------------------------------------------------------
-
-    set rows    [llength $npn_map]
-    set columns [llength [lindex $npn_map 0]]
-    set pitchx  [expr {$npn_width + $npn_gapx}]
-    set pitchy  [expr {$npn_height + $npn_gapy}]
-    set left    [expr {$array_x + $npn_gapx}]
-    set bottom  $array_y
-    set top     [expr {$bottom + $rows * $pitchy}]
-    set offsets {VSS 0.7 PA 1.6 PC 2.5 SB 3.4}
-    set netof   {A PA B PC S SB D VSS}
-    set counter {A 0 B 0 S 0 D 0}
-    set names   {A QA B QB S QS D QD}
-
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set type [lindex $npn_map $row $column]
-            if {$type eq "-"} continue
-            set x0 [expr {$left + $column * $pitchx}]
-            set y0 [expr {$bottom + $row * $pitchy}]
-            set cx [expr {$x0 + $npn_originx}]
-            set cy [expr {$y0 + $npn_originy}]
-            dict incr counter $type
-            box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
-            getcell $npn_cell
-            identify [dict get $names $type][dict get $counter $type]
-
-            # collector to base, left clear of the emitter
-            set net   [dict get $netof $type]
-            set right [expr {$x0 + $npn_width + [dict get $offsets $net]}]
-            draw_rect metal1 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$cx + 1.1}] [expr {$cy + 1.25}]
-            bias_via [expr {$cx + 0.85}] [expr {$cy - 2.35}]
-            draw_rect metal2 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$right + 0.25}] [expr {$cy - 2.1}]
-            bias_via $right [expr {$cy - 2.35}]
-
-            # emitter strap to the gap on the left
-            set vss [expr {$x0 - $npn_gapx + [dict get $offsets VSS]}]
-            draw_rect metal2 [expr {$vss - 0.25}] [expr {$cy - 0.3}] [expr {$cx - 0.5}] [expr {$cy + 0.3}]
-            bias_via $vss $cy
-        }
-    }
-
-    # gap lines and buses below the array
-    set buses {VSS 1.2 PA 2.4 PC 3.6 SB 4.8}
-    set first [expr {$left - $npn_gapx}]
-    set last  [expr {$left + $columns * $pitchx}]
-    for {set gap 0} {$gap <= $columns} {incr gap} {
-        set gx [expr {$left - $npn_gapx + $gap * $pitchx}]
-        foreach {net offset} $offsets {
-            set x  [expr {$gx + $offset}]
-            set yb [expr {$bottom - [dict get $buses $net]}]
-            draw_rect metal1 [expr {$x - 0.25}] [expr {$yb - 0.25}] [expr {$x + 0.25}] [expr {$top - 0.5}]
-            bias_via $x $yb
-        }
-    }
-    foreach {net offset} $buses {
-        set yb [expr {$bottom - $offset}]
-        draw_rect metal2 [expr {$first}] [expr {$yb - 0.3}] [expr {$last}] [expr {$yb + 0.3}]
-    }
 
     # ------------------------------------------------------------------------
     # Sense banks
@@ -357,43 +323,13 @@ proc grulna_bias {} {
         draw_stack [expr {$x0 + 0.5}] [expr {$ybot - $comb_width + 0.6}] [expr {$xend - 0.5}] \
             [expr {$ybot - 2.2}] 3 6
 
-        # heavy VCC line to the port on TopMetal1, Kelvin tap beside it
+        # heavy VCC line to the port on TopMetal1
         set xmid [expr {($x0 + $xend) / 2.0}]
         draw_pin VCC$bank metal6 [expr {$xmid - $vcc_width / 2.0}] 0 \
             [expr {$xmid + $vcc_width / 2.0}] [expr {$ybot - 2.2}]
-        set xs [expr {$x0 - 1.0}]
-        draw_rect metal2 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] $x0 [expr {$ybot - 1.2}]
-        bias_via $xs [expr {$ybot - 1.45}]
-        draw_rect metal1 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] [expr {$xs + 0.25}] [expr {$ytop + $comb_width + 4.0}]
-    }
-
-    # ------------------------------------------------------------------------
-    # Array taps into the first channel
-    # ------------------------------------------------------------------------
-
-    set ytap [expr {$top - 0.9}]
-    foreach {net offset} $offsets {
-        set x [expr {$left - $npn_gapx + $offset}]
-        bias_via $x $ytap 0.3
-        bias_pin 0 $net $x $ytap
-    }
-
-    # ------------------------------------------------------------------------
-    # Bank feeds and Kelvin taps
-    # ------------------------------------------------------------------------
-
-    foreach bank {1 2} {
-        set length [set bank${bank}_length]
-        set x0     [set bank${bank}_x]
-        set head   [expr {$length / 2.0}]
-        set cy     [expr {$bank_y + ($length + 1.22) / 2.0}]
-        set ytop   [expr {$cy + $head + 0.055}]
-        set ycomb  [expr {$ytop + $comb_width}]
-        set extra  [set bank${bank}_extra]
-        set xend   [expr {$x0 + (2 * $bank_units + 2 * $extra) * $bank_pitch}]
 
         # VDD star point at the middle of the comb, fed from the trunk
-        set xmid [expr {($x0 + $xend) / 2.0}]
+        set ycomb [expr {$ytop + $comb_width}]
         bias_pin 0 VDD $xmid [expr {$ycomb - 1.0}] 2.0
         draw_rect metal6 [expr {$xmid - $tab_width / 2.0}] [expr {$ycomb - 1.0}] \
             [expr {$xmid + $tab_width / 2.0}] [expr {$trunk_y + 0.5}]
@@ -404,21 +340,24 @@ proc grulna_bias {} {
         bias_via $xref [expr {$ycomb + 0.9}]
         bias_pin 0 REF$bank $xref [expr {$ycomb + 0.9}]
 
-        # Kelvin line on to the gate resistor
+        # Kelvin line from the VCC comb's left end down and across to the
+        # bottom head of the gate resistor, which carries no current
         set xs [expr {$x0 - 1.0}]
         set ykelvin [expr {$resistor_y - 1.2}]
-        draw_rect metal1 [expr {$xs - 0.25}] [expr {$ycomb + 3.5}] [expr {$xs + 0.25}] [expr {$ykelvin + 0.25}]
+        draw_rect metal2 [expr {$xs - 0.25}] [expr {$ybot - 1.7}] $x0 [expr {$ybot - 1.2}]
+        bias_via $xs [expr {$ybot - 1.45}]
+        draw_rect metal1 [expr {$xs - 0.25}] [expr {$ykelvin - 0.25}] [expr {$xs + 0.25}] [expr {$ybot - 1.2}]
         bias_via $xs $ykelvin
         set xrg [expr {[lindex $resistors [expr {[lsearch -exact $resistors RG$bank] + 6}]] + 0.25}]
-        draw_rect metal2 [expr {$xs - 0.25}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$ykelvin + 0.25}]
+        draw_rect metal2 [expr {$xrg - 0.2}] [expr {$ykelvin - 0.25}] [expr {$xs + 0.25}] [expr {$ykelvin + 0.25}]
         draw_rect metal2 [expr {$xrg - 0.2}] [expr {$ykelvin - 0.25}] [expr {$xrg + 0.2}] [expr {$resistor_y + 0.3}]
     }
 
-    # VDD trunk on TopMetal1 across the cell, below the PTAT array
+    # VDD trunk on TopMetal1 across the cell, over channel 0
     draw_label VDD metal6 0 $trunk_y $cell_width [expr {$trunk_y + $trunk_width}]
 
     # ------------------------------------------------------------------------
-    # Resistors below the first channel
+    # Resistors beside and between the banks
     # ------------------------------------------------------------------------
 
     foreach {name width length pieces pitch ends x first last} $resistors {
@@ -442,20 +381,52 @@ proc grulna_bias {} {
     }
 
     # ------------------------------------------------------------------------
+    # Right-hand column, in x: CC2 at the right edge, CC1 beside it, the
+    # PTAT array above CC2 with its taps right of CC2's plate, the DAC above
+    # CC1. The rows end a lane short of the column.
+    # ------------------------------------------------------------------------
+
+    set plate_half [expr {($cap_side + 1.2) / 2.0}]
+    set ring_half  [expr {$plate_half + 5.03}]
+    set cap_pitch  [expr {2.0 * $ring_half + 2.24}]
+    set cap_lead   [expr {min(20.0, $cap_side / 2.0 - 5.0)}]
+    set cap_x2     [expr {$cell_width - 0.3 - $ring_half}]
+    set cap_x1     [expr {$cap_x2 - $cap_pitch}]
+
+    set npn_rows    [llength $npn_map]
+    set npn_columns [llength [lindex $npn_map 0]]
+    set pitchx      [expr {$npn_width + $npn_gapx}]
+    set pitchy      [expr {$npn_height + $npn_gapy}]
+    set array_x     [expr {$cell_width - $npn_columns * $pitchx - $npn_gapx - 1.2}]
+
+    lassign $::dac_outline dac_w dac_h
+    set dac_x [expr {min($cap_x1 - $plate_half + 0.5, $array_x - 5.0 - $dac_w)}]
+    set column_x [expr {min($cap_x1 - $ring_half, $dac_x - 5.0)}]
+    set gate_x [expr {$column_x - 0.5 - $gate_slots * $gate_pitch}]
+    set rows_right [expr {$gate_x - 0.5}]
+    set ::bias_gate_x {}
+    foreach net $gate_ports {
+        set gate_x [expr {$gate_x + $gate_pitch / 2.0}]
+        lappend top_ports $net $gate_x 1.0
+        lappend ::bias_gate_x $net $gate_x
+        set gate_x [expr {$gate_x + $gate_pitch / 2.0}]
+    }
+
+    # ------------------------------------------------------------------------
     # Channel plan
     # ------------------------------------------------------------------------
 
-    # nets per channel: 0 below the rows, 1 to 4 under each row, 5 under the caps
+    # nets per channel: 0 below the rows and the column, 1 to N under each row
     set channels [dict create]
     foreach pin $::bias_pins {dict lappend channels 0 [lindex $pin 1]}
-    for {set row 1} {$row <= 4} {incr row} {
+    foreach {name top bottom} $caps {dict lappend channels 0 $top $bottom}
+    dict lappend channels 0 VSS PA PC SB
+    foreach {net left width} $dac_lines {dict lappend channels 0 $net}
+    for {set row 1} {$row <= $row_count} {incr row} {
         foreach {name type fingers width length gate outer inner} [set row$row] {
-            dict lappend channels $row $gate $outer $inner
+            dict lappend channels $row $gate $outer $inner [expr {$type eq "p" ? "VDD" : "VSS"}]
         }
-        dict lappend channels $row [expr {$row == 4 ? "VDD" : "VSS"}]
     }
-    foreach {name top bottom} $caps {dict lappend channels 5 $top $bottom}
-    dict lappend channels 5 VSS
 
     # risers: nets on more than one channel, and the top ports
     set seen [dict create]
@@ -464,21 +435,21 @@ proc grulna_bias {} {
     }
     set risers [dict create]
     foreach {net x padwidth} $top_ports {
-        dict set risers $net [list $x [expr {$net in {VSS VDD} ? $supply_riser : 0.5}]]
+        dict set risers $net [list $x [expr {$net in {VSS VDD} ? $supply_riser : $track_width}]]
     }
     set rx $riser_x
     foreach net [lsort [dict keys $seen]] {
         if {[dict exists $risers $net] || [llength [dict get $seen $net]] < 2} continue
-        dict set risers $net [list [expr {$rx + 0.25}] 0.5]
-        set rx [expr {$rx + $track_pitch}]
+        set width [expr {$net in {VSS VDD} ? $supply_riser : $track_width}]
+        dict set risers $net [list [expr {$rx + $width / 2.0}] $width]
+        set rx [expr {$rx + $width + $track_pitch - $track_width}]
     }
     set row_x [expr {$rx + 3.0}]
 
-    # track heights, supplies first
+    # track heights, supplies first, and the rows over their channels
     set tracks [dict create]
-    set channel_y [dict create]
     set y $channel0_y
-    for {set channel 0} {$channel <= 5} {incr channel} {
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
         set nets [lsort -unique [dict get $channels $channel]]
         set ordered [concat [lsearch -all -inline $nets VSS] [lsearch -all -inline $nets VDD] \
             [lsearch -all -inline -not -regexp $nets {^(VSS|VDD)$}]]
@@ -490,73 +461,198 @@ proc grulna_bias {} {
             dict set tracks $channel $net [list $y $width]
             set y [expr {$y + $width / 2.0 + $track_pitch - $track_width}]
         }
+        if {$channel == 0} {
+            # the column's pins start on Metal2 just above the last track
+            set column_y [expr {$y + 0.3}]
+            continue
+        }
         set y [expr {$y + 1.0}]
-        dict set channel_y $channel $y
 
-        # the row above this channel
-        if {$channel >= 1 && $channel <= 4} {
-            set y [expr {$y + 0.5}]
-            set x [expr {$row_x + 1.5}]
-            set tallest 0
-            foreach {name type fingers width length gate outer inner} [set row$channel] {
-                bias_mos $channel $name $type $fingers $width $length $gate $outer $inner $x $y
-                set x [expr {$x + [bias_mos_width $type $fingers $length] + $device_gap}]
-                set tallest [expr {max($tallest, $width)}]
+        # the row above this channel, in runs of one device type
+        set y [expr {$y + 0.5}]
+        set x $row_x
+        set tallest 0
+        set runs {}
+        set type_now ""
+        foreach {name type fingers width length gate outer inner} [set row$channel] {
+            if {$type ne $type_now} {
+                if {$type_now ne ""} {
+                    lappend runs [list $type_now $run_x [expr {$x - $device_gap + 0.5}]]
+                    set x [expr {$x - $device_gap + $type_gap}]
+                }
+                set type_now $type
+                set run_x $x
+                set x [expr {$x + 1.5}]
             }
-            set xend [expr {$x - $device_gap + 0.5}]
-            set ytap [expr {$y + $tallest + 1.05}]
-            set xtie [expr {$row_x - 0.5}]
-            if {$channel == 4} {
+            bias_mos $channel $name $type $fingers $width $length $gate $outer $inner $x $y
+            set x [expr {$x + [bias_mos_width $type $fingers $length] + $device_gap}]
+            set tallest [expr {max($tallest, $width)}]
+        }
+        lappend runs [list $type_now $run_x [expr {$x - $device_gap + 0.5}]]
+        set room [expr {$rows_right - ($x - $device_gap)}]
+        if {$room < 0} {
+            error "bias row $channel ends [expr {-$room}] um past its room"
+        }
+        puts [format "bias: row %d at y %.2f, %.2f um of room left" $channel $y $room]
+        set ytap [expr {$y + $tallest + 1.05}]
+        set top [expr {$ytap + 1.3}]
+        foreach run $runs {
+            lassign $run type x0 xend
+            if {$type eq "p"} {
                 # n-well and its tap to VDD
-                draw_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.15}] $xend [expr {$ytap + 0.85}]
-                draw_rect ntap   $row_x $ytap $xend [expr {$ytap + 1.0}]
-                draw_rect ntapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.35}] [expr {$xend - 0.3}] [expr {$ytap + 0.65}]
-                draw_rect nwell  [expr {$row_x - 0.5}] [expr {$y - 0.3}] [expr {$xend + 0.5}] [expr {$ytap + 1.5}]
+                draw_rect metal1 [expr {$x0 - 1.0}] [expr {$ytap + 0.15}] $xend [expr {$ytap + 0.85}]
+                draw_rect ntap   $x0 $ytap $xend [expr {$ytap + 1.0}]
+                draw_rect ntapc  [expr {$x0 + 0.3}] [expr {$ytap + 0.35}] [expr {$xend - 0.3}] [expr {$ytap + 0.65}]
+                draw_rect nwell  [expr {$x0 - 0.5}] [expr {$y - 0.3}] [expr {$xend + 0.5}] [expr {$ytap + 1.5}]
                 set tie VDD
-                set y [expr {$ytap + 2.0}]
+                set top [expr {$ytap + 2.0}]
             } else {
-                draw_rect metal1 [expr {$row_x - 1.0}] [expr {$ytap + 0.1}] $xend [expr {$ytap + 0.7}]
-                draw_rect ptap   $row_x $ytap $xend [expr {$ytap + 0.8}]
-                draw_rect ptapc  [expr {$row_x + 0.3}] [expr {$ytap + 0.25}] [expr {$xend - 0.3}] [expr {$ytap + 0.55}]
+                draw_rect metal1 [expr {$x0 - 1.0}] [expr {$ytap + 0.1}] $xend [expr {$ytap + 0.7}]
+                draw_rect ptap   $x0 $ytap $xend [expr {$ytap + 0.8}]
+                draw_rect ptapc  [expr {$x0 + 0.3}] [expr {$ytap + 0.25}] [expr {$xend - 0.3}] [expr {$ytap + 0.55}]
                 set tie VSS
-                set y [expr {$ytap + 1.3}]
             }
+            set xtie [expr {$x0 - 0.5}]
             bias_via $xtie [expr {$ytap + 0.4}] 0.3
             bias_pin $channel $tie $xtie [expr {$ytap + 0.4}]
         }
+        set y $top
     }
+    set rows_top $y
+    set height $y
 
     # ------------------------------------------------------------------------
-    # Loop filter capacitors
+    # Loop filter capacitors on channel 0
     # ------------------------------------------------------------------------
 
     # Both plates leave through the bottom side of the guard ring on their
     # own stacks, so Metal4 and above stay on the capacitor only.
-    set cy [expr {$y + 45.5}]
-    set index 0
+    set cy [expr {$column_y + $plate_half + 9.9}]
+    set cx $cap_x1
     foreach {name top bottom} $caps {
-        set cx [expr {$cap_x + 40.63 + $index * 83.5}]
-        box [format %.3fum [expr {$cx - 35.6}]] [format %.3fum [expr {$cy - 35.6}]] \
-            [format %.3fum [expr {$cx - 35.6}]] [format %.3fum [expr {$cy - 35.6}]]
+        box [format %.3fum [expr {$cx - $plate_half}]] [format %.3fum [expr {$cy - $plate_half}]] \
+            [format %.3fum [expr {$cx - $plate_half}]] [format %.3fum [expr {$cy - $plate_half}]]
         magic::gencell sg13g2::cap_rfcmim $name w $cap_side l $cap_side
 
-        draw_rect metal5 [expr {$cx - 1.5}] [expr {$cy - 44.8}] [expr {$cx + 1.5}] [expr {$cy - 40.6}]
-        draw_stack [expr {$cx - 1.0}] [expr {$cy - 44.5}] [expr {$cx + 1.0}] [expr {$cy - 42.0}] 2 5
-        bias_pin 5 $bottom $cx [expr {$cy - 43.0}]
+        set ring [expr {$cy - $ring_half}]
+        draw_rect metal5 [expr {$cx - 1.5}] [expr {$ring - 4.17}] [expr {$cx + 1.5}] [expr {$ring + 0.03}]
+        draw_stack [expr {$cx - 1.0}] [expr {$ring - 3.87}] [expr {$cx + 1.0}] [expr {$ring - 1.37}] 2 5
+        bias_pin 0 $bottom $cx [expr {$ring - 2.37}]
 
-        draw_rect metal6 [expr {$cx - 22.0}] [expr {$cy - 45.0}] [expr {$cx - 18.0}] [expr {$cy - 34.0}]
-        draw_stack [expr {$cx - 21.2}] [expr {$cy - 44.5}] [expr {$cx - 18.8}] [expr {$cy - 42.0}] 2 6
-        bias_pin 5 $top [expr {$cx - 20.0}] [expr {$cy - 43.0}]
+        set xo [expr {$cx - $cap_lead}]
+        draw_rect metal6 [expr {$xo - 2.0}] [expr {$ring - 4.37}] [expr {$xo + 2.0}] [expr {$cy - $plate_half + 1.6}]
+        draw_stack [expr {$xo - 1.2}] [expr {$ring - 3.87}] [expr {$xo + 1.2}] [expr {$ring - 1.37}] 2 6
+        bias_pin 0 $top $xo [expr {$ring - 2.37}]
 
-        bias_via [expr {$cx + 20.0}] [expr {$cy - 39.6}]
-        bias_pin 5 VSS [expr {$cx + 20.0}] [expr {$cy - 39.6}]
-        incr index
+        bias_via [expr {$cx + $cap_lead}] [expr {$ring + 1.03}]
+        bias_pin 0 VSS [expr {$cx + $cap_lead}] [expr {$ring + 1.03}]
+        set cx [expr {$cx + $cap_pitch}]
     }
-    set height [expr {$cy + 41.63}]
+    set column_top [expr {$cy + $ring_half}]
+
+    # ------------------------------------------------------------------------
+    # The DAC's place above CC1: its IM, VBP and VDD pads come down on
+    # Metal2 lines beside it to channel 0.
+    # ------------------------------------------------------------------------
+
+    set dac_y [expr {$column_top + 1.0}]
+    set ::bias_dac_origin [list $dac_x $dac_y]
+    foreach {net left width} $dac_lines {
+        set x  [expr {$dac_x - $left}]
+        set yp [expr {$dac_y + [dict get $::dac_ports $net]}]
+        set half [expr {max($width, 0.6) / 2.0}]
+        bias_pin 0 $net $x $yp $width
+        draw_rect via2 [expr {$x - $half + 0.05}] [expr {$yp - 0.25}] [expr {$x + $half - 0.05}] [expr {$yp + 0.25}]
+        draw_rect metal2 [expr {$x - $half}] [expr {$yp - 0.35}] [expr {$x + $half}] [expr {$yp + 0.35}]
+        set label [expr {$net eq "VDD" ? "draw_rect" : "draw_pin $net"}]
+        {*}$label metal3 [expr {$x - $half}] [expr {$yp - 0.5}] [expr {$dac_x + 1.0}] [expr {$yp + 0.5}]
+    }
+    set height [expr {max($height, $dac_y + $dac_h + 1.0)}]
+
+    # ------------------------------------------------------------------------
+    # PTAT array above CC2
+    # ------------------------------------------------------------------------
+
+    set left    [expr {$array_x + $npn_gapx}]
+    set bottom  [expr {$column_top + 6.35}]
+    set top     [expr {$bottom + $npn_rows * $pitchy}]
+    set offsets {VSS 0.7 PA 1.6 PC 2.5 SB 3.4}
+    set netof   {A PA B PC S SB D VSS}
+    set counter {A 0 B 0 S 0 D 0}
+    set names   {A QA B QB S QS D QD}
+
+    for {set row 0} {$row < $npn_rows} {incr row} {
+        for {set column 0} {$column < $npn_columns} {incr column} {
+            set type [lindex $npn_map $row $column]
+            if {$type eq "-"} continue
+            set x0 [expr {$left + $column * $pitchx}]
+            set y0 [expr {$bottom + $row * $pitchy}]
+            set cx [expr {$x0 + $npn_originx}]
+            set cy [expr {$y0 + $npn_originy}]
+            dict incr counter $type
+            box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
+            getcell $npn_cell
+            identify [dict get $names $type][dict get $counter $type]
+
+            # collector to base, left clear of the emitter
+            set net   [dict get $netof $type]
+            set right [expr {$x0 + $npn_width + [dict get $offsets $net]}]
+            draw_rect metal1 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$cx + 1.1}] [expr {$cy + 1.25}]
+            bias_via [expr {$cx + 0.85}] [expr {$cy - 2.35}]
+            draw_rect metal2 [expr {$cx + 0.6}] [expr {$cy - 2.6}] [expr {$right + 0.25}] [expr {$cy - 2.1}]
+            bias_via $right [expr {$cy - 2.35}]
+
+            # emitter strap to the gap on the left
+            set vss [expr {$x0 - $npn_gapx + [dict get $offsets VSS]}]
+            draw_rect metal2 [expr {$vss - 0.25}] [expr {$cy - 0.3}] [expr {$cx - 0.5}] [expr {$cy + 0.3}]
+            bias_via $vss $cy
+        }
+    }
+
+    # gap lines and buses below the array; the lines of the last gap run on
+    # below the buses, where the taps drop to channel 0 right of CC2's plate
+    set buses {VSS 1.2 PA 2.4 PC 3.6 SB 4.8}
+    set first $array_x
+    set last  [expr {$left + $npn_columns * $pitchx}]
+    set ytap  [expr {$bottom - 5.5}]
+    for {set gap 0} {$gap <= $npn_columns} {incr gap} {
+        set gx [expr {$array_x + $gap * $pitchx}]
+        foreach {net offset} $offsets {
+            set x  [expr {$gx + $offset}]
+            set yb [expr {$bottom - [dict get $buses $net]}]
+            set ylow [expr {$gap == $npn_columns ? $ytap : $yb}]
+            draw_rect metal1 [expr {$x - 0.25}] [expr {$ylow - 0.25}] [expr {$x + 0.25}] [expr {$top - 0.5}]
+            bias_via $x $yb
+            if {$gap == $npn_columns} {
+                bias_via $x $ytap 0.3
+                bias_pin 0 $net $x $ytap
+            }
+        }
+    }
+    foreach {net offset} $buses {
+        set yb [expr {$bottom - $offset}]
+        draw_rect metal2 [expr {$first}] [expr {$yb - 0.3}] [expr {$last}] [expr {$yb + 0.3}]
+    }
+    set height [expr {max($height, $top - 0.4)}]
+    set height [expr {ceil($height)}]
+    set ::bias_height $height
+    puts [format "bias: rows end at y %.2f, column at y %.2f, cell height %.2f" \
+        $rows_top $top $height]
 
     # ------------------------------------------------------------------------
     # Tracks, pins and risers
     # ------------------------------------------------------------------------
+
+    # Metal2 pins of one channel must not meet: a pin from above and one
+    # from below at the same x would short through the channel.
+    set pins [lsort -real -index 2 $::bias_pins]
+    for {set i 1} {$i < [llength $pins]} {incr i} {
+        lassign [lindex $pins [expr {$i - 1}]] c1 n1 x1 y1 w1
+        lassign [lindex $pins $i] c2 n2 x2 y2 w2
+        if {$c1 == $c2 && $n1 ne $n2 && $x2 - $x1 < ($w1 + $w2) / 2.0 + 0.21} {
+            puts "bias: pins $n1 and $n2 of channel $c1 too close at x $x1 and $x2"
+        }
+    }
 
     set extent [dict create]
     foreach pin $::bias_pins {
@@ -568,15 +664,6 @@ proc grulna_bias {} {
         draw_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
             [expr {$x + $half - 0.05}] [expr {$yt + $tw / 2.0 - 0.05}]
         dict lappend extent "$channel $net" [expr {$x - $half}] [expr {$x + $half}]
-    }
-    foreach {net channel} $edge_ports {
-        set x [expr {$cell_width - 1.25}]
-        dict lappend extent "$channel $net" $x [expr {$cell_width - 0.3}]
-        set yt [lindex [dict get $tracks $channel $net] 0]
-        bias_via $x $yt 0.3
-        draw_rect metal2 [expr {$x - 0.6}] [expr {$yt - 0.3}] [expr {$x + 0.6}] [expr {$yt + 0.3}]
-        draw_rect via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-        draw_pin $net metal3 [expr {$cell_width - $pad_size}] [expr {$yt - 1.25}] $cell_width [expr {$yt + 1.25}]
     }
     dict for {net riser} $risers {
         lassign $riser x width
@@ -595,9 +682,11 @@ proc grulna_bias {} {
         set port [lsearch -exact $top_ports $net]
         if {$port >= 0} {
             set padwidth [lindex $top_ports [expr {$port + 2}]]
+            set pad [expr {max($half, 0.3)}]
             set high $height
-            draw_rect via2 [expr {$x - $half + 0.1}] [expr {$height - 2.7}] \
-                [expr {$x + $half - 0.1}] [expr {$height - 0.3}]
+            draw_rect metal2 [expr {$x - $pad}] [expr {$height - 3.0}] [expr {$x + $pad}] $height
+            draw_rect via2 [expr {$x - $pad + 0.1}] [expr {$height - 2.7}] \
+                [expr {$x + $pad - 0.1}] [expr {$height - 0.3}]
             draw_pin $net metal3 [expr {$x - $padwidth / 2.0}] [expr {$height - 3.0}] \
                 [expr {$x + $padwidth / 2.0}] $height
         }
@@ -609,7 +698,6 @@ proc grulna_bias {} {
         set span [lsort -real $span]
         draw_rect metal1 [lindex $span 0] [expr {$yt - $tw / 2.0}] [lindex $span end] [expr {$yt + $tw / 2.0}]
     }
-
 
     select top cell
     save grulna_bias

@@ -11,17 +11,19 @@ set out_gds    $env(CORE_GDS)
 
 # ---------------------------------------------------------------- floorplan
 # Block origins in um. The stages sit on the bottom edge, where the
-# inductor nodes leave the core, and the bias spans both of them.
+# inductor nodes leave the core, and the bias spans both of them: its sense
+# banks and resistors along its bottom edge, its MOS rows on the left, the
+# loop-filter capacitors, the DAC and the PTAT array on the right. The DAC
+# sits in the bias cell's place for it, by the top edge, and the VDD
+# decoupling beside the bias at the right. The top edge follows the bias.
 
 set origin(grulna_stage1)   {0.0    0.0}
 set origin(grulna_stage2)   {310.0  0.0}
 set origin(grulna_bias)     {0.0    195.0}
 set origin(grulna_decap)    {500.0  195.0}
-set origin(grulna_trimdac)  {500.0  380.0}
 
 set core_left      -16.0
 set core_right     586.73
-set core_top       592.0
 
 # ---------------------------------------------------------------- helpers
 # Shared by the block files. Coordinates are in um.
@@ -117,9 +119,14 @@ gds read $npn_gds
 foreach block {stage1 stage2 bias trimdac decap} {
     source [file join $layout_dir $block.tcl]
 }
-foreach cell {grulna_stage1 grulna_stage2 grulna_bias grulna_trimdac grulna_decap} {
+# The DAC goes first: the bias cell leaves its place from its outline.
+foreach cell {grulna_stage1 grulna_stage2 grulna_trimdac grulna_bias grulna_decap} {
     $cell
 }
+lassign $origin(grulna_bias) bias_x bias_y
+lassign $bias_dac_origin dac_x dac_y
+set origin(grulna_trimdac) [list [expr {$bias_x + $dac_x}] [expr {$bias_y + $dac_y}]]
+set core_top [expr {ceil($bias_y + $bias_height)}]
 
 # The second stage's C2 and VCC2 ports follow its transistor row.
 set c2_x      [expr {[lindex $origin(grulna_stage2) 0] + $stage2_c2_port}]
@@ -190,56 +197,31 @@ draw_stack   [expr {$vcc2_x - 4.5}] 172.6 [expr {$vcc2_x + 9.5}] 175.4  3 5
 draw_rect m5 [expr {$vcc2_x - 5.0}] 172.3 [expr {$vcc2_x + 10.0}] 192.0
 draw_stack   [expr {$vcc2_x - 4.5}] 176.5 [expr {$vcc2_x + 9.5}] 191.5  5 6
 
-# ---------------------------------------------------------------- bias to DAC
-
-# IM
-draw_rect m3 477.5  354.0 486.0  356.2
-draw_stack   484.3  354.3 485.7  355.9  3 4
-draw_rect m4 484.0  354.0 486.0  400.7
-draw_rect m3 484.0  398.7 501.5  400.7
-draw_stack   484.3  399.0 485.7  400.4  3 4
-
-# VBP
-draw_rect m3 477.5  427.7 492.0  429.9
-draw_stack   490.3  428.0 491.7  429.6  3 4
-draw_rect m4 490.0  406.5 492.0  429.9
-draw_rect m3 490.0  406.5 501.5  408.5
-draw_stack   490.3  406.8 491.7  408.2  3 4
-
 # ---------------------------------------------------------------- supplies
-# VSS runs on Metal4 along the top edge and down the left side. VDD enters
-# on the left edge and runs on the bias cell's TopMetal1 trunk past both
-# bank star points to the decoupling. A Metal5 rail below the top edge
-# joins the bias's top VDD port to the DAC.
+# VSS runs on Metal4 down the left side and along the top edge to the DAC.
+# VDD enters on the left edge and runs on the bias cell's TopMetal1 trunk
+# past both bank star points to the decoupling. The bias cell feeds the
+# DAC's VDD, IM and VBP pads from its channel 0.
 
-draw_rect m4 $core_left 582.0 $core_right $core_top
+set rail_low [expr {$core_top - 4.0}]
+lassign $origin(grulna_trimdac) dac_x dac_y
+lassign $dac_outline dac_w dac_h
+lassign $dac_vss vss_x0 vss_x1
+draw_rect m4 $core_left $rail_low [expr {$dac_x + $vss_x1 - 3.2}] $core_top
 draw_rect m4 $core_left 166.0 [expr {$core_left + 10.0}] $core_top
-draw_rect m5 $core_left 566.0 $core_right 576.0
 
-set trunk_low  [expr {[lindex $origin(grulna_bias) 1] + $bias_trunk_y}]
+set trunk_low  [expr {$bias_y + $bias_trunk_y}]
 set trunk_high [expr {$trunk_low + $bias_trunk_width}]
 draw_rect m6 $core_left $trunk_low   0.0 $trunk_high
-draw_rect m6 480.0      $trunk_low 504.0 $trunk_high
+draw_rect m6 $bias_cell_width $trunk_low 504.0 $trunk_high
 
-# bias VSS, VDD and ITEST
-draw_rect m3   0.0  542.7  10.0 $core_top
-draw_stack     0.3  582.3   9.7  591.7  3 4
-draw_rect m3  11.0  542.7  21.0  576.0
-draw_stack    11.3  566.3  20.7  575.7  3 5
+# bias VSS pad into the rail
+draw_stack 0.3 [expr {$core_top - 2.7}] 9.7 [expr {$core_top - 0.3}] 3 4
 
-# decoupling and DAC VDD
-# The DAC is fed by its own stack from the decoupling's TopMetal1 plates.
-# The decoupling's VDD strip changes layer once a third of its height, so
-# its Metal3 end is about 40 squares of thin metal from the plates.
-draw_rect m3 500.0  361.0 504.0  383.0
-draw_stack   500.5  362.0 503.5  378.0  3 6
-draw_rect m3 545.0  380.0 556.0  383.0
-draw_rect m3 550.0  380.0 556.0  576.0
-draw_stack   550.3  566.3 555.7  575.7  3 5
-
-# DAC VSS
-draw_rect m3 536.0  425.0 542.0 $core_top
-draw_stack   536.3  582.3 541.7  591.7  3 4
+# DAC VSS up to the rail, clear of the TRIM pins
+set vss_x [expr {$dac_x + $vss_x1 - 9.2}]
+draw_rect m3 $vss_x [expr {$dac_y + $dac_h - 2.5}] [expr {$vss_x + 6.0}] $core_top
+draw_stack [expr {$vss_x + 0.3}] [expr {$rail_low + 0.3}] [expr {$vss_x + 5.7}] [expr {$core_top - 0.3}] 3 4
 
 # ---------------------------------------------------------------- RF ground plane
 # One TopMetal2 plane over both stages carries every RF return: Q2's
@@ -318,12 +300,19 @@ draw_pin VCC2   m3 $vcc2_x     0.0   [expr {$vcc2_x + 5.0}] 3.0
 draw_pin RFOUT  m3 $out_x      0.0   [expr {$out_x + 10.0}]  3.0
 draw_pin VSS    m7  12.0       0.0    56.0    4.0
 draw_pin VSS    m7 $grf_x0     0.0   $grf_x1  4.0
-draw_pin VSS    m4 $core_left 582.0 [expr {$core_left + 10.0}] $core_top
+draw_pin VSS    m4 $core_left $rail_low [expr {$core_left + 10.0}] $core_top
 draw_pin VDD    m6 $core_left $trunk_low [expr {$core_left + 6.0}] $trunk_high
-draw_pin ITEST  m3  22.25    542.7    24.75 $core_top
-set trim_x {TRIM0 513.015 TRIM1 517.215 TRIM2 521.415 TRIM3 525.615}
-foreach {name x} $trim_x {
-    draw_pin $name m3 [expr {$x - 1.0}] 425.6 [expr {$x + 1.0}] $core_top
+draw_pin ITEST  m3  22.25 [expr {$core_top - 3.0}] 24.75 $core_top
+foreach {name x} $dac_trim_x {
+    set x [expr {$dac_x + $x}]
+    draw_pin $name m3 [expr {$x - 1.0}] [expr {$dac_y + $dac_h - 2.0}] [expr {$x + 1.0}] $core_top
+}
+
+# Gate ports of the bias cell (bias_gate_ports), as EN and LP, come in
+# from the top edge beside the TRIM pins.
+foreach {name x} $bias_gate_x {
+    set x [expr {$bias_x + $x}]
+    draw_pin $name m3 [expr {$x - 0.5}] [expr {$core_top - 3.0}] [expr {$x + 0.5}] $core_top
 }
 
 save grulna_core

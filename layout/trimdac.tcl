@@ -314,6 +314,16 @@ proc grulna_trimdac {} {
     box 0um [expr {$im_y - $dac_pad / 2.0}]um ${dac_pad}um [expr {$im_y + $dac_pad / 2.0}]um
     label IM c metal3
 
+    # Outline and port positions for the floorplan: the bias cell draws its
+    # IM, VBP and VDD lines up to these pads, and the core its pins.
+    set ::dac_outline [list $right_x $top_y]
+    set ::dac_ports [dict create IM $im_y VBP $vbp_y VDD [expr {$dac_vdd_h / 2.0}]]
+    set ::dac_vss [list $vss_x1 $right_x]
+    set ::dac_trim_x {}
+    foreach bit {0 1 2 3} {
+        lappend ::dac_trim_x TRIM$bit [expr {$bit_x0 + $bit * $dac_bit_pitch + 2.715}]
+    }
+
     box values 0 0 0 0
     save grulna_trimdac
 }
