@@ -70,9 +70,10 @@ The two gain stages are drawn below from their xschem schematics.
 
    Stage 2, grulna_stage2.
 
-The drawn core contains both stages under the slotted TopMetal2 RF ground plane (bottom), the
-bias with its Rs/Rref rows and PTAT array (middle), the trim DAC and the damped VDD decoupling
-(right and top).
+The drawn core contains both stages under the slotted TopMetal2 RF ground plane (bottom) and
+the bias above them: its Rs/Rref rows and resistors along its bottom edge under the VDD trunk,
+its MOS rows on the left, and on the right the loop-filter capacitors with the trim DAC and the
+PTAT array above them. The damped VDD decoupling stands at the right.
 
 .. figure:: grulna_core.png
    :width: 70 %
@@ -139,8 +140,10 @@ VSS, landing of VSSOUT     TopMetal2  bottom edge, x 409 to 460   over Q2's emit
 C2                         Metal3     bottom edge, x 462 to 467
 VCC2                       Metal3     bottom edge, x 472 to 477
 RFOUT                      Metal3     bottom edge, x 521 to 531   tab of Cout's plate
-VDD                        TopMetal1  left edge, y 223 to 233
+VDD                        TopMetal1  left edge, y 216.5 to 226.5
 VSS                        Metal4     top left corner             bias, DAC and substrate
+ITEST                      Metal3     top edge, x 22.25 to 24.75
+TRIM0 to TRIM3             Metal3     top edge, x 349.5 to 364.1  2 µm each, 4.2 µm apart
 =========================  =========  ==========================  ======================================
 
 3. Ratings and operating conditions
@@ -475,7 +478,7 @@ all         1799     +24.61        +2.35         9.40         3.27         0.93 
 7. Area
 -------
 
-The drawn core grulna_core is 602.7 µm by 592.0 µm, or 0.357 mm² (356 816 µm², the area
+The drawn core grulna_core is 602.7 µm by 390.0 µm, or 0.235 mm² (235 065 µm², the area
 reported by ``signoff run signoff/grulna_core.toml``). That run found zero DRC errors in the
 kit's KLayout deck and an LVS match against the core's netlist. The four inductors are outside
 this area, and their area depends on how the host chip builds them.
@@ -511,8 +514,8 @@ VSSOUT sits under Q2 beside RFOUT, and VSS at the far corner carries the bias an
 The RF ground plane joins the two RF landings inside the core, so the host's own join between
 the grounds of RFIN and RFOUT is not in the signal loop. The macro netlist carries each pin's
 counted route to the plane (section 8.5): VSSRF through the plane between the two sides,
-0.09 ohm and 180 pH, VSSOUT through 0.03 ohm and 5 pH, and VSS through the Metal4 trunk, 9.3
-ohm and 0.56 nH. The testbenches put 50 pH in each ground pin and a join of 2 nH between the
+0.09 ohm and 180 pH, VSSOUT through 0.03 ohm and 5 pH, and VSS through the Metal4 trunk, 6.7
+ohm and 0.35 nH. The testbenches put 50 pH in each ground pin and a join of 2 nH between the
 host's input and output grounds, with port 2 referred to the output side. Every row holds with
 that join between zero and 2 nH, the largest value run (section 4.3). A shared ground pin still
 puts its inductance in series with Le, so VSSRF must stay with the ground of the RFIN source.
@@ -554,14 +557,15 @@ row route_resistance).
 ''''''''''''''''''
 
 VDD enters on TopMetal1 at the left edge of the core and runs on a 10 µm TopMetal1 trunk across
-the bias cell, centred 33 µm above its bottom edge. A short TopMetal1 tab joins the trunk to the
+the bias cell, centred 26.5 µm above its bottom edge. A short TopMetal1 tab joins the trunk to the
 middle of each bank's VDD comb, which is the bank's star point, and the trunk ends on the
-TopMetal1 plates of the VDD decoupling, from which a stack feeds the DAC. VCC1 and VCC2 leave the
+TopMetal1 plates of the VDD decoupling. VCC1 and VCC2 leave the
 middle of each bank's VCC comb on TopMetal1, run below the bias cell and drop onto the top end of
 each stage's rail. Each bank keeps its own Kelvin sense line from the end of its VCC comb to
-its follower gate. A Metal5 rail along the top edge and the bias cell's Metal2 riser join the bias
-cell's top VDD port to the DAC and to the star points, and carry only the rest of the bias
-current.
+its follower gate. Each star point also feeds the bias cell's channel 0 on Metal2: the
+DAC takes VDD from channel 0 beside the bank-2 star point, on a Metal2-4 line up to its VDD
+strip, and the bias cell's Metal2 riser takes VDD from channel 0 beside the bank-1 star point up
+to the MOS rows. Both carry only the rest of the bias current.
 
 Each route is counted at a design current at or above the measured one. The count was first
 made at ss_fastrc, the 85 C corner with the highest currents, on the core with Q2 at 3.0 mA,
@@ -585,7 +589,8 @@ conservative at 85 C. The kit's layout rules (SG13G2 Layout Rules) give no such 
 
 The table below gives every route of the supply feeds, with coordinates in µm in the core's
 frame. Routes V, C and D are drawn for the feeds, routes S are the stages' own rails and the
-links of the stage-1 load network, and routes T and B carry only the rest of the bias current.
+links of the stage-1 load network, and routes V6, V7 and B carry only the rest of the bias
+current, to the DAC and to the bias cell's MOS rows.
 Metal2-4 is Metal2 to Metal4 in parallel with via arrays along its length. Rt1 itself, about
 40 ohm, lies between S4 and S5 and drops about 0.26 V by design, and is not counted as a route.
 
@@ -593,35 +598,30 @@ Metal2-4 is Metal2 to Metal4 in parallel with via arrays along its length. Rt1 i
 Route  Net   From                      To                        Layer      Length  Width     Squares  Sheet         R     L    I     Density        Limit
                                                                             µm      µm, vias           mohm/sq, ohm  mohm  pH   mA    mA/µm, mA/via
 =====  ====  ========================  ========================  =========  ======  ========  =======  ============  ====  ===  ====  =============  =====
-V1     VDD   VDD pin (-16, 228)        bank-1 star (72, 228)     TopMetal1  88.0    10        8.80     25.5          224   57   10.5  1.05           15
-V2     VDD   trunk (72, 223)           bank-1 comb (72, 216.8)   TopMetal1  6.2     10        0.62     25.5          16    1    7.1   0.71           15
-V3     VDD   bank-1 star (72, 228)     bank-2 star (347, 228)    TopMetal1  274.8   10        27.48    25.5          701   238  5.1   0.51           15
-V4     VDD   trunk (347, 223)          bank-2 comb (347, 220.2)  TopMetal1  2.8     10        0.28     25.5          7     1    5.1   0.51           15
-V5     VDD   bank-2 star (347, 228)    decoupling (500, 228)     TopMetal1  153.2   10        15.32    25.5          391   115  0.6   0.06           15
-V6     VDD   decoupling (506, 228)     DAC stack (502, 362)      TopMetal1  134.0   12.5      10.72    25.5          273   93   0.6   0.05           15
-V7a    VDD   DAC stack                                           TopVia1            57 vias            4.8           84         0.6   0.011          1.4
-V7b    VDD   DAC stack                                           Via4               198 vias           24.1          122        0.6   0.003          0.4
-V7c    VDD   DAC stack                                           Via3               198 vias           24.1          122        0.6   0.003          0.4
-V7d    VDD   DAC stack (502, 370)      DAC strip (502, 381.5)    Metal3     11.5    4         2.88     123.9         356   5    0.6   0.15           2
-T1     VDD   DAC strip (502, 381.5)    riser (553, 381.5)        Metal3     51.0    3         17.00    123.9         2106  40   0.6   0.20           2
-T2     VDD   riser (553, 381.5)        top rail (553, 571)       Metal3     189.5   6         31.58    123.9         3913  173  0.6   0.10           2
-T3a    VDD   riser stack                                         Via3               220 vias           24.1          109        0.6   0.003          0.4
-T3b    VDD   riser stack                                         Via4               220 vias           24.1          109        0.6   0.003          0.4
-T4     VDD   top rail (553, 571)       top rail (16, 571)        Metal5     537.0   10        53.70    123.9         6654  551  0.6   0.06           2
-T5a    VDD   bias port stack                                     Via4               400 vias           24.1          60         0.6   0.002          0.4
-T5b    VDD   bias port stack                                     Via3               400 vias           24.1          60         0.6   0.002          0.4
-T5c    VDD   top rail (16, 571)        bias top port (16, 544)   Metal3     27.0    10        2.70     123.9         335   12   0.6   0.06           2
-B1     VDD   bank-1 star (72, 216.9)   channel 0 (72, 306)       Metal2     89.1    2         44.55    123.9         5520  85   0.6   0.30           2
-B2     VDD   channel 0 (72, 306)       riser (16, 306)           Metal1     56.0    4         14.00    161.6         2263  42   0.6   0.15           1
-B3     VDD   riser (16, 306)           bias top port (16, 544)   Metal2     238.0   6         39.67    123.9         4915  229  0.6   0.10           2
-C1     VCC1  bank-1 comb (72, 201.7)   bar (72, 192)             TopMetal1  9.7     20        0.48     25.5          12    2    6.5   0.33           15
+V1     VDD   VDD pin (-16, 221.5)      bank-1 star (72, 221.5)   TopMetal1  88.0    10        8.80     25.5          224   57   10.5  1.05           15
+V2     VDD   trunk (72, 216.5)         bank-1 comb (72, 210.8)   TopMetal1  5.7     10        0.57     25.5          15    1    7.1   0.71           15
+V3     VDD   bank-1 star (72, 221.5)   bank-2 star (347, 221.5)  TopMetal1  274.8   10        27.48    25.5          701   238  5.1   0.51           15
+V4     VDD   trunk (347, 216.5)        bank-2 comb (347, 214.2)  TopMetal1  2.3     10        0.23     25.5          6     1    5.1   0.51           15
+V5     VDD   bank-2 star (347, 221.5)  decoupling (500, 221.5)   TopMetal1  153.2   10        15.32    25.5          391   115  0.6   0.06           15
+V6     VDD   bank-2 comb (347, 213.3)  channel 0 (347, 219.1)    Metal2     5.7     2         2.85     123.9         353   2    0.6   0.30           2
+V7a    VDD   channel-0 tap                                       Via1               24 vias            24.1          1004       0.6   0.025          0.4
+V7b    VDD   channel 0 (347, 219.1)    DAC line (335.3, 219.1)   Metal1     11.5    3         3.84     161.6         621   5    0.6   0.20           1
+V7c    VDD   DAC line tap                                        Via1               24 vias            24.1          1004       0.6   0.025          0.4
+V7d    VDD   DAC line (335.3, 219.1)   DAC pad (335.3, 329.4)    Metal2-4   110.4   2         55.20    41.3          2280  110  0.6   0.30           2
+V7e    VDD   DAC pad (335.3, 329.4)    DAC strip (338.5, 329.4)  Metal3     3.2     2.4       1.33     123.9         165   1    0.6   0.25           2
+B1     VDD   bank-1 star (72, 209.9)   channel 0 (72, 219.1)     Metal2     9.2     2         4.60     123.9         570   3    0.6   0.30           2
+B2a    VDD   channel-0 tap                                       Via1               24 vias            24.1          1004       0.6   0.025          0.4
+B2b    VDD   channel 0 (72, 219.1)     riser (43.7, 219.1)       Metal1     28.3    3         9.43     161.6         1524  19   0.6   0.20           1
+B2c    VDD   riser tap                                           Via1               72 vias            24.1          335        0.6   0.008          0.4
+B3     VDD   riser (43.7, 219.1)       channel 5 (43.7, 341.3)   Metal2     122.2   6         20.37    123.9         2524  101  0.6   0.10           2
+C1     VCC1  bank-1 comb (72, 195.7)   bar (72, 192)             TopMetal1  3.7     20        0.19     25.5          5     1    6.5   0.33           15
 C2     VCC1  bar (72, 184)             drop (217.5, 184)         TopMetal1  145.5   16        9.09     25.5          232   97   6.5   0.41           15
 C3     VCC1  drop (217.5, 184)         stack (217.5, 156)        TopMetal1  28.0    5         5.60     25.5          143   15   6.5   1.30           15
 C4a    VCC1  drop stack                                          TopVia1            110 vias           4.8           44         6.5   0.059          1.4
 C4b    VCC1  drop stack                                          Via4               312 vias           24.1          77         6.5   0.021          0.4
 C4c    VCC1  drop stack                                          Via3               312 vias           24.1          77         6.5   0.021          0.4
 C5     VCC1  drop stack (217.5, 146)   rail top (217.5, 142)     Metal3     4.0     5         0.80     123.9         99    1    6.5   1.30           2
-D1     VCC2  bank-2 comb (347, 201.7)  bar (352, 192)            TopMetal1  9.7     20        0.48     25.5          12    2    4.5   0.23           15
+D1     VCC2  bank-2 comb (347, 195.7)  bar (352, 192)            TopMetal1  3.7     20        0.19     25.5          5     1    4.5   0.23           15
 D2     VCC2  bar (352, 184)            stack (474.6, 184)        TopMetal1  122.6   16        7.66     25.5          195   78   4.5   0.28           15
 D3     VCC2  TopVia1 stack                                       TopVia1            288 vias           4.8           17         4.5   0.016          1.4
 D4     VCC2  stack (474.6, 184)        island (474.6, 174)       Metal5     10.0    15        0.67     123.9         83    3    4.5   0.30           2
@@ -650,15 +650,14 @@ Feed                                         Routes                           Dr
 VDD pin to the bank-1 star point             V1, V2                           2.5
 VDD pin to the bank-2 star point             V1, V3, V4                       6.0
 VDD pin to the decoupling                    V1, V3, V5                       6.2
-VDD pin to the DAC's VDD strip               V1, V3, V5, V6, V7               6.8
-VDD pin to the bias top port by the DAC      V1, V3, V5, V6, V7, T1 to T5     14.8
-VDD pin to the bias top port by star 1       V1, V2, B1 to B3                 10.1
-VCC1 bank terminal to the VCC1 port          C1 to C5, S1 to S8               17.5
+VDD pin to the DAC's VDD strip               V1, V3, V6, V7                   9.2
+VDD pin to the bias rows' top channel        V1, V2, B1 to B3                 6.0
+VCC1 bank terminal to the VCC1 port          C1 to C5, S1 to S8               17.4
 VCC2 bank terminal to the VCC2 port          D1 to D6, S9                     9.9
 ===========================================  ===============================  =============
 
 The bias cell's channel-0 Metal1 track also joins the two star points, in parallel with route
-V3, at about 30 times its resistance, and is left out of the count.
+V3, at about 20 times its resistance, and is left out of the count.
 
 8.5.2 RF ground routes
 ''''''''''''''''''''''
@@ -681,7 +680,7 @@ G3     Ct1 to the VSSRF landing                  TM2     163 and 44  140, 28   2
 G4     Cbyp1 to the VSSRF landing                TM2     229         140       2.6      46    75   -      missed  behind Rt1
 G5     Cbyp2 to the VSSOUT landing               TM2     125         27 to 60  3.8      67    50   -      missed  in L2's loop
 G6     decoupling return to the VSSOUT landing   TM2     54 and 100  28, 140   2.6      46    46   -      missed  behind 8 ohm
-G7     VSS pin to the plane                      Metal4  620         6 to 10   75       9300  560  0.6    -       bias ground
+G7     VSS pin to the plane                      Metal4  416         6 to 10   54       6740  350  0.6    -       bias ground
 =====  ========================================  ======  ==========  ========  =======  ====  ===  =====  ======  ==========
 
 Every RF return meets the 0.3 ohm of the design budget. Only Q2's return meets the 30 pH.

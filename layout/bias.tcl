@@ -165,8 +165,8 @@ set bias_gate_pitch    1.60
 set bias_riser_x       26.00
 
 # Lines from the DAC's ports (IM, VBP, VDD) down to channel 0: x left of
-# the DAC and width
-set bias_dac_lines     {IM 4.0 0.4 VBP 3.1 0.4 VDD 1.8 1.2}
+# the DAC and width. VDD's is doubled on Metal3 and Metal4.
+set bias_dac_lines     {IM 5.0 0.4 VBP 4.1 0.4 VDD 2.2 2.0}
 
 # ============================================================================
 # Drawing helpers
@@ -562,10 +562,16 @@ proc grulna_bias {} {
         set yp [expr {$dac_y + [dict get $::dac_ports $net]}]
         set half [expr {max($width, 0.6) / 2.0}]
         bias_pin 0 $net $x $yp $width
+        if {$net eq "VDD"} {
+            # the supply line doubled on Metal3 and Metal4 up to the DAC's strip
+            lassign [dict get $tracks 0 VDD] yt tw
+            draw_rail [expr {$x - $half}] [expr {$yt - $tw / 2.0}] [expr {$x + $half}] [expr {$yp + 1.2}]
+            draw_rect metal3 [expr {$x - $half}] [expr {$yp - 1.2}] [expr {$dac_x + 1.0}] [expr {$yp + 1.2}]
+            continue
+        }
         draw_rect via2 [expr {$x - $half + 0.05}] [expr {$yp - 0.25}] [expr {$x + $half - 0.05}] [expr {$yp + 0.25}]
         draw_rect metal2 [expr {$x - $half}] [expr {$yp - 0.35}] [expr {$x + $half}] [expr {$yp + 0.35}]
-        set label [expr {$net eq "VDD" ? "draw_rect" : "draw_pin $net"}]
-        {*}$label metal3 [expr {$x - $half}] [expr {$yp - 0.5}] [expr {$dac_x + 1.0}] [expr {$yp + 0.5}]
+        draw_pin $net metal3 [expr {$x - $half}] [expr {$yp - 0.5}] [expr {$dac_x + 1.0}] [expr {$yp + 0.5}]
     }
     set height [expr {max($height, $dac_y + $dac_h + 1.0)}]
 
@@ -661,8 +667,10 @@ proc grulna_bias {} {
         set half [expr {$width / 2.0}]
         draw_rect metal2 [expr {$x - $half}] [expr {min($ypin, $yt - $tw / 2.0)}] \
             [expr {$x + $half}] [expr {max($ypin, $yt + $tw / 2.0)}]
-        draw_rect via1 [expr {$x - $half + 0.05}] [expr {$yt - $tw / 2.0 + 0.05}] \
-            [expr {$x + $half - 0.05}] [expr {$yt + $tw / 2.0 - 0.05}]
+        # a via area under 0.2 um holds no cut, so narrow pins get a wider one
+        set edge [expr {min(0.05, $half - 0.1)}]
+        draw_rect via1 [expr {$x - $half + $edge}] [expr {$yt - $tw / 2.0 + 0.05}] \
+            [expr {$x + $half - $edge}] [expr {$yt + $tw / 2.0 - 0.05}]
         dict lappend extent "$channel $net" [expr {$x - $half}] [expr {$x + $half}]
     }
     dict for {net riser} $risers {

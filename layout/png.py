@@ -21,4 +21,7 @@ if os.path.isfile(properties):
     view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
+# The picture takes the core's shape.
+box = view.cellview(index).layout().top_cell().dbbox()
+height = max(200, round(WIDTH * box.height() / box.width()))
+view.save_image(png, WIDTH, min(HEIGHT, height))

@@ -125,10 +125,10 @@ and so does every design target but the ripple at ss_fastrc with no VDD pin indu
 2.60 dB against 2.5 dB (grulna design failures, note 6.5). With 0.3 ohm in series with the Rs1
 bank on the schematic, Q1's current moves by -0.99 %.
 
-The drawn core is 602.7 um by 592.0 um (0.357 mm2, the core sign-off's grulna_core.area_um2).
+The drawn core is 602.7 um by 390.0 um (0.235 mm2, the core sign-off's grulna_core.area_um2).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
-KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.61 to
-19.71 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
+KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.56 to
+19.64 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
 LVS refuses. Its picture is doc/grulna_core.png (`make picture`). Both stages sit under one
 TopMetal2 RF ground plane, slotted as the kit requires, and the supplies are fed on TopMetal1.
 The datasheet (section 8.5) counts every route by hand from the layout scripts: each supply
