@@ -284,6 +284,29 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    Metal3 VSS strip at the top of the stage, and LVS found VB1 and VB2 on VSS. The strip now
    ends left of the base feed.
 
+5.6 The gate resistors ran under channel 0 in the compact bias cell
+   With the banks and channel 0 lowered, the top heads of RG1 and RG2 (two pieces of 19 um)
+   reached into channel 0's VSS track: LVS found four rppd ends on VSS, and KLayout a Metal2
+   space of 0.07 um to the VSS riser. RG1 and RG2 are now four pieces of 9.5 um, whose heads
+   stay 9 um below the channel.
+
+5.7 RG1's climb crossed the VDD riser
+   The climb of RG1's gate end rose at x 14, inside the 6 um VDD riser at x 13 to 19, which
+   ran from channel 0's VDD track up; LVS found G1 on VDD and left G2 unmatched. The bias cell's
+   VDD riser no longer has a fixed place among the top ports; it is laid out with the other
+   risers from x 26, as wide as before.
+
+5.8 The DAC's VSS strip stood too close to TRIM3
+   Taking the DAC's whole VSS strip (18 um wide) up to the rail on Metal3 left 0.3 um to the
+   TRIM3 pin over more than 10 um, against M3.f's 0.6 um for wide metal. The VSS line is now
+   6 um wide and 9 um from the strip's right end, 8 um clear of TRIM3.
+
+5.9 Narrow pins held no via
+   On fingers of 0.13 um the strip pins must be 0.29 um wide to keep their Metal2 space, and
+   the via area under them, 0.19 um wide, held no cut (Magic's Via1 squares need 0.2 um), so
+   the strips of such a device stayed open. A test row with two such devices showed it; the
+   via area is now at least 0.2 um wide under every pin.
+
 6. Grounds, supplies and power
 ------------------------------
 

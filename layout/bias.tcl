@@ -69,9 +69,15 @@ set bias_caps          {CC1 O1 Z1 CC2 O2 Z2}
 
 # MOS rows: name, type, fingers, finger width, length, gate, outer, inner.
 # The outer diffusion strips (even) take the supply side where there is one.
-# A row may mix n and p devices: each run of one type gets its own tap
-# strip, and a p run its own n-well. Room is left at the end of every row
-# (bias_rows_right); a row that does not fit stops the build.
+# To add a device, add its line to a row: it goes right of the row's last
+# device, its strips and gate get pins into the channel below the row, and
+# a net that reaches another channel gets its own riser. A row may mix n
+# and p devices: each run of one type gets its own tap strip, and a p run
+# its own n-well. The build prints the room left at the end of each row
+# (rows end a lane short of the capacitors) and stops if a row overflows.
+# A row's height follows its widest finger; the column on the right sets
+# the cell's height, and the rows leave about 24 um of it free, enough for
+# a short sixth row (bias_row6, bias_row_count 6).
 set bias_row1 {
     MKM1  n  4  7.5  5 IM  VSS DM
     MKR11 n  4  7.5  5 IM  VSS DR1
@@ -156,8 +162,10 @@ set bias_channel0_y    19.75
 
 # Port pads on the top edge (net, x, pad width), with a riser each; the
 # other risers follow from bias_riser_x, VDD's as wide as VSS's. Gate
-# ports (nets that come in from the core's top edge, as EN or LP would) get
-# their risers in the lane between the rows and the right-hand column.
+# ports, nets that come in from the core's top edge beside the TRIM pins
+# (EN, LP), are listed in bias_gate_ports: each gets a riser in the lane
+# between the rows and the right-hand column, from its lowest track to a
+# Metal3 pad on the top edge, and grulna_core.tcl labels it as a core pin.
 set bias_top_ports     {VSS 5.0 10.0 ITEST 23.5 2.5}
 set bias_gate_ports    {}
 set bias_gate_slots    3
