@@ -12,8 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from grulna import ngspice, trim  # noqa: E402
 
-IC_TARGET  = 5.0e-3
-TRIM_TEMP  = 27.0
+IC_TARGET    = 5.0e-3
+TRIM_TEMP    = 27.0
+
+# LP keeps 5.75 of the 8 fingers of the stage-1 sink
+IC_LP_TARGET = IC_TARGET * 5.75 / 8
 
 
 def main():
@@ -41,15 +44,22 @@ def main():
     result = trim.trim(tester)
     after = tester.q1_current()
 
+    # low-power current on the full-mode code
+    tester.set_low_power(True)
+    low_power = tester.q1_current()
+    tester.set_low_power(False)
+
     with open(folder / "trim.txt", "w") as report:
         for code, reading in result.readings:
             report.write(f"code {code:2d}  itest {reading:.6e} A\n")
-        report.write(f"chosen {result.code}  q1 before {before:.6e} A  after {after:.6e} A\n")
+        report.write(f"chosen {result.code}  q1 before {before:.6e} A  after {after:.6e} A  "
+                     f"LP {low_power:.6e} A\n")
         if tester.restart:
             code, reason = tester.restart
             report.write(f"restart at code {code} from a supply ramp after: {reason}\n")
 
     print(f"ic_error_pct = {100 * abs(after / IC_TARGET - 1):.4f}")
+    print(f"ic_lp_error_pct = {100 * abs(low_power / IC_LP_TARGET - 1):.4f}")
 
 
 # The reason is also left in the run's folder, so that a mismatch run can
