@@ -96,6 +96,14 @@ echo "ts_il2_us = $&ts_il2_us"
 echo "ie1_drift_pct = $&ie1_drift_pct"
 echo "il2_drift_pct = $&il2_drift_pct"
 
+* Q1's peak current after power-up, as a share of its value before the tone
+let ie1_peak = -1
+meas tran ie1_peak max @l.xdut.xle.l1[i] from=0 to=19.9u
+if ie1_peak gt 0
+  let ie1_peak_pct = 100*ie1_peak/ie1
+  echo "ie1_peak_pct = $&ie1_peak_pct"
+end
+
 let vce1 = vc1 - ve1
 let vce2 = vc2
 echo "vce1_v = $&vce1"
