@@ -12,7 +12,7 @@ CONFIG     := signoff/grulna.toml
 WITH_VENV  := PATH=$(abspath $(VENV))/bin:$$PATH
 
 .PHONY: all netlists venv test typical signoff layout lef views picture schematics plots q1-device iip3 \
-        crossings crossing-attempts model-fault trim-mc trim-seeds settling record clean
+        crossings crossing-attempts model-fault trim-mc trim-seeds settling en-cycles record clean
 
 all: netlists layout typical
 
