@@ -53,18 +53,18 @@ set bias_comb_width    6.00
 # ends sit on the same side of the chain. RG1 and RG2 sit left of their
 # banks, on the Kelvin lines from the banks' VCC ends.
 set bias_resistors {
-    RSU  0.50 18.125 32 1.60 top    142.0 VDD  SB
+    RSU  0.50 18.125 32 1.60 top    143.5 SUT  SB
     RP   3.00  6.00  2 5.00 top    197.0 PB   PC
-    RG1  0.50  9.50  4 1.60 bottom   8.0 VCC1 G1
-    RZ1  3.00 17.50  2 5.00 top    131.0 Z1   VB1
-    RG2  0.50  9.50  4 1.60 bottom 284.0 VCC2 G2
-    RZ2  3.00 17.50  2 5.00 top    209.0 Z2   VB2
+    RG1  0.50  4.75  2 1.60 bottom   8.0 VCC1 G1
+    RZ1  1.00 13.00  6 2.00 top    130.3 Z1   VB1
+    RG2  0.50  4.75  2 1.60 bottom 284.0 VCC2 G2
+    RZ2  1.00 13.75  8 2.10 top    209.0 Z2   VB2
 }
 set bias_resistor_y    1.50
 
 # Loop filter capacitors (cap_rfcmim). The right-hand column and the room
 # for the rows follow the side.
-set bias_cap_side      70.00
+set bias_cap_side      60.00
 set bias_caps          {CC1 O1 Z1 CC2 O2 Z2}
 
 # MOS rows: name, type, fingers, finger width, length, gate, outer, inner.
@@ -79,63 +79,97 @@ set bias_caps          {CC1 O1 Z1 CC2 O2 Z2}
 # the cell's height, and the rows leave about 24 um of it free, enough for
 # a short sixth row (bias_row6, bias_row_count 6).
 set bias_row1 {
-    MKM1  n  4  7.5  5 IM  VSS DM
-    MKR11 n  4  7.5  5 IM  VSS DR1
-    MKT1  n  4  7.5  5 IM  VSS DT
-    MKR21 n  4  7.5  5 IM  VSS DR2
-    MKT2  n  4  7.5  5 IM  VSS DT
-    MKR12 n  4  7.5  5 IM  VSS DR1
-    MKM2  n  4  7.5  5 IM  VSS DM
-    MS7   n  4  7.5  5 IM  VSS SB
-    MN1   n  1  5.0 20 PB  AX  AT
-    MN2   n  1  5.0 20 PA  VBP AT
-    MT    n  1  3.6  5 IM  AT  VSS
-    MS5   n  1  1.0  2 SB  VBP VSS
-    MNC   n  1  1.5 10 VCN VCN VSS
+    MKM1  n  4  7.5  5 IM   VSS  DM
+    MKR11 n  3  7.5  5 IM   VSS  DR1
+    MKR16 n  3  7.5  5 IM   VSS  DS1
+    MKT1  n  4  7.5  5 IM   VSS  DT
+    MKR21 n  1  7.5  5 IM   VSS  DR2
+    MKR22 n  3  7.5  5 IM   VSS  DS2
+    MKT2  n  4  7.5  5 IM   VSS  DT
+    MKR13 n  2  7.5  5 IM   VSS  DR1
+    MKM2  n  4  7.5  5 IM   VSS  DM
+    MS7   n  4  7.5  5 IM   VSS  SB
+    MKR1B n  3  7.5  5 IM   VSS  ML1
+    MKR1A n  1  7.5  5 IM   ML1  DL1
+    MKR2B n  3  7.5  5 IM   VSS  ML2
+    MKR2A n  1  7.5  5 IM   ML2  DL2
 }
 set bias_row2 {
-    MCM1  n  8 15.0  4 VCN DM  IM
-    MCR11 n  8 15.0  4 VCN DR1 REF1
-    MCT1  n  8 15.0  4 VCN DT  ITEST
-    MCR21 n  8 15.0  4 VCN DR2 REF2
-    MCT2  n  8 15.0  4 VCN DT  ITEST
-    MCR12 n  8 15.0  4 VCN DR1 REF1
-    MCM2  n  8 15.0  4 VCN DM  IM
+    MCM1  n  8 15.0  4 VCN  DM   IM
+    MCR11 n  6 15.0  4 VCN  DR1  REF1
+    MCR16 n  6 15.0  4 VCF1 DS1  REF1
+    MCT1  n  8 15.0  4 VCN  DT   ITEST
+    MCR21 n  2 15.0  4 VCN  DR2  REF2
+    MCR22 n  6 15.0  4 VCF2 DS2  REF2
+    MCT2  n  8 15.0  4 VCN  DT   ITEST
+    MCR13 n  4 15.0  4 VCN  DR1  REF1
+    MCM2  n  8 15.0  4 VCN  DM   IM
 }
 set bias_row3 {
-    MF1A  n  2 12.0 10 G1   VDD FC1
-    MF1B  n  2 12.0 10 REF1 VDD FR1
-    MG1A  n  1  9.6 16 IM   FC1 VSS
-    MG1B  n  1  9.6 16 IM   FR1 VSS
-    MI1A  n  2 12.0 10 FR1  X1  T1
-    MI1B  n  2 12.0 10 FC1  O1  T1
-    MI2B  n  2 12.0 10 FC2  O2  T2
-    MI2A  n  2 12.0 10 FR2  X2  T2
-    MG2B  n  1  9.6 16 IM   FR2 VSS
-    MG2A  n  1  9.6 16 IM   FC2 VSS
-    MF2B  n  2 12.0 10 REF2 VDD FR2
-    MF2A  n  2 12.0 10 G2   VDD FC2
+    MF1A  n  2 12.0 10 G1   VDD  FC1
+    MF1B  n  2 12.0 10 REF1 VDD  FR1
+    MI1A  n  2 12.0 10 FR1  X1   T1
+    MI1B  n  2 12.0 10 FC1  O1   T1
+    MI2B  n  2 12.0 10 FC2  O2   T2
+    MI2A  n  2 12.0 10 FR2  X2   T2
+    MF2B  n  2 12.0 10 REF2 VDD  FR2
+    MF2A  n  2 12.0 10 G2   VDD  FC2
+    MCR1L n  2 15.0  4 VCL1 DL1  REF1
+    MCR2L n  2 15.0  4 VCL2 DL2  REF2
+    MT1   n  1 5.76 10 IM   T1   VSS
+    MT2   n  1 5.76 10 IM   T2   VSS
+    MNC   n  1  6.0 10 VCN  VCN  VSS
+    MT    n  2  7.2  5 IM   AT   VSS
 }
 set bias_row4 {
-    MPA   p 34  4.0  2 VBP VDD PA
-    MPB   p 34  4.0  2 VBP VDD PB
-    ML1A  p  2 12.0 10 X1  VDD X1
-    ML1B  p  2 12.0 10 X1  VDD O1
-    ML2B  p  2 12.0 10 X2  VDD O2
-    ML2A  p  2 12.0 10 X2  VDD X2
+    MG1A  n  2  9.6 16 IM   FC1  VSS
+    MG1B  n  2  9.6 16 IM   FR1  VSS
+    MN1   n  2 10.0 20 PB   AX   AT
+    MN2   n  2 10.0 20 PA   VBP  AT
+    MG2B  n  2  9.6 16 IM   FR2  VSS
+    MG2A  n  2  9.6 16 IM   FC2  VSS
+    MS5   n  1  1.0  2 SB   VBP  VSS
 }
 set bias_row5 {
-    MT1   n  1 0.72 10 IM  T1  VSS
-    MQ1   n  1 12.0 10 IM  VB1 VSS
-    MT2   n  1 0.72 10 IM  T2  VSS
-    MQ2   n  1 12.0 10 IM  VB2 VSS
-    MP1   p  1  4.0  2 AX  AX  VDD
-    MP2   p  1  4.0  2 AX  VBP VDD
-    MPC   p  2  4.0  2 VBP VDD VCN
-    MO1   p 40  5.0  1 O1  VDD VB1
-    MO2   p 40  5.0  1 O2  VDD VB2
+    MPA   p 34  4.0  2 VBP  VDD  PA
+    MPB   p 34  4.0  2 VBP  VDD  PB
+    ML1A  p  1 12.0  5 X1   VDD  X1
+    ML1B  p  1 12.0  5 X1   VDD  O1
+    ML2B  p  1 12.0  5 X2   VDD  O2
+    ML2A  p  1 12.0  5 X2   VDD  X2
+    MP1   p  4  4.0  2 AX   VDD  AX
+    MP2   p  4  4.0  2 AX   VDD  VBP
+    MPC   p  8  4.0  2 VBP  VDD  VCN
 }
-set bias_row_count 5
+set bias_row6 {
+    MO1   p 20  4.8  1 O1   VDD  VB1
+    MO2   p 20  4.8  1 O2   VDD  VB2
+    MXO1  p  1  1.0 0.13 ENI VDD O1
+    MXO2  p  1  1.0 0.13 ENI VDD O2
+    MXVBP p  1  2.0 0.13 ENI VDD VBP
+    MXSU  p  1  1.0 0.13 ENB VDD SUT
+    MEN1P p  1  1.0  0.5 EN  VDD ENB
+    MEN2P p  1  1.0  0.5 ENB VDD ENI
+    MSLIP p  1  2.0 0.13 LP  VDD LPB
+    MQ1   n  4 12.0 10 IM   VSS  VB1
+    MQ2   n  4 12.0 10 IM   VSS  VB2
+    MXB1  n  1  1.0 0.13 ENB VSS VB1
+    MXB2  n  1  1.0 0.13 ENB VSS VB2
+    MXIM  n  1  2.0 0.13 ENB VSS IM
+    MXSB  n  1  0.5 0.13 ENB VSS SB
+    MEN1N n  1  0.5  0.5 EN  VSS ENB
+    MEN2N n  1  0.5  0.5 ENB VSS ENI
+    MSLIN n  1  1.0 0.13 LP  VSS LPB
+    MVL11 n  1  1.0 0.13 LPB VCN VCF1
+    MSL11 n  1  1.0  0.5 LP  VSS VCF1
+    MVL12 n  1  1.0 0.13 LP  VCN VCL1
+    MSL12 n  1  1.0  0.5 LPB VSS VCL1
+    MVL21 n  1  1.0 0.13 LPB VCN VCF2
+    MSL21 n  1  1.0  0.5 LP  VSS VCF2
+    MVL22 n  1  1.0 0.13 LP  VCN VCL2
+    MSL22 n  1  1.0  0.5 LPB VSS VCL2
+}
+set bias_row_count 6
 
 # ============================================================================
 # Floorplan (um)
@@ -167,7 +201,7 @@ set bias_channel0_y    19.75
 # between the rows and the right-hand column, from its lowest track to a
 # Metal3 pad on the top edge, and grulna_core.tcl labels it as a core pin.
 set bias_top_ports     {VSS 5.0 10.0 ITEST 23.5 2.5}
-set bias_gate_ports    {}
+set bias_gate_ports    {EN LP}
 set bias_gate_slots    3
 set bias_gate_pitch    1.60
 set bias_riser_x       26.00
