@@ -85,13 +85,20 @@ Eout   vout  0      rfout hout  1
 * off limit of the supply current: 1 uA up to 27 C, 5 uA above
 Blimit ilimit 0  v = temper > 27.5 ? 5u : 1u
 
+* The step collapsed in a burst soon after EN rose at ss_hot with the
+* default abstol and vntol, so both are eased to 0.1 nA and 10 uV, far below
+* the off limit and the 2 mV tone.
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 method=gear abstol=1e-10 vntol=1e-5
 save v(vout) v(src) v(ilimit) i(vdd) @l.xdut.xle.l1[i]
 tran 5n $&tstop 0 5n
 
 let failed = 0
+if time[length(time) - 1] lt tstop - 1n
+  echo "measurement failed: the transient stopped early"
+  let failed = 1
+end
 let isupply = -i(vdd)
 let ie1 = @l.xdut.xle.l1[i]
 let limit_a = v(ilimit)[0]
@@ -128,6 +135,7 @@ let worst_gain = 0
 let worst_toff = 0
 let cycle = 0
 while cycle lt cycles
+  let bad = 0
   let tup   = ten + cycle*(ton + toff)
   let tdown = tup + ton
   let bursts = floor(ton/burst)
@@ -143,7 +151,7 @@ while cycle lt cycles
   meas tran vrms rms v(vout) from=$&t1 to=$&t2
   if (ifinal le 0) | (vrms le 0)
     echo "measurement failed: final values of cycle $&cycle"
-    let failed = 1
+    let bad = 1
   end
   let gfinal = 20*log10(2*vrms/emf)
 
@@ -156,7 +164,7 @@ while cycle lt cycles
   meas tran peak max gie1 from=$&tup to=$&tdown
   if (tsettle lt 0) | (peak lt 0)
     echo "measurement failed: Q1 current of cycle $&cycle"
-    let failed = 1
+    let bad = 1
   end
   let twake_ic = 1e6*(tsettle - tup)
   let ic_peak = 100*peak/ifinal
@@ -172,7 +180,7 @@ while cycle lt cycles
     meas tran vrms rms v(vout) from=$&t1 to=$&t2
     if vrms lt 0
       echo "measurement failed: burst $&k of cycle $&cycle"
-      let failed = 1
+      let bad = 1
     end
     let g = 20*log10(2*vrms/emf + 1e-12)
     if abs(g - gfinal) gt 0.5
@@ -192,11 +200,14 @@ while cycle lt cycles
   meas tran iend avg isupply from=$&t1 to=$&tend
   if (tunder lt 0) | (iend lt 0) | (iend gt limit_a)
     echo "measurement failed: turn-off of cycle $&cycle"
-    let failed = 1
+    let bad = 1
   end
   let toff_time = 1e6*(tunder - tdown)
 
-  if cycles gt 1
+  if bad eq 1
+    let failed = 1
+  end
+  if (cycles gt 1) & (bad eq 0)
     let number = cycle + 1
     let ifinal_ma = 1000*ifinal
     echo "twake_ic_us_$&number = $&twake_ic"
