@@ -309,7 +309,7 @@ en-cycles: netlists venv
 	  echo "# stays high for 8 us and low for 2 us, ten times. signoff sim exited with status $$status."; \
 	  echo; printf '%-10s %5s' corner cycle; printf ' %13s' $(EN_FIGURES); echo; \
 	  for corner in $(SETTLING_CORNERS); do \
-	      sed -n "s/^enable $$corner cycles=10: //p" $(BUILD)/en_cycles.log | tr -d ' ' | tr ',' '\n' \
+	      sed -n "s/^enable $$corner cycles=10[.0]*: //p" $(BUILD)/en_cycles.log | tr -d ' ' | tr ',' '\n' \
 	          | awk -F= -v corner=$$corner -v names="$(EN_FIGURES)" \
 	              '{ value[$$1] = $$2 } \
 	               END { count = split(names, name, " "); \
