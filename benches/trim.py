@@ -15,8 +15,8 @@ from grulna import ngspice, trim  # noqa: E402
 IC_TARGET    = 5.0e-3
 TRIM_TEMP    = 27.0
 
-# LP keeps 5.75 of the 8 fingers of the stage-1 sink
-IC_LP_TARGET = IC_TARGET * 5.75 / 8
+# LP keeps 5 of the 8 fingers of the stage-1 sink
+IC_LP_TARGET = IC_TARGET * 5 / 8
 
 
 def main():

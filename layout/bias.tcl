@@ -83,25 +83,21 @@ set bias_row1 {
     MKR11 n  3  7.5  5 IM   VSS  DR1
     MKR16 n  3  7.5  5 IM   VSS  DS1
     MKT1  n  4  7.5  5 IM   VSS  DT
-    MKR21 n  1  7.5  5 IM   VSS  DR2
-    MKR22 n  3  7.5  5 IM   VSS  DS2
+    MKR21 n  2  7.5  5 IM   VSS  DR2
+    MKR23 n  2  7.5  5 IM   VSS  DS2
     MKT2  n  4  7.5  5 IM   VSS  DT
     MKR13 n  2  7.5  5 IM   VSS  DR1
     MKM2  n  4  7.5  5 IM   VSS  DM
     MS7   n  4  7.5  5 IM   VSS  SB
-    MKR1B n  3  7.5  5 IM   VSS  ML1
-    MKR1A n  1  7.5  5 IM   ML1  DL1
-    MKR2B n  3  7.5  5 IM   VSS  ML2
-    MKR2A n  1  7.5  5 IM   ML2  DL2
 }
 set bias_row2 {
     MCM1  n  8 15.0  4 VCN  DM   IM
     MCR11 n  6 15.0  4 VCN  DR1  REF1
     MCR16 n  6 15.0  4 VCF1 DS1  REF1
-    MCT1  n  8 15.0  4 VCN  DT   ITEST
-    MCR21 n  2 15.0  4 VCN  DR2  REF2
-    MCR22 n  6 15.0  4 VCF2 DS2  REF2
-    MCT2  n  8 15.0  4 VCN  DT   ITEST
+    MCT1  n  8 15.0  4 VCT  DT   ITEST
+    MCR21 n  4 15.0  4 VCN  DR2  REF2
+    MCR23 n  4 15.0  4 VCF2 DS2  REF2
+    MCT2  n  8 15.0  4 VCT  DT   ITEST
     MCR13 n  4 15.0  4 VCN  DR1  REF1
     MCM2  n  8 15.0  4 VCN  DM   IM
 }
@@ -114,8 +110,6 @@ set bias_row3 {
     MI2A  n  2 12.0 10 FR2  X2   T2
     MF2B  n  2 12.0 10 REF2 VDD  FR2
     MF2A  n  2 12.0 10 G2   VDD  FC2
-    MCR1L n  2 15.0  4 VCL1 DL1  REF1
-    MCR2L n  2 15.0  4 VCL2 DL2  REF2
     MT1   n  1 5.76 10 IM   T1   VSS
     MT2   n  1 5.76 10 IM   T2   VSS
     MNC   n  1  6.0 10 VCN  VCN  VSS
@@ -162,12 +156,10 @@ set bias_row6 {
     MSLIN n  1  1.0 0.13 LP  VSS LPB
     MVL11 n  1  1.0 0.13 LPB VCN VCF1
     MSL11 n  1  1.0  0.5 LP  VSS VCF1
-    MVL12 n  1  1.0 0.13 LP  VCN VCL1
-    MSL12 n  1  1.0  0.5 LPB VSS VCL1
+    MVLT  n  1  1.0 0.13 LPB VCN VCT
+    MSLT  n  1  1.0  0.5 LP  VSS VCT
     MVL21 n  1  1.0 0.13 LPB VCN VCF2
     MSL21 n  1  1.0  0.5 LP  VSS VCF2
-    MVL22 n  1  1.0 0.13 LP  VCN VCL2
-    MSL22 n  1  1.0  0.5 LPB VSS VCL2
 }
 set bias_row_count 6
 
