@@ -293,7 +293,8 @@ settling: netlists venv layout
 	exit $$status
 
 # Ten EN cycles in one run of the enable bench at each corner, every cycle's
-# wake-up and turn-off figures in a table. The schematic of the bias cell is
+# wake-up and turn-off figures in a table, read from the run logs because
+# signoff's summary line is cut short. The schematic of the bias cell is
 # simulated, because the drawn core still holds the bias cell without EN.
 EN_CYCLES_DIR := $(BUILD)/en_cycles
 EN_CYCLES_SIM := signoff sim $(CONFIG) enable --corner $(FIVE_CORNERS) --schematic --at cycles=10 \
@@ -309,7 +310,7 @@ en-cycles: netlists venv
 	  echo "# stays high for 8 us and low for 2 us, ten times. signoff sim exited with status $$status."; \
 	  echo; printf '%-10s %5s' corner cycle; printf ' %13s' $(EN_FIGURES); echo; \
 	  for corner in $(SETTLING_CORNERS); do \
-	      sed -n "s/^enable $$corner cycles=10[.0]*: //p" $(BUILD)/en_cycles.log | tr -d ' ' | tr ',' '\n' \
+	      cat $(EN_CYCLES_DIR)/spec/enable/$${corner}_cycles_10*/run.log | sed -n 's/^\([a-z0-9_]*_[0-9]*\) = /\1=/p' \
 	          | awk -F= -v corner=$$corner -v names="$(EN_FIGURES)" \
 	              '{ value[$$1] = $$2 } \
 	               END { count = split(names, name, " "); \

@@ -57,7 +57,7 @@ Xpadout rfout hout  grulna_pad
 * 2 mV EMF bursts at 4.5 GHz from 50 ohm, 8 cycles every 200 ns from the
 * first EN edge on. The PWL's breakpoints hold the time step short in the
 * bursts only. Ten points a cycle are enough, because the gain is taken
-* from the RMS of the output against that of the source over the last five
+* from the power of the output against that of the source over the last five
 * cycles, both read on the same breakpoints.
 Vsrc   src   0      pwl(
 + 0.000p 0.00u 22.222p 1175.57u 44.444p 1902.11u 66.667p 1902.11u 88.889p 1175.57u 111.111p 0.00u
@@ -119,11 +119,18 @@ if ioff lt 0
 end
 let ioff_ua = 1e6*ioff
 
-* source EMF over the measured cycles of a burst
-let t1 = ten + 666.667p
-let t2 = ten + 1777.778p
+* Squares of the source EMF and the output over the last five cycles of
+* each burst. A burst is then integrated over a window 100 ns wide, because
+* a time written into a meas line keeps six digits only, 1 ns past 100 us.
+* The edges of the window weigh the two differently, so these powers serve
+* the settling only.
+let window = (phase gt 655.556p) & (phase lt 1788.889p)
+let emf_sq = window*v(src)*v(src)
+let out_sq = window*v(vout)*v(vout)
+let t1 = ten - 50n
+let t2 = ten + 50n
 let emf = -1
-meas tran emf rms v(src) from=$&t1 to=$&t2
+meas tran emf integ emf_sq from=$&t1 to=$&t2
 if emf le 0
   echo "measurement failed: emf"
   let failed = 1
@@ -145,15 +152,15 @@ while cycle lt cycles
   let t2 = tdown - 20n
   let ifinal = -1
   meas tran ifinal avg ie1 from=$&t1 to=$&t2
-  let t1 = tup + (bursts - 1)*burst + 666.667p
-  let t2 = tup + (bursts - 1)*burst + 1777.778p
-  let vrms = -1
-  meas tran vrms rms v(vout) from=$&t1 to=$&t2
-  if (ifinal le 0) | (vrms le 0)
+  let t1 = tup + (bursts - 1)*burst - 50n
+  let t2 = tup + (bursts - 1)*burst + 50n
+  let out = -1
+  meas tran out integ out_sq from=$&t1 to=$&t2
+  if (ifinal le 0) | (out le 0)
     echo "measurement failed: final values of cycle $&cycle"
     let bad = 1
   end
-  let gfinal = 20*log10(2*vrms/emf)
+  let gfinal = 10*log10(4*out/emf)
 
   * Q1's settling to 2 % and its peak, over the gaps
   let dev = gap*abs(ie1/ifinal - 1)
@@ -174,15 +181,15 @@ while cycle lt cycles
   let last_out = -1
   let k = 0
   while k lt bursts
-    let t1 = tup + k*burst + 666.667p
-    let t2 = tup + k*burst + 1777.778p
-    let vrms = -1
-    meas tran vrms rms v(vout) from=$&t1 to=$&t2
-    if vrms lt 0
+    let t1 = tup + k*burst - 50n
+    let t2 = tup + k*burst + 50n
+    let out = -1
+    meas tran out integ out_sq from=$&t1 to=$&t2
+    if out lt 0
       echo "measurement failed: burst $&k of cycle $&cycle"
       let bad = 1
     end
-    let g = 20*log10(2*vrms/emf + 1e-12)
+    let g = 10*log10(4*out/emf + 1e-24)
     if abs(g - gfinal) gt 0.5
       let last_out = k
     end
@@ -231,6 +238,20 @@ while cycle lt cycles
   let cycle = cycle + 1
 end
 
+* gain printed from the RMS over the last burst of the first cycle, whose
+* times are short enough for a meas line
+let t1 = ten + ton - burst + 666.667p
+let t2 = ten + ton - burst + 1777.778p
+let vrms = -1
+let erms = -1
+meas tran vrms rms v(vout) from=$&t1 to=$&t2
+meas tran erms rms v(src) from=$&t1 to=$&t2
+if (vrms le 0) | (erms le 0)
+  echo "measurement failed: gain"
+  let failed = 1
+end
+let gain = 20*log10(2*vrms/erms)
+
 let ie1_ma = 1000*ifinal
 if failed eq 0
   echo "ioff_ua = $&ioff_ua"
@@ -239,7 +260,7 @@ if failed eq 0
   echo "twake_gain_us = $&worst_gain"
   echo "toff_us = $&worst_toff"
   echo "ie1_ma = $&ie1_ma"
-  echo "gain_db = $&gfinal"
+  echo "gain_db = $&gain"
 end
 .endc
 .end
