@@ -16,9 +16,9 @@
 * EN cycles after the supply ramp: EN rises at ten, stays high for ton and
 * low for toff, and the run ends once the last cycle is off
 .param tramp  = 1u
-.param ten    = 6u
-.param ton    = 8u
-.param toff   = 2u
+.param ten    = 3u
+.param ton    = 6u
+.param toff   = 1.5u
 .param cycles = 1
 .param burst  = 200n
 .csparam ten    = {ten}

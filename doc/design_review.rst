@@ -192,7 +192,7 @@ A review of the first drawn core read the core script, the extracted results, th
 model and the trim run, and added cases R10 to R13. A review of the plan for grounds and modes,
 made by reading and by short runs on copies of the extracted core whose nets were edited to
 stand for the planned circuits, added R14 to R18. The cases on modes (R15, R16) concern the EN
-and LP modes, which are not built yet. The figures of the failing cases are the reviews' own,
+and LP modes, which are now built. The figures of the failing cases are the reviews' own,
 marked as simulated or counted by hand. The table gives each case with the fix now in the
 design and what covers it.
 
@@ -251,6 +251,31 @@ design and what covers it.
        each ground pin, the plane's 180 pH between the two sides, and the host's join between
        the input and output sides, with port 2 referenced to the output side.
      - every RF row with the join at 2 nH, make crossings with the join at zero
+   * - R15
+     - Halving both stage currents did not reach the low-power targets: the gain at 4.5 GHz was
+       11.00 dB at ss_fastrc, S11 -4.89 dB at ff_cold and the ripple 3.32 dB at ss_hot, at
+       5.28 mW at tt (simulated, half of each reference leg's sink fingers disconnected).
+     - blocking
+     - LP picks its own currents from a corner run on the extracted core. Each reference sink is
+       split into fingers of the master's shape, and LP turns fingers off at their cascode
+       gates, so no switch sits in the sensed current. LP keeps 5 of the 8 fingers of sink 1
+       (Q1 at 5/8), the least that holds S11 at ff_cold, and 2 of the 4 of sink 2 (Q2 at 1/2),
+       which holds the gain at ss_fastrc. The ITEST copy is off in LP, which leaves 0.06 mW for
+       the supply row at tt. The trim code is unchanged.
+     - the low-power rows (lp_*) at the five corners, lp_ic_trimmed over the trim bench's
+       mismatch samples
+   * - R16
+     - The servo could not wake the stages in 2 µs: after a supply step Q1's current was 2.5
+       times final at 1 µs and within 2 % only after about 9 µs at tt, because the 0.3 µA tail
+       slewed 7.35 pF at about 40 mV/µs and the loop crossed over near 230 kHz (simulated).
+     - blocking
+     - EN gates the core: VBP is pulled to VDD, IM and VB1, VB2 to VSS, the servo outputs to VDD,
+       and a PMOS in series opens the start-up resistor. Each servo has eight times the tail
+       current (2.4 µA), a 5.4 pF Miller capacitor with a lead zero, 5 kohm gate resistors,
+       5 µA followers and a 20 µA output sink, so that it crosses over near 1.3 MHz at tt, and
+       the PTAT amplifier and the cascode bias run four times their current.
+     - the off-current, off-time and wake-up rows at the five corners (enable bench), make
+       en-cycles (doc/runs/en_cycles.txt), the fault startup_not_gated
    * - R17
      - A route budget in ohms alone lets through an inductive RF return: a TopMetal1 route that
        meets 0.3 ohm can carry 150 pH, which took the ripple at ss_hot to 3.46 dB (simulated).

@@ -35,7 +35,7 @@ grulna_core, whose edge is the dotted frame.
         └──── route ──── ┤ RF ground plane under both stages (VSS) ──────┤── route ── VSSOUT
                          ┊      ▲ VB1                ▲ VB2                ┊
                          ┊ grulna_bias: PTAT core, start-up, sinks,       ├── ITEST
- TRIM[3:0] ──────────────┤ Rs/Rref rows, servos sensing VF1 and VCC2      ┊
+ TRIM[3:0], EN, LP ─────┤ Rs/Rref rows, servos sensing VF1 and VCC2      ┊
  VDD, VSS ───────────────┤      ▲ IM                                      ┊
                          ┊ grulna_trimdac (4 bits, 3 % LSB)    VDD decap  ┊
                          └┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┘
@@ -56,11 +56,13 @@ The macro has the pins below. Every pin is at core level; pads and ESD belong to
 | VSSRF     | ground    | RF ground beside RFIN, return of Le, on the RF ground plane            |
 | VSSOUT    | ground    | RF ground beside RFOUT, on the RF ground plane                         |
 | VSS       | ground    | bias, DAC and substrate, joined to the RF ground plane in the core     |
-| TRIM[3:0] | input     | trim code, CMOS levels to VDD, static after test                       |
+| EN        | input     | enable, CMOS levels to VDD; low turns the whole macro off               |
+| LP        | input     | low-power mode, CMOS levels to VDD; high lowers both stage currents     |
+| TRIM[3:0] | input     | trim code, CMOS levels to VDD, static after test, kept by the host      |
 | ITEST     | output    | 1:1 copy of the reference current, read between 0.6 V and VDD - 0.1 V, tied to VDD in use |
 
-The drawn core, grulna_core, has the ports IN1, E1, C1, VCC1, C2, VCC2, RFOUT, VDD, VSS,
-TRIM3 to TRIM0 and ITEST, all labelled on metal at its edge. Its one ground net VSS has three
+The drawn core, grulna_core, has the ports IN1, E1, C1, VCC1, C2, VCC2, RFOUT, VDD, VSS, EN,
+LP, TRIM3 to TRIM0 and ITEST, all labelled on metal at its edge. Its one ground net VSS has three
 landings: beside RFIN for VSSRF and under Q2 beside RFOUT for VSSOUT, both on the TopMetal2
 plane, and the bias corner for VSS. The macro netlist carries each pin's counted route to the
 plane (the datasheet, section 8).
