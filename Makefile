@@ -361,3 +361,4 @@ RUN := $(BUILD)/signoff/grulna
 
 plots: venv
 	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/wakeup.py $(RUN)

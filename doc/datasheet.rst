@@ -96,7 +96,11 @@ VSS        ground          ground of the bias, the DAC and the substrate, joined
                            ground plane inside the core
 VSSRF      ground          RF ground beside RFIN, return of Le, on the RF ground plane
 VSSOUT     ground          RF ground beside RFOUT, on the RF ground plane
-TRIM3      input           trim code, most significant bit, CMOS levels to VDD, static after test
+EN         input           enable, CMOS levels to VDD; low turns the whole macro off (section 4.6)
+LP         input           low-power mode, CMOS levels to VDD; high lowers both stage currents
+                           (section 4.7)
+TRIM3      input           trim code, most significant bit, CMOS levels to VDD, static after test,
+                           kept by the host across EN cycles
 TRIM2      input           trim code bit 2
 TRIM1      input           trim code bit 1
 TRIM0      input           trim code, least significant bit
@@ -121,6 +125,7 @@ VCC2       analog          stage-2 supply behind the sense resistor Rs2, to L2
 RFOUT      output          RF output, DC-blocked by Cout
 VDD        supply          supply of the bias, the DAC, Rs1, Rs2 and the decoupling
 VSS        ground          ground of the core, with the RF ground plane
+EN, LP     input           mode pins, gates inside the bias cell
 TRIM3..0   input           trim code
 ITEST      analog output   reference current copy
 =========  ==============  ===================================================================
@@ -143,6 +148,8 @@ RFOUT                      Metal3     bottom edge, x 521 to 531   tab of Cout's 
 VDD                        TopMetal1  left edge, y 216.5 to 226.5
 VSS                        Metal4     top left corner             bias, DAC and substrate
 ITEST                      Metal3     top edge, x 22.25 to 24.75
+EN                         Metal3     top edge, x 334.3 to 335.3
+LP                         Metal3     top edge, x 335.9 to 336.9
 TRIM0 to TRIM3             Metal3     top edge, x 349.5 to 364.1  2 µm each, 4.2 µm apart
 =========================  =========  ==========================  ======================================
 
@@ -171,6 +178,7 @@ Temperature                   -40      27       85           C     temperature o
 Trim temperature                       27                    C     section 6
 Source and load impedance              50                    ohm
 TRIM3..0 levels               0                 VDD          V     static after test
+EN and LP levels              0                 VDD          V     static, or EN switched, 4.6
 ITEST voltage at test         0.6               VDD - 0.1    V     tied to VDD in use
 VDD pin inductance            0        1        2            nH    with 0.5 ohm, section 8.3
 RFIN pad and ESD capacitance  50       80       150          fF    section 8.4

@@ -375,3 +375,77 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    L2 3.9 nH, Lb 1.72 nH, Le 0.333 nH), and the best ripple with every other target met is
    the 2.60 dB above.
 
+
+7. Modes
+--------
+
+The notes of this section come from scratch runs of the sign-off benches, on the schematic of
+the bias cell while it was designed and on the extracted core once it was drawn, and from one
+sign-off run made before the final retune of servo 2. Those runs are not kept.
+
+7.1 The faster servo 2 lost its phase margin
+   Four times the tail current and a quarter of the compensation left servo 2 with 28 degrees
+   at tt on the schematic. Q2's base feed (about 15 kohm into 5 pF) puts a pole of the plant
+   near 2 MHz, and near 1 MHz at ff_cold, where the loop wanted to cross. Each servo's Miller
+   capacitor is now 5.4 pF with a series resistor (20 kohm for servo 1, 28 kohm for servo 2)
+   whose zero sits near 1 to 1.5 MHz.
+
+7.2 Servo 2 crossed too high at ff_cold on the extracted core
+   With a 2.4 µA tail the sign-off run gave servo 2 41.7 degrees at ff_cold on the extracted
+   core (50.9 degrees on the schematic), against the 45 degree row. The plant gain there is
+   about twice its tt value. Three tails were run on the schematic and then on the extracted
+   core: 1.5 µA gave 58.8 degrees but Q2's gain woke in 5.4 to 5.8 µs, 1.8 µA gave 58.6 degrees
+   on the schematic and 5.4 µs at ss_cold, and 2.0 µA gave 49.2 degrees on the extracted core
+   with the gain awake in 5.0 µs at ss_cold. The tail is 2.0 µA, and the wake-up row is met
+   without margin at ss_cold.
+
+7.3 Q1 overshot to 276 % of final at wake-up
+   The cascode bias charged about 30 pF of cascode gates from 3 µA, so the master diode could
+   not sink its current and IM rose to 0.75 V, overdriving the sinks and the servo tails. The
+   cascode bias now runs at 12 µA. A VCN preset to VDD while off raised the off current to
+   0.5 µA through the sinks' leakage and was not kept.
+
+7.4 The reference settled slowly after EN rose
+   After the start-up kick the PTAT loop, crossing near 200 kHz, took about 3 µs to settle. The
+   PTAT amplifier is four times its old size at the same current densities. Scaling its tail
+   alone moved the PTAT current by 9 %, because the balance that holds VBP at AX broke.
+
+7.5 The faster servo added 0.9 % to Q1's trimmed current
+   Four times the current in the output stage left the mirror nodes X and O apart, a
+   systematic offset of +0.9 %. The output device is now 96/1 µm, at its mirror load's density,
+   which leaves +0.16 %.
+
+7.6 The 2 µs wake-up stretch was not reached
+   Presetting the compensation charge while off (Z pulled up, a series switch at RZ) woke Q1
+   in 0.47 µs at tt, but the servo then followed the reference's own start-up transient and Q1
+   peaked at 336 % of final at ff_cold; a four times larger cascode bias and a weaker start-up
+   kick brought that only to 224 %. It was not kept, and the stretch rows stay missed (Q1 in 3.1
+   to 4.6 µs, the gain in 3.0 to 5.0 µs).
+
+7.7 The enable testbench read its figures wrongly or too slowly
+   The tone bursts' RF current in the supply crossed the 1 µA off limit, so the turn-off time
+   read 1.9 µs; the supply current is now read between bursts. A time written into a meas line
+   keeps six digits, 1 ns off past 100 µs, so the burst powers are integrated over masked
+   windows. A step collapse in a burst at ss_hot was mended with abstol 0.1 nA and vntol 10 µV,
+   and a transient that stops early is refused. Bursts every 400 ns with a 20 ns step lost the
+   last burst, so the bursts stay every 200 ns with a 5 ns step and the timeline was shortened
+   (EN at 3 µs, 6 µs on, 1.5 µs off). The off current at 27 C and 85 C first ran the whole
+   enable bench at two more temperatures, fifteen runs of about ten minutes, and now has its
+   own short testbench (off.sp).
+
+7.8 Halving or trimming the reference legs missed the low-power rows
+   Fingers narrowed to 3.75 µm to explore the LP currents lost current to the narrow-width
+   effect (42 % for a nominal 50 %), so the sinks are split into fingers of the master's shape.
+   One-finger cascodes of 15 µm ran sink 1 1.1 % low in full mode, at twice the master's
+   current density, and are 30 µm in two fingers. On the schematic, 3/4-finger units (Q1 at
+   5.75/8, Q2 at 1.75/4) met every LP row with almost no margin, and on the extracted core,
+   with the faster servos' 0.2 mA of added bias, they gave 6.28 mW at tt and 11.75 dB at
+   ss_fastrc. Whole fingers (Q1 at 5/8, Q2 at 2/4) with the ITEST copy off in LP give 5.83 mW
+   at tt, 12.44 dB at ss_fastrc and -5.10 dB of S11 at ff_cold on the extracted core, so S11
+   keeps 0.1 dB of margin.
+
+7.9 The zero resistors reached past their room in the compact bias cell
+   RZ1 in pieces of 19.5 µm sat on the VB1 port stack and its heads reached channel 0, which
+   shorted VB1 to Z1 in LVS; RZ2 in pieces of 18.3 µm left 0.06 µm of Metal1 to channel 0's
+   first track (M1.b). Both are now pieces of at most 13.75 µm, RZ1 beside the bank and RSU
+   moved right by 1.5 µm.

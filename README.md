@@ -153,7 +153,46 @@ doc/runs/tran_settling.txt).
 The [grulna datasheet](doc/datasheet.rst) gives these results with the pins, the trim flow,
 the model, the routes and the area.
 
-## 4. Set-up
+## 4. Modes
+
+EN and LP are static mode pins that act on the bias only, so the signal path is the same in
+every mode. EN low turns off the PTAT core, the DAC, the reference sinks, ITEST, both servos
+and the start-up, whose resistor is opened by a series switch, and pulls VB1 and VB2 low. EN
+rising starts the core, and both servos bring their stages up without overshoot. LP high turns
+off 3 of the 8 fingers of the stage-1 reference sink and 2 of the 4 of the stage-2 sink at
+their cascode gates, so Q1 runs at 5/8 and Q2 at 1/2 of their full currents on the same trim
+code, and it turns the ITEST copy off. The trim is taken in full mode with EN high, and the
+host keeps the trim code across EN cycles.
+
+The table gives each mode at the typical corner, from the same sign-off run as section 3
+(extracted core).
+
+| Mode | EN | LP | Supply current | Supply power | Gain at 4.5 GHz | Noise figure, worst in band |
+|---|---|---|---|---|---|---|
+@MODE_TABLE@
+
+The mode rows are the project's own, in signoff/grulna_modes.limits.toml beside the
+specification's, and hold at the five corners:
+
+@MODE_ROWS@
+
+@MODE_TEXT@
+
+![Wake-up after EN rises](doc/wakeup.png)
+
+## 5. Views
+
+`make views` writes the views that a host integrates into `build/views/`: a LEF abstract of
+grulna_core written by Magic from the drawn core's GDS (`make lef`, judged by the core
+sign-off's lef check) and a Touchstone file of the macro for each corner and mode, taken from
+the sp bench of the last `signoff run signoff/grulna.toml` (grulna_CORNER_full.s2p and
+grulna_CORNER_lp.s2p). The xschem symbol of the macro, xschem/grulna.sym, carries every pin in
+the order of the macro netlist, and a host schematic that places it netlists to one instance
+of grulna (tests/test_symbol.py). The Verilog-A model in model/ covers both modes, since its
+elements are fitted at each corner and mode from the block testbenches. The GDS comes from
+`make layout`. None of these build outputs is committed.
+
+## 6. Set-up
 
 Required tools, as installed on the build machine: `signoff` (the project's sign-off), ngspice
 45 with libngspice, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module in
@@ -170,28 +209,28 @@ make test     # pytest on the trim procedure, RF figures, model fit, loop probe 
 
 `make signoff` runs the sign-off of the whole macro, and `make layout` draws the core into
 `build/layout/grulna_core.gds`. The design runs kept out of CI are `make q1-device`,
-`make crossings`, `make crossing-attempts`, `make model-fault`, `make trim-mc`, `make trim-seeds`
-and `make settling`, each recorded in `doc/runs/`, and `make iip3` records the sign-off's
+`make crossings`, `make crossing-attempts`, `make model-fault`, `make trim-mc`, `make trim-seeds`,
+`make settling` and `make en-cycles`, each recorded in `doc/runs/`, and `make iip3` records the sign-off's
 two-tone run alone. `make record` copies the tables of the last sign-off runs into
 `doc/runs/`, and `make plots` draws the datasheet's curves from the last sign-off run.
 `make picture` and `make schematics` draw the layout and the two stage schematics, and the
 latter needs `xvfb-run` (Debian packages xvfb and xauth). CI runs `.ci/run`, which installs what
-it uses, builds the netlists and the core, runs `make test` and then `signoff run` on every
-configuration in `signoff/`. numpy, scipy, scikit-rf, pytest, matplotlib and pillow come from
+it uses, builds the netlists, the core and its LEF abstract, runs `make test`, then
+`signoff run` on every configuration in `signoff/`, and last `make views`. numpy, scipy, scikit-rf, pytest, matplotlib and pillow come from
 PyPI into `build/venv`.
 
-## 5. Files
+## 7. Files
 
 The project is laid out as below.
 
 | Path      | Contents                                                        |
 |-----------|-----------------------------------------------------------------|
-| xschem/   | leaf cell schematics (stage 1, stage 2, bias, trim DAC)         |
+| xschem/   | leaf cell schematics (stage 1, stage 2, bias, trim DAC), macro symbol |
 | netlist/  | top level, drawn core, lumped inductor model, testbench pad     |
-| layout/   | Magic script of the core (one file a block), npn and GDS steps  |
+| layout/   | Magic script of the core (one file a block), npn, GDS and LEF steps |
 | model/    | Verilog-A model, one module for the input network and each stage |
 | benches/  | ngspice testbenches, their post scripts, design and crossing runs |
-| grulna/   | Python package: trim procedure, tester back end, RF figures, model fit |
+| grulna/   | Python package: trim procedure, tester back end, RF figures, model fit, Touchstone views |
 | signoff/  | sign-off configurations, locked limits, pending list            |
 | tests/    | pytest tests, their inputs and the planted faults               |
 | doc/      | datasheet, design review table, design failure notes, recorded runs, plots |
