@@ -213,22 +213,22 @@ the output side. The noise figure is referred to a
 
 The table gives the worst value of each row at each corner. Every figure is from the extracted
 core (grulna_core extracted with its wiring capacitance, with the four lumped inductors) in
-``signoff run signoff/grulna.toml`` of 2026-12-22, as recorded by ``make record``. The limits are
+``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone, as recorded by ``make record``. The limits are
 the specification's.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Gain at 4.5 GHz (dB)                     >= 16    19.04   18.28   19.71    18.77    17.61
-Gain ripple, 3 to 6 GHz (dB)             <= 3.0   1.74    1.75    1.80     1.67     2.28
-Noise figure, worst in band (dB)         <= 4.0   1.97    2.61    1.42     1.73     2.63
-S11, worst in band (dB)                  <= -5    -7.35   -8.17   -6.60    -7.68    -8.09
+Gain at 4.5 GHz (dB)                     >= 16    19.04   18.29   19.72    18.82    17.62
+Gain ripple, 3 to 6 GHz (dB)             <= 3.0   1.72    1.74    1.80     1.66     2.28
+Noise figure, worst in band (dB)         <= 4.0   1.98    2.61    1.42     1.73     2.64
+S11, worst in band (dB)                  <= -5    -7.50   -8.33   -6.73    -7.84    -8.25
 S22, worst in band (dB)                  <= -10   -14.1   -13.3   -14.3    -13.4    -14.7
-Least K, 0.1 to 20 GHz                   > 1      4.26    4.26    4.24     4.12     4.86
+Least K, 0.1 to 20 GHz                   > 1      4.28    4.28    4.26     4.12     4.88
 Least B1, 0.1 to 20 GHz                  > 0      0.040   0.050   0.031    0.050    0.032
-Tone gain after power-up (dB)            >= 16    18.93   18.17   19.57    18.67    17.51
-Least bias loop phase margin (deg)       >= 45    73      83      59       74       82
-Reference after a supply ramp, share     >= 0.7   1.02    0.93    1.13     0.94     1.13
+Tone gain after power-up (dB)            >= 16    18.94   18.18   19.59    18.71    17.51
+Least bias loop phase margin (deg)       >= 45    79      81      49       74       83
+Reference after a supply ramp, share     >= 0.7   1.03    0.94    1.14     0.95     1.14
 =======================================  =======  ======  ======  =======  =======  =========
 
 4.2 Further figures
@@ -240,18 +240,18 @@ limits gate nothing.
 =================================================  ===========  =================  ==============  ===============================
 Parameter                                          Limit        Value              Source          Run
 =================================================  ===========  =================  ==============  ===============================
-Supply power, tt                                   <= 19 mW     9.55 mW            extracted core  signoff run signoff/grulna.toml
+Supply power, tt                                   <= 19 mW     9.73 mW            extracted core  signoff run signoff/grulna.toml
 Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    1.59 dB            extracted core  signoff run signoff/grulna.toml
 IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -19.1 dBm          extracted core  signoff run signoff/grulna.toml
 Q1 with Cex and Le, optimum source impedance                    60.9 + j80.9 ohm   schematic       make q1-device, outside CI
 Q1 with Cex and Le, Fmin                                        0.34 dB            schematic       make q1-device, outside CI
 Q1 with Cex and Le, noise figure from 50 ohm                    0.67 dB            schematic       make q1-device, outside CI
-Model gain difference at 4.5 GHz, worst corner     <= 1 dB      0.19 dB            model           signoff run signoff/grulna.toml
+Model gain difference at 4.5 GHz, worst corner     <= 1 dB      0.17 dB            model           signoff run signoff/grulna.toml
 =================================================  ===========  =================  ==============  ===============================
 
 The model row gives the absolute difference of the model's gain from that of the extracted
 transistors, at ss_hot (section 4.4). The supply power misses its design target of 9.5 mW by
-0.05 mW (grulna design failures, note 6.4), and IIP3 misses its stretch limit: the first stage's
+0.23 mW (grulna design failures, notes 6.4 and 7.5), and IIP3 misses its stretch limit: the first stage's
 load rises across the band and Q2 runs at 2.5 mA, both of which raise the signal at the second
 stage. The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1 as drawn, at
 5 mA. The trimmed collector current is given in section 6.
@@ -318,15 +318,15 @@ Two AC runs, one from each port, give each series element's impedance, each node
 admittance, and the common-emitter Y parameters of each transistor group, and each is fitted by
 least squares from 1 to 9 GHz. The same run gives the transistors' S-parameters and noise,
 against which the model is compared. The table gives the comparison at each corner from
-``signoff run signoff/grulna.toml`` of 2026-12-22.
+``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Model gain at 4.5 GHz (dB)                        19.16   18.48   19.77    18.96    17.70
-Transistor gain at 4.5 GHz (dB)                   19.04   18.29   19.71    18.78    17.62
-Gain difference (dB)                     <= 1.0   0.12    0.19    0.06     0.18     0.08
-Largest NF difference, 3 to 6 GHz (dB)            0.11    0.18    0.07     0.16     0.18
+Model gain at 4.5 GHz (dB)                        19.15   18.46   19.76    18.98    17.68
+Transistor gain at 4.5 GHz (dB)                   19.05   18.29   19.73    18.82    17.62
+Gain difference (dB)                     <= 1.0   0.10    0.17    0.04     0.16     0.06
+Largest NF difference, 3 to 6 GHz (dB)            0.11    0.17    0.07     0.15     0.18
 =======================================  =======  ======  ======  =======  =======  =========
 
 The model's noise figure lies 0.07 to 0.18 dB below the transistors'. The load network of
@@ -345,21 +345,90 @@ moves the transistors. ``make model-fault`` records both runs at tt in doc/runs/
 Each sign-off plants the faults below in a copy of the project and requires that the named row
 fails.
 
-=======================  =====================================================  ==========  =============
-Fault                    Slip                                                   Row failed  Configuration
-=======================  =====================================================  ==========  =============
-swapped_stage_loads      L1 and L2 swapped at the top level, 3.9 nH on C1 and   s22_max     grulna
+=======================  =====================================================  ==============  =============
+Fault                    Slip                                                   Row failed      Configuration
+=======================  =====================================================  ==============  =============
+swapped_stage_loads      L1 and L2 swapped at the top level, 3.9 nH on C1 and   s22_max         grulna
                          1.8 nH on C2
-startup_resistor_to_vss  supply end of the start-up resistor RSU drawn to VSS   startup     grulna
-                         in place of VDD in the layout
-swapped_servo_outputs    VB1 and VB2 routed to the wrong stages in the layout   lvs         grulna_core
-=======================  =====================================================  ==========  =============
+startup_resistor_to_vss  supply end of the start-up resistor RSU drawn to VSS   startup         grulna
+                         in place of its EN switch in the layout
+startup_not_gated        supply end of RSU drawn to VDD, past its EN switch,    off_current_27  grulna
+                         in the layout
+swapped_servo_outputs    VB1 and VB2 routed to the wrong stages in the layout   lvs             grulna_core
+=======================  =====================================================  ==============  =============
 
 With the loads swapped, S22 rises to -5.4 dB at every corner, and at tt the gain at 4.5 GHz
 moves from 19.04 to 20.15 dB on the transistors. The model follows, from 19.16 to 20.31 dB, and
 stays within 0.16 dB of the transistors (doc/runs/model_fault.txt). With the start-up resistor on VSS the
 bias core stays off after the supply ramp at tt (1 µs ramp), ff_cold and ss_cold, where the
 reference reaches less than 0.001 of its design value. At 85 C leakage still starts it.
+
+4.6 Enable and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+EN is a static CMOS input. With EN low the PTAT core, the DAC, the reference sinks, ITEST, both
+servos and the start-up are off, the start-up resistor is opened by a series PMOS, and VB1 and
+VB2 are pulled low, so both stages carry no current. With EN low through a supply ramp the core
+stays off, and EN rising later starts it. The trim code is held by the host and needs no
+rewrite after EN rises. The table gives the mode rows of EN at each corner, from the extracted
+core in the sign-off run of section 4.1. The off current is taken from a transient 2 to 4 µs
+after a 1 µs supply ramp with EN low (off bench), at 27 C and at 85 C at each corner's process.
+The wake-up is timed from EN rising 2 µs after the ramp (enable bench): Q1's current is read in
+Le between 4.5 GHz tone bursts of 2 mV, and the gain is taken in each burst, one every 200 ns.
+
+========================================  =======  ======  ======  =======  =======  =========
+Parameter                                 Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
+========================================  =======  ======  ======  =======  =======  =========
+Supply current, EN low, 27 C (µA)         <= 1.0   0.066   0.037   0.155    0.037    0.036
+Supply current, EN low, 85 C (µA)         <= 5.0   0.481   0.209   1.093    0.209    0.208
+EN falling to the off limit (µs)          <= 1.0   0.74    0.58    0.60     0.87     0.43
+EN rising to Q1 within 2 % (µs)           <= 5.0   3.54    4.55    3.72     4.32     3.91
+EN rising to gain within 0.5 dB (µs)      <= 5.0   3.8     4.4     3.8      5.0      3.8
+Peak of Q1's current, share of final (%)  <= 110   100.0   100.0   101.7    100.0    100.0
+========================================  =======  ======  ======  =======  =======  =========
+
+Q1's current never rises more than 1.7 % above its final value after EN rises. The wake-up of
+the gain is met at ss_cold with no margin at the bench's 0.2 µs resolution, and the 2 µs
+stretch rows are missed (grulna design failures, notes 7.2 and 7.6). Ten EN cycles in one run
+(``make en-cycles``, doc/runs/en_cycles.txt) were recorded on the schematic of the bias cell
+with servo 2's earlier 2.4 µA tail and an 8 µs on time, and every cycle met the wake-up figure
+there. That record was not rerun on the extracted core.
+
+.. figure:: wakeup.png
+   :width: 100 %
+
+   Q1's current and the tone gain after EN rises at tt, extracted core (``make plots``).
+
+4.7 Low-power mode
+~~~~~~~~~~~~~~~~~~
+
+With LP high, 3 of the 8 fingers of the stage-1 reference sink and 2 of the 4 fingers of the
+stage-2 sink are turned off at their cascode gates, so Q1 runs at 5/8 and Q2 at 1/2 of their
+full currents with the same trim code, and the ITEST copy is turned off. The table gives the
+low-power rows at each corner from the same run.
+
+==========================================  =======  ======  ======  =======  =======  =========
+Parameter                                   Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
+==========================================  =======  ======  ======  =======  =======  =========
+Supply power (mW)                           <= 7.0   5.82    6.56    4.79     4.30     6.67
+Gain at 4.5 GHz (dB)                        >= 12    13.59   13.01   14.16    13.39    12.39
+Gain ripple, 3 to 6 GHz (dB)                <= 3.5   1.44    1.43    1.51     1.41     1.91
+Noise figure, worst in band (dB)            <= 5.0   2.40    3.08    1.76     2.12     3.16
+S11, worst in band (dB)                     <= -5    -5.65   -6.22   -5.10    -5.99    -6.10
+S22, worst in band (dB)                     <= -10   -14.0   -12.7   -15.4    -12.7    -15.6
+Least K, 0.1 to 20 GHz                      > 1      6.99    6.87    7.04     6.66     7.96
+Least B1, 0.1 to 20 GHz                     > 0      0.054   0.067   0.041    0.067    0.042
+Least bias loop phase margin (deg)          >= 45    81      81      66       80       82
+Q1 current after full-mode trim, worst (%)  <= 4.0   3.53    2.89    3.52     -        -
+Model gain against transistors (dB)         <= 1.0   0.13    0.20    0.05     0.20     0.08
+==========================================  =======  ======  ======  =======  =======  =========
+
+The supply power in LP is 5.82 mW at tt (4.86 mA), against 6.0 mW (row lp_power_tt). The
+worst LP error of Q1's current from 5/8 of its target after the full-mode trim is 3.53 % over
+the 180 mismatch samples of the trim row, most of it the full-mode error of the same sample.
+S11 at ff_cold keeps 0.10 dB of margin, because Q1's current there is the lowest of the
+corners. The model bench fits its elements in LP too, and its gain lies within 0.20 dB of the
+transistors in both modes.
 
 5. Typical curves
 -----------------
@@ -486,9 +555,12 @@ all         1799     +24.61        +2.35         9.40         3.27         0.93 
 7. Area
 -------
 
-The drawn core grulna_core is 602.7 µm by 390.0 µm, or 0.235 mm² (235 065 µm², the area
-reported by ``signoff run signoff/grulna_core.toml``). That run found zero DRC errors in the
-kit's KLayout deck and an LVS match against the core's netlist. The four inductors are outside
+The drawn core grulna_core is 602.8 µm by 400.0 µm, or 0.241 mm² (241 090 µm², the area
+reported by ``signoff run signoff/grulna_core.toml``, whose row core_area holds it to at most
+250 000 µm²). That run found zero DRC errors in the kit's KLayout deck and an LVS match against
+the core's netlist. The bias cell holds the PTAT array and its dummy ring, the DAC's
+common-centroid array, both interleaved Rs/Rref rows with their Kelvin lines, the two loop-filter
+capacitors and six rows of MOS devices, the last of them with the EN and LP switches. The four inductors are outside
 this area, and their area depends on how the host chip builds them.
 
 8. Application notes
@@ -698,3 +770,29 @@ G3 lies in series with L1 (1.8 nH) and G5 with L2 (3.9 nH). The macro netlist ta
 plane as one node at the output side and carries G2 between VSSRF and that node, which puts
 all 180 pH in the paths of Ct1 and Cbyp1 to VSSRF and so overstates G3 and G4. It leaves out
 G5 and G6, which stay in series with L2 and with the decoupling's damping resistor.
+
+9. Views
+--------
+
+The views that a host chip integrates are built from the project's sources and are not
+committed. The table lists them with the command that makes each one.
+
+=====================  ==============================  ==========================================
+View                   Command                         Content
+=====================  ==============================  ==========================================
+GDS of grulna_core     make layout                     build/layout/grulna_core.gds
+LEF abstract           make lef (part of make views)   build/views/grulna_core.lef, written by
+                                                       Magic from the GDS, pins on their metal,
+                                                       the rest as obstructions
+Touchstone files       make views                      build/views/grulna_CORNER_MODE.s2p, the sp
+                                                       bench of the last sign-off run at each
+                                                       corner, MODE full or lp
+xschem symbol          committed                       xschem/grulna.sym, every pin in the order
+                                                       of the macro netlist
+Verilog-A model        committed                       model/, fitted per corner and mode by the
+                                                       model bench
+=====================  ==============================  ==========================================
+
+The core sign-off judges the LEF abstract (lef check: size, each pin on its own net's metal,
+every metal under a pin or an obstruction). The Touchstone files hold the macro with the pins,
+pads and host join of the sp testbench of section 3.2, not the bare core.

@@ -9,11 +9,17 @@ import sys
 from grulna.sparams import FigureError, check_data, read_network
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ss_fastrc")
-MODES   = {"full": "", "lp": "_lp_1.0"}
+# A sign-off run names the LP folder by the limit file's value (lp_1), a
+# signoff sim run by the command line's (lp_1.0).
+MODES   = {"full": ("",), "lp": ("_lp_1", "_lp_1.0")}
 
 
 def run_folder(run, corner, mode):
-    return pathlib.Path(run) / "spec" / "sp" / f"{corner}{MODES[mode]}"
+    folders = [pathlib.Path(run) / "spec" / "sp" / f"{corner}{suffix}" for suffix in MODES[mode]]
+    found = [folder for folder in folders if folder.is_dir()]
+    if len(found) > 1:
+        raise FigureError(f"both {found[0]} and {found[1]} hold the {mode} mode at {corner}")
+    return found[0] if found else folders[0]
 
 
 def write_views(run, out):

@@ -35,8 +35,17 @@ def test_every_corner_and_mode_written(tmp_path):
 
 
 def test_lp_folder_is_the_parameter_run(tmp_path):
-    assert touchstone.run_folder(tmp_path, "tt", "lp").name == "tt_lp_1.0"
+    assert touchstone.run_folder(tmp_path, "tt", "lp").name == "tt_lp_1"
     assert touchstone.run_folder(tmp_path, "tt", "full").name == "tt"
+    (tmp_path / "spec" / "sp" / "tt_lp_1.0").mkdir(parents=True)
+    assert touchstone.run_folder(tmp_path, "tt", "lp").name == "tt_lp_1.0"
+
+
+def test_both_lp_folders_fail(tmp_path):
+    for name in ("tt_lp_1", "tt_lp_1.0"):
+        (tmp_path / "spec" / "sp" / name).mkdir(parents=True)
+    with pytest.raises(FigureError, match="both"):
+        touchstone.run_folder(tmp_path, "tt", "lp")
 
 
 def test_missing_run_fails(tmp_path):

@@ -73,7 +73,7 @@ All figures below come from the extracted core: grulna_core drawn in Magic and e
 its wiring capacitance, with the four inductors, the pad models, the counted routes of the ground
 and supply pins (datasheet, section 8.5), 50 pH in each ground pin, a 2 nH join between the
 host's input and output grounds, and 1 nH with 0.5 ohm in the VDD pin, simulated in ngspice with
-the kit's corner models. They are from one `signoff run signoff/grulna.toml` on 2026-12-22,
+the kit's corner models. They are from one `signoff run signoff/grulna.toml` on 2026-12-23 (.ci/run on a clean clone),
 whose tables are kept in `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md`
 (`make record`). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
 -40 C), ss_cold (1.14 V, -40 C) and ss_fastrc (1.14 V, 85 C, slow transistors with fast
@@ -81,18 +81,18 @@ resistors and capacitors), each at its own trim code. The run ends `SIGNOFF PASS
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Gain at 4.5 GHz (dB) | >= 16 | 19.04 | 18.28 | 19.71 | 18.77 | 17.61 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.74 | 1.75 | 1.80 | 1.67 | 2.28 |
-| Noise figure, worst in band (dB) | <= 4.0 | 1.97 | 2.61 | 1.42 | 1.73 | 2.63 |
-| S11, worst in band (dB) | <= -5 | -7.35 | -8.17 | -6.60 | -7.68 | -8.09 |
+| Gain at 4.5 GHz (dB) | >= 16 | 19.04 | 18.29 | 19.72 | 18.82 | 17.62 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.72 | 1.74 | 1.80 | 1.66 | 2.28 |
+| Noise figure, worst in band (dB) | <= 4.0 | 1.98 | 2.61 | 1.42 | 1.73 | 2.64 |
+| S11, worst in band (dB) | <= -5 | -7.50 | -8.33 | -6.73 | -7.84 | -8.25 |
 | S22, worst in band (dB) | <= -10 | -14.1 | -13.3 | -14.3 | -13.4 | -14.7 |
-| Least K, 0.1 to 20 GHz | > 1 | 4.26 | 4.26 | 4.24 | 4.12 | 4.86 |
+| Least K, 0.1 to 20 GHz | > 1 | 4.28 | 4.28 | 4.26 | 4.12 | 4.88 |
 | Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.050 | 0.032 |
-| Tone gain after power-up (dB) | >= 16 | 18.93 | 18.17 | 19.57 | 18.67 | 17.51 |
-| Least bias loop phase margin (deg) | >= 45 | 73 | 83 | 59 | 74 | 82 |
-| Reference after a supply ramp, share | >= 0.7 | 1.02 | 0.93 | 1.13 | 0.94 | 1.13 |
-| Q1 current after trim, worst (%) | <= 4.0 | 2.52 | 2.27 | 1.92 | - | - |
-| Model gain against transistors (dB) | <= 1.0 | 0.12 | 0.19 | 0.06 | 0.18 | 0.08 |
+| Tone gain after power-up (dB) | >= 16 | 18.94 | 18.18 | 19.59 | 18.71 | 17.51 |
+| Least bias loop phase margin (deg) | >= 45 | 79 | 81 | 49 | 74 | 83 |
+| Reference after a supply ramp, share | >= 0.7 | 1.03 | 0.94 | 1.14 | 0.95 | 1.14 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.37 | 2.42 | 2.48 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.17 | 0.04 | 0.16 | 0.06 |
 
 The trim figures are taken at 27 C at the process of each corner, over 20 mismatch samples at
 each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -11.7 % to +21.1 % of its
@@ -103,7 +103,7 @@ The one failed sample (ff_cold, 1.20 V, seed 138) had stopped ngspice at its fir
 point. The bias starts on it, and the trim tester now takes a failed op again from the state
 that a supply ramp settles to, with which all samples up to seed 145 at that condition trim
 on the first drawn core (`make trim-seeds`, doc/runs/trim_seeds.txt). At the typical corner the supply power is
-9.55 mW (limit 19 mW), the average noise figure over the band is 1.59 dB (stretch limit
+9.73 mW (limit 19 mW, 9.55 mW before the faster servos of EN, grulna design failures, note 7.5), the average noise figure over the band is 1.59 dB (stretch limit
 3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -19.1 dBm, which misses its stretch
 limit of -18 dBm.
 
@@ -127,7 +127,8 @@ and so does every design target but the ripple at ss_fastrc with no VDD pin indu
 2.60 dB against 2.5 dB (grulna design failures, note 6.5). With 0.3 ohm in series with the Rs1
 bank on the schematic, Q1's current moves by -0.99 %.
 
-The drawn core is 602.7 um by 390.0 um (0.235 mm2, the core sign-off's grulna_core.area_um2).
+The drawn core is 602.8 um by 400.0 um (0.241 mm2, the core sign-off's grulna_core.area_um2,
+held to at most 250000 um2 by the project's row core_area).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
 KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.56 to
 19.64 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
@@ -145,10 +146,11 @@ extraction, which can't count them, stands in `signoff/pending` as a tool row.
 The design targets of this revision (gain at least 17.0 dB, ripple at most 2.5 dB, noise figure
 at most 3.6 dB, S11 at most -6.0 dB and S22 at most -12 dB on the extracted core at every
 corner) are met at the five corners and at every crossing but the one above. The power target
-of 9.5 mW at tt is not: the design draws 9.55 mW, and three recorded attempts are in grulna
-design failures (note 6.4). After power-up both stage currents are within 1 % of their final values by
-11.5 us (Q1) and 13.4 us (Q2) at the latest, both at ff_cold (`make settling`,
-doc/runs/tran_settling.txt).
+of 9.5 mW at tt is not: the design draws 9.73 mW, and three recorded attempts are in grulna
+design failures (note 6.4). The settling record after power-up (`make settling`,
+doc/runs/tran_settling.txt, 11.5 us for Q1 and 13.4 us for Q2 at ff_cold) is from the servos
+before EN and was not rerun; with the present servos Q1 still peaks above its final current
+after a 1 us supply ramp with EN tied high at ff_cold (317 % on the schematic).
 
 The [grulna datasheet](doc/datasheet.rst) gives these results with the pins, the trim flow,
 the model, the routes and the area.
@@ -169,14 +171,42 @@ The table gives each mode at the typical corner, from the same sign-off run as s
 
 | Mode | EN | LP | Supply current | Supply power | Gain at 4.5 GHz | Noise figure, worst in band |
 |---|---|---|---|---|---|---|
-@MODE_TABLE@
+| full | 1 | 0 | 8.14 mA | 9.73 mW | 19.04 dB | 1.98 dB |
+| low power | 1 | 1 | 4.86 mA | 5.82 mW | 13.59 dB | 2.40 dB |
+| off | 0 | x | 0.066 µA | 0.08 µW | off | off |
 
 The mode rows are the project's own, in signoff/grulna_modes.limits.toml beside the
 specification's, and hold at the five corners:
 
-@MODE_ROWS@
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
+|---|---|---|---|---|---|---|
+| Supply current, EN low, 27 C (µA) | <= 1.0 | 0.066 | 0.037 | 0.155 | 0.037 | 0.036 |
+| Supply current, EN low, 85 C (µA) | <= 5.0 | 0.481 | 0.209 | 1.093 | 0.209 | 0.208 |
+| EN falling to the off limit (µs) | <= 1.0 | 0.74 | 0.58 | 0.60 | 0.87 | 0.43 |
+| EN rising to Q1 within 2 % (µs) | <= 5.0 | 3.54 | 4.55 | 3.72 | 4.32 | 3.91 |
+| EN rising to gain within 0.5 dB (µs) | <= 5.0 | 3.8 | 4.4 | 3.8 | 5.0 | 3.8 |
+| Peak of Q1's current, share of final (%) | <= 110 | 100.0 | 100.0 | 101.7 | 100.0 | 100.0 |
+| Supply power (mW) | <= 7.0 | 5.82 | 6.56 | 4.79 | 4.30 | 6.67 |
+| Gain at 4.5 GHz (dB) | >= 12 | 13.59 | 13.01 | 14.16 | 13.39 | 12.39 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.43 | 1.51 | 1.41 | 1.91 |
+| Noise figure, worst in band (dB) | <= 5.0 | 2.40 | 3.08 | 1.76 | 2.12 | 3.16 |
+| S11, worst in band (dB) | <= -5 | -5.65 | -6.22 | -5.10 | -5.99 | -6.10 |
+| S22, worst in band (dB) | <= -10 | -14.0 | -12.7 | -15.4 | -12.7 | -15.6 |
+| Least K, 0.1 to 20 GHz | > 1 | 6.99 | 6.87 | 7.04 | 6.66 | 7.96 |
+| Least B1, 0.1 to 20 GHz | > 0 | 0.054 | 0.067 | 0.041 | 0.067 | 0.042 |
+| Least bias loop phase margin (deg) | >= 45 | 81 | 81 | 66 | 80 | 82 |
+| Q1 current after full-mode trim, worst (%) | <= 4.0 | 3.53 | 2.89 | 3.52 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.13 | 0.20 | 0.05 | 0.20 | 0.08 |
 
-@MODE_TEXT@
+After EN rises, Q1's current is within 2 % of final in 3.5 to 4.6 µs and the 4.5 GHz tone gain
+within 0.5 dB in 3.8 to 5.0 µs, with no overshoot of Q1's current beyond 1.7 %; the curve below
+is from the typical corner (`make plots`). The wake-up row is met at ss_cold with no margin at
+the testbench's 0.2 µs resolution, and the 2 µs stretch target is missed (grulna design
+failures, notes 7.2 and 7.6). In LP, S11 at ff_cold keeps only 0.10 dB of margin. Ten EN
+cycles in one run (`make en-cycles`, doc/runs/en_cycles.txt) were recorded on the schematic of
+the bias cell with servo 2's earlier 2.4 µA tail and an 8 µs on time, before the core was
+drawn, and every cycle met the wake-up figure there; that record was not rerun on the extracted
+core.
 
 ![Wake-up after EN rises](doc/wakeup.png)
 
