@@ -419,8 +419,8 @@ sign-off run made before the final retune of servo 2. Those runs are not kept.
    Presetting the compensation charge while off (Z pulled up, a series switch at RZ) woke Q1
    in 0.47 µs at tt, but the servo then followed the reference's own start-up transient and Q1
    peaked at 336 % of final at ff_cold; a four times larger cascode bias and a weaker start-up
-   kick brought that only to 224 %. It was not kept, and the stretch rows stay missed (Q1 in 3.1
-   to 4.6 µs, the gain in 3.0 to 5.0 µs).
+   kick brought that only to 224 %. It was not kept, and the stretch rows stay missed (Q1 in 3.5
+   to 4.6 µs, the gain in 3.8 to 5.0 µs on the extracted core).
 
 7.7 The enable testbench read its figures wrongly or too slowly
    The tone bursts' RF current in the supply crossed the 1 µA off limit, so the turn-off time
