@@ -91,10 +91,17 @@ def main():
     parser.add_argument("run", nargs="?", default=DEFAULT)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=str(ROOT / "doc" / "wakeup.png"))
+    parser.add_argument("--reuse", action="store_true",
+                        help="plot the waveforms of the last rerun again")
     args = parser.parse_args()
 
     work = ROOT / "build" / "wakeup"
-    edges, waves = rerun(args.run, args.corner, work)
+    if args.reuse:
+        deck = work / "run.sp"
+        table = np.loadtxt(work / "wakeup.txt")
+        edges, waves = timeline(deck.read_text()), (table[:, 0], table[:, 1], table[:, 3], table[:, 5])
+    else:
+        edges, waves = rerun(args.run, args.corner, work)
     t_ic, ic, t_gain, gain = curves(edges, *waves)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(9, 6), sharex=True)
@@ -108,9 +115,9 @@ def main():
     bottom.set_xlabel("time after EN rises (µs)")
     for axis in (top, bottom):
         axis.grid(True, color="0.85")
-    figure.text(0.01, 0.005, f"grulna_core, extracted; {args.corner} corner; enable bench of "
-                f"{COMMAND}, run again with its waveforms written (doc/wakeup.py). Shaded: "
-                "2 % of final current, 0.5 dB of final gain.", fontsize=7)
+    figure.text(0.01, 0.005, f"grulna_core, extracted, {args.corner}: enable bench of {COMMAND}, "
+                "rerun with waveforms (doc/wakeup.py). Shaded: 2 % of final current, 0.5 dB of "
+                "final gain.", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(args.out, dpi=100)
     print(args.out)
