@@ -62,10 +62,16 @@ def rerun(run, corner, work):
     (work / ".spiceinit").write_text("".join(f"osdi '{kit_models() / 'osdi' / name}'\n"
                                              for name in OSDI_FILES))
     run_batch(work, "run.sp", "run.log")
+    return waveforms(work)
+
+
+def waveforms(work):
+    """EN timeline and the waveforms of the rerun in `work`."""
     table = np.loadtxt(work / "wakeup.txt")
     if table.ndim != 2 or table.shape[1] != 6 or len(table) < 100:
         raise PlotError("wakeup.txt is not a table of three waveforms")
-    return timeline(deck.read_text()), (table[:, 0], table[:, 1], table[:, 3], table[:, 5])
+    edges = timeline((work / "run.sp").read_text())
+    return edges, (table[:, 0], table[:, 1], table[:, 3], table[:, 5])
 
 
 def curves(edges, time, ie1, vout, src):
@@ -96,12 +102,7 @@ def main():
     args = parser.parse_args()
 
     work = ROOT / "build" / "wakeup"
-    if args.reuse:
-        deck = work / "run.sp"
-        table = np.loadtxt(work / "wakeup.txt")
-        edges, waves = timeline(deck.read_text()), (table[:, 0], table[:, 1], table[:, 3], table[:, 5])
-    else:
-        edges, waves = rerun(args.run, args.corner, work)
+    edges, waves = waveforms(work) if args.reuse else rerun(args.run, args.corner, work)
     t_ic, ic, t_gain, gain = curves(edges, *waves)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(9, 6), sharex=True)
