@@ -594,8 +594,8 @@ VSSOUT sits under Q2 beside RFOUT, and VSS at the far corner carries the bias an
 The RF ground plane joins the two RF landings inside the core, so the host's own join between
 the grounds of RFIN and RFOUT is not in the signal loop. The macro netlist carries each pin's
 counted route to the plane (section 8.5): VSSRF through the plane between the two sides,
-0.09 ohm and 180 pH, VSSOUT through 0.03 ohm and 5 pH, and VSS through the Metal4 trunk, 6.7
-ohm and 0.35 nH. The testbenches put 50 pH in each ground pin and a join of 2 nH between the
+0.09 ohm and 180 pH, VSSOUT through 0.03 ohm and 5 pH, and VSS through the Metal4 trunk, 6.9
+ohm and 0.36 nH. The testbenches put 50 pH in each ground pin and a join of 2 nH between the
 host's input and output grounds, with port 2 referred to the output side. Every row holds with
 that join between zero and 2 nH, the largest value run (section 4.3). A shared ground pin still
 puts its inductance in series with Le, so VSSRF must stay with the ground of the RFIN source.
@@ -760,7 +760,7 @@ G3     Ct1 to the VSSRF landing                  TM2     163 and 44  140, 28   2
 G4     Cbyp1 to the VSSRF landing                TM2     229         140       2.6      46    75   -      missed  behind Rt1
 G5     Cbyp2 to the VSSOUT landing               TM2     125         27 to 60  3.8      67    50   -      missed  in L2's loop
 G6     decoupling return to the VSSOUT landing   TM2     54 and 100  28, 140   2.6      46    46   -      missed  behind 8 ohm
-G7     VSS pin to the plane                      Metal4  416         6 to 10   54       6740  350  0.6    -       bias ground
+G7     VSS pin to the plane                      Metal4  426         6 to 10   55       6860  360  0.6    -       bias ground
 =====  ========================================  ======  ==========  ========  =======  ====  ===  =====  ======  ==========
 
 Every RF return meets the 0.3 ohm of the design budget. Only Q2's return meets the 30 pH.
