@@ -30,7 +30,7 @@ Bdesign design 0 v = 50u*(temper+273.15)/300.15*(0.79+0.03*trim_code)
 * The reading is taken 100 us after the ramp, well past the settling of the
 * core at every corner.
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
-.save i(vitest) v(design)
+.save i(vitest) v(design) @l.xdut.xle.l1[i]
 .tran {tramp/100} {tramp+100u} 0 1u
 
 .control
@@ -39,5 +39,12 @@ run
 let last = length(time) - 1
 let iref_ratio = i(vitest)[last] / v(design)[last]
 echo "iref_ratio = $&iref_ratio"
+
+* Q1's peak emitter current after the ramp, as a share of its final value
+let ie1 = @l.xdut.xle.l1[i]
+let ie1_final = ie1[last]
+let ie1_peak = vecmax(ie1)
+let ic_peak_pct = 100*ie1_peak/ie1_final
+echo "ic_peak_pct = $&ic_peak_pct"
 .endc
 .end

@@ -79,7 +79,7 @@ set bias_caps          {CC1 O1 Z1 CC2 O2 Z2}
 # the cell's height, and the rows leave about 24 um of it free, enough for
 # a short sixth row (bias_row6, bias_row_count 6).
 set bias_row1 {
-    MKM1  n  4  7.5  5 IM   VSS  DM
+    MKM1  n  4 7.325 5 IM   VSS  DM
     MKR11 n  3  7.5  5 IM   VSS  DR1
     MKR16 n  3  7.5  5 IM   VSS  DS1
     MKT1  n  4  7.5  5 IM   VSS  DT
@@ -87,8 +87,9 @@ set bias_row1 {
     MKR23 n  2  7.5  5 IM   VSS  DS2
     MKT2  n  4  7.5  5 IM   VSS  DT
     MKR13 n  2  7.5  5 IM   VSS  DR1
-    MKM2  n  4  7.5  5 IM   VSS  DM
+    MKM2  n  4 7.325 5 IM   VSS  DM
     MS7   n  4  7.5  5 IM   VSS  SB
+    MRDN  n  2  5.0  5 IM   VSS  RAW
 }
 set bias_row2 {
     MCM1  n  8 15.0  4 VCN  DM   IM
@@ -123,6 +124,12 @@ set bias_row4 {
     MG2B  n  2  9.6 16 IM   FR2  VSS
     MG2A  n  2  9.6 16 IM   FC2  VSS
     MS5   n  1  1.0  2 SB   VBP  VSS
+    MRD1N n  1  0.5  0.5 RAW VSS RDY
+    MRD2N n  1  0.5  0.5 RDY VSS NRDY
+    MRB1  n  1  1.0 0.13 NRDY VSS VB1
+    MRB2  n  1  1.0 0.13 NRDY VSS VB2
+    MST1  n  1  2.0  0.5 ENI  AT   STM
+    MST2  n  1  2.0  0.5 NRDY VSS  STM
 }
 set bias_row5 {
     MPA   p 34  4.0  2 VBP  VDD  PA
@@ -145,6 +152,12 @@ set bias_row6 {
     MEN1P p  1  1.0  0.5 EN  VDD ENB
     MEN2P p  1  1.0  0.5 ENB VDD ENI
     MSLIP p  1  2.0 0.13 LP  VDD LPB
+    MCAS  p  8  5.0  1 AT   IMD  IM
+    MRDP  p  1  0.5 10 VSS  VDD  RAW
+    MRD1P p  1  1.0  0.5 RAW VDD RDY
+    MRD2P p  1  1.0  0.5 RDY VDD NRDY
+    MRO1  p  1  1.0 0.13 RDY VDD O1
+    MRO2  p  1  1.0 0.13 RDY VDD O2
     MQ1   n  4 12.0 10 IM   VSS  VB1
     MQ2   n  4 12.0 10 IM   VSS  VB2
     MXB1  n  1  1.0 0.13 ENB VSS VB1
@@ -199,8 +212,10 @@ set bias_gate_pitch    1.60
 set bias_riser_x       26.00
 
 # Lines from the DAC's ports (IM, VBP, VDD) down to channel 0: x left of
-# the DAC and width. VDD's is doubled on Metal3 and Metal4.
-set bias_dac_lines     {IM 5.0 0.4 VBP 4.1 0.4 VDD 2.2 2.0}
+# the DAC and width. VDD's is doubled on Metal3 and Metal4. The DAC's IM
+# output is IMD here, the source side of the cascode MCAS.
+set bias_dac_lines     {IMD 5.0 0.4 VBP 4.1 0.4 VDD 2.2 2.0}
+set bias_dac_port_of   {IMD IM VBP VBP VDD VDD}
 
 # ============================================================================
 # Drawing helpers
@@ -593,7 +608,7 @@ proc grulna_bias {} {
     set ::bias_dac_origin [list $dac_x $dac_y]
     foreach {net left width} $dac_lines {
         set x  [expr {$dac_x - $left}]
-        set yp [expr {$dac_y + [dict get $::dac_ports $net]}]
+        set yp [expr {$dac_y + [dict get $::dac_ports [dict get $::bias_dac_port_of $net]]}]
         set half [expr {max($width, 0.6) / 2.0}]
         bias_pin 0 $net $x $yp $width
         if {$net eq "VDD"} {

@@ -24,8 +24,8 @@ RGIN   VSSRF   GIN    0.09
 LGIN   GIN     PLANE    180p
 RGOUT  VSSOUT  GOUT   0.03
 LGOUT  GOUT    PLANE    5p
-RGVSS  VSS     GVSS   6.9
-LGVSS  GVSS    PLANE    0.36n
+RGVSS  VSS     GVSS   7.0
+LGVSS  GVSS    PLANE    0.37n
 RVDD   VDD     VDDC   0.22
 LVDD   VDDC    VDDR   57p
 
