@@ -14,3 +14,10 @@ L1  A  mid  {l}
 R1  mid B   {rdc}
 R2  A   B   {rp}
 .ends ind_q10
+
+* The same inductor with its winding capacitance across it, for a coil
+* whose self-resonance falls near the band (the tail tank of grulna_diff).
+.subckt ind_q10c A B l=1n cself=30f
+XL  A  B  ind_q10  l={l}
+Cw  A  B  {cself}
+.ends ind_q10c
