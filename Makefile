@@ -2,7 +2,7 @@
 # Makefile  build, typical-corner benches and tests for grulna
 # ----------------------------------------------------------------------------
 
-CELLS      := grulna_stage1 grulna_stage2 grulna_bias grulna_trimdac
+CELLS      := grulna_stage1 grulna_stage2 grulna_stage2d grulna_bias grulna_trimdac
 BUILD      := build
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 VENV       := $(BUILD)/venv

@@ -3,7 +3,6 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/grulna_diff.spice
 .include $ROOT/netlist/grulna_diff_core.spice
-.include $ROOT/netlist/grulna_stage2d.spice
 .include $ROOT/netlist/pad.spice
 
 .param lvdd_pin = 1n
@@ -52,16 +51,22 @@ optran 0 0 0 100n 20u 0
 ac lin 61 3G 6G
 let vd = v(outp) - v(outn)
 let gdb = db(vd)
-let ampbal = db(v(outp)) - db(v(outn))
-let phbal = 180/pi*cph(v(outp)/v(outn))
 meas ac gain_4p5_db find gdb at=4.5G
 meas ac gmax max gdb
 meas ac gmin min gdb
+let ripple_db = gmax - gmin
+
+* Balance is taken against hout, where the digitizer's capacitors return.
+* Node 0 is the source's ground, 2 nH of host join away, and its bounce
+* is common to both outputs.
+let outp_se = v(outp) - v(hout)
+let outn_se = v(outn) - v(hout)
+let ampbal = db(outp_se) - db(outn_se)
+let phbal = 180/pi*cph(outp_se/outn_se)
 let ph_err = abs(abs(phbal) - 180)
 meas ac phase_err_max max ph_err
 let ab = abs(ampbal)
 meas ac amp_err_max max ab
-print gain_4p5_db gmax gmin phase_err_max amp_err_max
-let idd = -i(vdd)
+print gain_4p5_db ripple_db gmax gmin phase_err_max amp_err_max
 .endc
 .end
