@@ -11,7 +11,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 CONFIG     := signoff/grulna.toml
 WITH_VENV  := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all netlists venv test typical signoff layout lef views picture schematics plots q1-device iip3 \
+.PHONY: all netlists venv test typical diff-typical signoff layout lef views picture schematics plots q1-device iip3 \
         crossings crossing-attempts model-fault trim-mc trim-seeds settling en-cycles record clean
 
 all: netlists layout typical
@@ -118,6 +118,16 @@ typical: netlists venv layout
 	for bench in sp noise tran power startup loop trim; do \
 	    $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# grulna_diff's benches at tt without the mismatch samples. A bench that
+# misses a row still gives its figures, so every bench runs before the exit.
+DIFF_CONFIG  := signoff/grulna_diff.toml
+DIFF_BENCHES := ac sp noise im3 compress power tran startup off
+
+diff-typical: netlists venv
+	status=0; for bench in $(DIFF_BENCHES); do \
+	    $(WITH_VENV) signoff sim $(DIFF_CONFIG) $$bench --corner tt --samples 0 -j 2 || status=1; \
+	done; exit $$status
 
 signoff: netlists venv layout
 	$(WITH_VENV) signoff run $(CONFIG)
