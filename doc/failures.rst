@@ -449,3 +449,55 @@ sign-off run made before the final retune of servo 2. Those runs are not kept.
    shorted VB1 to Z1 in LVS; RZ2 in pieces of 18.3 µm left 0.06 µm of Metal1 to channel 0's
    first track (M1.b). Both are now pieces of at most 13.75 µm, RZ1 beside the bank and RSU
    moved right by 1.5 µm.
+
+8. Power-up and loop margin
+---------------------------
+
+The notes of this section come from scratch runs of the start-up, enable and loop benches with
+``signoff sim``, first on the schematic of the bias cell and then on the extracted core, which
+are not kept.
+
+8.1 Q1 took up to 4.3 times its current after a supply ramp
+   After a 1 µs ramp Q1 peaked at 433 % of final at ff_cold and 157 % at tt (start-up bench,
+   extracted core), because the servos' output PMOS turned on with the supply while their
+   amplifiers were still unbiased. After a 1 ms ramp it peaked at 265 % at ff_cold and 204 %
+   at ss_cold: below about 0.27 V of headroom over the PTAT core's VBE, MPA and MPB leave
+   saturation, the loop drives VBP 50 to 150 mV low, and the DAC's saturated PMOS then give IM
+   up to 150 mV above its final value. Two changes hold Q1 under 110 %. A ready detector (an
+   IM copy against a weak pull-up, two inverters) holds VB1 and VB2 low and the servo outputs
+   high until IM is up, as EN does. A PMOS cascode (MCAS) between the DAC output and IM, its
+   gate on the PTAT amplifier's tail node AT, keeps the DAC's drain near PA, so the DAC starves
+   with MPA. The IM diode is 29.3 µm in place of 30 µm, which puts the reading at code 7 back
+   within 0.2 % of its old value, so the trim codes of the corners hold.
+
+8.2 Other power-up fixes that failed
+   A ready detector that compared VBP with AX never released at the cold corners, because VBP
+   and AX stay together while the core is starved. A cascode gate from a follower of PA left
+   157 to 166 % after 1 ms. Pulling AT low while EN is low drew several µA from VBP's pull-up
+   through MN2 while PA decayed. A start tail on AT that stayed on brought the 1 ms peaks back
+   to 136 to 139 % (0.5/10 µm) and 220 to 286 % (1/5 µm), since it moves the cascode's gate.
+   The cascode alone slowed the wake-up at ss_cold to 5.4 µs on the extracted core: with EN
+   low AT floats high, and the cascode stays off until the tail, fed from IM, pulls it down. A
+   start tail on AT that is on only while EN is high and IM is not yet up mends that: 4 µm
+   woke the gain in 5.0 µs but let Q1 peak at 112.6 % after a 1 µs ramp at ff_cold, and 2 µm
+   gives 5.0 µs and 107.9 %.
+
+8.3 A 1 ms ramp stalled at ff_cold
+   With the first ready detector (a 5 µm sink against a 0.5/20 µm pull-up) the 1 ms ramp at
+   ff_cold stopped at 530 µs with a time step too small in the start-up diode QS1, whose
+   current was near zero at -40 C. Neither rshunt nor a tighter abstol, a shorter step or a
+   lower integration order mended it. A 10 µm sink against a 0.5/10 µm pull-up takes the
+   circuit past that point.
+
+8.4 The loop bench read the servos as positive feedback with the VDD route in place
+   The two-injection formula and a single voltage injection at the sense follower's gate both
+   read each servo as positive feedback at 10 Hz with the 0.22 ohm route in place. The servo
+   margins are now read from a 6 mV step of each servo's target, with the route in place; the
+   PTAT loop keeps its two-injection reading. The step read servo 2 at 43.5 to 44.0 degrees at
+   ff_cold (24 % overshoot), against 49 degrees from the two-injection reading with the route
+   shorted, and the route moved the step's reading by 0.7 degrees only. The series resistor
+   RZ2 at 0.5, 0.7, 1.5 and 2 times its value gave 39.8, 44.7, 32.4 and 18.4 degrees. A 70 µm
+   Miller capacitor gave 54.8 degrees, and a 1.67 µA tail 4.0 µm wide its old margin, but both
+   woke Q2's gain in 5.8 µs at ss_cold, because Q2's current then rings through the 0.5 dB
+   window. A 1.33 µA tail (3.2 µm) gives 63 degrees at ff_cold and wakes the gain in 3.8 µs at
+   ss_cold.

@@ -92,3 +92,23 @@ def move_connections(netlist, cell, net, test, node, extra=()):
     if not moved:
         raise NetEditError(f"no element in {cell} on {net} is {test.about}")
     return "\n".join(result) + "\n"
+
+
+def add_lines(netlist, cell, extra):
+    """Return netlist with the `extra` lines added at the end of `.subckt cell`."""
+    inside = found_cell = False
+    result = []
+    for line in logical_lines(netlist):
+        tokens = line.split()
+        keyword = tokens[0].lower() if tokens else ""
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+            inside = found_cell = True
+        elif inside and keyword == ".ends":
+            result.extend(extra)
+            inside = False
+        result.append(line)
+    if not found_cell:
+        raise NetEditError(f"subcircuit {cell} not found")
+    if inside:
+        raise NetEditError(f"subcircuit {cell} has no .ends")
+    return "\n".join(result) + "\n"
