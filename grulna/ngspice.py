@@ -299,6 +299,12 @@ def trim_levels(code, vdd):
     return {f"vtrim{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(4)}
 
 
+# Every op starts from zero node voltages. Its direct Newton iteration failed
+# on every op of the samples tried and took about twice as long as the gmin
+# stepping that followed, so the session goes straight to gmin stepping. The
+# deck reloaded after a supply ramp keeps the default.
+START_OPTIONS = ".option noopiter"
+
 # A failed op is taken again from the state that a supply ramp settles to,
 # as the part powers up. The options are those of the start-up testbench.
 RAMP_SUPPLY  = "pwl(0 0 10u {vdd})"
@@ -328,6 +334,7 @@ class MacroTester(Tester):
         self.itest_voltage = float(itest_voltage)
         self.restart = None
         self.low_power = False
+        self.readings = {}
 
         # A second definition of a subcircuit is ignored with a warning and
         # then breaks its parameters, so the project's files are added only
@@ -343,7 +350,7 @@ class MacroTester(Tester):
         self.transistors = q1_transistors(texts)
         self.thermal = thermal_nodesets(texts)
 
-        self.deck = self._deck("{vdd}", self.thermal)
+        self.deck = self._deck("{vdd}", [*self.thermal, START_OPTIONS])
 
         self.session = Session(log=log)
         load_init(self.session)
@@ -417,14 +424,23 @@ class MacroTester(Tester):
         self.itest_voltage = float(voltage)
         self.session.alter("vitest", self.itest_voltage)
 
-    def read_itest(self):
-        self.solve()
-        return -self.session.value("vitest#branch")
-
-    def q1_current(self, solve=True):
-        if solve:
+    # An op from zero gives the same solution whenever it is taken, so each
+    # setting is solved once and its ITEST and Q1 currents are kept. The
+    # current after trim and the search's own readings then share their ops.
+    def reading(self):
+        setting = (self.code, self.low_power, self.itest_voltage)
+        if setting not in self.readings:
             self.solve()
-        return sum(self.session.value(f"@q.{path}.qnpn13g2[ic]") for path in self.transistors)
+            itest = -self.session.value("vitest#branch")
+            q1 = sum(self.session.value(f"@q.{path}.qnpn13g2[ic]") for path in self.transistors)
+            self.readings[setting] = (itest, q1)
+        return self.readings[setting]
+
+    def read_itest(self):
+        return self.reading()[0]
+
+    def q1_current(self):
+        return self.reading()[1]
 
 
 # ----------------------------------------------------------------------------
@@ -498,7 +514,7 @@ def itest_tracking(header, netlist, vdd, voltages, root=ROOT):
     for voltage in voltages:
         tester.set_itest_voltage(voltage)
         itest = tester.read_itest()
-        pairs.append((voltage, itest, tester.q1_current(solve=False)))
+        pairs.append((voltage, itest, tester.q1_current()))
     return pairs
 
 

@@ -170,6 +170,46 @@ def test_op_failing_after_a_restart_raises():
     assert tester.ramps == 1
 
 
+class CountingSession:
+    def __init__(self):
+        self.ops = 0
+
+    def op(self):
+        self.ops += 1
+
+    def value(self, name):
+        return {"v(vdd)": 1.2, "vitest#branch": -50e-6}.get(name, 1e-3)
+
+    def alter(self, device, value):
+        pass
+
+
+def counting_tester():
+    tester = object.__new__(ngspice.MacroTester)
+    tester.vdd, tester.code, tester.restart = 1.2, 7, None
+    tester.low_power, tester.itest_voltage = False, 0.6
+    tester.readings, tester.transistors = {}, ["xdut.xcore.xq1a", "xdut.xcore.xq1b"]
+    tester.session = CountingSession()
+    return tester
+
+
+def test_each_setting_is_solved_once():
+    tester = counting_tester()
+    assert tester.read_itest() == pytest.approx(50e-6)
+    assert tester.q1_current() == pytest.approx(2e-3)
+    assert tester.session.ops == 1
+    tester.write_trim(6)
+    tester.q1_current()
+    tester.write_trim(7)
+    tester.read_itest()
+    assert tester.session.ops == 2
+    tester.set_low_power(True)
+    tester.q1_current()
+    tester.set_itest_voltage(1.1)
+    tester.read_itest()
+    assert tester.session.ops == 4
+
+
 def test_trim_levels():
     assert ngspice.trim_levels(10, 1.2) == {"vtrim0": 0.0, "vtrim1": 1.2, "vtrim2": 0.0, "vtrim3": 1.2}
 
@@ -219,6 +259,23 @@ def test_q1_follows_itest_over_pin_voltage(tmp_path, cells):
     pairs = ngspice.in_subprocess(ngspice.itest_tracking, header, cells, vdd, [0.6, vdd - 0.1])
     for voltage, itest, q1 in pairs:
         assert q1 == pytest.approx(100 * itest, rel=0.005), f"ITEST at {voltage} V"
+
+
+def skipped_and_direct(header, netlist, vdd):
+    tester = ngspice.MacroTester(header, netlist, vdd)
+    skipped = tester.read_itest(), tester.q1_current()
+    tester.session.load(tester._deck("{vdd}", tester.thermal))
+    tester.readings.clear()
+    return skipped, (tester.read_itest(), tester.q1_current())
+
+
+def test_op_without_direct_iteration_reads_the_same(tmp_path, cells):
+    # The second deck leaves the direct Newton iteration in, and is a reload,
+    # which draws the sample again from the header's seed.
+    header = ngspice.write_tt_header(tmp_path / "seed4.spice", seed=4)
+    skipped, direct = ngspice.in_subprocess(skipped_and_direct, header, cells, 1.2)
+    assert skipped[0] == pytest.approx(direct[0], rel=1e-5)
+    assert skipped[1] == pytest.approx(direct[1], rel=1e-5)
 
 
 def test_ramp_restart_keeps_the_sample(tmp_path, cells):
