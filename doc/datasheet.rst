@@ -516,8 +516,10 @@ ToleranceError  the kept reading lies more than 2 % from nominal
 The sign-off runs the procedure on the extracted core at 27 C on 20 fixed-seed mismatch samples
 at each of 1.14, 1.20 and 1.26 V, at the process and passives of tt, ss_hot and ff_cold. Each
 sample is one ngspice session, and only the TRIM sources change during the search, so that the
-sample's mismatch stays fixed. An op that fails is taken again from the state that a supply ramp
-settles to, from a deck loaded again with the same seed and so the same mismatch. The table
+sample's mismatch stays fixed. Each code is solved once, by gmin stepping from zero, and its ITEST
+reading and Q1 current are kept, so the current before trim and after trim come from the
+search's own ops. An op that fails is taken again from the state that a supply ramp settles to,
+from a deck loaded again with the same seed and so the same mismatch. The table
 gives the error of Q1's collector current from its 5.0 mA target in
 ``signoff run signoff/grulna.toml``.
 
@@ -551,6 +553,55 @@ ff_cold     599      +24.61        +13.09 to     4.22 to      3.27         0.99 
                                    +13.33        4.24                      1.02        0.74
 all         1799     +24.61        +2.35         9.40         3.27         0.93        0.65
 ==========  =======  ============  ===========  ============  ===========  ==========  ===========
+
+6.4 Channel repeatability
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spread of gain and phase between channels after trim is measured by the repeat testbench
+(benches/repeat.py) on the extracted core at tt. On each mismatch sample it runs the procedure
+of section 6.2 in the trim session of section 6.3, then loads the sp and noise testbenches of
+section 3 into the same ngspice session at the chosen code, with the 50 ohm ports or the
+noiseless 50 ohm source and load, 1 nH and 0.5 ohm in the VDD pin, the pads, the 2 nH ground
+join and ITEST tied to VDD. Each load draws the sample again from the header's seed, so the
+testbench compares every HBT's drawn emitter area with that of the trim session and refuses a
+deck in which any differs. The nominal macro, without mismatch and at code 7, is measured in
+the same run, and each sample's deviation is taken from it. The operating points are exact
+ops, which read the nominal gain 0.016 dB above the sp testbench's 20 µs transient.
+
+The project's own rows hold each sample's deviation from the nominal macro after trim on 10
+fixed-seed samples (seeds 1 to 10), in signoff/grulna_repeat.limits.toml. Each limit is the
+mean plus three sigma of the 200-sample run below, rounded up, and bounds the range that the
+receiver's channel calibration must cover. The results are from
+``signoff sim signoff/grulna.toml repeat --corner tt``, which took 4.5 minutes of CPU time.
+
+============  ==========================  ==============  ==================
+Row           Figure                      Limit           10 samples
+============  ==========================  ==============  ==================
+repeat_gain   gain at 4.5 GHz (dB)        -0.75 to +0.75  -0.43 to +0.19
+repeat_phase  S21 phase at 4.5 GHz (deg)  -4.0 to +4.0    -1.26 to +1.92
+============  ==========================  ==============  ==================
+
+A run of 200 fixed-seed samples outside CI (``make repeat-mc``, doc/runs/repeat_mc.txt) gives
+the spread below at code 7 and after trim. The nominal macro reads 19.055 dB, -105.60 degrees
+and a worst noise figure of 1.975 dB. Trim takes the gain sigma from 0.26 to 0.19 dB, because it
+sets both stage currents. A straight-line fit of each sample's change against its code step
+over the record gives about 0.23 dB of gain and -0.33 degrees of phase a step, so the phase
+spread comes mostly from mismatch that the bias trim does not see, and its sigma stays near
+1.2 degrees. The noise figure is unchanged. The trimmed channels lie 0.16 dB below the nominal
+macro on average, because the nominal macro at code 7 carries 5.154 mA in Q1, 3.1 % above the
+target, and the procedure would choose code 6 for it (-0.06 %, one scratch run of the trim
+session on the nominal models, not kept).
+
+=================================  ==========  ==========  ==========  ==========
+Figure over 200 samples            Mean        Sigma       Least       Most
+=================================  ==========  ==========  ==========  ==========
+Gain at code 7 (dB)                19.039      0.259       18.412      19.755
+Gain after trim (dB)               18.898      0.186       18.485      19.397
+S21 phase at code 7 (deg)          -105.45     1.233       -108.44     -101.32
+S21 phase after trim (deg)         -105.25     1.187       -108.02     -102.02
+Noise figure at code 7 (dB)        1.977       0.030       1.911       2.056
+Noise figure after trim (dB)       1.986       0.028       1.914       2.056
+=================================  ==========  ==========  ==========  ==========
 
 7. Area
 -------

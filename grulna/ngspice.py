@@ -10,6 +10,7 @@ import pathlib
 import re
 import subprocess
 
+from grulna.macro import GRULNA
 from grulna.tester import Tester, check_code
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
@@ -77,6 +78,7 @@ class Session:
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.library.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # Callbacks are kept on the instance so that ctypes does not free them.
         self.callbacks = (SEND_CHAR(self._send_char), SEND_STAT(self._send_stat),
@@ -161,6 +163,23 @@ class Session:
 
     def value(self, name):
         return self.vector(name)[-1]
+
+    def complex_vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"no vector {name}")
+        info = info.contents
+        if not info.complex or info.length < 1:
+            raise NgspiceError(f"vector {name} has no complex data")
+        pairs = ctypes.cast(info.complex, ctypes.POINTER(ctypes.c_double * 2))
+        return [complex(*pairs[index]) for index in range(info.length)]
+
+    def plots(self):
+        names = self.library.ngSpice_AllPlots()
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
     def vector_names(self, plot=None):
         plot = plot or self.plot()
@@ -323,12 +342,14 @@ def node_voltages(session):
 class MacroTester(Tester):
     """The grulna macro in one ngspice session, seen through the tester interface."""
 
-    def __init__(self, header, netlist, vdd, itest_voltage=0.6, code=7, root=ROOT, log=None):
+    def __init__(self, header, netlist, vdd, itest_voltage=0.6, code=7, root=ROOT, log=None,
+                 macro=GRULNA):
         if isinstance(netlist, (str, os.PathLike)):
             netlist = [netlist]
         netlist = [pathlib.Path(path) for path in netlist]
         root = pathlib.Path(root)
 
+        self.macro = macro
         self.vdd = float(vdd)
         self.code = check_code(code)
         self.itest_voltage = float(itest_voltage)
@@ -342,7 +363,7 @@ class MacroTester(Tester):
         header = pathlib.Path(header)
         includes = [header, *netlist]
         given = "\n".join(path.read_text() for path in includes)
-        for name in ("ind_q10", "grulna", "grulna_core"):
+        for name in macro.files:
             if not defines(given, name):
                 includes.append(root / f"netlist/{name}.spice")
         texts = [path.read_text() for path in includes[1:]]
@@ -367,12 +388,12 @@ class MacroTester(Tester):
             "Lvssrf  vssrf  0  50p",
             "Lvssout vssout 0  50p",
             "Rrfin   rfin   0  50",
-            "Rrfout  rfout  0  50",
+            *[f"R{pin:<6} {pin:<6} 0  50" for pin in self.macro.outputs],
             *[f"Vtrim{bit}  trim{bit}  0  {levels[f'vtrim{bit}']!r}" for bit in (3, 2, 1, 0)],
             f"Vitest  itest  0  {self.itest_voltage!r}",
             f"Ven     en     0  {supply}",
             f"Vlp     lp     0  {self.vdd if self.low_power else 0.0!r}",
-            "Xdut rfin rfout vdd vss vssrf vssout en lp trim3 trim2 trim1 trim0 itest grulna",
+            self.macro.instance(),
             *settings,
             ".end",
         ]

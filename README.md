@@ -107,6 +107,17 @@ on the first drawn core (`make trim-seeds`, doc/runs/trim_seeds.txt). At the typ
 3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -19.1 dBm, which misses its stretch
 limit of -18 dBm.
 
+Channel repeatability after trim is held by two of the project's own rows at tt
+(signoff/grulna_repeat.limits.toml). The repeat bench trims each of 10 fixed-seed mismatch
+samples and then takes the sp and noise testbenches in the same ngspice session at the chosen
+code, and each sample's gain and S21 phase at 4.5 GHz must lie within 0.75 dB and 4.0 degrees
+of the nominal macro at code 7. The 10 samples read -0.43 to +0.19 dB and -1.26 to +1.92
+degrees (`signoff sim signoff/grulna.toml repeat --corner tt`, 4.5 minutes of CPU time). Over
+200 samples (`make repeat-mc`, doc/runs/repeat_mc.txt) trim takes the gain sigma from 0.26 to
+0.19 dB and its span from 1.34 to 0.91 dB, while the phase sigma stays near 1.2 degrees (1.23
+before, 1.19 after) and the worst noise figure in band near 1.98 dB, because the phase spread
+comes mostly from mismatch that the bias trim does not see (datasheet, section 6.4).
+
 The model row compares the Verilog-A model (model/, one module for the input network and one
 for each stage) with the transistors at 4.5 GHz. Its elements are fitted at each corner from
 block testbenches on the extracted core in use, and its noise figure lies 0.07 to 0.18 dB below
@@ -240,7 +251,7 @@ make test     # pytest on the trim procedure, RF figures, model fit, loop probe 
 `make signoff` runs the sign-off of the whole macro, and `make layout` draws the core into
 `build/layout/grulna_core.gds`. The design runs kept out of CI are `make q1-device`,
 `make crossings`, `make crossing-attempts`, `make model-fault`, `make trim-mc`, `make trim-seeds`,
-`make settling` and `make en-cycles`, each recorded in `doc/runs/`, and `make iip3` records the sign-off's
+`make repeat-mc`, `make settling` and `make en-cycles`, each recorded in `doc/runs/`, and `make iip3` records the sign-off's
 two-tone run alone. `make record` copies the tables of the last sign-off runs into
 `doc/runs/`, and `make plots` draws the datasheet's curves from the last sign-off run.
 `make picture` and `make schematics` draw the layout and the two stage schematics, and the
