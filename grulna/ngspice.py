@@ -10,6 +10,7 @@ import pathlib
 import re
 import subprocess
 
+from grulna.macro import GRULNA
 from grulna.tester import Tester, check_code
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
@@ -77,6 +78,7 @@ class Session:
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.library.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # Callbacks are kept on the instance so that ctypes does not free them.
         self.callbacks = (SEND_CHAR(self._send_char), SEND_STAT(self._send_stat),
@@ -161,6 +163,23 @@ class Session:
 
     def value(self, name):
         return self.vector(name)[-1]
+
+    def complex_vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"no vector {name}")
+        info = info.contents
+        if not info.complex or info.length < 1:
+            raise NgspiceError(f"vector {name} has no complex data")
+        pairs = ctypes.cast(info.complex, ctypes.POINTER(ctypes.c_double * 2))
+        return [complex(*pairs[index]) for index in range(info.length)]
+
+    def plots(self):
+        names = self.library.ngSpice_AllPlots()
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
     def vector_names(self, plot=None):
         plot = plot or self.plot()
@@ -299,6 +318,12 @@ def trim_levels(code, vdd):
     return {f"vtrim{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(4)}
 
 
+# Every op starts from zero node voltages. Its direct Newton iteration failed
+# on every op of the samples tried and took about twice as long as the gmin
+# stepping that followed, so the session goes straight to gmin stepping. The
+# deck reloaded after a supply ramp keeps the default.
+START_OPTIONS = ".option noopiter"
+
 # A failed op is taken again from the state that a supply ramp settles to,
 # as the part powers up. The options are those of the start-up testbench.
 RAMP_SUPPLY  = "pwl(0 0 10u {vdd})"
@@ -317,17 +342,20 @@ def node_voltages(session):
 class MacroTester(Tester):
     """The grulna macro in one ngspice session, seen through the tester interface."""
 
-    def __init__(self, header, netlist, vdd, itest_voltage=0.6, code=7, root=ROOT, log=None):
+    def __init__(self, header, netlist, vdd, itest_voltage=0.6, code=7, root=ROOT, log=None,
+                 macro=GRULNA):
         if isinstance(netlist, (str, os.PathLike)):
             netlist = [netlist]
         netlist = [pathlib.Path(path) for path in netlist]
         root = pathlib.Path(root)
 
+        self.macro = macro
         self.vdd = float(vdd)
         self.code = check_code(code)
         self.itest_voltage = float(itest_voltage)
         self.restart = None
         self.low_power = False
+        self.readings = {}
 
         # A second definition of a subcircuit is ignored with a warning and
         # then breaks its parameters, so the project's files are added only
@@ -335,7 +363,7 @@ class MacroTester(Tester):
         header = pathlib.Path(header)
         includes = [header, *netlist]
         given = "\n".join(path.read_text() for path in includes)
-        for name in ("ind_q10", "grulna", "grulna_core"):
+        for name in macro.files:
             if not defines(given, name):
                 includes.append(root / f"netlist/{name}.spice")
         texts = [path.read_text() for path in includes[1:]]
@@ -343,7 +371,7 @@ class MacroTester(Tester):
         self.transistors = q1_transistors(texts)
         self.thermal = thermal_nodesets(texts)
 
-        self.deck = self._deck("{vdd}", self.thermal)
+        self.deck = self._deck("{vdd}", [*self.thermal, START_OPTIONS])
 
         self.session = Session(log=log)
         load_init(self.session)
@@ -360,12 +388,12 @@ class MacroTester(Tester):
             "Lvssrf  vssrf  0  50p",
             "Lvssout vssout 0  50p",
             "Rrfin   rfin   0  50",
-            "Rrfout  rfout  0  50",
+            *[f"R{pin:<6} {pin:<6} 0  50" for pin in self.macro.outputs],
             *[f"Vtrim{bit}  trim{bit}  0  {levels[f'vtrim{bit}']!r}" for bit in (3, 2, 1, 0)],
             f"Vitest  itest  0  {self.itest_voltage!r}",
             f"Ven     en     0  {supply}",
             f"Vlp     lp     0  {self.vdd if self.low_power else 0.0!r}",
-            "Xdut rfin rfout vdd vss vssrf vssout en lp trim3 trim2 trim1 trim0 itest grulna",
+            self.macro.instance(),
             *settings,
             ".end",
         ]
@@ -417,14 +445,23 @@ class MacroTester(Tester):
         self.itest_voltage = float(voltage)
         self.session.alter("vitest", self.itest_voltage)
 
-    def read_itest(self):
-        self.solve()
-        return -self.session.value("vitest#branch")
-
-    def q1_current(self, solve=True):
-        if solve:
+    # An op from zero gives the same solution whenever it is taken, so each
+    # setting is solved once and its ITEST and Q1 currents are kept. The
+    # current after trim and the search's own readings then share their ops.
+    def reading(self):
+        setting = (self.code, self.low_power, self.itest_voltage)
+        if setting not in self.readings:
             self.solve()
-        return sum(self.session.value(f"@q.{path}.qnpn13g2[ic]") for path in self.transistors)
+            itest = -self.session.value("vitest#branch")
+            q1 = sum(self.session.value(f"@q.{path}.qnpn13g2[ic]") for path in self.transistors)
+            self.readings[setting] = (itest, q1)
+        return self.readings[setting]
+
+    def read_itest(self):
+        return self.reading()[0]
+
+    def q1_current(self):
+        return self.reading()[1]
 
 
 # ----------------------------------------------------------------------------
@@ -498,7 +535,7 @@ def itest_tracking(header, netlist, vdd, voltages, root=ROOT):
     for voltage in voltages:
         tester.set_itest_voltage(voltage)
         itest = tester.read_itest()
-        pairs.append((voltage, itest, tester.q1_current(solve=False)))
+        pairs.append((voltage, itest, tester.q1_current()))
     return pairs
 
 
