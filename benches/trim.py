@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from grulna import ngspice, trim  # noqa: E402
+from grulna.macro import MACROS  # noqa: E402
 
 IC_TARGET    = 5.0e-3
 TRIM_TEMP    = 27.0
@@ -19,7 +20,9 @@ TRIM_TEMP    = 27.0
 IC_LP_TARGET = IC_TARGET * 5 / 8
 
 
-def main():
+def main(name="grulna"):
+    if name not in MACROS:
+        raise RuntimeError(f"no macro {name}")
     header  = pathlib.Path(ngspice.bench_setting("SIGNOFF_HEADER")).resolve()
     netlist = pathlib.Path(ngspice.bench_setting("SIGNOFF_NETLIST")).resolve()
     vdd     = float(ngspice.bench_setting("SIGNOFF_VDD"))
@@ -32,7 +35,8 @@ def main():
         raise RuntimeError(f"trim runs at {TRIM_TEMP:g} C, not {temp:g} C")
 
     os.chdir(folder)
-    tester = ngspice.MacroTester(header, netlist, vdd, root=ROOT, log=folder / "ngspice.log")
+    tester = ngspice.MacroTester(header, netlist, vdd, root=ROOT, log=folder / "ngspice.log",
+                                 macro=MACROS[name])
     (folder / "trim.sp").write_text("\n".join(tester.deck) + "\n")
 
     # untrimmed
@@ -77,7 +81,7 @@ if __name__ == "__main__":
     run_folder = os.environ.get("SIGNOFF_DIR")
     run_folder = pathlib.Path(run_folder).resolve() if run_folder else None
     try:
-        main()
+        main(*sys.argv[1:])
     except Exception as error:
         reason = f"{type(error).__name__}: {error}"
         print(f"trim: {reason}", file=sys.stderr)

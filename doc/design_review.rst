@@ -292,3 +292,91 @@ design and what covers it.
        at ss_fastrc above 17 dB. The supply power at tt is given in the datasheet, and the
        attempts at 9.5 mW are recorded in grulna design failures, section 6.
      - row power, the recorded attempts
+
+3. Review of the redrawn grounds and of the differential variant
+----------------------------------------------------------------
+
+A review of the core with its RF ground plane and counted routes, made by reading and by runs
+apart from the project's benches on its extracted core, added R19 to R22. A review of the plan
+for grulna_diff, made by hand calculation and short runs of a schematic stage 2D on the
+extracted core, added R23 to R25. The failing cases carry the reviews' own figures. The fixes
+give figures from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Q1 took up to 4.4 times its current after power-up: 13.1 mA at tt and 17.5 mA at
+       ff_cold after a 1 µs supply ramp, still 42 % high at 10 µs (simulated). 64 channels
+       would draw about 1.1 A for microseconds.
+     - serious
+     - A ready detector holds VB1 and VB2 low and the servo outputs high until IM is up, as EN
+       does, and a start tail pulls the PTAT amplifier's tail node down while EN is high and IM
+       is not yet up. A cascode between the DAC output and IM, its gate on that node, keeps the
+       DAC's drain near PA, so that the DAC starves with the PTAT core below about 1.05 V and IM
+       does not overshoot during a slow ramp (grulna design failures, notes 8.1 to 8.3). Q1
+       peaks at 107.9 % of final after a 1 µs ramp at ff_cold and at most 100.2 % after 1 ms
+       (start-up bench, extracted core), and at most 104.2 % in grulna_diff (schematic).
+     - rows powerup_peak (1 µs and 1 ms) and wake_peak at the five corners, in both macros
+   * - R20
+     - The stretch IIP3 (-19.1 dBm at tt against -18 dBm) was not in the pending list, so CI
+       printed no unmet figure.
+     - serious
+     - signoff/pending lists iip3_stretch with its best figure.
+     - signoff/pending
+   * - R21
+     - Channel-to-channel gain and phase spread was not measured: 0.28 dB and 1.04 degrees of
+       sigma at 4.5 GHz untrimmed over 40 samples at tt (simulated).
+     - serious
+     - The repeat bench trims a mismatch sample with the trim procedure and then takes the S
+       parameters and the noise figure in the same session at the chosen code. make repeat-mc
+       runs 200 samples at tt (doc/runs/repeat_mc.txt): trim takes the gain's sigma from 0.26
+       to 0.19 dB and leaves the phase's at 1.2 degrees, since the phase follows Q2 and the
+       passives rather than Q1's current.
+     - rows repeat_gain and repeat_phase (10 samples at tt), make repeat-mc
+   * - R22
+     - The loop margin was measured with the 0.22 ohm VDD route shorted, because the
+       two-injection formula read both servos as positive feedback at 10 Hz with it in place.
+     - serious
+     - The loop bench keeps the route. Each servo's margin is read from the overshoot of its
+       stage supply after a 6 mV step of its target, and the PTAT loop keeps its two-injection
+       reading. The step read servo 2 at 44 degrees at ff_cold, so its tail is now 1.83 µA,
+       which gives 47.9 degrees there and leaves the wake-up of the gain at ss_cold at 5.6 µs
+       against 5 µs (grulna design failures, note 8.4).
+     - rows loop_margin and lp_loop_margin, and loop_margin of grulna_diff
+   * - R23
+     - The tail inductor alone left 8.0 degrees of phase error at 3 GHz at tt and 8.5 degrees
+       at ss_fastrc, against 6 degrees (simulated, 250 fF a side).
+     - blocking
+     - The tail is a high-impedance tank: a 20 nH coil whose own winding capacitance (about
+       80 fF, estimated from its size) with the tail wiring resonates near 3.3 GHz. A MIM across
+       it, as planned, steepened the tail term over the band (the first cut with 150 fF gave
+       7.0 degrees at tt), so none is used. The budget at tt is -1.6 to +2.0 degrees (device
+       term -1.1 to -2.1, tail term -0.5 to +4.2), and a 3-sigma Q3 to Q4 split moves it to
+       -1.7 to +2.6. The sign-off gives at most 2.40 degrees at the corners and 2.88 over the
+       mismatch run (schematic).
+     - rows phase_imbalance and phase_imbalance_mc, the fault tail_coil_short
+   * - R24
+     - Nothing took stage 1's tilt: the ripple reached 3.05 dB at ss_fastrc with 250 fF and
+       3.83 dB with 350 fF (simulated).
+     - blocking
+     - The tilt goes to the loads: RL3 and RL4 are 70 ohm with 1.8 nH of shunt peaking, which
+       puts the output pole above 6 GHz at 350 fF, so stage 2D rises over the band with 150 fF
+       and stays flat with 350 fF. A longer L1 tilts the wrong way (grulna design failures,
+       note 9.4). The ripple is at most 2.17 dB, at ff_cold with 150 fF, and the gain at
+       least 23.0 dB, at ss_fastrc with 350 fF (schematic).
+     - rows gain_4p5 and gain_ripple at both ends of the load range
+   * - R25
+     - Itail·RL does not bound the swing of a tank-tail pair: 0.31 V by the rule at tt against
+       0.48 V peak-to-peak measured at 1 dB compression (simulated).
+     - serious
+     - The swing is read from a compression run at each corner and load (compress bench). It
+       meets the 0.2 V limit everywhere and misses the 0.4 V target at the cold corners and tt
+       with 350 fF (grulna design failures, note 9.5).
+     - rows op1db and op1db_target

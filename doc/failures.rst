@@ -496,8 +496,67 @@ are not kept.
    PTAT loop keeps its two-injection reading. The step read servo 2 at 43.5 to 44.0 degrees at
    ff_cold (24 % overshoot), against 49 degrees from the two-injection reading with the route
    shorted, and the route moved the step's reading by 0.7 degrees only. The series resistor
-   RZ2 at 0.5, 0.7, 1.5 and 2 times its value gave 39.8, 44.7, 32.4 and 18.4 degrees. A 70 µm
-   Miller capacitor gave 54.8 degrees, and a 1.67 µA tail 4.0 µm wide its old margin, but both
-   woke Q2's gain in 5.8 µs at ss_cold, because Q2's current then rings through the 0.5 dB
-   window. A 1.33 µA tail (3.2 µm) gives 63 degrees at ff_cold and wakes the gain in 3.8 µs at
-   ss_cold.
+   RZ2 at 0.5, 0.7, 1.5 and 2 times its value gave 39.8, 44.7, 32.4 and 18.4 degrees, and a
+   70 µm Miller capacitor 54.8 degrees but a wake-up of the gain in 5.8 µs at ss_cold. Servo
+   2's tail trades the margin against the wake-up (extracted core, gain within 0.5 dB at
+   ss_cold, tt, ff_cold and ss_hot):
+
+   ======  =========  =================================
+   tail    margin     gain awake (µs)
+   ======  =========  =================================
+   2.0 µA  44.0 deg   5.0, 3.8, 4.0, 4.4
+   1.83    47.9       5.6, 4.2, 4.4, 4.6
+   1.67    -          5.8 at ss_cold
+   1.5     57.3       3.8, 5.2, 5.6, 5.4
+   1.33    63.4       3.8, 5.8, 5.6, 5.8
+   ======  =========  =================================
+
+   At ss_cold the higher tails ring through the 0.5 dB window and the lower ones slew too
+   slowly elsewhere, and no tail meets both rows. The tail is 1.83 µA (4.4 µm), which meets
+   the loop-margin row of the specification; the wake-up row misses at ss_cold and stands in
+   signoff/pending. RZ2 at 0.8 and 1.2 times its value left ss_cold at 5.6 µs.
+
+9. grulna_diff
+--------------
+
+The notes of this section come from scratch runs of grulna_diff's schematic with the estimated
+wire loads and the digitizer load, some on stage 2D alone, which are not kept.
+
+9.1 The first tail tank left 7 to 8.5 degrees of phase error
+   The plan's tank (Lt 9.6 nH, Ct 150 fF, 30 fF in the coil, 40 fF of wiring) resonated at
+   3.4 GHz, and the slope of the tail's susceptance swept the tail term by about 9 degrees over
+   the band: 7.0 degrees at tt and 8.5 at ss_fastrc. A 20 nH coil with no MIM across it sweeps
+   4.7 degrees, centred against the device term. 18 nH reached 3.26 degrees on the mismatch
+   run, every worst case at 3 GHz.
+
+9.2 The balance was first read against the source's ground
+   With both outputs referred to node 0, 2 nH of host join away from the digitizer, the
+   ground bounce common to both outputs added about 4 degrees: -7.1 to -3.0 degrees at
+   ss_fastrc with 350 fF. The balance is read against the digitizer's return (hout).
+
+9.3 The ripple reached 3.7 dB with 350 fF
+   RL of 100 ohm with about 0.45 pF on each output put the output pole at 3.5 GHz, so the
+   350 fF end fell steeply: 3.2 dB at tt and 3.7 dB at ss_fastrc. RL is 70 ohm with 1.8 nH
+   of peaking. 75 ohm with 1.6 nH cut the ripple at ff_cold but left ss_fastrc at 22.6 dB and
+   2.2 dB with 350 fF.
+
+9.4 A longer L1 tilted the wrong way
+   With Rd1 across it, a longer L1 raises the low band more: 2.2 nH gave +1.5 dB at 3 GHz,
+   +0.5 dB at 6 GHz and 3.5 dB of ripple. L1 stays at 1.8 nH.
+
+9.5 The 0.4 V compression target is missed with 350 fF in the cold
+   The output compresses where the tail current meets the output impedance at 4.5 GHz, which
+   the load sets at 350 fF: 0.27 V peak-to-peak at ss_cold and ff_cold, where 100 ohm gave
+   0.26 V. About 45 % more pair current (about 1.6 mW) would reach it, which the power target
+   does not leave. The 0.2 V limit holds.
+
+9.6 The testbenches misread the tone
+   A time written into a control line keeps six digits, so a 1 ms ramp measured the tone from
+   its start (26.08 dB in place of 25.34 dB); the transient is now in the netlist and the
+   windows are vector masks. Linear resampling between ngspice's uneven time points lost up to
+   1 % of the tone, which broke the compression run's level detection; it resamples with a
+   cubic spline.
+
+9.7 B1 keeps a small margin at low frequency
+   The least B1 of the mixed-mode two-port lies at 50 MHz, the first point of the sweep, at
+   0.008 to 0.020, where the review's runs found 0.119. It is met at every corner.

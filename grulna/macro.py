@@ -17,6 +17,10 @@ class Macro:
     files: tuple
 
     @property
+    def core(self):
+        return f"{self.name}_core"
+
+    @property
     def pins(self):
         return ("rfin", *self.outputs, *CONTROL_PINS)
 
@@ -26,4 +30,7 @@ class Macro:
         return "Xdut " + " ".join(nets.get(pin, pin) for pin in self.pins) + f" {self.name}"
 
 
-GRULNA = Macro("grulna", outputs=("rfout",), files=("ind_q10", "grulna", "grulna_core"))
+GRULNA      = Macro("grulna", outputs=("rfout",), files=("ind_q10", "grulna", "grulna_core"))
+GRULNA_DIFF = Macro("grulna_diff", outputs=("outp", "outn"),
+                    files=("ind_q10", "grulna_diff", "grulna_diff_core"))
+MACROS      = {macro.name: macro for macro in (GRULNA, GRULNA_DIFF)}

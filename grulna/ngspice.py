@@ -287,16 +287,16 @@ def npn_devices(texts, top="grulna_core", prefix="xdut.xcore."):
     return found
 
 
-def q1_transistors(texts, collector="C1", emitter="E1"):
+def q1_transistors(texts, collector="C1", emitter="E1", top="grulna_core"):
     """Instance paths of the npn13G2 devices from collector to emitter.
 
     The devices are found by their nets, so that the schematic hierarchy and
     the flat extracted core, whose devices are renumbered, both serve.
     """
-    found = [path for path, nets in npn_devices(texts)
+    found = [path for path, nets in npn_devices(texts, top)
              if len(nets) >= 3 and nets[0] == collector.lower() and nets[2] == emitter.lower()]
     if not found:
-        raise NgspiceError(f"no npn13G2 from {collector} to {emitter} in grulna_core")
+        raise NgspiceError(f"no npn13G2 from {collector} to {emitter} in {top}")
     return found
 
 
@@ -368,8 +368,8 @@ class MacroTester(Tester):
                 includes.append(root / f"netlist/{name}.spice")
         texts = [path.read_text() for path in includes[1:]]
         self.includes = includes
-        self.transistors = q1_transistors(texts)
-        self.thermal = thermal_nodesets(texts)
+        self.transistors = q1_transistors(texts, top=macro.core)
+        self.thermal = thermal_nodesets(texts, top=macro.core)
 
         self.deck = self._deck("{vdd}", [*self.thermal, START_OPTIONS])
 

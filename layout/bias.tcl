@@ -112,7 +112,7 @@ set bias_row3 {
     MF2B  n  2 12.0 10 REF2 VDD  FR2
     MF2A  n  2 12.0 10 G2   VDD  FC2
     MT1   n  1 5.76 10 IM   T1   VSS
-    MT2   n  1  3.2 10 IM   T2   VSS
+    MT2   n  1  4.4 10 IM   T2   VSS
     MNC   n  1  6.0 10 VCN  VCN  VSS
     MT    n  2  7.2  5 IM   AT   VSS
 }
