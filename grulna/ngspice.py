@@ -146,7 +146,12 @@ class Session:
 
     def op(self):
         before = self.plot()
+        start = len(self.lines)
         self.command("op")
+        # ngspice takes the end of a short transient as the operating point
+        # when every stepping fails; such a point is refused.
+        if any("Transient op started" in line for line in self.lines[start:]):
+            raise NgspiceError("op failed every stepping and fell back to a transient")
         after = self.plot()
         if after == before or not after.startswith("op"):
             raise NgspiceError(f"op made no new plot (still {after})")
@@ -324,6 +329,7 @@ def trim_levels(code, vdd):
 # deck reloaded after a supply ramp keeps the default.
 START_OPTIONS = ".option noopiter"
 
+
 # A failed op is taken again from the state that a supply ramp settles to,
 # as the part powers up. The options are those of the start-up testbench.
 RAMP_SUPPLY  = "pwl(0 0 10u {vdd})"
@@ -356,6 +362,7 @@ class MacroTester(Tester):
         self.restart = None
         self.low_power = False
         self.readings = {}
+        self.seeded = False
 
         # A second definition of a subcircuit is ignored with a warning and
         # then breaks its parameters, so the project's files are added only
@@ -412,9 +419,23 @@ class MacroTester(Tester):
         self.deck = self._deck("{vdd}", nodesets)
         self.session.load(self.deck)
 
+    # After the first op every later op starts from its solution: the deck is
+    # loaded again with that solution as nodesets and the direct iteration
+    # on. From zero, gmin and source stepping both failed on the second op of
+    # one sample at ff_cold, and ngspice's transient fallback then did not end.
+    def seed(self):
+        settled = node_voltages(self.session)
+        nodesets = [f".nodeset v({name})={value!r}" for name, value in settled.items()]
+        self.deck = self._deck("{vdd}", nodesets)
+        self.session.load(self.deck)
+        self.seeded = True
+
     def solve(self):
         try:
             self.session.op()
+            if not self.seeded:
+                self.seed()
+                self.session.op()
         except NgspiceError as error:
             if self.restart is not None:
                 raise

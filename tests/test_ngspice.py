@@ -135,7 +135,7 @@ class FailingSession:
 
 def failing_tester(failures):
     tester = object.__new__(ngspice.MacroTester)
-    tester.vdd, tester.code, tester.restart = 1.2, 4, None
+    tester.vdd, tester.code, tester.restart, tester.seeded = 1.2, 4, None, True
     tester.session = FailingSession(failures)
     tester.ramps = 0
 
@@ -186,7 +186,7 @@ class CountingSession:
 
 def counting_tester():
     tester = object.__new__(ngspice.MacroTester)
-    tester.vdd, tester.code, tester.restart = 1.2, 7, None
+    tester.vdd, tester.code, tester.restart, tester.seeded = 1.2, 7, None, True
     tester.low_power, tester.itest_voltage = False, 0.6
     tester.readings, tester.transistors = {}, ["xdut.xcore.xq1a", "xdut.xcore.xq1b"]
     tester.session = CountingSession()
@@ -208,6 +208,21 @@ def test_each_setting_is_solved_once():
     tester.set_itest_voltage(1.1)
     tester.read_itest()
     assert tester.session.ops == 4
+
+
+def test_first_op_seeds_the_later_ones_once():
+    tester = counting_tester()
+    tester.seeded = False
+    seeds = []
+
+    def seed():
+        seeds.append(tester.session.ops)
+        tester.seeded = True
+    tester.seed = seed
+    tester.solve()
+    tester.solve()
+    assert seeds == [1]
+    assert tester.session.ops == 3
 
 
 def test_trim_levels():
