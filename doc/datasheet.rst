@@ -847,3 +847,79 @@ Verilog-A model        committed                       model/, fitted per corner
 The core sign-off judges the LEF abstract (lef check: size, each pin on its own net's metal,
 every metal under a pin or an obstruction). The Touchstone files hold the macro with the pins,
 pads and host join of the sp testbench of section 3.2, not the bare core.
+
+10. grulna_diff
+---------------
+
+grulna_diff is the differential variant of grulna that drives the host chip's on-chip
+digitizer directly. Its input stage, bias, trim DAC, decoupling, RF ground plan and modes are
+grulna's, and stage 2D, an active balun, takes the place of stage 2. The figures of this
+section come from its schematic with wire loads estimated from grulna_core's extraction,
+since its core is not drawn yet.
+
+10.1 Pins
+'''''''''
+
+grulna_diff has grulna's pins (section 2) with two outputs in place of RFOUT.
+
+=========  ==============  ===================================================================
+Pin        Direction       Description
+=========  ==============  ===================================================================
+OUTP       output          non-inverting output, AC-coupled by 2 pF on the core
+OUTN       output          inverting output, AC-coupled by 2 pF on the core
+VSSOUT     ground          RF ground beside the outputs, the digitizer's return
+=========  ==============  ===================================================================
+
+10.2 Digitizer load
+'''''''''''''''''''
+
+Each output drives one side of the digitizer's input, taken as the elements below. The
+digitizer biases its own input through the 5 kohm resistors, so the outputs' DC level is the
+digitizer's. Every row that depends on the load holds with 150 fF and with 350 fF a side.
+
+=============================  =============  ===============================================
+Element                        Value          Note
+=============================  =============  ===============================================
+wiring                         50 fF          from the output to the return
+track switch                   50 ohm         in series with the sampling capacitor
+sampling capacitor             100 to 300 fF  150 to 350 fF a side with the wiring
+bias resistor                  5 kohm         to the digitizer's 0.6 V common mode
+full scale                     0.4 V          peak-to-peak, differential
+=============================  =============  ===============================================
+
+10.3 Figures at every corner
+''''''''''''''''''''''''''''
+
+The table gives the worst figure over both loads at each corner, from the clean-clone run of .ci/run of 2026-12-23 (signoff run signoff/grulna_diff.toml, schematic). Gain is the
+differential voltage across the load over the available source voltage, and balance is taken
+between the two outputs against VSSOUT.
+
+==========================================  =======  ======  ======  =======  =======  =========
+Row                                         Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
+==========================================  =======  ======  ======  =======  =======  =========
+Differential gain at 4.5 GHz (dB)           >= 20    24.3    23.0    25.4     23.4     23.2
+Gain ripple, 3 to 6 GHz (dB)                <= 3     1.91    1.93    2.17     1.93     1.94
+Noise figure, worst in band (dB)            <= 4.0   2.19    2.96    1.54     2.00     2.97
+S11, worst in band (dB)                     <= -5    -7.28   -6.82   -6.38    -7.14    -7.72
+Amplitude imbalance (dB)                    <= 1.0   0.05    0.06    0.04     0.06     0.05
+Phase imbalance from 180 degrees (deg)      <= 6     1.97    2.02    2.00     1.97     2.39
+Output 1 dB compression (V pp, diff.)       >= 0.2   0.34    0.41    0.27     0.27     0.41
+Least K, mixed-mode, 0.1 to 20 GHz          > 1      3.87    4.03    3.75     4.00     4.13
+Least B1, mixed-mode, 0.1 to 20 GHz         > 0      0.011   0.014   0.008    0.014    0.008
+Least bias loop phase margin (deg)          >= 45    73      73      68       73       73
+Q1 peak after a supply ramp (%)             <= 110   100     100     104      102      100
+Q1 peak after EN rises (%)                  <= 110   100     100     100      100      100
+Off current, EN low, 27 C (µA)              <= 1     0.08    0.04    0.20     0.04     0.04
+==========================================  =======  ======  ======  =======  =======  =========
+
+At tt the supply power is 10.2 mW and IM3 with two tones of 0.1 V peak-to-peak each at the
+output is -41.1 dBc with 350 fF and -46.1 dBc with 150 fF, against -40 dBc. Over ten
+fixed-seed mismatch samples at tt the phase error stays within 2.87 degrees and the amplitude
+error within 0.08 dB. The trim row gave no value for 8 of its 180 samples in that run, whose
+operating points fell back to a transient that did not end. The trim session now starts every
+later op from its first solution; the failed samples, rerun with it, passed, but the whole row
+was not run again.
+
+The curves below are from the same run.
+
+.. image:: grulna_diff_balance.png

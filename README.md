@@ -221,7 +221,68 @@ core.
 
 ![Wake-up after EN rises](doc/wakeup.png)
 
-## 5. Views
+## 5. grulna_diff
+
+grulna_diff is the second macro. It drives the host chip's on-chip digitizer directly, so that a
+channel needs no balun or driver between its LNA and its digitizer. It keeps grulna's input
+stage, bias, trim DAC, decoupling and RF ground plan, and replaces stage 2 by stage 2D, an active
+balun. Q3 and Q4 form a differential pair of two Nx = 6 instances a side at 1.5 mA each, two
+more Rs2 units set 3.0 mA in the pair from the same servo, and Q4's base is held at RF ground by
+Cb4. The 70 ohm loads with 1.8 nH of shunt peaking take stage 1's tilt over the digitizer's load
+range. The tail is a 20 nH coil whose own winding capacitance tunes it near 3.3 GHz, with no
+MIM across it, which keeps the phase error within about 2.5 degrees. Cac of 2 pF AC-couples each
+output, so the digitizer sets its own input common mode. grulna_diff is built on transistors:
+its rows are judged at the five corners on its schematic with wire loads estimated from
+grulna_core's extraction, and its core is not drawn yet.
+
+```
+                   L1 from C1 to VCC1        L3, L4 from P3, P4 to VCC2
+ RFIN ─pad─LLLL─┐ ┌┈┈┈┈┈┈┈┴┈┈┴┈┈┈┈┈ grulna_diff_core ┈┈┈┈┈┈┴┈┈┴┈┈┈┈┈┈┈┈┈┈┐
+                └─┤ grulna_stage1 ─C1─ Cc ─ Q3 ┐  RL3 70 ── Cac ──────────├── OUTP ─┐ digitizer
+ VSSRF ─LLLL─ E1 ─┤                 Cb4 ─── Q4 ┘  RL4 70 ── Cac ──────────├── OUTN ─┘ input
+                  ┊ RF ground plane        └─ TAIL ── Lt 20 nH ── plane   ├── VSSOUT
+                  ┊ grulna_bias, grulna_trimdac, decoupling (as grulna)   ├── VDD, VSS, TRIM, ITEST, EN, LP
+                  └┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┈┘
+```
+
+The pins are grulna's, with OUTP and OUTN in place of RFOUT. The benches load each output with
+the digitizer's input: 50 fF of wiring and a sampling capacitor behind a 50 ohm track switch,
+and 5 kohm to its 0.6 V common mode, noiseless. Every load-dependent row holds with 150 fF and
+with 350 fF a side. Gain is the differential voltage across the load over the available source
+voltage, balance is taken between the two outputs against the digitizer's return, and K and
+B1 are those of the mixed-mode two-port from RFIN to the differential output (50 and 100 ohm,
+scikit-rf's se2gmm on a three-port run). The table gives the worst figure over both loads at
+each corner, from the clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/grulna_diff.toml`, schematic).
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
+|---|---|---|---|---|---|---|
+| Differential gain at 4.5 GHz (dB) | >= 20 | 24.3 | 23.0 | 25.4 | 23.4 | 23.2 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3 | 1.91 | 1.93 | 2.17 | 1.93 | 1.94 |
+| Noise figure, worst in band (dB) | <= 4.0 | 2.19 | 2.96 | 1.54 | 2.00 | 2.97 |
+| S11, worst in band (dB) | <= -5 | -7.28 | -6.82 | -6.38 | -7.14 | -7.72 |
+| Amplitude imbalance (dB) | <= 1.0 | 0.05 | 0.06 | 0.04 | 0.06 | 0.05 |
+| Phase imbalance from 180 degrees (deg) | <= 6 | 1.97 | 2.02 | 2.00 | 1.97 | 2.39 |
+| Output 1 dB compression, differential (V pp) | >= 0.2 | 0.34 | 0.41 | 0.27 | 0.27 | 0.41 |
+| Least K, mixed-mode, 0.1 to 20 GHz | > 1 | 3.87 | 4.03 | 3.75 | 4.00 | 4.13 |
+| Least B1, mixed-mode, 0.1 to 20 GHz | > 0 | 0.011 | 0.014 | 0.008 | 0.014 | 0.008 |
+| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 68 | 73 | 73 |
+| Q1 peak after a supply ramp (% of final) | <= 110 | 100 | 100 | 104 | 102 | 100 |
+| Q1 peak after EN rises (% of final) | <= 110 | 100 | 100 | 100 | 100 | 100 |
+
+At tt the supply power is 10.2 mW (limit 12 mW, target 10.5 mW) and IM3 with two tones of
+0.1 V peak-to-peak each is -41.1 dBc with 350 fF and -46.1 dBc with 150 fF (limit -40 dBc). Over
+ten fixed-seed mismatch samples at tt the phase error stays within 2.87 degrees and the
+amplitude error within 0.08 dB. The stretch targets missed are the gain of 23 dB at ss_fastrc
+with 350 fF (22.99 dB), the ripple of 2 dB at ff_cold with 150 fF, IM3 of -45 dBc and the
+full-scale compression of 0.4 V with 350 fF at the cold corners and tt (grulna design failures,
+section 9). In that run the trim row of grulna_diff gave no value for 8 of its 180 samples,
+whose operating points fell back to a transient that did not end; the trim session now starts
+every later op from its first solution, and the failed samples rerun with it passed, but the
+whole row was not run again.
+
+![grulna_diff gain and balance](doc/grulna_diff_balance.png)
+
+## 6. Views
 
 `make views` writes the views that a host integrates into `build/views/`: a LEF abstract of
 grulna_core written by Magic from the drawn core's GDS (`make lef`, judged by the core
@@ -233,7 +294,7 @@ of grulna (tests/test_symbol.py). The Verilog-A model in model/ covers both mode
 elements are fitted at each corner and mode from the block testbenches. The GDS comes from
 `make layout`. None of these build outputs is committed.
 
-## 6. Set-up
+## 7. Set-up
 
 Required tools, as installed on the build machine: `signoff` (the project's sign-off), ngspice
 45 with libngspice, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module in
@@ -260,7 +321,7 @@ it uses, builds the netlists, the core and its LEF abstract, runs `make test`, t
 `signoff run` on every configuration in `signoff/`, and last `make views`. numpy, scipy, scikit-rf, pytest, matplotlib and pillow come from
 PyPI into `build/venv`.
 
-## 7. Files
+## 8. Files
 
 The project is laid out as below.
 
