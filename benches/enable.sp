@@ -252,6 +252,14 @@ if (vrms le 0) | (erms le 0)
 end
 let gain = 20*log10(2*vrms/erms)
 
+* A part that has not woken by the last burst holds its settled values from
+* the start, so its wake-up times would read as short. Awake, the tone gain
+* is 12 dB or more in either mode; under 0 dB the part is taken as asleep.
+if (failed eq 0) & (gain lt 0)
+  echo "measurement failed: the part had not woken by the last burst of the on-time; the tone gain there is $&gain dB"
+  let failed = 1
+end
+
 let ie1_ma = 1000*ifinal
 if failed eq 0
   echo "ioff_ua = $&ioff_ua"

@@ -350,7 +350,7 @@ Fault                    Slip                                                   
 =======================  =====================================================  ==============  =============
 swapped_stage_loads      L1 and L2 swapped at the top level, 3.9 nH on C1 and   s22_max         grulna
                          1.8 nH on C2
-startup_resistor_to_vss  supply end of the start-up resistor RSU drawn to VSS   startup         grulna
+startup_resistor_to_vss  supply end of the start-up resistor RSU drawn to VSS   wake_current    grulna
                          in place of its EN switch in the layout
 startup_not_gated        supply end of RSU drawn to VDD, past its EN switch,    off_current_27  grulna
                          in the layout
@@ -360,8 +360,10 @@ swapped_servo_outputs    VB1 and VB2 routed to the wrong stages in the layout   
 With the loads swapped, S22 rises to -5.4 dB at every corner, and at tt the gain at 4.5 GHz
 moves from 19.04 to 20.15 dB on the transistors. The model follows, from 19.16 to 20.31 dB, and
 stays within 0.16 dB of the transistors (doc/runs/model_fault.txt). With the start-up resistor on VSS the
-bias core stays off after the supply ramp at tt (1 µs ramp), ff_cold and ss_cold, where the
-reference reaches less than 0.001 of its design value. At 85 C leakage still starts it.
+bias core still starts after a supply ramp once the stages are held off until the reference is
+up (design review, R19), but after EN rises, with VBP held at VDD while EN was low, it stays
+off at ss_cold (Q1 at 0.8 nA) and starts 5.6 µs late from leakage at tt (enable bench,
+extracted core, ``signoff sim``; grulna design failures, note 10.2).
 
 4.6 Enable and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -480,7 +482,11 @@ ITEST      current meter held between 0.6 V and VDD - 0.1 V, reading the current
            the pin
 =========  ===========================================================================
 
-ITEST carries a 1:1 copy of the reference current, and Q1's collector current is 100 times it.
+ITEST carries a copy of the reference current 1.3 % above 1:1, and the three sink fingers that
+LP turns off are 2.2 % wider than the five it keeps, since servo 1's offset on the drawn core
+sets Q1's collector current 0.3 to 1 % above 100 times the reference in full mode and more in
+LP (grulna design failures, note 10.1). After a full-mode trim Q1's current is then close to its
+target in both modes.
 A test of the pytest suite (``make test``) holds Q1's current within 0.5 % of 100 times ITEST
 with the pin at 0.6 V and at VDD - 0.1 V (schematic, tt, without mismatch). The trim procedure
 in simulation holds ITEST at 0.6 V. After test the host chip must keep the chosen code on TRIM3
@@ -606,7 +612,7 @@ Noise figure after trim (dB)       1.986       0.028       1.914       2.056
 7. Area
 -------
 
-The drawn core grulna_core is 602.8 µm by 400.0 µm, or 0.241 mm² (241 090 µm², the area
+The drawn core grulna_core is 602.7 µm by 411.0 µm, or 0.248 mm² (247 722 µm², the area
 reported by ``signoff run signoff/grulna_core.toml``, whose row core_area holds it to at most
 250 000 µm²). That run found zero DRC errors in the kit's KLayout deck and an LVS match against
 the core's netlist. The bias cell holds the PTAT array and its dummy ring, the DAC's
@@ -645,8 +651,8 @@ VSSOUT sits under Q2 beside RFOUT, and VSS at the far corner carries the bias an
 The RF ground plane joins the two RF landings inside the core, so the host's own join between
 the grounds of RFIN and RFOUT is not in the signal loop. The macro netlist carries each pin's
 counted route to the plane (section 8.5): VSSRF through the plane between the two sides,
-0.09 ohm and 180 pH, VSSOUT through 0.03 ohm and 5 pH, and VSS through the Metal4 trunk, 6.9
-ohm and 0.36 nH. The testbenches put 50 pH in each ground pin and a join of 2 nH between the
+0.09 ohm and 180 pH, VSSOUT through 0.03 ohm and 5 pH, and VSS through the Metal4 trunk, 7.0
+ohm and 0.37 nH. The testbenches put 50 pH in each ground pin and a join of 2 nH between the
 host's input and output grounds, with port 2 referred to the output side. Every row holds with
 that join between zero and 2 nH, the largest value run (section 4.3). A shared ground pin still
 puts its inductance in series with Le, so VSSRF must stay with the ground of the RFIN source.
@@ -811,7 +817,7 @@ G3     Ct1 to the VSSRF landing                  TM2     163 and 44  140, 28   2
 G4     Cbyp1 to the VSSRF landing                TM2     229         140       2.6      46    75   -      missed  behind Rt1
 G5     Cbyp2 to the VSSOUT landing               TM2     125         27 to 60  3.8      67    50   -      missed  in L2's loop
 G6     decoupling return to the VSSOUT landing   TM2     54 and 100  28, 140   2.6      46    46   -      missed  behind 8 ohm
-G7     VSS pin to the plane                      Metal4  426         6 to 10   55       6860  360  0.6    -       bias ground
+G7     VSS pin to the plane                      Metal4  437         6 to 10   56       7040  370  0.6    -       bias ground
 =====  ========================================  ======  ==========  ========  =======  ====  ===  =====  ======  ==========
 
 Every RF return meets the 0.3 ohm of the design budget. Only Q2's return meets the 30 pH.

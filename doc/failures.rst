@@ -560,3 +560,63 @@ wire loads and the digitizer load, some on stage 2D alone, which are not kept.
 9.7 B1 keeps a small margin at low frequency
    The least B1 of the mixed-mode two-port lies at 50 MHz, the first point of the sweep, at
    0.008 to 0.020, where the review's runs found 0.119. It is met at every corner.
+
+10. Trim and start-up on the drawn core
+---------------------------------------
+
+The notes of this section come from the clean-clone CI run of the core with the power-up hold
+(section 8) and from scratch runs of the trim and enable benches with ``signoff sim`` and of
+operating points on the extracted core without mismatch, which are not kept.
+
+10.1 The LP trim row missed by 0.02 % at ff_cold
+   One trim sample at ff_cold and 1.26 V left Q1's LP current 4.02 % from its target after the
+   full-mode trim (limit 4 %). Over the 180 samples the full-mode error had a mean of +0.6 %
+   at tt, +1.0 % at ff_cold and +0.3 % at ss_hot, and the LP current stood another +0.6 %,
+   +1.0 % and +0.5 % above 5/8 of the full-mode current, so the two added. Without mismatch at
+   tt, servo 1 held VCC1 0.58 mV below REF1 in full mode and 0.77 mV in LP (0.38 % and 0.79 %
+   of the sense drop), where the schematic gave 0.09 mV: on the drawn core X1 sat 21.5 mV
+   below O1, on the schematic 3.5 mV. The schematic gave MQ1 one finger of 48 µm and the
+   layout draws four of 12 µm, and the kit's model gives a narrower finger a higher threshold
+   (an NMOS diode at 1.2 µA and L = 10 µm: 0.167 V as one 24 µm finger, 0.184 V as two of
+   12 µm; MQ1 at IM's gate: 41 µA as one finger, 29 µA as four), so the drawn MQ1 sank less,
+   MO1 carried less and O1 stood higher. The bias schematic now gives each of the 20 devices
+   that the layout draws in fingers the same fingers.
+
+   A load mirror ML1A/ML1B of two 9 µm fingers in place of one of 12 µm set X1 level with O1
+   (6 mV above at tt, 2 mV below at ff_cold), took the offset under 0.2 mV in both modes and
+   the LP error of 20 samples at ff_cold and 1.26 V to 3.17 %, but let Q1 peak at 118.4 % of
+   final after a 1 µs supply ramp at ff_cold against the 110 % row (108.4 % with the 12 µm
+   mirror): the larger mirror gate slows servo 1's turn-around after the power-up hold. One
+   18 µm finger made the core 250 130 µm², over its row. MQ1 at L = 7 µm, which sinks about
+   what the schematic's one finger did, moved the schematic's Q1 against ITEST by 0.1 % only.
+   The mirror stays 12 µm, and the two ratios that the offset moves are sized for it: the
+   ITEST copy's eight fingers are 7.6 µm in place of 7.5 µm (1.3 % wider than the sink's),
+   and the three full-mode sink fingers MKR16 to MKR18 are 7.665 µm (2.2 % wider), which
+   moves the trimmed LP current by -1.3 % and the full-mode one by -0.5 %. A wider ITEST copy
+   alone (7.57 µm) reached the same LP error but put the schematic's Q1 0.51 % under 100
+   times ITEST at tt, past the 0.5 % of the ITEST tracking test; with both ratios it stands
+   at +0.02 % and -0.28 %. In 20 samples at ff_cold and 1.26 V the LP error then reached
+   2.73 % and the full-mode error 2.14 % (means +0.21 % and +0.14 %), in 10 at ss_hot and
+   1.14 V -2.14 % and -1.58 %, and in 10 at tt -1.32 % and -1.24 % (extracted core). The
+   ready detector's sink MRDN, drawn as two fingers of 5 µm, stalled the 1 ms ramp at ff_cold
+   in QS1 again (note 8.3) once the schematic took its fingers, and is now drawn as the one
+   10 µm finger that note 8.3 sized.
+
+10.2 The start-up fault no longer failed the start-up row
+   With RSU tied to VSS the core still started after every supply ramp of the start-up bench
+   once the power-up hold was in, so the planted fault failed nothing. After EN rises from
+   low, where VBP was held at VDD, the same fault leaves the core off at ss_cold (Q1 at
+   0.8 nA, the tone gain at -34 dB) and starts it 5.6 µs late at tt from leakage. The fault
+   is now aimed at the wake-up row. The enable bench read such a part as woken at 0 µs,
+   because a part that never wakes holds its final values from the start; it now refuses to
+   time a part whose tone gain in the last burst is under 0 dB.
+
+10.3 A trim sample hung in ngspice's transient operating point
+   In a 20-sample trim run at ff_cold and 1.26 V, the second code of sample 9 failed dynamic
+   gmin, true gmin and source stepping from the first op's solution, and ngspice 45 fell back
+   to its 10 µs transient operating point, which had not ended after 7 minutes. The session
+   now cuts that fallback to 1 ps after each load with ngspice's optran command, so that a
+   failed op returns at once, is refused and restarts the sample from a supply ramp; the
+   command's first three fields set the direct iteration, gmin stepping and source stepping
+   as the decks did. With it, every op of that sample converged by dynamic gmin stepping and
+   the sample trimmed to 0.19 % in 59 s (trim bench, extracted core).

@@ -329,6 +329,16 @@ def trim_levels(code, vdd):
 # deck reloaded after a supply ramp keeps the default.
 START_OPTIONS = ".option noopiter"
 
+# When gmin and source stepping both fail, ngspice 45 takes a 10 us transient
+# as the operating point, and on one sample at ff_cold that transient did not
+# end. The session cuts it to 1 ps after each load, so that it returns at
+# once; Session.op refuses such a point and the sample restarts from a supply
+# ramp. The command's first three fields also set noopiter, gmin stepping
+# (dynamic, then true) and source stepping (Gillespie's), which must match
+# the deck's options.
+def optran_cut(noopiter):
+    return f"optran {1 if noopiter else 0} 1 1 2e-14 1e-12 0"
+
 
 # A failed op is taken again from the state that a supply ramp settles to,
 # as the part powers up. The options are those of the start-up testbench.
@@ -383,6 +393,7 @@ class MacroTester(Tester):
         self.session = Session(log=log)
         load_init(self.session)
         self.session.load(self.deck)
+        self.session.command(optran_cut(noopiter=True))
         self.session.command("set num_threads=1")
 
     def _deck(self, supply, settings):
@@ -410,6 +421,7 @@ class MacroTester(Tester):
     # ramp and the reloaded deck hold the same mismatch as the first.
     def start_from_ramp(self):
         self.session.load(self._deck(RAMP_SUPPLY, [RAMP_OPTIONS]))
+        self.session.command(optran_cut(noopiter=False))
         self.session.command(RAMP_TRAN)
         settled = node_voltages(self.session)
         if abs(settled.get("vdd", 0.0) - self.vdd) > 1e-3:
@@ -418,6 +430,7 @@ class MacroTester(Tester):
         nodesets = [f".nodeset v({name})={value!r}" for name, value in settled.items()]
         self.deck = self._deck("{vdd}", nodesets)
         self.session.load(self.deck)
+        self.session.command(optran_cut(noopiter=False))
 
     # After the first op every later op starts from its solution: the deck is
     # loaded again with that solution as nodesets and the direct iteration
@@ -428,6 +441,7 @@ class MacroTester(Tester):
         nodesets = [f".nodeset v({name})={value!r}" for name, value in settled.items()]
         self.deck = self._deck("{vdd}", nodesets)
         self.session.load(self.deck)
+        self.session.command(optran_cut(noopiter=False))
         self.seeded = True
 
     def solve(self):

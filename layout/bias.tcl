@@ -81,15 +81,15 @@ set bias_caps          {CC1 O1 Z1 CC2 O2 Z2}
 set bias_row1 {
     MKM1  n  4 7.325 5 IM   VSS  DM
     MKR11 n  3  7.5  5 IM   VSS  DR1
-    MKR16 n  3  7.5  5 IM   VSS  DS1
-    MKT1  n  4  7.5  5 IM   VSS  DT
+    MKR16 n  3 7.665 5 IM   VSS  DS1
+    MKT1  n  4  7.6  5 IM   VSS  DT
     MKR21 n  2  7.5  5 IM   VSS  DR2
     MKR23 n  2  7.5  5 IM   VSS  DS2
-    MKT2  n  4  7.5  5 IM   VSS  DT
+    MKT2  n  4  7.6  5 IM   VSS  DT
     MKR13 n  2  7.5  5 IM   VSS  DR1
     MKM2  n  4 7.325 5 IM   VSS  DM
     MS7   n  4  7.5  5 IM   VSS  SB
-    MRDN  n  2  5.0  5 IM   VSS  RAW
+    MRDN  n  1 10.0  5 IM   VSS  RAW
 }
 set bias_row2 {
     MCM1  n  8 15.0  4 VCN  DM   IM

@@ -138,7 +138,7 @@ and so does every design target but the ripple at ss_fastrc with no VDD pin indu
 2.60 dB against 2.5 dB (grulna design failures, note 6.5). With 0.3 ohm in series with the Rs1
 bank on the schematic, Q1's current moves by -0.99 %.
 
-The drawn core is 602.8 um by 400.0 um (0.241 mm2, the core sign-off's grulna_core.area_um2,
+The drawn core is 602.7 um by 411.0 um (0.248 mm2, the core sign-off's grulna_core.area_um2,
 held to at most 250000 um2 by the project's row core_area).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
 KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.56 to
