@@ -58,6 +58,10 @@ def main(name="grulna"):
             report.write(f"code {code:2d}  itest {reading:.6e} A\n")
         report.write(f"chosen {result.code}  q1 before {before:.6e} A  after {after:.6e} A  "
                      f"LP {low_power:.6e} A\n")
+        if tester.fine_gmin:
+            fine_code, fine_lp, reason = tester.fine_gmin
+            mode = "LP" if fine_lp else "full mode"
+            report.write(f"finer gmin steps from code {fine_code} in {mode} after: {reason}\n")
         if tester.restart:
             code, reason = tester.restart
             report.write(f"restart at code {code} from a supply ramp after: {reason}\n")

@@ -616,7 +616,19 @@ operating points on the extracted core without mismatch, which are not kept.
    gmin, true gmin and source stepping from the first op's solution, and ngspice 45 fell back
    to its 10 µs transient operating point, which had not ended after 7 minutes. The session
    now cuts that fallback to 1 ps after each load with ngspice's optran command, so that a
-   failed op returns at once, is refused and restarts the sample from a supply ramp; the
-   command's first three fields set the direct iteration, gmin stepping and source stepping
-   as the decks did. With it, every op of that sample converged by dynamic gmin stepping and
-   the sample trimmed to 0.19 % in 59 s (trim bench, extracted core).
+   failed op returns at once and is refused; the command's first three fields set the direct
+   iteration, gmin stepping and source stepping as the decks did. With it, every op of that
+   sample converged by dynamic gmin stepping and the sample trimmed to 0.19 % in 59 s (trim
+   bench, extracted core).
+
+10.4 A trim sample failed its LP op after the ramp restart
+   In the clean-clone CI run of the core with the resized ITEST copy, 179 of the 180 trim
+   samples trimmed (the LP error at most 2.54 %, the full-mode error at most 2.32 %), and
+   sample 16 at ff_cold and 1.26 V failed its LP op at every stepping, again after a restart
+   from a supply ramp. Three other samples there had needed the ramp. With gmin steps of a
+   factor of 3 in place of 10 (option gminfactor) the LP op of sample 16 converged at once, but
+   after the ramp two of the others converged only at a factor of 10. A failed op is now taken
+   again with the finer steps, then from a ramp, and after the ramp with either factor. The
+   four samples then trim to 2.14, 1.22, 1.94 and 1.92 % in full mode and 2.73, 1.39, 2.27 and
+   2.49 % in LP (trim bench, extracted core, on the CI run's headers and netlist); the other
+   176 samples take no retry and keep their figures.

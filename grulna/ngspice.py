@@ -339,6 +339,8 @@ START_OPTIONS = ".option noopiter"
 def optran_cut(noopiter):
     return f"optran {1 if noopiter else 0} 1 1 2e-14 1e-12 0"
 
+FINE_GMIN = "option gminfactor=3"
+
 
 # A failed op is taken again from the state that a supply ramp settles to,
 # as the part powers up. The options are those of the start-up testbench.
@@ -370,6 +372,7 @@ class MacroTester(Tester):
         self.code = check_code(code)
         self.itest_voltage = float(itest_voltage)
         self.restart = None
+        self.fine_gmin = None
         self.low_power = False
         self.readings = {}
         self.seeded = False
@@ -442,23 +445,50 @@ class MacroTester(Tester):
         self.deck = self._deck("{vdd}", nodesets)
         self.session.load(self.deck)
         self.session.command(optran_cut(noopiter=False))
+        if self.fine_gmin is not None:
+            self.session.command(FINE_GMIN)
         self.seeded = True
 
+    # A failed op is taken again with finer gmin steps (a factor of 3 in
+    # place of 10), which the session keeps for the sample's later ops, then
+    # from a supply ramp, and after the ramp with either factor. On one sample
+    # at ff_cold the LP op failed every stepping at a factor of 10, also after
+    # the ramp, and converged at 3; on two others the op after the ramp
+    # converged at 10 only.
     def solve(self):
         try:
-            self.session.op()
-            if not self.seeded:
-                self.seed()
-                self.session.op()
+            self._op()
         except NgspiceError as error:
+            if self.fine_gmin is None:
+                self.fine_gmin = (self.code, self.low_power, str(error))
+                try:
+                    self.session.command(FINE_GMIN)
+                    self._op()
+                    return self._check_supply()
+                except NgspiceError as again:
+                    error = NgspiceError(f"{error} | with finer gmin steps: {again}")
             if self.restart is not None:
-                raise
+                raise error from None
             self.restart = (self.code, str(error))
+            self.start_from_ramp()
             try:
-                self.start_from_ramp()
                 self.session.op()
             except NgspiceError as again:
-                raise NgspiceError(f"{error} | after a restart from a supply ramp: {again}") from None
+                try:
+                    self.session.command(FINE_GMIN)
+                    self.session.op()
+                except NgspiceError as third:
+                    raise NgspiceError(f"{error} | after a restart from a supply ramp: {again}"
+                                       f" | and with finer gmin steps: {third}") from None
+        self._check_supply()
+
+    def _op(self):
+        self.session.op()
+        if not self.seeded:
+            self.seed()
+            self.session.op()
+
+    def _check_supply(self):
         supply = self.session.value("v(vdd)")
         if abs(supply - self.vdd) > 1e-3:
             raise NgspiceError(f"header vdd {supply:.4g} V differs from {self.vdd:.4g} V")

@@ -123,11 +123,15 @@ class FailingSession:
     def __init__(self, failures):
         self.failures = failures
         self.ops = 0
+        self.commands = []
 
     def op(self):
         self.ops += 1
         if self.ops <= self.failures:
             raise ngspice.NgspiceError("op: Error: Transient op failed, timestep too small")
+
+    def command(self, text):
+        self.commands.append(text)
 
     def value(self, name):
         return 1.2
@@ -136,6 +140,7 @@ class FailingSession:
 def failing_tester(failures):
     tester = object.__new__(ngspice.MacroTester)
     tester.vdd, tester.code, tester.restart, tester.seeded = 1.2, 4, None, True
+    tester.low_power, tester.fine_gmin = False, None
     tester.session = FailingSession(failures)
     tester.ramps = 0
 
@@ -145,26 +150,44 @@ def failing_tester(failures):
     return tester
 
 
-def test_failed_op_restarts_from_a_ramp_once():
+def test_failed_op_is_taken_again_with_finer_gmin_steps():
     tester = failing_tester(1)
+    tester.solve()
+    assert tester.ramps == 0
+    assert tester.fine_gmin[:2] == (4, False)
+    assert "timestep too small" in tester.fine_gmin[2]
+    assert tester.session.commands == [ngspice.FINE_GMIN]
+
+
+def test_failed_retry_restarts_from_a_ramp_once():
+    tester = failing_tester(2)
     tester.solve()
     tester.solve()
     assert tester.ramps == 1
     assert tester.restart[0] == 4
-    assert "timestep too small" in tester.restart[1]
+    assert "with finer gmin steps" in tester.restart[1]
 
 
-def test_failed_restart_raises_with_both_reasons():
-    tester = failing_tester(2)
-    with pytest.raises(ngspice.NgspiceError, match="too small .* after a restart from a supply ramp"):
+def test_op_after_the_ramp_is_taken_again_with_finer_gmin_steps():
+    tester = failing_tester(3)
+    tester.solve()
+    assert tester.ramps == 1
+    assert tester.session.commands == [ngspice.FINE_GMIN, ngspice.FINE_GMIN]
+
+
+def test_failed_restart_raises_with_every_reason():
+    tester = failing_tester(4)
+    with pytest.raises(ngspice.NgspiceError,
+                       match="too small .* with finer gmin steps: .* after a restart from a supply "
+                             "ramp: .* and with finer gmin steps"):
         tester.solve()
     assert tester.ramps == 1
 
 
 def test_op_failing_after_a_restart_raises():
-    tester = failing_tester(1)
+    tester = failing_tester(2)
     tester.solve()
-    tester.session.failures = 3
+    tester.session.failures = 5
     with pytest.raises(ngspice.NgspiceError, match="timestep too small"):
         tester.solve()
     assert tester.ramps == 1

@@ -122,12 +122,14 @@ The model row compares the Verilog-A model (model/, one module for the input net
 for each stage) with the transistors at 4.5 GHz. Its elements are fitted at each corner from
 block testbenches on the extracted core in use, and its noise figure lies 0.07 to 0.18 dB below
 the transistors' over the band. The datasheet describes the model and plots it against the
-transistors. The sign-off plants two circuit faults, and each fails its row: L1 and L2 swapped
+transistors. The sign-off plants three circuit faults, and each fails its row: L1 and L2 swapped
 at the top level take S22 to -5.4 dB at every corner and move the model's gain at tt from 19.16
 to 20.31 dB, 0.16 dB from the transistors (`make model-fault`, doc/runs/model_fault.txt), and
-the start-up resistor drawn to VSS in place of VDD leaves the bias core off after power-up at
-tt, ff_cold and ss_cold (reference below 0.001 of its design value), which fails the start-up
-row.
+the start-up resistor drawn to VSS in place of its EN switch leaves the bias core off after EN
+rises at ss_cold and starts it 5.6 µs late at tt, which fails the wake-up row (the supply ramp
+still starts the core since the power-up hold, grulna design failures, note 10.2), and the
+same resistor drawn to VDD past its switch draws current with EN low, which fails the
+off-current row.
 
 The benches were also run once at the crossings of the specification's ranges and at both ends
 of the host's settings, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core):
