@@ -213,22 +213,22 @@ the output side. The noise figure is referred to a
 
 The table gives the worst value of each row at each corner. Every figure is from the extracted
 core (grulna_core extracted with its wiring capacitance, with the four lumped inductors) in
-``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone, as recorded by ``make record``. The limits are
+``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone at commit ae2948b, as recorded by ``make record``. The limits are
 the specification's.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Gain at 4.5 GHz (dB)                     >= 16    19.04   18.29   19.72    18.82    17.62
-Gain ripple, 3 to 6 GHz (dB)             <= 3.0   1.72    1.74    1.80     1.66     2.28
-Noise figure, worst in band (dB)         <= 4.0   1.98    2.61    1.42     1.73     2.64
-S11, worst in band (dB)                  <= -5    -7.50   -8.33   -6.73    -7.84    -8.25
+Gain at 4.5 GHz (dB)                     >= 16    19.03   18.30   19.67    18.62    17.61
+Gain ripple, 3 to 6 GHz (dB)             <= 3.0   1.73    1.74    1.80     1.66     2.28
+Noise figure, worst in band (dB)         <= 4.0   1.97    2.61    1.42     1.74     2.64
+S11, worst in band (dB)                  <= -5    -7.52   -8.36   -6.72    -7.75    -8.27
 S22, worst in band (dB)                  <= -10   -14.1   -13.3   -14.3    -13.4    -14.7
-Least K, 0.1 to 20 GHz                   > 1      4.28    4.28    4.26     4.12     4.88
-Least B1, 0.1 to 20 GHz                  > 0      0.040   0.050   0.031    0.050    0.032
-Tone gain after power-up (dB)            >= 16    18.94   18.18   19.59    18.71    17.51
-Least bias loop phase margin (deg)       >= 45    79      81      49       74       83
-Reference after a supply ramp, share     >= 0.7   1.03    0.94    1.14     0.95     1.14
+Least K, 0.1 to 20 GHz                   > 1      4.28    4.27    4.27     4.18     4.87
+Least B1, 0.1 to 20 GHz                  > 0      0.040   0.050   0.031    0.051    0.032
+Tone gain after power-up (dB)            >= 16    18.93   18.19   19.53    18.51    17.51
+Least bias loop phase margin (deg)       >= 45    73      73      49       73       73
+Reference after a supply ramp, share     >= 0.7   1.04    0.95    1.15     0.94     1.15
 =======================================  =======  ======  ======  =======  =======  =========
 
 4.2 Further figures
@@ -240,7 +240,7 @@ limits gate nothing.
 =================================================  ===========  =================  ==============  ===============================
 Parameter                                          Limit        Value              Source          Run
 =================================================  ===========  =================  ==============  ===============================
-Supply power, tt                                   <= 19 mW     9.73 mW            extracted core  signoff run signoff/grulna.toml
+Supply power, tt                                   <= 19 mW     9.77 mW            extracted core  signoff run signoff/grulna.toml
 Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    1.59 dB            extracted core  signoff run signoff/grulna.toml
 IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -19.1 dBm          extracted core  signoff run signoff/grulna.toml
 Q1 with Cex and Le, optimum source impedance                    60.9 + j80.9 ohm   schematic       make q1-device, outside CI
@@ -251,7 +251,7 @@ Model gain difference at 4.5 GHz, worst corner     <= 1 dB      0.17 dB         
 
 The model row gives the absolute difference of the model's gain from that of the extracted
 transistors, at ss_hot (section 4.4). The supply power misses its design target of 9.5 mW by
-0.23 mW (grulna design failures, notes 6.4 and 7.5), and IIP3 misses its stretch limit: the first stage's
+0.27 mW (grulna design failures, notes 6.4 and 7.5), and IIP3 misses its stretch limit: the first stage's
 load rises across the band and Q2 runs at 2.5 mA, both of which raise the signal at the second
 stage. The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1 as drawn, at
 5 mA. The trimmed collector current is given in section 6.
@@ -318,15 +318,15 @@ Two AC runs, one from each port, give each series element's impedance, each node
 admittance, and the common-emitter Y parameters of each transistor group, and each is fitted by
 least squares from 1 to 9 GHz. The same run gives the transistors' S-parameters and noise,
 against which the model is compared. The table gives the comparison at each corner from
-``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone.
+``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone at commit ae2948b.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Model gain at 4.5 GHz (dB)                        19.15   18.46   19.76    18.98    17.68
-Transistor gain at 4.5 GHz (dB)                   19.05   18.29   19.73    18.82    17.62
+Model gain at 4.5 GHz (dB)                        19.14   18.47   19.71    18.79    17.68
+Transistor gain at 4.5 GHz (dB)                   19.04   18.30   19.67    18.63    17.62
 Gain difference (dB)                     <= 1.0   0.10    0.17    0.04     0.16     0.06
-Largest NF difference, 3 to 6 GHz (dB)            0.11    0.17    0.07     0.15     0.18
+Largest NF difference, 3 to 6 GHz (dB)            0.11    0.18    0.07     0.16     0.18
 =======================================  =======  ======  ======  =======  =======  =========
 
 The model's noise figure lies 0.07 to 0.18 dB below the transistors'. The load network of
@@ -381,17 +381,18 @@ Le between 4.5 GHz tone bursts of 2 mV, and the gain is taken in each burst, one
 ========================================  =======  ======  ======  =======  =======  =========
 Parameter                                 Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 ========================================  =======  ======  ======  =======  =======  =========
-Supply current, EN low, 27 C (µA)         <= 1.0   0.066   0.037   0.155    0.037    0.036
-Supply current, EN low, 85 C (µA)         <= 5.0   0.481   0.209   1.093    0.209    0.208
-EN falling to the off limit (µs)          <= 1.0   0.74    0.58    0.60     0.87     0.43
-EN rising to Q1 within 2 % (µs)           <= 5.0   3.54    4.55    3.72     4.32     3.91
-EN rising to gain within 0.5 dB (µs)      <= 5.0   3.8     4.4     3.8      5.0      3.8
+Supply current, EN low, 27 C (µA)         <= 1.0   0.077   0.041   0.183    0.041    0.041
+Supply current, EN low, 85 C (µA)         <= 5.0   0.532   0.233   1.209    0.233    0.232
+EN falling to the off limit (µs)          <= 1.0   0.72    0.57    0.58     0.84     0.43
+EN rising to Q1 within 2 % (µs)           <= 5.0   3.59    4.58    4.37     4.40     3.95
+EN rising to gain within 0.5 dB (µs)      <= 5.0   4.2     4.6     4.4      5.6      4.0
 Peak of Q1's current, share of final (%)  <= 110   100.0   100.0   101.7    100.0    100.0
 ========================================  =======  ======  ======  =======  =======  =========
 
 Q1's current never rises more than 1.7 % above its final value after EN rises. The wake-up of
-the gain is met at ss_cold with no margin at the bench's 0.2 µs resolution, and the 2 µs
-stretch rows are missed (grulna design failures, notes 7.2 and 7.6). Ten EN cycles in one run
+the gain misses its row at ss_cold, 5.6 µs against 5 µs, where servo 2's tail trades it
+against the loop margin of the specification, and stands in signoff/pending (grulna design
+failures, note 8.4); the 2 µs stretch rows are missed (notes 7.2 and 7.6). Ten EN cycles in one run
 (``make en-cycles``, doc/runs/en_cycles.txt) were recorded on the schematic of the bias cell
 with servo 2's earlier 2.4 µA tail and an 8 µs on time, and every cycle met the wake-up figure
 there. That record was not rerun on the extracted core.
@@ -412,25 +413,25 @@ low-power rows at each corner from the same run.
 ==========================================  =======  ======  ======  =======  =======  =========
 Parameter                                   Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 ==========================================  =======  ======  ======  =======  =======  =========
-Supply power (mW)                           <= 7.0   5.82    6.56    4.79     4.30     6.67
-Gain at 4.5 GHz (dB)                        >= 12    13.59   13.01   14.16    13.39    12.39
-Gain ripple, 3 to 6 GHz (dB)                <= 3.5   1.44    1.43    1.51     1.41     1.91
-Noise figure, worst in band (dB)            <= 5.0   2.40    3.08    1.76     2.12     3.16
-S11, worst in band (dB)                     <= -5    -5.65   -6.22   -5.10    -5.99    -6.10
+Supply power (mW)                           <= 7.0   5.80    6.55    4.75     4.18     6.65
+Gain at 4.5 GHz (dB)                        >= 12    13.54   12.99   14.06    13.11    12.36
+Gain ripple, 3 to 6 GHz (dB)                <= 3.5   1.44    1.43    1.51     1.39     1.91
+Noise figure, worst in band (dB)            <= 5.0   2.41    3.08    1.77     2.15     3.16
+S11, worst in band (dB)                     <= -5    -5.64   -6.24   -5.05    -5.87    -6.08
 S22, worst in band (dB)                     <= -10   -14.0   -12.7   -15.4    -12.7    -15.6
-Least K, 0.1 to 20 GHz                      > 1      6.99    6.87    7.04     6.66     7.96
-Least B1, 0.1 to 20 GHz                     > 0      0.054   0.067   0.041    0.067    0.042
-Least bias loop phase margin (deg)          >= 45    81      81      66       80       82
-Q1 current after full-mode trim, worst (%)  <= 4.0   3.53    2.89    3.52     -        -
-Model gain against transistors (dB)         <= 1.0   0.13    0.20    0.05     0.20     0.08
+Least K, 0.1 to 20 GHz                      > 1      7.01    6.88    7.10     6.83     7.98
+Least B1, 0.1 to 20 GHz                     > 0      0.054   0.067   0.041    0.068    0.042
+Least bias loop phase margin (deg)          >= 45    73      73      69       73       73
+Q1 current after full-mode trim, worst (%)  <= 4.0   2.54    2.41    2.73     -        -
+Model gain against transistors (dB)         <= 1.0   0.13    0.21    0.06     0.20     0.08
 ==========================================  =======  ======  ======  =======  =======  =========
 
-The supply power in LP is 5.82 mW at tt (4.86 mA), against 6.0 mW (row lp_power_tt). The
-worst LP error of Q1's current from 5/8 of its target after the full-mode trim is 3.53 % over
-the 180 mismatch samples of the trim row, most of it the full-mode error of the same sample.
-S11 at ff_cold keeps 0.10 dB of margin, because Q1's current there is the lowest of the
-corners. The model bench fits its elements in LP too, and its gain lies within 0.20 dB of the
-transistors in both modes.
+The supply power in LP is 5.80 mW at tt (4.85 mA), against 6.0 mW (row lp_power_tt). The
+worst LP error of Q1's current from 5/8 of its target after the full-mode trim is 2.73 % over
+the 180 mismatch samples of the trim row, with the ITEST copy and the full-mode sink fingers
+sized for servo 1's offset (grulna design failures, note 10.1). S11 at ff_cold keeps 0.05 dB
+of margin, because Q1's current there is the lowest of the corners. The model bench fits its
+elements in LP too, and its gain lies within 0.21 dB of the transistors in both modes.
 
 5. Typical curves
 -----------------
@@ -524,18 +525,20 @@ at each of 1.14, 1.20 and 1.26 V, at the process and passives of tt, ss_hot and 
 sample is one ngspice session, and only the TRIM sources change during the search, so that the
 sample's mismatch stays fixed. Each code is solved once, by gmin stepping from zero, and its ITEST
 reading and Q1 current are kept, so the current before trim and after trim come from the
-search's own ops. An op that fails is taken again from the state that a supply ramp settles to,
-from a deck loaded again with the same seed and so the same mismatch. The table
-gives the error of Q1's collector current from its 5.0 mA target in
-``signoff run signoff/grulna.toml``.
+search's own ops. An op that fails is taken again with finer gmin steps, then from the state
+that a supply ramp settles to, from a deck loaded again with the same seed and so the same
+mismatch (grulna design failures, notes 10.3 and 10.4). The table gives the error of Q1's
+collector current from its 5.0 mA target in the ``signoff run signoff/grulna.toml`` of section
+4.1, where four samples at ff_cold needed the retry with finer steps and two of them also the
+ramp.
 
 ==========================================  ==========================  ========
 Figure                                      Value                       Limit
 ==========================================  ==========================  ========
-Before trim, all samples                    -11.7 % to +21.1 %          no limit
-After trim, worst at tt                     2.52 % (1.14 V, sample 12)  4.0 %
-After trim, worst at ss_hot                 2.27 % (1.20 V, sample 13)  4.0 %
-After trim, worst at ff_cold                1.92 % (1.26 V, sample 17)  4.0 %
+Before trim, all samples                    -11.4 % to +25.2 %          no limit
+After trim, worst at tt                     2.32 % (1.26 V, sample 18)  4.0 %
+After trim, worst at ss_hot                 1.72 % (1.26 V, sample 9)   4.0 %
+After trim, worst at ff_cold                2.14 % (1.26 V, sample 16)  4.0 %
 ==========================================  ==========================  ========
 
 A longer fixed-seed mismatch run of the same procedure was made outside CI on the first drawn
@@ -578,16 +581,17 @@ The project's own rows hold each sample's deviation from the nominal macro after
 fixed-seed samples (seeds 1 to 10), in signoff/grulna_repeat.limits.toml. Each limit is the
 mean plus three sigma of the 200-sample run below, rounded up, and bounds the range that the
 receiver's channel calibration must cover. The results are from
-``signoff sim signoff/grulna.toml repeat --corner tt``, which took 4.5 minutes of CPU time.
+the repeat bench in the sign-off run of section 4.1.
 
 ============  ==========================  ==============  ==================
 Row           Figure                      Limit           10 samples
 ============  ==========================  ==============  ==================
-repeat_gain   gain at 4.5 GHz (dB)        -0.75 to +0.75  -0.43 to +0.19
-repeat_phase  S21 phase at 4.5 GHz (deg)  -4.0 to +4.0    -1.26 to +1.92
+repeat_gain   gain at 4.5 GHz (dB)        -0.75 to +0.75  -0.62 to +0.08
+repeat_phase  S21 phase at 4.5 GHz (deg)  -4.0 to +4.0    -2.27 to +2.30
 ============  ==========================  ==============  ==================
 
-A run of 200 fixed-seed samples outside CI (``make repeat-mc``, doc/runs/repeat_mc.txt) gives
+A run of 200 fixed-seed samples outside CI on the core before the power-up hold and the
+resized ITEST copy, not rerun since (``make repeat-mc``, doc/runs/repeat_mc.txt), gives
 the spread below at code 7 and after trim. The nominal macro reads 19.055 dB, -105.60 degrees
 and a worst noise figure of 1.975 dB. Trim takes the gain sigma from 0.26 to 0.19 dB, because it
 sets both stage currents. A straight-line fit of each sample's change against its code step
@@ -896,35 +900,33 @@ full scale                     0.4 V          peak-to-peak, differential
 10.3 Figures at every corner
 ''''''''''''''''''''''''''''
 
-The table gives the worst figure over both loads at each corner, from the clean-clone run of .ci/run of 2026-12-23 (signoff run signoff/grulna_diff.toml, schematic). Gain is the
+The table gives the worst figure over both loads at each corner, from the clean-clone run of .ci/run of 2026-12-23 at commit ae2948b (signoff run signoff/grulna_diff.toml, schematic). Gain is the
 differential voltage across the load over the available source voltage, and balance is taken
 between the two outputs against VSSOUT.
 
 ==========================================  =======  ======  ======  =======  =======  =========
 Row                                         Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 ==========================================  =======  ======  ======  =======  =======  =========
-Differential gain at 4.5 GHz (dB)           >= 20    24.3    23.0    25.4     23.4     23.2
-Gain ripple, 3 to 6 GHz (dB)                <= 3     1.91    1.93    2.17     1.93     1.94
-Noise figure, worst in band (dB)            <= 4.0   2.19    2.96    1.54     2.00     2.97
-S11, worst in band (dB)                     <= -5    -7.28   -6.82   -6.38    -7.14    -7.72
+Differential gain at 4.5 GHz (dB)           >= 20    24.2    23.0    25.4     23.4     23.1
+Gain ripple, 3 to 6 GHz (dB)                <= 3     1.91    1.93    2.16     1.93     1.95
+Noise figure, worst in band (dB)            <= 4.0   2.19    2.97    1.54     2.00     2.97
+S11, worst in band (dB)                     <= -5    -7.24   -6.82   -6.40    -7.14    -7.71
 Amplitude imbalance (dB)                    <= 1.0   0.05    0.06    0.04     0.06     0.05
-Phase imbalance from 180 degrees (deg)      <= 6     1.97    2.02    2.00     1.97     2.39
-Output 1 dB compression (V pp, diff.)       >= 0.2   0.34    0.41    0.27     0.27     0.41
-Least K, mixed-mode, 0.1 to 20 GHz          > 1      3.87    4.03    3.75     4.00     4.13
+Phase imbalance from 180 degrees (deg)      <= 6     1.98    2.03    2.01     1.99     2.41
+Output 1 dB compression (V pp, diff.)       >= 0.2   0.34    0.41    0.27     0.26     0.41
+Least K, mixed-mode, 0.1 to 20 GHz          > 1      3.88    4.04    3.77     4.03     4.15
 Least B1, mixed-mode, 0.1 to 20 GHz         > 0      0.011   0.014   0.008    0.014    0.008
-Least bias loop phase margin (deg)          >= 45    73      73      68       73       73
-Q1 peak after a supply ramp (%)             <= 110   100     100     104      102      100
-Q1 peak after EN rises (%)                  <= 110   100     100     100      100      100
-Off current, EN low, 27 C (µA)              <= 1     0.08    0.04    0.20     0.04     0.04
+Least bias loop phase margin (deg)          >= 45    73      73      67       73       73
+Q1 peak after a supply ramp (%)             <= 110   100     100     109      100      100
+Q1 peak after EN rises (%)                  <= 110   100     100     101      100      100
+Off current, EN low, 27 C (µA)              <= 1     0.07    0.03    0.17     0.03     0.03
 ==========================================  =======  ======  ======  =======  =======  =========
 
 At tt the supply power is 10.2 mW and IM3 with two tones of 0.1 V peak-to-peak each at the
-output is -41.1 dBc with 350 fF and -46.1 dBc with 150 fF, against -40 dBc. Over ten
-fixed-seed mismatch samples at tt the phase error stays within 2.87 degrees and the amplitude
-error within 0.08 dB. The trim row gave no value for 8 of its 180 samples in that run, whose
-operating points fell back to a transient that did not end. The trim session now starts every
-later op from its first solution; the failed samples, rerun with it, passed, but the whole row
-was not run again.
+output is -41.0 dBc with 350 fF and -46.0 dBc with 150 fF, against -40 dBc. Over ten
+fixed-seed mismatch samples at tt the phase error stays within 2.89 degrees and the amplitude
+error within 0.08 dB. All 180 trim samples trim to within 2.67 %, and Q1 peaks at 109.4 % of
+final after a 1 µs supply ramp at ff_cold.
 
 The curves below are from the same run.
 

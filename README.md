@@ -73,37 +73,41 @@ All figures below come from the extracted core: grulna_core drawn in Magic and e
 its wiring capacitance, with the four inductors, the pad models, the counted routes of the ground
 and supply pins (datasheet, section 8.5), 50 pH in each ground pin, a 2 nH join between the
 host's input and output grounds, and 1 nH with 0.5 ohm in the VDD pin, simulated in ngspice with
-the kit's corner models. They are from one `signoff run signoff/grulna.toml` on 2026-12-23 (.ci/run on a clean clone),
+the kit's corner models. They are from the `signoff run signoff/grulna.toml` of the clean-clone `.ci/run` of 2026-12-23 at commit ae2948b,
 whose tables are kept in `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md`
 (`make record`). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
 -40 C), ss_cold (1.14 V, -40 C) and ss_fastrc (1.14 V, 85 C, slow transistors with fast
-resistors and capacitors), each at its own trim code. The run ends `SIGNOFF PASS`.
+resistors and capacitors), each at its own trim code. The run ends `SIGNOFF OPEN`: every row of the specification is
+met, and the one miss, the project's own wake-up row of the gain at ss_cold (section 4), stands
+in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Gain at 4.5 GHz (dB) | >= 16 | 19.04 | 18.29 | 19.72 | 18.82 | 17.62 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.72 | 1.74 | 1.80 | 1.66 | 2.28 |
-| Noise figure, worst in band (dB) | <= 4.0 | 1.98 | 2.61 | 1.42 | 1.73 | 2.64 |
-| S11, worst in band (dB) | <= -5 | -7.50 | -8.33 | -6.73 | -7.84 | -8.25 |
+| Gain at 4.5 GHz (dB) | >= 16 | 19.03 | 18.30 | 19.67 | 18.62 | 17.61 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.73 | 1.74 | 1.80 | 1.66 | 2.28 |
+| Noise figure, worst in band (dB) | <= 4.0 | 1.97 | 2.61 | 1.42 | 1.74 | 2.64 |
+| S11, worst in band (dB) | <= -5 | -7.52 | -8.36 | -6.72 | -7.75 | -8.27 |
 | S22, worst in band (dB) | <= -10 | -14.1 | -13.3 | -14.3 | -13.4 | -14.7 |
-| Least K, 0.1 to 20 GHz | > 1 | 4.28 | 4.28 | 4.26 | 4.12 | 4.88 |
-| Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.050 | 0.032 |
-| Tone gain after power-up (dB) | >= 16 | 18.94 | 18.18 | 19.59 | 18.71 | 17.51 |
-| Least bias loop phase margin (deg) | >= 45 | 79 | 81 | 49 | 74 | 83 |
-| Reference after a supply ramp, share | >= 0.7 | 1.03 | 0.94 | 1.14 | 0.95 | 1.14 |
-| Q1 current after trim, worst (%) | <= 4.0 | 2.37 | 2.42 | 2.48 | - | - |
+| Least K, 0.1 to 20 GHz | > 1 | 4.28 | 4.27 | 4.27 | 4.18 | 4.87 |
+| Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.051 | 0.032 |
+| Tone gain after power-up (dB) | >= 16 | 18.93 | 18.19 | 19.53 | 18.51 | 17.51 |
+| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 49 | 73 | 73 |
+| Reference after a supply ramp, share | >= 0.7 | 1.04 | 0.95 | 1.15 | 0.94 | 1.15 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.32 | 1.72 | 2.14 | - | - |
 | Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.17 | 0.04 | 0.16 | 0.06 |
 
 The trim figures are taken at 27 C at the process of each corner, over 20 mismatch samples at
-each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -11.7 % to +21.1 % of its
-5.0 mA target over the same samples. A longer run outside CI on the first drawn core
+each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -11.4 % to +25.2 % of its
+5.0 mA target over the same samples. Four samples at ff_cold needed the trim session's retry
+of a failed op with finer gmin steps, two of them also its restart from a supply ramp
+(grulna design failures, notes 10.3 and 10.4). A longer run outside CI on the first drawn core
 (`make trim-mc`, doc/runs/trim_mc.txt, 200 fixed-seed samples at each of the nine conditions)
 trimmed 1799 of 1800 samples to within 3.27 % from a spread of -19.2 % to +24.6 % before trim.
 The one failed sample (ff_cold, 1.20 V, seed 138) had stopped ngspice at its first operating
 point. The bias starts on it, and the trim tester now takes a failed op again from the state
 that a supply ramp settles to, with which all samples up to seed 145 at that condition trim
 on the first drawn core (`make trim-seeds`, doc/runs/trim_seeds.txt). At the typical corner the supply power is
-9.73 mW (limit 19 mW, 9.55 mW before the faster servos of EN, grulna design failures, note 7.5), the average noise figure over the band is 1.59 dB (stretch limit
+9.77 mW (limit 19 mW, 9.55 mW before the faster servos of EN, grulna design failures, note 7.5), the average noise figure over the band is 1.59 dB (stretch limit
 3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -19.1 dBm, which misses its stretch
 limit of -18 dBm.
 
@@ -111,9 +115,9 @@ Channel repeatability after trim is held by two of the project's own rows at tt
 (signoff/grulna_repeat.limits.toml). The repeat bench trims each of 10 fixed-seed mismatch
 samples and then takes the sp and noise testbenches in the same ngspice session at the chosen
 code, and each sample's gain and S21 phase at 4.5 GHz must lie within 0.75 dB and 4.0 degrees
-of the nominal macro at code 7. The 10 samples read -0.43 to +0.19 dB and -1.26 to +1.92
-degrees (`signoff sim signoff/grulna.toml repeat --corner tt`, 4.5 minutes of CPU time). Over
-200 samples (`make repeat-mc`, doc/runs/repeat_mc.txt) trim takes the gain sigma from 0.26 to
+of the nominal macro at code 7. The 10 samples read -0.62 to +0.08 dB and -2.27 to +2.30
+degrees in the same sign-off run. Over 200 samples on the core before the power-up hold and
+the resized ITEST copy, not rerun since (`make repeat-mc`, doc/runs/repeat_mc.txt), trim takes the gain sigma from 0.26 to
 0.19 dB and its span from 1.34 to 0.91 dB, while the phase sigma stays near 1.2 degrees (1.23
 before, 1.19 after) and the worst noise figure in band near 1.98 dB, because the phase spread
 comes mostly from mismatch that the bias trim does not see (datasheet, section 6.4).
@@ -159,7 +163,7 @@ extraction, which can't count them, stands in `signoff/pending` as a tool row.
 The design targets of this revision (gain at least 17.0 dB, ripple at most 2.5 dB, noise figure
 at most 3.6 dB, S11 at most -6.0 dB and S22 at most -12 dB on the extracted core at every
 corner) are met at the five corners and at every crossing but the one above. The power target
-of 9.5 mW at tt is not: the design draws 9.73 mW, and three recorded attempts are in grulna
+of 9.5 mW at tt is not: the design draws 9.77 mW, and three recorded attempts are in grulna
 design failures (note 6.4). The settling record after power-up (`make settling`,
 doc/runs/tran_settling.txt, 11.5 us for Q1 and 13.4 us for Q2 at ff_cold) is from the servos
 before EN and was not rerun; with the present servos Q1 still peaks above its final current
@@ -184,38 +188,39 @@ The table gives each mode at the typical corner, from the same sign-off run as s
 
 | Mode | EN | LP | Supply current | Supply power | Gain at 4.5 GHz | Noise figure, worst in band |
 |---|---|---|---|---|---|---|
-| full | 1 | 0 | 8.14 mA | 9.73 mW | 19.04 dB | 1.98 dB |
-| low power | 1 | 1 | 4.86 mA | 5.82 mW | 13.59 dB | 2.40 dB |
-| off | 0 | x | 0.066 µA | 0.08 µW | off | off |
+| full | 1 | 0 | 8.17 mA | 9.77 mW | 19.03 dB | 1.97 dB |
+| low power | 1 | 1 | 4.85 mA | 5.80 mW | 13.54 dB | 2.41 dB |
+| off | 0 | x | 0.077 µA | 0.09 µW | off | off |
 
 The mode rows are the project's own, in signoff/grulna_modes.limits.toml beside the
 specification's, and hold at the five corners:
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Supply current, EN low, 27 C (µA) | <= 1.0 | 0.066 | 0.037 | 0.155 | 0.037 | 0.036 |
-| Supply current, EN low, 85 C (µA) | <= 5.0 | 0.481 | 0.209 | 1.093 | 0.209 | 0.208 |
-| EN falling to the off limit (µs) | <= 1.0 | 0.74 | 0.58 | 0.60 | 0.87 | 0.43 |
-| EN rising to Q1 within 2 % (µs) | <= 5.0 | 3.54 | 4.55 | 3.72 | 4.32 | 3.91 |
-| EN rising to gain within 0.5 dB (µs) | <= 5.0 | 3.8 | 4.4 | 3.8 | 5.0 | 3.8 |
+| Supply current, EN low, 27 C (µA) | <= 1.0 | 0.077 | 0.041 | 0.183 | 0.041 | 0.041 |
+| Supply current, EN low, 85 C (µA) | <= 5.0 | 0.532 | 0.233 | 1.209 | 0.233 | 0.232 |
+| EN falling to the off limit (µs) | <= 1.0 | 0.72 | 0.57 | 0.58 | 0.84 | 0.43 |
+| EN rising to Q1 within 2 % (µs) | <= 5.0 | 3.59 | 4.58 | 4.37 | 4.40 | 3.95 |
+| EN rising to gain within 0.5 dB (µs) | <= 5.0 | 4.2 | 4.6 | 4.4 | 5.6 | 4.0 |
 | Peak of Q1's current, share of final (%) | <= 110 | 100.0 | 100.0 | 101.7 | 100.0 | 100.0 |
-| Supply power (mW) | <= 7.0 | 5.82 | 6.56 | 4.79 | 4.30 | 6.67 |
-| Gain at 4.5 GHz (dB) | >= 12 | 13.59 | 13.01 | 14.16 | 13.39 | 12.39 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.43 | 1.51 | 1.41 | 1.91 |
-| Noise figure, worst in band (dB) | <= 5.0 | 2.40 | 3.08 | 1.76 | 2.12 | 3.16 |
-| S11, worst in band (dB) | <= -5 | -5.65 | -6.22 | -5.10 | -5.99 | -6.10 |
+| Supply power (mW) | <= 7.0 | 5.80 | 6.55 | 4.75 | 4.18 | 6.65 |
+| Gain at 4.5 GHz (dB) | >= 12 | 13.54 | 12.99 | 14.06 | 13.11 | 12.36 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.43 | 1.51 | 1.39 | 1.91 |
+| Noise figure, worst in band (dB) | <= 5.0 | 2.41 | 3.08 | 1.77 | 2.15 | 3.16 |
+| S11, worst in band (dB) | <= -5 | -5.64 | -6.24 | -5.05 | -5.87 | -6.08 |
 | S22, worst in band (dB) | <= -10 | -14.0 | -12.7 | -15.4 | -12.7 | -15.6 |
-| Least K, 0.1 to 20 GHz | > 1 | 6.99 | 6.87 | 7.04 | 6.66 | 7.96 |
-| Least B1, 0.1 to 20 GHz | > 0 | 0.054 | 0.067 | 0.041 | 0.067 | 0.042 |
-| Least bias loop phase margin (deg) | >= 45 | 81 | 81 | 66 | 80 | 82 |
-| Q1 current after full-mode trim, worst (%) | <= 4.0 | 3.53 | 2.89 | 3.52 | - | - |
-| Model gain against transistors (dB) | <= 1.0 | 0.13 | 0.20 | 0.05 | 0.20 | 0.08 |
+| Least K, 0.1 to 20 GHz | > 1 | 7.01 | 6.88 | 7.10 | 6.83 | 7.98 |
+| Least B1, 0.1 to 20 GHz | > 0 | 0.054 | 0.067 | 0.041 | 0.068 | 0.042 |
+| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 69 | 73 | 73 |
+| Q1 current after full-mode trim, worst (%) | <= 4.0 | 2.54 | 2.41 | 2.73 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.13 | 0.21 | 0.06 | 0.20 | 0.08 |
 
-After EN rises, Q1's current is within 2 % of final in 3.5 to 4.6 µs and the 4.5 GHz tone gain
-within 0.5 dB in 3.8 to 5.0 µs, with no overshoot of Q1's current beyond 1.7 %; the curve below
-is from the typical corner (`make plots`). The wake-up row is met at ss_cold with no margin at
-the testbench's 0.2 µs resolution, and the 2 µs stretch target is missed (grulna design
-failures, notes 7.2 and 7.6). In LP, S11 at ff_cold keeps only 0.10 dB of margin. Ten EN
+After EN rises, Q1's current is within 2 % of final in 3.6 to 4.6 µs and the 4.5 GHz tone gain
+within 0.5 dB in 4.0 to 5.6 µs, with no overshoot of Q1's current beyond 1.7 %; the curve below
+is from the typical corner (`make plots`). The gain's wake-up misses its row at ss_cold, 5.6 µs
+against 5 µs, where servo 2's tail trades it against the loop margin of the specification, and
+stands in `signoff/pending` (grulna design failures, note 8.4); the 2 µs stretch target is
+missed (notes 7.2 and 7.6). In LP, S11 at ff_cold keeps only 0.05 dB of margin. Ten EN
 cycles in one run (`make en-cycles`, doc/runs/en_cycles.txt) were recorded on the schematic of
 the bias cell with servo 2's earlier 2.4 µA tail and an 8 µs on time, before the core was
 drawn, and every cycle met the wake-up figure there; that record was not rerun on the extracted
@@ -254,33 +259,32 @@ with 350 fF a side. Gain is the differential voltage across the load over the av
 voltage, balance is taken between the two outputs against the digitizer's return, and K and
 B1 are those of the mixed-mode two-port from RFIN to the differential output (50 and 100 ohm,
 scikit-rf's se2gmm on a three-port run). The table gives the worst figure over both loads at
-each corner, from the clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/grulna_diff.toml`, schematic).
+each corner, from the clean-clone `.ci/run` of 2026-12-23 at commit ae2948b (`signoff run signoff/grulna_diff.toml`, schematic).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Differential gain at 4.5 GHz (dB) | >= 20 | 24.3 | 23.0 | 25.4 | 23.4 | 23.2 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3 | 1.91 | 1.93 | 2.17 | 1.93 | 1.94 |
-| Noise figure, worst in band (dB) | <= 4.0 | 2.19 | 2.96 | 1.54 | 2.00 | 2.97 |
-| S11, worst in band (dB) | <= -5 | -7.28 | -6.82 | -6.38 | -7.14 | -7.72 |
+| Differential gain at 4.5 GHz (dB) | >= 20 | 24.2 | 23.0 | 25.4 | 23.4 | 23.1 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3 | 1.91 | 1.93 | 2.16 | 1.93 | 1.95 |
+| Noise figure, worst in band (dB) | <= 4.0 | 2.19 | 2.97 | 1.54 | 2.00 | 2.97 |
+| S11, worst in band (dB) | <= -5 | -7.24 | -6.82 | -6.40 | -7.14 | -7.71 |
 | Amplitude imbalance (dB) | <= 1.0 | 0.05 | 0.06 | 0.04 | 0.06 | 0.05 |
-| Phase imbalance from 180 degrees (deg) | <= 6 | 1.97 | 2.02 | 2.00 | 1.97 | 2.39 |
-| Output 1 dB compression, differential (V pp) | >= 0.2 | 0.34 | 0.41 | 0.27 | 0.27 | 0.41 |
-| Least K, mixed-mode, 0.1 to 20 GHz | > 1 | 3.87 | 4.03 | 3.75 | 4.00 | 4.13 |
+| Phase imbalance from 180 degrees (deg) | <= 6 | 1.98 | 2.03 | 2.01 | 1.99 | 2.41 |
+| Output 1 dB compression, differential (V pp) | >= 0.2 | 0.34 | 0.41 | 0.27 | 0.26 | 0.41 |
+| Least K, mixed-mode, 0.1 to 20 GHz | > 1 | 3.88 | 4.04 | 3.77 | 4.03 | 4.15 |
 | Least B1, mixed-mode, 0.1 to 20 GHz | > 0 | 0.011 | 0.014 | 0.008 | 0.014 | 0.008 |
-| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 68 | 73 | 73 |
-| Q1 peak after a supply ramp (% of final) | <= 110 | 100 | 100 | 104 | 102 | 100 |
-| Q1 peak after EN rises (% of final) | <= 110 | 100 | 100 | 100 | 100 | 100 |
+| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 67 | 73 | 73 |
+| Q1 peak after a supply ramp (% of final) | <= 110 | 100 | 100 | 109 | 100 | 100 |
+| Q1 peak after EN rises (% of final) | <= 110 | 100 | 100 | 101 | 100 | 100 |
 
 At tt the supply power is 10.2 mW (limit 12 mW, target 10.5 mW) and IM3 with two tones of
-0.1 V peak-to-peak each is -41.1 dBc with 350 fF and -46.1 dBc with 150 fF (limit -40 dBc). Over
-ten fixed-seed mismatch samples at tt the phase error stays within 2.87 degrees and the
-amplitude error within 0.08 dB. The stretch targets missed are the gain of 23 dB at ss_fastrc
-with 350 fF (22.99 dB), the ripple of 2 dB at ff_cold with 150 fF, IM3 of -45 dBc and the
-full-scale compression of 0.4 V with 350 fF at the cold corners and tt (grulna design failures,
-section 9). In that run the trim row of grulna_diff gave no value for 8 of its 180 samples,
-whose operating points fell back to a transient that did not end; the trim session now starts
-every later op from its first solution, and the failed samples rerun with it passed, but the
-whole row was not run again.
+0.1 V peak-to-peak each is -41.0 dBc with 350 fF and -46.0 dBc with 150 fF (limit -40 dBc). Over
+ten fixed-seed mismatch samples at tt the phase error stays within 2.89 degrees and the
+amplitude error within 0.08 dB. All 180 trim samples trim to within 2.67 %. Q1's peak after a
+1 µs supply ramp at ff_cold is 109.4 % of final, with 0.6 % of margin, since the bias schematic
+took the drawn fingers (grulna design failures, note 10.1). The stretch targets missed are the
+ripple of 2 dB at ff_cold with 150 fF (2.16 dB), IM3 of -45 dBc and the full-scale compression
+of 0.4 V with 350 fF at the cold corners and tt (grulna design failures, section 9); the gain
+target of 23 dB is met at 23.00 dB at ss_hot with 350 fF.
 
 ![grulna_diff gain and balance](doc/grulna_diff_balance.png)
 

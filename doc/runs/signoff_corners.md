@@ -3,37 +3,37 @@ signoff run signoff/grulna.toml, the worst value of each row at each corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Gain at 4.5 GHz (dB) | >= 16 | 19.04 | 18.29 | 19.72 | 18.82 | 17.62 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.72 | 1.74 | 1.80 | 1.66 | 2.28 |
-| Noise figure, worst in band (dB) | <= 4.0 | 1.98 | 2.61 | 1.42 | 1.73 | 2.64 |
-| S11, worst in band (dB) | <= -5 | -7.50 | -8.33 | -6.73 | -7.84 | -8.25 |
+| Gain at 4.5 GHz (dB) | >= 16 | 19.03 | 18.30 | 19.67 | 18.62 | 17.61 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.73 | 1.74 | 1.80 | 1.66 | 2.28 |
+| Noise figure, worst in band (dB) | <= 4.0 | 1.97 | 2.61 | 1.42 | 1.74 | 2.64 |
+| S11, worst in band (dB) | <= -5 | -7.52 | -8.36 | -6.72 | -7.75 | -8.27 |
 | S22, worst in band (dB) | <= -10 | -14.1 | -13.3 | -14.3 | -13.4 | -14.7 |
-| Least K, 0.1 to 20 GHz | > 1 | 4.28 | 4.28 | 4.26 | 4.12 | 4.88 |
-| Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.050 | 0.032 |
-| Tone gain after power-up (dB) | >= 16 | 18.94 | 18.18 | 19.59 | 18.71 | 17.51 |
-| Least bias loop phase margin (deg) | >= 45 | 79 | 81 | 49 | 74 | 83 |
-| Reference after a supply ramp, share | >= 0.7 | 1.03 | 0.94 | 1.14 | 0.95 | 1.14 |
-| Q1 current after trim, worst (%) | <= 4.0 | 2.37 | 2.42 | 2.48 | - | - |
+| Least K, 0.1 to 20 GHz | > 1 | 4.28 | 4.27 | 4.27 | 4.18 | 4.87 |
+| Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.051 | 0.032 |
+| Tone gain after power-up (dB) | >= 16 | 18.93 | 18.19 | 19.53 | 18.51 | 17.51 |
+| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 49 | 73 | 73 |
+| Reference after a supply ramp, share | >= 0.7 | 1.04 | 0.95 | 1.15 | 0.94 | 1.15 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.32 | 1.72 | 2.14 | - | - |
 | Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.17 | 0.04 | 0.16 | 0.06 |
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Supply current with EN low, 27 C (uA) | <= 1.0 | 0.066 | 0.037 | 0.155 | 0.037 | 0.036 |
-| Supply current with EN low, 85 C (uA) | <= 5.0 | 0.481 | 0.209 | 1.093 | 0.209 | 0.208 |
-| EN falling to off current (us) | <= 1.0 | 0.74 | 0.58 | 0.60 | 0.87 | 0.43 |
-| EN rising to Q1 within 2 % (us) | <= 5.0 | 3.54 | 4.55 | 3.72 | 4.32 | 3.91 |
-| EN rising to gain within 0.5 dB (us) | <= 5.0 | 3.8 | 4.4 | 3.8 | 5.0 | 3.8 |
+| Supply current with EN low, 27 C (uA) | <= 1.0 | 0.077 | 0.041 | 0.183 | 0.041 | 0.041 |
+| Supply current with EN low, 85 C (uA) | <= 5.0 | 0.532 | 0.233 | 1.209 | 0.233 | 0.232 |
+| EN falling to off current (us) | <= 1.0 | 0.72 | 0.57 | 0.58 | 0.84 | 0.43 |
+| EN rising to Q1 within 2 % (us) | <= 5.0 | 3.59 | 4.58 | 4.37 | 4.40 | 3.95 |
+| EN rising to gain within 0.5 dB (us) | <= 5.0 | 4.2 | 4.6 | 4.4 | 5.6 | 4.0 |
 | Peak of Q1's current after EN (%) | <= 110 | 100.0 | 100.0 | 101.7 | 100.0 | 100.0 |
-| LP supply power (mW) | <= 7.0 | 5.82 | 6.56 | 4.79 | 4.30 | 6.67 |
-| LP gain at 4.5 GHz (dB) | >= 12 | 13.59 | 13.01 | 14.16 | 13.39 | 12.39 |
-| LP gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.43 | 1.51 | 1.41 | 1.91 |
-| LP noise figure, worst in band (dB) | <= 5.0 | 2.40 | 3.08 | 1.76 | 2.12 | 3.16 |
-| LP S11, worst in band (dB) | <= -5 | -5.65 | -6.22 | -5.10 | -5.99 | -6.10 |
+| LP supply power (mW) | <= 7.0 | 5.80 | 6.55 | 4.75 | 4.18 | 6.65 |
+| LP gain at 4.5 GHz (dB) | >= 12 | 13.54 | 12.99 | 14.06 | 13.11 | 12.36 |
+| LP gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.43 | 1.51 | 1.39 | 1.91 |
+| LP noise figure, worst in band (dB) | <= 5.0 | 2.41 | 3.08 | 1.77 | 2.15 | 3.16 |
+| LP S11, worst in band (dB) | <= -5 | -5.64 | -6.24 | -5.05 | -5.87 | -6.08 |
 | LP S22, worst in band (dB) | <= -10 | -14.0 | -12.7 | -15.4 | -12.7 | -15.6 |
-| LP least K, 0.1 to 20 GHz | > 1 | 6.99 | 6.87 | 7.04 | 6.66 | 7.96 |
-| LP least B1, 0.1 to 20 GHz | > 0 | 0.054 | 0.067 | 0.041 | 0.067 | 0.042 |
-| LP least bias loop phase margin (deg) | >= 45 | 81 | 81 | 66 | 80 | 82 |
-| LP Q1 current after trim, worst (%) | <= 4.0 | 3.53 | 2.89 | 3.52 | - | - |
-| LP model gain against transistors (dB) | <= 1.0 | 0.13 | 0.20 | 0.05 | 0.20 | 0.08 |
+| LP least K, 0.1 to 20 GHz | > 1 | 7.01 | 6.88 | 7.10 | 6.83 | 7.98 |
+| LP least B1, 0.1 to 20 GHz | > 0 | 0.054 | 0.067 | 0.041 | 0.068 | 0.042 |
+| LP least bias loop phase margin (deg) | >= 45 | 73 | 73 | 69 | 73 | 73 |
+| LP Q1 current after trim, worst (%) | <= 4.0 | 2.54 | 2.41 | 2.73 | - | - |
+| LP model gain against transistors (dB) | <= 1.0 | 0.13 | 0.21 | 0.06 | 0.20 | 0.08 |
 
 Netlists: configured.
