@@ -824,6 +824,9 @@ G6     decoupling return to the VSSOUT landing   TM2     54 and 100  28, 140   2
 G7     VSS pin to the plane                      Metal4  437         6 to 10   56       7040  370  0.6    -       bias ground
 =====  ========================================  ======  ==========  ========  =======  ====  ===  =====  ======  ==========
 
+G7 was scaled from its count on the 400 µm core to the 411 µm core by the trunk's length; the
+other routes were counted before the bias devices were resized on 2026-12-23, which grew the
+bias cell's rows by 2.5 µm, and were not counted again (signoff/pending, route_recount).
 Every RF return meets the 0.3 ohm of the design budget. Only Q2's return meets the 30 pH.
 The others cross 46 to 75 pH of the plane, because Ct1, Cbyp1 and Cbyp2 sit beside their
 inductors' landings and not on the ground landings, and none of them is in the input loop:

@@ -332,10 +332,10 @@ START_OPTIONS = ".option noopiter"
 # When gmin and source stepping both fail, ngspice 45 takes a 10 us transient
 # as the operating point, and on one sample at ff_cold that transient did not
 # end. The session cuts it to 1 ps after each load, so that it returns at
-# once; Session.op refuses such a point and the sample restarts from a supply
-# ramp. The command's first three fields also set noopiter, gmin stepping
-# (dynamic, then true) and source stepping (Gillespie's), which must match
-# the deck's options.
+# once; Session.op refuses such a point and solve() takes the op again (finer
+# gmin steps, then a supply ramp). The command's first three fields also set
+# noopiter, gmin stepping (dynamic, then true) and source stepping
+# (Gillespie's), which must match the deck's options.
 def optran_cut(noopiter):
     return f"optran {1 if noopiter else 0} 1 1 2e-14 1e-12 0"
 
