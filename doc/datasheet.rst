@@ -185,9 +185,9 @@ RFIN pad and ESD capacitance  50       80       150          fF    section 8.4
 Join of VSSRF and VSSOUT      0                 2            nH    at the host, section 8.2
 ============================  =======  =======  ===========  ====  ================================
 
-The corners of the sign-off are listed below. Each corner runs at the trim code that the trim
-procedure picks for that corner's process and passives at 27 C without mismatch, as a trimmed
-part runs in use.
+The corners of the sign-off are listed below. Each corner runs at the fixed trim code below,
+one above the code that the trim procedure picks for that corner's process and passives at
+27 C without mismatch, so Q1 runs about 3 % above its target.
 
 =========  ===========  ===========  =====  =====  =========
 Corner     Transistors  Passives     VDD    Temp   Trim code

@@ -299,8 +299,9 @@ design and what covers it.
 A review of the core with its RF ground plane and counted routes, made by reading and by runs
 apart from the project's benches on its extracted core, added R19 to R22. A review of the plan
 for grulna_diff, made by hand calculation and short runs of a schematic stage 2D on the
-extracted core, added R23 to R25. The failing cases carry the reviews' own figures. The fixes
-give figures from the runs named in the last column.
+extracted core, added R23 to R25. A run of the loop bench at the crossings added R26. The
+failing cases carry the reviews' own figures. The fixes give figures from the runs named in the
+last column.
 
 .. list-table::
    :header-rows: 1
@@ -344,10 +345,9 @@ give figures from the runs named in the last column.
      - The loop margin was measured with the 0.22 ohm VDD route shorted, because the
        two-injection formula read both servos as positive feedback at 10 Hz with it in place.
      - serious
-     - The loop bench keeps the route. Each servo's margin is read from the overshoot of its
-       stage supply after a 6 mV step of its target, and the PTAT loop keeps its two-injection
-       reading. The step read servo 2 at 44 degrees at ff_cold, so its tail is now 1.83 µA,
-       which gives 47.9 degrees there and leaves the wake-up of the gain at ss_cold at 5.6 µs
+     - The loop bench keeps the route and the VDD pin, and breaks each servo at its output,
+       between VB and the base feed, where the two injections read the loop as it is (R26).
+       Servo 2's tail is 1.83 µA, which leaves the wake-up of the gain at ss_cold at 5.6 µs
        against 5 µs (grulna design failures, note 8.4).
      - rows loop_margin and lp_loop_margin, and loop_margin of grulna_diff
    * - R23
@@ -380,3 +380,10 @@ give figures from the runs named in the last column.
        meets the 0.2 V limit everywhere and misses the 0.4 V target at the cold corners and tt
        with 350 fF (grulna design failures, note 9.5).
      - rows op1db and op1db_target
+   * - R26
+     - Servo 1 kept 38 degrees with fast HBTs and slow passives in the cold (loop gain,
+       simulated), where its step response read 67.
+     - serious
+     - Shorter base feed, input pair in strong inversion, RZ1 halved (grulna design failures,
+       note 11.2).
+     - row servo1_margin

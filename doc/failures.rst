@@ -632,3 +632,59 @@ operating points on the extracted core without mismatch, which are not kept.
    four samples then trim to 2.14, 1.22, 1.94 and 1.92 % in full mode and 2.73, 1.39, 2.27 and
    2.49 % in LP (trim bench, extracted core, on the CI run's headers and netlist); the other
    176 samples take no retry and keep their figures.
+
+11. Servo 1 at the crossing of fast HBTs with slow passives
+-----------------------------------------------------------
+
+The notes of this section come from the loop bench on the extracted core, from scratch runs of
+its deck with element values changed in a copy of the extracted netlist (source degeneration as
+ideal resistors), and from candidate copies of the project that were drawn, extracted and run
+with ``signoff sim``. Those runs are not kept.
+
+11.1 The loop bench read servo 1's margin from its step response
+   The bench took each servo's margin from the overshoot of its stage supply after a step of
+   its target, through the second-order relation between overshoot and phase margin, with the
+   VDD pin fed from an ideal source. Servo 1's closed loop has a zero, so its overshoot read
+   high margins: 67 degrees in the crossing record, and 73 degrees wherever the overshoot was
+   under 0.2 %. The bench now breaks each servo at its output, between VB and the stage's
+   base feed resistor, and takes the loop gain by double injection from 1 Hz to 10 GHz with
+   1 nH and 0.5 ohm in the VDD pin, so the feed, the stage, the sense route and the pin lie
+   inside the loop. The return ratio at 1 Hz is then +1881, a negative-feedback loop, where
+   the break at the sense follower's gate had read both servos as positive feedback (notes
+   3.17 and 8.4). With fast HBTs and slow passives at 1.26 V and -40 C, code 10, servo 1 read
+   38.4 degrees at a crossover of 3.31 MHz with 7.97 dB of gain margin, against 46.9 degrees
+   at ff_cold and 94.3 at tt. The row servo1_margin of the crossing configuration holds it
+   there, and its first run failed at 38.38 degrees.
+
+11.2 Servo 1 lost its phase margin with fast HBTs in the cold
+   The 11 kohm base feed (Rbf1 5 kohm, Rb1 6 kohm) made the plant's gain follow beta. Q1's
+   five instances have an r_pi of 1.7 kohm at ss_hot, where beta is 317, and 14.8 kohm with
+   fast HBTs at -40 C, where beta is 2770, so the loop gain at 1 kHz ran from 107 to 1428 and
+   the crossover from 0.38 to 3.31 MHz. The feed with Cin (5.4 pF to the source) put a pole
+   near 3.7 MHz there, and RZ1 with MO1's gate and the mirror added more lag, so the phase
+   fell from -89 degrees at 1 MHz to -139 degrees at 3.2 MHz. Scratch runs at the crossing
+   gave servo 1 the margins below.
+
+   ===============================================  ================  ============
+   Change                                           Margin            Crossover
+   ===============================================  ================  ============
+   RZ1 at half                                      43.9 deg          2.32 MHz
+   CC1 at twice its area, over the core area row    50.7 deg          3.18 MHz
+   tail at half, so VB slews at half the rate       76.4 deg          1.62 MHz
+   short feed (Rb1 6 µm, Rbf1 5 µm) alone           18.4 deg          5.94 MHz
+   short feed, RZ1 at half, 40 kohm per source      72.6 deg          1.70 MHz
+   tail and CC1 at half, RZ1 at 0.7 or 1 times      39.2 to 41.5 deg  2.0 to 2.2 MHz
+   fixed feed, RZ1 at half, pair of 12/20 µm        33.5 deg          2.67 MHz
+   ===============================================  ================  ============
+
+   The fixed feed is that of the fix below. Drawn in a candidate copy, the source resistors'
+   three new nets took 3.5 µm of channel height in the bias cell and the core to 250 133 µm²,
+   over the core_area row. The fix
+   shortens the base feed to Rb1 14 µm (3.7 kohm) and Rbf1 2 µm (0.6 kohm), which lifts the
+   slow corners' loop gain and Cin's pole, and slows the fast cold corner with a pair of two
+   3/10 µm fingers in strong inversion, whose gm is lower at the same tail current, so VB
+   still slews at the tail's rate at wake-up, with RZ1 at 10 kohm (zero near 3 MHz). On the
+   drawn candidate the loop bench gave servo 1 59.0 degrees at 2.46 MHz with 15.3 dB of gain
+   margin at the crossing and 87.4 degrees at tt. The costs are recorded with the sign-off
+   run that follows the change (grulna datasheet, sections 4.1, 4.6 and 6.3): Rb1 shunts the
+   base more, and the smaller pair's offset widens the trimmed spread of Q1's current.

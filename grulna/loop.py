@@ -17,7 +17,7 @@ import math
 
 import numpy as np
 
-from grulna.netedit import NetEditError, by_model, move_connections  # noqa: F401
+from grulna.netedit import NetEditError, by_model, move_connections, other_than  # noqa: F401
 
 
 class LoopError(ValueError):
@@ -107,45 +107,22 @@ def phase_margin(freq, gain):
     return 180.0 + phase_deg, crossover
 
 
-# ---------------------------------------------------------------- step response
-
-# Below this overshoot the response is read as critically damped, because a
-# smaller peak is lost in the settling of the other loops.
-OVERSHOOT_FLOOR = 0.002
-
-
-def step_overshoot(time, value, start, end, tail=0.1):
-    """Overshoot of the step at `start`, as a share of the step, and the step.
-
-    The value before the step is its mean over the last 1 % of the time
-    before `start`, the final value its mean over the last `tail` of the
-    window, which must end settled to within 2 % of the step.
+def gain_margin(freq, gain):
+    """Gain margin in dB of loop gain `gain`, where its phase first reaches
+    -180 degrees above the crossover, or None when it does not in the sweep.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    span = end - start
-    before = (time > start - 0.2 * span) & (time <= start)
-    window = (time > start) & (time <= end)
-    last = (time > end - tail * span) & (time <= end)
-    if not before.any() or window.sum() < 10 or last.sum() < 2:
-        raise LoopError("step response has too few points in its window")
-    initial = value[before].mean()
-    final = value[last].mean()
-    step = final - initial
-    if step == 0 or not np.isfinite(step):
-        raise LoopError("step response does not move")
-    drift = np.abs(value[last] - final).max() / abs(step)
-    if drift > 0.02:
-        raise LoopError(f"step response still moves by {100 * drift:.1f} % of the step")
-    peak = (value[window] - final).max() if step > 0 else (final - value[window]).max()
-    return max(peak, 0.0) / abs(step), step
-
-
-def margin_from_overshoot(overshoot):
-    """Phase margin in degrees of the second-order loop with this overshoot."""
-    overshoot = max(overshoot, OVERSHOOT_FLOOR)
-    if overshoot >= 1:
-        raise LoopError(f"overshoot {100 * overshoot:.0f} % leaves no margin to read")
-    log = math.log(overshoot)
-    zeta = -log / math.sqrt(math.pi ** 2 + log ** 2)
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    phase_margin(freq, gain)  # the same refusals as the phase margin
+    magnitude = np.abs(gain)
+    phase = np.unwrap(np.angle(gain))
+    start = np.nonzero(magnitude < 1)[0][0]
+    past = np.nonzero(phase[start:] <= -math.pi)[0]
+    if past.size == 0:
+        return None
+    k = start + past[0]
+    if k == start:
+        return -20 * math.log10(magnitude[k])
+    share = (-math.pi - phase[k - 1]) / (phase[k] - phase[k - 1])
+    level = math.log(magnitude[k - 1]) + share * (math.log(magnitude[k]) - math.log(magnitude[k - 1]))
+    return -20 * level / math.log(10)

@@ -112,3 +112,11 @@ def add_lines(netlist, cell, extra):
     if inside:
         raise NetEditError(f"subcircuit {cell} has no .ends")
     return "\n".join(result) + "\n"
+
+
+def other_than(test):
+    """Element test: every element that `test` refuses."""
+    def inverse(model, nodes, net):
+        return not test(model, nodes, net)
+    inverse.about = "anything but " + test.about
+    return inverse

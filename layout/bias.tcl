@@ -56,7 +56,7 @@ set bias_resistors {
     RSU  0.50 18.125 32 1.60 top    143.5 SUT  SB
     RP   3.00  6.00  2 5.00 top    197.0 PB   PC
     RG1  0.50  4.75  2 1.60 bottom   8.0 VCC1 G1
-    RZ1  1.00 13.00  6 2.00 top    130.3 Z1   VB1
+    RZ1  1.00  9.75  4 2.00 top    130.3 Z1   VB1
     RG2  0.50  4.75  2 1.60 bottom 284.0 VCC2 G2
     RZ2  1.00 13.75  8 2.10 top    209.0 Z2   VB2
 }
@@ -105,8 +105,8 @@ set bias_row2 {
 set bias_row3 {
     MF1A  n  2 12.0 10 G1   VDD  FC1
     MF1B  n  2 12.0 10 REF1 VDD  FR1
-    MI1A  n  2 12.0 10 FR1  X1   T1
-    MI1B  n  2 12.0 10 FC1  O1   T1
+    MI1A  n  2  3.0 10 FR1  X1   T1
+    MI1B  n  2  3.0 10 FC1  O1   T1
     MI2B  n  2 12.0 10 FC2  O2   T2
     MI2A  n  2 12.0 10 FR2  X2   T2
     MF2B  n  2 12.0 10 REF2 VDD  FR2

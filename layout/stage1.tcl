@@ -15,9 +15,9 @@ set stage1_cbyp_side    70.0
 set stage1_cbf_side     25.8
 
 set stage1_rb_width     1.0
-set stage1_rb_length    23.0
+set stage1_rb_length    14.0
 set stage1_rbf_width    1.0
-set stage1_rbf_length   19.1
+set stage1_rbf_length   2.0
 set stage1_rd_width     10.0
 set stage1_rd_length    10.2
 set stage1_rt_width     20.0
@@ -42,7 +42,7 @@ set stage1_rt_centre    {290.0 22.0}
 set stage1_cbf_centre   {104.0 56.0}
 set stage1_rd_centre    {200.0 33.0}
 set stage1_bias_x       82.0
-set stage1_bias_y       28.0
+set stage1_bias_y       37.0
 
 proc grulna_stage1 {} {
     foreach name [info globals stage1_*] {

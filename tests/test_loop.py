@@ -8,8 +8,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from grulna.loop import (LoopError, by_model, drive_node, insert_probe, phase_margin,
-                         probe_names, read_wrdata, return_ratio)
+from grulna.loop import (LoopError, by_model, drive_node, gain_margin, insert_probe,
+                         other_than, phase_margin, probe_names, read_wrdata, return_ratio)
 
 # the transconductor G1 drives the loop's output node
 DRIVER = by_model(["g"], terminals=(0,))
@@ -140,6 +140,52 @@ def test_loop_below_unity_is_refused():
     freq = np.logspace(1, 6, 50)
     with pytest.raises(LoopError, match="below unity"):
         phase_margin(freq, 0.5 / (1 + 1j * freq / 1e3))
+
+
+def test_servo_break_moves_all_but_the_feed_resistor():
+    servo = """\
+.subckt grulna_core VDD VSS
+X29 vb1 xs1_bf1 VSS rppd l=2u w=1u
+X41 vb1 net_138_3 VSS rppd l=9.75u w=1u
+X16 VDD xbias_o1 vb1 VDD sg13_lv_pmos w=4.8u l=1u
+X3 VSS xbias_im vb1 VSS sg13_lv_nmos w=12u l=10u
+Cw23 EN vb1 4.5e-17
+.ends grulna_core
+"""
+    feed = by_model(["rppd"], other="xs1_bf1")
+    netlist = insert_probe(servo, "grulna_core", "vb1", other_than(feed), "s")
+    assert "X29 vb1 xs1_bf1 VSS rppd" in netlist
+    assert "X41 vb1_s_drive net_138_3 VSS rppd" in netlist
+    assert "X16 VDD xbias_o1 vb1_s_drive VDD" in netlist
+    assert "X3 VSS xbias_im vb1_s_drive VSS" in netlist
+    assert "Cw23 EN vb1_s_drive" in netlist
+
+
+# ---------------------------------------------------------------- gain margin
+
+def three_poles(freq, gain, corner):
+    return gain / (1 + 1j * np.asarray(freq) / corner) ** 3
+
+
+def test_gain_margin_of_three_equal_poles():
+    # phase -180 degrees at sqrt(3) times the pole, where the gain is a eighth
+    freq = np.logspace(1, 8, 4001)
+    for gain in (4.0, 2.0):
+        margin = gain_margin(freq, three_poles(freq, gain, 1e5))
+        assert margin == pytest.approx(-20 * math.log10(gain / 8), abs=0.02)
+
+
+def test_gain_margin_none_without_a_180_degree_point():
+    freq = np.logspace(1, 8, 400)
+    assert gain_margin(freq, 100 / (1 + 1j * freq / 1e3)) is None
+
+
+def test_gain_margin_refuses_a_garbled_loop():
+    freq = np.logspace(1, 8, 400)
+    gain = three_poles(freq, 4.0, 1e5)
+    gain[10] = np.nan
+    with pytest.raises(LoopError):
+        gain_margin(freq, gain)
 
 
 def test_positive_feedback_is_refused():

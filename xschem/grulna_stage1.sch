@@ -20,8 +20,8 @@ shape the stage-1 load: the series resonance of L1 and
 Ct1 below the band trims the low-band gain, Rt1 damps it.
 Cbyp1 7.4 pF holds the feed VF1 at RF ground, so the
 shape does not depend on Rs1 or the VDD pin} 70 -210 0 0 0.2 0.2 {}
-T {Rb1 6 k: base feed, keeps VB1 under VDD - 0.15 V at ss_hot} 120 170 0 0 0.2 0.2 {}
-T {Rbf1 5 k with Cbf1 1 pF: corner near 30 MHz, servo noise kept out of band} 200 320 0 0 0.2 0.2 {}
+T {Rb1 3.7 k: short base feed, so that servo 1's gain follows beta less and Cin's pole stays above its crossover} 120 170 0 0 0.2 0.2 {}
+T {Rbf1 0.6 k with Cbf1 1 pF: corner near 270 MHz, servo noise kept out of band} 200 320 0 0 0.2 0.2 {}
 N -180 0 -110 0 {lab=IN}
 N -80 -80 -80 -30 {lab=VSS}
 N -50 0 0 0 {lab=B1}
@@ -91,8 +91,8 @@ C {sg13g2_pr/npn13G2.sym} 540 0 0 0 {name=Q1_3 model=npn13G2 spiceprefix=X Nx=10
 C {sg13g2_pr/npn13G2.sym} 690 0 0 0 {name=Q1_4 model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q1_5 model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/cap_rfcmim.sym} -80 0 1 0 {name=Cin model=cap_rfcmim w=60e-6 l=60e-6 wfeed=5u spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 180 2 1 {name=Rb1 w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} -80 300 3 0 {name=Rbf1 w=1e-6 l=19.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 0 180 2 1 {name=Rb1 w=1e-6 l=14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} -80 300 3 0 {name=Rbf1 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/cap_cmim.sym} 100 330 0 0 {name=Cbf1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 960 -160 0 0 {name=Rd1 w=10e-6 l=10.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/cap_rfcmim.sym} -60 -180 2 1 {name=Ct1 model=cap_rfcmim w=25.8e-6 l=25.8e-6 wfeed=5u spiceprefix=X}

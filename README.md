@@ -339,6 +339,6 @@ The project is laid out as below.
 | model/    | Verilog-A model, one module for the input network and each stage |
 | benches/  | ngspice testbenches, their post scripts, design and crossing runs |
 | grulna/   | Python package: trim procedure, tester back end, RF figures, model fit, Touchstone views |
-| signoff/  | sign-off configurations, locked limits, pending list            |
+| signoff/  | sign-off configurations, locked limits, pending list; parts/ holds the cell list that two configurations include |
 | tests/    | pytest tests, their inputs and the planted faults               |
 | doc/      | datasheet, design review table, design failure notes, recorded runs, plots |
