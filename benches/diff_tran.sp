@@ -74,9 +74,13 @@ Evout  vout  0      outp outn  1
 * line keeps only six digits.
 .tran 20n {tone + 6.505n} 0 {max(20n, tramp/1000)}
 
+* With the 1 ms ramp the largest step is 1 us and the smallest 10 as, and at
+* ss_cold the step fell to about 1 as at the tone's first breakpoint, where
+* two breakpoints lay that close. Breakpoints closer than 1 ps, a tenth of
+* the tone's PWL step, are merged.
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 method=gear minbreak=1p
 save v(vout) v(xdut.c1) v(xdut.e1) v(xdut.tail) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
 save @l.xdut.xle.l1[i] @l.xdut.xl3.l1[i] @l.xdut.xl4.l1[i]
 run

@@ -213,23 +213,32 @@ the output side. The noise figure is referred to a
 
 The table gives the worst value of each row at each corner. Every figure is from the extracted
 core (grulna_core extracted with its wiring capacitance, with the four lumped inductors) in
-``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone at commit ae2948b, as recorded by ``make record``. The limits are
+``signoff run signoff/grulna.toml`` of 2026-12-24, made by .ci/run on a clean clone at commit 7d02f15, as recorded by ``make record``. The limits are
 the specification's.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Gain at 4.5 GHz (dB)                     >= 16    19.03   18.30   19.67    18.62    17.61
-Gain ripple, 3 to 6 GHz (dB)             <= 3.0   1.73    1.74    1.80     1.66     2.28
-Noise figure, worst in band (dB)         <= 4.0   1.97    2.61    1.42     1.74     2.64
-S11, worst in band (dB)                  <= -5    -7.52   -8.36   -6.72    -7.75    -8.27
+Gain at 4.5 GHz (dB)                     >= 16    18.99   18.24   19.61    18.57    17.56
+Gain ripple, 3 to 6 GHz (dB)             <= 3.0   1.73    1.73    1.80     1.65     2.28
+Noise figure, worst in band (dB)         <= 4.0   2.03    2.66    1.48     1.78     2.70
+S11, worst in band (dB)                  <= -5    -7.64   -8.52   -6.87    -7.89    -8.41
 S22, worst in band (dB)                  <= -10   -14.1   -13.3   -14.3    -13.4    -14.7
-Least K, 0.1 to 20 GHz                   > 1      4.28    4.27    4.27     4.18     4.87
+Least K, 0.1 to 20 GHz                   > 1      4.31    4.30    4.32     4.21     4.91
 Least B1, 0.1 to 20 GHz                  > 0      0.040   0.050   0.031    0.051    0.032
-Tone gain after power-up (dB)            >= 16    18.93   18.19   19.53    18.51    17.51
-Least bias loop phase margin (deg)       >= 45    73      73      49       73       73
+Tone gain after power-up (dB)            >= 16    18.88   18.15   19.47    18.47    17.46
+Least bias loop phase margin (deg)       >= 45    82      82      58       81       83
 Reference after a supply ramp, share     >= 0.7   1.04    0.95    1.15     0.94     1.15
 =======================================  =======  ======  ======  =======  =======  =========
+
+The loop testbench breaks each servo at its output, between VB and the stage's base feed
+resistor, and the PTAT loop at its amplifier's output, and takes each loop gain by double
+injection from 1 Hz to 10 GHz with 1 nH and 0.5 ohm in the VDD pin. The least margin is servo
+2's at ff_cold. Servo 1 crosses at 0.49 MHz at ss_hot, 1.10 MHz at tt and 2.28 MHz at ff_cold,
+with 65 degrees and 16 dB of gain margin there. With fast HBTs and slow passives at 1.26 V and
+-40 C, code 10, its loop gain is highest: 59.0 degrees at 2.46 MHz in the same CI run
+(``signoff run signoff/grulna_crossing.toml``, row servo1_margin, the project's own, at least
+45 degrees).
 
 4.2 Further figures
 ~~~~~~~~~~~~~~~~~~~
@@ -241,8 +250,8 @@ limits gate nothing.
 Parameter                                          Limit        Value              Source          Run
 =================================================  ===========  =================  ==============  ===============================
 Supply power, tt                                   <= 19 mW     9.77 mW            extracted core  signoff run signoff/grulna.toml
-Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    1.59 dB            extracted core  signoff run signoff/grulna.toml
-IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -19.1 dBm          extracted core  signoff run signoff/grulna.toml
+Average noise figure, 3 to 6 GHz, tt (stretch)     <= 3.0 dB    1.63 dB            extracted core  signoff run signoff/grulna.toml
+IIP3 at 4.5 GHz, two-tone transient, tt (stretch)  >= -18 dBm   -19.0 dBm          extracted core  signoff run signoff/grulna.toml
 Q1 with Cex and Le, optimum source impedance                    60.9 + j80.9 ohm   schematic       make q1-device, outside CI
 Q1 with Cex and Le, Fmin                                        0.34 dB            schematic       make q1-device, outside CI
 Q1 with Cex and Le, noise figure from 50 ohm                    0.67 dB            schematic       make q1-device, outside CI
@@ -258,18 +267,18 @@ stage. The Q1 figures are taken at tt and 4.5 GHz on the kit's model of Q1 as dr
 
 After power-up with a 1 µs supply ramp, each stage current settles to within 1 % of its final
 value at the times below (``make settling``, doc/runs/tran_settling.txt, extracted core). The
-final value is read at 19.9 µs, where it moves less than 0.07 % over the last 2 µs. Q1's current
+final value is read at 19.9 µs, where it moves less than 0.001 % over the last 2 µs. Q1's current
 is read in Le and Q2's in L2.
 
 ==========  ===========  ===========  ==========  ==========
 Corner      Q1 settled   Q2 settled   Q1 final    Q2 final
             µs           µs           mA          mA
 ==========  ===========  ===========  ==========  ==========
-tt          10.8         10.8         5.09        2.48
-ss_hot      11.0         9.7          6.03        2.94
-ff_cold     11.5         13.4         3.98        1.93
-ss_cold     9.1          7.6          3.95        1.92
-ss_fastrc   10.1         7.8          6.10        2.96
+tt          2.7          3.2          5.19        2.49
+ss_hot      4.0          3.5          6.16        2.96
+ff_cold     2.4          2.5          4.04        1.93
+ss_cold     3.7          4.2          3.94        1.89
+ss_fastrc   3.8          3.3          6.22        2.97
 ==========  ===========  ===========  ==========  ==========
 
 4.3 Crossings outside the corners
@@ -278,28 +287,33 @@ ss_fastrc   10.1         7.8          6.10        2.96
 The benches were run once outside CI at the crossings of the specification's ranges and at both
 ends of the host's settings of section 3.2 (``make crossings``, doc/runs/crossings.txt,
 extracted core). Each host setting was run at the five corners, with the others at their
-bench values. Every row of the specification holds everywhere, and so does every design target
-but one: with no VDD pin inductance the ripple at ss_fastrc is 2.60 dB against the 2.5 dB
-target (grulna design failures, note 6.5). The table gives the worst figure of each case.
+bench values, in both modes. Every row of the specification holds everywhere, and so does every
+design target but one: with no VDD pin inductance the ripple at ss_fastrc is 2.55 dB against
+the 2.5 dB target (grulna design failures, note 6.5). Two of the project's own LP rows miss at
+the ends of the host's settings: S11 at ff_cold with 150 fF at RFIN, -4.89 dB against -5 dB,
+and the gain at ss_fastrc with no VDD pin inductance, 11.92 dB against 12 dB. Both stand in
+signoff/pending. The table gives the worst full-mode figure of each case.
 
 =============================================  ======  ======  =====  ======  ======  =====
 Case                                           Gain    Ripple  NF     S11     S22     K
                                                dB      dB      dB     dB      dB
 =============================================  ======  ======  =====  ======  ======  =====
-fast HBT, slow passives, 1.26 V, -40 C         20.45   1.35    1.40   -6.63   -13.24  3.75
-fast HBT, slow passives, 1.14 V, 85 C          20.12   1.45    2.09   -7.05   -13.18  3.80
-fast, 1.14 V, 85 C                             19.46   1.90    2.11   -6.99   -14.26  4.29
-slow HBT, fast passives, 1.14 V, -40 C         18.04   2.22    1.76   -7.61   -14.64  4.69
-VDD pin 0 nH, five corners                     17.09   2.60    2.85   -7.42   -13.43  4.56
-VDD pin 2 nH, five corners                     17.65   2.31    2.63   -6.50   -13.36  4.11
-RFIN pad and ESD 50 fF, five corners           17.62   2.38    2.63   -6.79   -13.30  4.07
-RFIN pad and ESD 150 fF, five corners          17.58   2.12    2.72   -6.21   -13.38  4.30
-join of the RF grounds 0 nH, five corners      17.71   2.17    2.61   -6.35   -13.14  3.02
-join of the RF grounds 2 nH, five corners      17.61   2.28    2.63   -6.60   -13.32  4.12
+fast HBT, slow passives, 1.26 V, -40 C         20.36   1.33    1.44   -6.89   -13.25  3.81
+fast HBT, slow passives, 1.14 V, 85 C          20.02   1.43    2.15   -7.32   -13.20  3.86
+fast, 1.14 V, 85 C                             19.34   1.90    2.18   -7.26   -14.31  4.37
+slow HBT, fast passives, 1.14 V, -40 C         17.80   2.20    1.82   -7.83   -14.72  4.83
+VDD pin 0 nH, five corners                     17.11   2.55    2.88   -7.62   -13.43  4.59
+VDD pin 2 nH, five corners                     17.58   2.31    2.70   -6.80   -13.37  4.21
+RFIN pad and ESD 50 fF, five corners           17.57   2.38    2.70   -7.07   -13.32  4.16
+RFIN pad and ESD 150 fF, five corners          17.53   2.13    2.79   -6.46   -13.40  4.39
+join of the RF grounds 0 nH, five corners      17.69   2.19    2.66   -6.56   -13.13  3.07
+join of the RF grounds 2 nH, five corners      17.57   2.28    2.70   -6.87   -13.34  4.21
 =============================================  ======  ======  =====  ======  ======  =====
 
-At the four crossings of the ranges the bias loops keep at least 56 degrees of phase margin,
-and the reference reaches 0.94 to 1.16 of its design value after both supply ramps.
+At the four crossings of the ranges the bias loops keep at least 55.8 degrees of phase margin
+(servo 2 with fast HBTs and slow passives in the cold, where servo 1 has 59.0 degrees), read
+from the loop gain as in section 4.1, and the reference reaches 0.95 to 1.17 of its design
+value after both supply ramps.
 
 4.4 Model
 ~~~~~~~~~
@@ -318,15 +332,15 @@ Two AC runs, one from each port, give each series element's impedance, each node
 admittance, and the common-emitter Y parameters of each transistor group, and each is fitted by
 least squares from 1 to 9 GHz. The same run gives the transistors' S-parameters and noise,
 against which the model is compared. The table gives the comparison at each corner from
-``signoff run signoff/grulna.toml`` of 2026-12-23, made by .ci/run on a clean clone at commit ae2948b.
+``signoff run signoff/grulna.toml`` of 2026-12-24, made by .ci/run on a clean clone at commit 7d02f15.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 =======================================  =======  ======  ======  =======  =======  =========
-Model gain at 4.5 GHz (dB)                        19.14   18.47   19.71    18.79    17.68
-Transistor gain at 4.5 GHz (dB)                   19.04   18.30   19.67    18.63    17.62
-Gain difference (dB)                     <= 1.0   0.10    0.17    0.04     0.16     0.06
-Largest NF difference, 3 to 6 GHz (dB)            0.11    0.18    0.07     0.16     0.18
+Model gain at 4.5 GHz (dB)                        19.09   18.43   19.64    18.74    17.62
+Transistor gain at 4.5 GHz (dB)                   18.99   18.26   19.61    18.58    17.57
+Gain difference (dB)                     <= 1.0   0.09    0.17    0.03     0.16     0.06
+Largest NF difference, 3 to 6 GHz (dB)            0.11    0.17    0.07     0.15     0.18
 =======================================  =======  ======  ======  =======  =======  =========
 
 The model's noise figure lies 0.07 to 0.18 dB below the transistors'. The load network of
@@ -358,8 +372,8 @@ swapped_servo_outputs    VB1 and VB2 routed to the wrong stages in the layout   
 =======================  =====================================================  ==============  =============
 
 With the loads swapped, S22 rises to -5.4 dB at every corner, and at tt the gain at 4.5 GHz
-moves from 19.04 to 20.15 dB on the transistors. The model follows, from 19.16 to 20.31 dB, and
-stays within 0.16 dB of the transistors (doc/runs/model_fault.txt). With the start-up resistor on VSS the
+moves from 18.99 to 20.12 dB on the transistors. The model follows, from 19.09 to 20.25 dB, and
+stays within 0.14 dB of the transistors (doc/runs/model_fault.txt). With the start-up resistor on VSS the
 bias core still starts after a supply ramp once the stages are held off until the reference is
 up (design review, R19), but after EN rises, with VBP held at VDD while EN was low, it stays
 off at ss_cold (Q1 at 0.8 nA) and starts 5.6 µs late from leakage at tt (enable bench,
@@ -381,15 +395,15 @@ Le between 4.5 GHz tone bursts of 2 mV, and the gain is taken in each burst, one
 ========================================  =======  ======  ======  =======  =======  =========
 Parameter                                 Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 ========================================  =======  ======  ======  =======  =======  =========
-Supply current, EN low, 27 C (µA)         <= 1.0   0.077   0.041   0.183    0.041    0.041
-Supply current, EN low, 85 C (µA)         <= 5.0   0.532   0.233   1.209    0.233    0.232
-EN falling to the off limit (µs)          <= 1.0   0.72    0.57    0.58     0.84     0.43
-EN rising to Q1 within 2 % (µs)           <= 5.0   3.59    4.58    4.37     4.40     3.95
+Supply current, EN low, 27 C (µA)         <= 1.0   0.074   0.038   0.182    0.038    0.037
+Supply current, EN low, 85 C (µA)         <= 5.0   0.532   0.232   1.209    0.232    0.231
+EN falling to the off limit (µs)          <= 1.0   0.68    0.50    0.55     0.79     0.38
+EN rising to Q1 within 2 % (µs)           <= 5.0   4.03    4.55    4.42     4.74     4.12
 EN rising to gain within 0.5 dB (µs)      <= 5.0   4.2     4.6     4.4      5.6      4.0
-Peak of Q1's current, share of final (%)  <= 110   100.0   100.0   101.7    100.0    100.0
+Peak of Q1's current, share of final (%)  <= 110   100.0   100.0   100.0    100.0    100.0
 ========================================  =======  ======  ======  =======  =======  =========
 
-Q1's current never rises more than 1.7 % above its final value after EN rises. The wake-up of
+Q1's current never rises more than 0.1 % above its final value after EN rises. The wake-up of
 the gain misses its row at ss_cold, 5.6 µs against 5 µs, where servo 2's tail trades it
 against the loop margin of the specification, and stands in signoff/pending (grulna design
 failures, note 8.4); the 2 µs stretch rows are missed (notes 7.2 and 7.6). Ten EN cycles in one run
@@ -414,24 +428,28 @@ low-power rows at each corner from the same run.
 Parameter                                   Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 ==========================================  =======  ======  ======  =======  =======  =========
 Supply power (mW)                           <= 7.0   5.80    6.55    4.75     4.18     6.65
-Gain at 4.5 GHz (dB)                        >= 12    13.54   12.99   14.06    13.11    12.36
-Gain ripple, 3 to 6 GHz (dB)                <= 3.5   1.44    1.43    1.51     1.39     1.91
-Noise figure, worst in band (dB)            <= 5.0   2.41    3.08    1.77     2.15     3.16
-S11, worst in band (dB)                     <= -5    -5.64   -6.24   -5.05    -5.87    -6.08
+Gain at 4.5 GHz (dB)                        >= 12    13.50   12.95   14.00    13.07    12.31
+Gain ripple, 3 to 6 GHz (dB)                <= 3.5   1.44    1.42    1.50     1.39     1.90
+Noise figure, worst in band (dB)            <= 5.0   2.46    3.13    1.82     2.19     3.22
+S11, worst in band (dB)                     <= -5    -5.75   -6.34   -5.19    -5.99    -6.20
 S22, worst in band (dB)                     <= -10   -14.0   -12.7   -15.4    -12.7    -15.6
-Least K, 0.1 to 20 GHz                      > 1      7.01    6.88    7.10     6.83     7.98
+Least K, 0.1 to 20 GHz                      > 1      7.06    6.92    7.17     6.87     8.04
 Least B1, 0.1 to 20 GHz                     > 0      0.054   0.067   0.041    0.068    0.042
-Least bias loop phase margin (deg)          >= 45    73      73      69       73       73
-Q1 current after full-mode trim, worst (%)  <= 4.0   2.54    2.41    2.73     -        -
-Model gain against transistors (dB)         <= 1.0   0.13    0.21    0.06     0.20     0.08
+Least bias loop phase margin (deg)          >= 45    81      81      72       81       82
+Q1 current after full-mode trim, worst (%)  <= 4.0   3.27    3.62    3.45     -        -
+Model gain against transistors (dB)         <= 1.0   0.12    0.20    0.05     0.20     0.07
 ==========================================  =======  ======  ======  =======  =======  =========
 
-The supply power in LP is 5.80 mW at tt (4.85 mA), against 6.0 mW (row lp_power_tt). The
-worst LP error of Q1's current from 5/8 of its target after the full-mode trim is 2.73 % over
+The supply power in LP is 5.80 mW at tt (4.84 mA), against 6.0 mW (row lp_power_tt). The
+worst LP error of Q1's current from 5/8 of its target after the full-mode trim is 3.62 % over
 the 180 mismatch samples of the trim row, with the ITEST copy and the full-mode sink fingers
-sized for servo 1's offset (grulna design failures, note 10.1). S11 at ff_cold keeps 0.05 dB
-of margin, because Q1's current there is the lowest of the corners. The model bench fits its
-elements in LP too, and its gain lies within 0.21 dB of the transistors in both modes.
+sized for servo 1's offset (grulna design failures, note 10.1). In LP the servo's offset is a
+larger share of the smaller sense drop, so the LP error spreads more than the full-mode one. S11
+at ff_cold meets its row at the corner's code 4 with 0.19 dB to spare, and at code 3, the code
+that the trim procedure picks there, with 0.09 dB (-5.09 dB, one ``signoff sim`` run of the sp
+testbench on the extracted core at the sign-off commit), because Q1's current there is the
+lowest of the corners. The model bench fits its
+elements in LP too, and its gain lies within 0.20 dB of the transistors in both modes.
 
 5. Typical curves
 -----------------
@@ -529,16 +547,18 @@ search's own ops. An op that fails is taken again with finer gmin steps, then fr
 that a supply ramp settles to, from a deck loaded again with the same seed and so the same
 mismatch (grulna design failures, notes 10.3 and 10.4). The table gives the error of Q1's
 collector current from its 5.0 mA target in the ``signoff run signoff/grulna.toml`` of section
-4.1, where four samples at ff_cold needed the retry with finer steps and two of them also the
-ramp.
+4.1, where one sample at ff_cold needed the retry with finer steps and the ramp. Servo 1's
+input pair of two 3/10 µm fingers, narrowed for its phase margin (section 4.1), adds an offset
+of about 0.7 mV sigma by the kit's mismatch parameters (a hand figure) against the 157 mV sense
+drop at tt, which widens the trimmed spread.
 
 ==========================================  ==========================  ========
 Figure                                      Value                       Limit
 ==========================================  ==========================  ========
-Before trim, all samples                    -11.4 % to +25.2 %          no limit
-After trim, worst at tt                     2.32 % (1.26 V, sample 18)  4.0 %
-After trim, worst at ss_hot                 1.72 % (1.26 V, sample 9)   4.0 %
-After trim, worst at ff_cold                2.14 % (1.26 V, sample 16)  4.0 %
+Before trim, all samples                    -13.8 % to +24.7 %          no limit
+After trim, worst at tt                     2.29 % (1.14 V, sample 2)   4.0 %
+After trim, worst at ss_hot                 2.64 % (1.20 V, sample 14)  4.0 %
+After trim, worst at ff_cold                3.04 % (1.26 V, sample 1)   4.0 %
 ==========================================  ==========================  ========
 
 A longer fixed-seed mismatch run of the same procedure was made outside CI on the first drawn
@@ -586,8 +606,8 @@ the repeat bench in the sign-off run of section 4.1.
 ============  ==========================  ==============  ==================
 Row           Figure                      Limit           10 samples
 ============  ==========================  ==============  ==================
-repeat_gain   gain at 4.5 GHz (dB)        -0.75 to +0.75  -0.62 to +0.08
-repeat_phase  S21 phase at 4.5 GHz (deg)  -4.0 to +4.0    -2.27 to +2.30
+repeat_gain   gain at 4.5 GHz (dB)        -0.75 to +0.75  -0.54 to +0.15
+repeat_phase  S21 phase at 4.5 GHz (deg)  -4.0 to +4.0    -0.20 to +2.16
 ============  ==========================  ==============  ==================
 
 A run of 200 fixed-seed samples outside CI on the core before the power-up hold and the
@@ -903,33 +923,36 @@ full scale                     0.4 V          peak-to-peak, differential
 10.3 Figures at every corner
 ''''''''''''''''''''''''''''
 
-The table gives the worst figure over both loads at each corner, from the clean-clone run of .ci/run of 2026-12-23 at commit ae2948b (signoff run signoff/grulna_diff.toml, schematic). Gain is the
+The table gives the worst figure over both loads at each corner, from the clean-clone run of .ci/run of 2026-12-24 at commit 7d02f15 (signoff run signoff/grulna_diff.toml, schematic), and
+Q1's peak after a supply ramp from ``signoff sim signoff/grulna_diff.toml tran`` after the tran
+testbench's breakpoint fix, since that run's tran testbench stopped at ss_cold with the 1 ms
+ramp (grulna design failures, note 11.3). Gain is the
 differential voltage across the load over the available source voltage, and balance is taken
 between the two outputs against VSSOUT.
 
 ==========================================  =======  ======  ======  =======  =======  =========
 Row                                         Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
 ==========================================  =======  ======  ======  =======  =======  =========
-Differential gain at 4.5 GHz (dB)           >= 20    24.2    23.0    25.4     23.4     23.1
-Gain ripple, 3 to 6 GHz (dB)                <= 3     1.91    1.93    2.16     1.93     1.95
-Noise figure, worst in band (dB)            <= 4.0   2.19    2.97    1.54     2.00     2.97
-S11, worst in band (dB)                     <= -5    -7.24   -6.82   -6.40    -7.14    -7.71
+Differential gain at 4.5 GHz (dB)           >= 20    24.2    23.0    25.3     23.3     23.1
+Gain ripple, 3 to 6 GHz (dB)                <= 3     1.91    1.92    2.17     1.93     1.94
+Noise figure, worst in band (dB)            <= 4.0   2.24    3.02    1.59     2.04     3.03
+S11, worst in band (dB)                     <= -5    -7.38   -6.80   -6.58    -7.11    -7.69
 Amplitude imbalance (dB)                    <= 1.0   0.05    0.06    0.04     0.06     0.05
-Phase imbalance from 180 degrees (deg)      <= 6     1.98    2.03    2.01     1.99     2.41
-Output 1 dB compression (V pp, diff.)       >= 0.2   0.34    0.41    0.27     0.26     0.41
-Least K, mixed-mode, 0.1 to 20 GHz          > 1      3.88    4.04    3.77     4.03     4.15
+Phase imbalance from 180 degrees (deg)      <= 6     1.98    2.03    2.01     1.99     2.40
+Output 1 dB compression (V pp, diff.)       >= 0.2   0.34    0.40    0.27     0.26     0.41
+Least K, mixed-mode, 0.1 to 20 GHz          > 1      3.95    4.10    3.84     4.09     4.21
 Least B1, mixed-mode, 0.1 to 20 GHz         > 0      0.011   0.014   0.008    0.014    0.008
-Least bias loop phase margin (deg)          >= 45    73      73      67       73       73
-Q1 peak after a supply ramp (%)             <= 110   100     100     109      100      100
-Q1 peak after EN rises (%)                  <= 110   100     100     101      100      100
+Least bias loop phase margin (deg)          >= 45    81      81      75       81       83
+Q1 peak after a supply ramp (%)             <= 110   100     100     100      100      100
+Q1 peak after EN rises (%)                  <= 110   100     100     100      100      100
 Off current, EN low, 27 C (µA)              <= 1     0.07    0.03    0.17     0.03     0.03
 ==========================================  =======  ======  ======  =======  =======  =========
 
 At tt the supply power is 10.2 mW and IM3 with two tones of 0.1 V peak-to-peak each at the
-output is -41.0 dBc with 350 fF and -46.0 dBc with 150 fF, against -40 dBc. Over ten
-fixed-seed mismatch samples at tt the phase error stays within 2.89 degrees and the amplitude
-error within 0.08 dB. All 180 trim samples trim to within 2.67 %, and Q1 peaks at 109.4 % of
-final after a 1 µs supply ramp at ff_cold.
+output is -41.1 dBc with 350 fF and -46.0 dBc with 150 fF, against -40 dBc. Over ten
+fixed-seed mismatch samples at tt the phase error stays within 2.88 degrees and the amplitude
+error within 0.08 dB. All 180 trim samples trim to within 2.78 %, and Q1 peaks at 100.3 % of
+final after a supply ramp.
 
 The curves below are from the same run.
 

@@ -685,6 +685,19 @@ with ``signoff sim``. Those runs are not kept.
    3/10 µm fingers in strong inversion, whose gm is lower at the same tail current, so VB
    still slews at the tail's rate at wake-up, with RZ1 at 10 kohm (zero near 3 MHz). On the
    drawn candidate the loop bench gave servo 1 59.0 degrees at 2.46 MHz with 15.3 dB of gain
-   margin at the crossing and 87.4 degrees at tt. The costs are recorded with the sign-off
-   run that follows the change (grulna datasheet, sections 4.1, 4.6 and 6.3): Rb1 shunts the
-   base more, and the smaller pair's offset widens the trimmed spread of Q1's current.
+   margin at the crossing and 87.4 degrees at tt. Against the clean-clone CI run before the
+   change (commit ae2948b), that after it (commit 7d02f15) gave: noise figure 0.04 to 0.06 dB
+   higher and gain 0.04 to 0.06 dB lower, since Rb1 shunts the base more; S11 0.12 to 0.16 dB
+   lower; Q1's wake-up 4.03 to 4.74 µs in place of 3.59 to 4.58 µs, the gain's unchanged;
+   Q1's peak after a 1 µs supply ramp at ff_cold 101.2 % in place of 108.8 %; and the worst
+   trimmed error 3.04 % in place of 2.32 % in full mode and 3.62 % in place of 2.73 % in LP,
+   from the smaller pair's offset.
+
+11.3 grulna_diff's tone testbench stopped after the 1 ms ramp
+   In the clean-clone CI run at commit 7d02f15, grulna_diff's tran testbench stopped at ss_cold
+   with the 1 ms supply ramp at the start of the tone, 1.019 ms, with a time step of 1.25e-18 s,
+   so its rows function and powerup_peak had no value there. With the 1 ms ramp the largest
+   step is 1 µs and ngspice's smallest 10 as, and two breakpoints at the tone's start lay
+   closer than that. The testbench now merges breakpoints closer than 1 ps (option minbreak),
+   a tenth of the tone's PWL step. All ten runs of the five corners and both ramps then
+   completed (``signoff sim``, schematic), with Q1 peaking at 100.34 % of final at most.

@@ -89,6 +89,11 @@ X1 vcc1 net_4_7 VSS rppd l=19u w=0.5u
 X2 VDD xbias_g1 xbias_fc1 VSS sg13_lv_nmos w=12u l=10u
 X3 xbias_fc1 xbias_g1 VDD VSS sg13_lv_nmos w=12u l=10u
 Cw0 xbias_g1 VSS 1.2e-15
+X29 vb1 xs1_bf1 VSS rppd l=2u w=1u
+X41 vb1 net_138_3 VSS rppd l=9.75u w=1u
+X16 VDD xbias_o1 vb1 VDD sg13_lv_pmos w=4.8u l=1u
+X5 VSS xbias_im vb1 VSS sg13_lv_nmos w=12u l=10u
+Cw23 EN vb1 4.5e-17
 .ends grulna_core
 """
 
@@ -143,21 +148,12 @@ def test_loop_below_unity_is_refused():
 
 
 def test_servo_break_moves_all_but_the_feed_resistor():
-    servo = """\
-.subckt grulna_core VDD VSS
-X29 vb1 xs1_bf1 VSS rppd l=2u w=1u
-X41 vb1 net_138_3 VSS rppd l=9.75u w=1u
-X16 VDD xbias_o1 vb1 VDD sg13_lv_pmos w=4.8u l=1u
-X3 VSS xbias_im vb1 VSS sg13_lv_nmos w=12u l=10u
-Cw23 EN vb1 4.5e-17
-.ends grulna_core
-"""
     feed = by_model(["rppd"], other="xs1_bf1")
-    netlist = insert_probe(servo, "grulna_core", "vb1", other_than(feed), "s")
+    netlist = insert_probe(EXTRACTED, "grulna_core", "vb1", other_than(feed), "s")
     assert "X29 vb1 xs1_bf1 VSS rppd" in netlist
     assert "X41 vb1_s_drive net_138_3 VSS rppd" in netlist
     assert "X16 VDD xbias_o1 vb1_s_drive VDD" in netlist
-    assert "X3 VSS xbias_im vb1_s_drive VSS" in netlist
+    assert "X5 VSS xbias_im vb1_s_drive VSS" in netlist
     assert "Cw23 EN vb1_s_drive" in netlist
 
 

@@ -73,7 +73,7 @@ All figures below come from the extracted core: grulna_core drawn in Magic and e
 its wiring capacitance, with the four inductors, the pad models, the counted routes of the ground
 and supply pins (datasheet, section 8.5), 50 pH in each ground pin, a 2 nH join between the
 host's input and output grounds, and 1 nH with 0.5 ohm in the VDD pin, simulated in ngspice with
-the kit's corner models. They are from the `signoff run signoff/grulna.toml` of the clean-clone `.ci/run` of 2026-12-23 at commit ae2948b,
+the kit's corner models. They are from the `signoff run signoff/grulna.toml` of the clean-clone `.ci/run` of 2026-12-24 at commit 7d02f15,
 whose tables are kept in `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md`
 (`make record`). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
 -40 C), ss_cold (1.14 V, -40 C) and ss_fastrc (1.14 V, 85 C, slow transistors with fast
@@ -83,39 +83,47 @@ in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Gain at 4.5 GHz (dB) | >= 16 | 19.03 | 18.30 | 19.67 | 18.62 | 17.61 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.73 | 1.74 | 1.80 | 1.66 | 2.28 |
-| Noise figure, worst in band (dB) | <= 4.0 | 1.97 | 2.61 | 1.42 | 1.74 | 2.64 |
-| S11, worst in band (dB) | <= -5 | -7.52 | -8.36 | -6.72 | -7.75 | -8.27 |
+| Gain at 4.5 GHz (dB) | >= 16 | 18.99 | 18.24 | 19.61 | 18.57 | 17.56 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.73 | 1.73 | 1.80 | 1.65 | 2.28 |
+| Noise figure, worst in band (dB) | <= 4.0 | 2.03 | 2.66 | 1.48 | 1.78 | 2.70 |
+| S11, worst in band (dB) | <= -5 | -7.64 | -8.52 | -6.87 | -7.89 | -8.41 |
 | S22, worst in band (dB) | <= -10 | -14.1 | -13.3 | -14.3 | -13.4 | -14.7 |
-| Least K, 0.1 to 20 GHz | > 1 | 4.28 | 4.27 | 4.27 | 4.18 | 4.87 |
+| Least K, 0.1 to 20 GHz | > 1 | 4.31 | 4.30 | 4.32 | 4.21 | 4.91 |
 | Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.051 | 0.032 |
-| Tone gain after power-up (dB) | >= 16 | 18.93 | 18.19 | 19.53 | 18.51 | 17.51 |
-| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 49 | 73 | 73 |
+| Tone gain after power-up (dB) | >= 16 | 18.88 | 18.15 | 19.47 | 18.47 | 17.46 |
+| Least bias loop phase margin (deg) | >= 45 | 82 | 82 | 58 | 81 | 83 |
 | Reference after a supply ramp, share | >= 0.7 | 1.04 | 0.95 | 1.15 | 0.94 | 1.15 |
-| Q1 current after trim, worst (%) | <= 4.0 | 2.32 | 1.72 | 2.14 | - | - |
-| Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.17 | 0.04 | 0.16 | 0.06 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.29 | 2.64 | 3.04 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.09 | 0.17 | 0.03 | 0.16 | 0.06 |
+
+The loop margins are read from each loop's gain, broken at the servo's output with the VDD
+pin in place (datasheet, section 4.1). Servo 1 has 87 degrees at tt and 65 degrees at ff_cold,
+and servo 2 sets the least margin at ff_cold, 58 degrees. Where servo 1's loop gain is highest,
+with fast HBTs and slow passives at 1.26 V and -40 C, the project's own row servo1_margin holds
+it to at least 45 degrees in `signoff run signoff/grulna_crossing.toml`, which CI runs: 59.0
+degrees at a crossover of 2.46 MHz in the same CI run (grulna design failures, section 11).
 
 The trim figures are taken at 27 C at the process of each corner, over 20 mismatch samples at
-each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -11.4 % to +25.2 % of its
-5.0 mA target over the same samples. Four samples at ff_cold needed the trim session's retry
-of a failed op with finer gmin steps, two of them also its restart from a supply ramp
-(grulna design failures, notes 10.3 and 10.4). A longer run outside CI on the first drawn core
+each of 1.14, 1.20 and 1.26 V. Before trim, Q1's current spread from -13.8 % to +24.7 % of its
+5.0 mA target over the same samples. One sample at ff_cold needed the trim session's retry
+of a failed op with finer gmin steps and its restart from a supply ramp (grulna design
+failures, notes 10.3 and 10.4). The worst trimmed error, 3.04 %, is larger than before servo
+1's input pair was narrowed for its phase margin, because the pair's offset is larger. A longer run outside CI on the first drawn core
 (`make trim-mc`, doc/runs/trim_mc.txt, 200 fixed-seed samples at each of the nine conditions)
 trimmed 1799 of 1800 samples to within 3.27 % from a spread of -19.2 % to +24.6 % before trim.
 The one failed sample (ff_cold, 1.20 V, seed 138) had stopped ngspice at its first operating
 point. The bias starts on it, and the trim tester now takes a failed op again from the state
 that a supply ramp settles to, with which all samples up to seed 145 at that condition trim
 on the first drawn core (`make trim-seeds`, doc/runs/trim_seeds.txt). At the typical corner the supply power is
-9.77 mW (limit 19 mW, 9.55 mW before the faster servos of EN, grulna design failures, note 7.5), the average noise figure over the band is 1.59 dB (stretch limit
-3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -19.1 dBm, which misses its stretch
+9.77 mW (limit 19 mW, 9.55 mW before the faster servos of EN, grulna design failures, note 7.5), the average noise figure over the band is 1.63 dB (stretch limit
+3.0 dB), and IIP3 at 4.5 GHz from a two-tone transient is -19.0 dBm, which misses its stretch
 limit of -18 dBm.
 
 Channel repeatability after trim is held by two of the project's own rows at tt
 (signoff/grulna_repeat.limits.toml). The repeat bench trims each of 10 fixed-seed mismatch
 samples and then takes the sp and noise testbenches in the same ngspice session at the chosen
 code, and each sample's gain and S21 phase at 4.5 GHz must lie within 0.75 dB and 4.0 degrees
-of the nominal macro at code 7. The 10 samples read -0.62 to +0.08 dB and -2.27 to +2.30
+of the nominal macro at code 7. The 10 samples read -0.54 to +0.15 dB and -0.20 to +2.16
 degrees in the same sign-off run. Over 200 samples on the core before the power-up hold and
 the resized ITEST copy, not rerun since (`make repeat-mc`, doc/runs/repeat_mc.txt), trim takes the gain sigma from 0.26 to
 0.19 dB and its span from 1.34 to 0.91 dB, while the phase sigma stays near 1.2 degrees (1.23
@@ -127,8 +135,8 @@ for each stage) with the transistors at 4.5 GHz. Its elements are fitted at each
 block testbenches on the extracted core in use, and its noise figure lies 0.07 to 0.18 dB below
 the transistors' over the band. The datasheet describes the model and plots it against the
 transistors. The sign-off plants three circuit faults, and each fails its row: L1 and L2 swapped
-at the top level take S22 to -5.4 dB at every corner and move the model's gain at tt from 19.16
-to 20.31 dB, 0.16 dB from the transistors (`make model-fault`, doc/runs/model_fault.txt), and
+at the top level take S22 to -5.4 dB at every corner and move the model's gain at tt from 19.09
+to 20.25 dB, 0.14 dB from the transistors (`make model-fault`, doc/runs/model_fault.txt), and
 the start-up resistor drawn to VSS in place of its EN switch leaves the bias core off after EN
 rises at ss_cold and starts it 5.6 µs late at tt, which fails the wake-up row (the supply ramp
 still starts the core since the power-up hold, grulna design failures, note 10.2), and the
@@ -139,16 +147,19 @@ The benches were also run once at the crossings of the specification's ranges an
 of the host's settings, outside CI (`make crossings`, doc/runs/crossings.txt, extracted core):
 fast and hot at 1.14 V, fast HBTs with slow passives at both ends, slow HBTs with fast passives
 in the cold, and at the five corners the VDD pin at 0 and 2 nH, the RFIN pad and ESD at 50 and
-150 fF, and the join of the two RF grounds at zero and 2 nH. Every row holds at all of them,
-and so does every design target but the ripple at ss_fastrc with no VDD pin inductance,
-2.60 dB against 2.5 dB (grulna design failures, note 6.5). With 0.3 ohm in series with the Rs1
-bank on the schematic, Q1's current moves by -0.99 %.
+150 fF, and the join of the two RF grounds at zero and 2 nH, in both modes. Every row of the
+specification holds at all of them, and so does every design target but the ripple at
+ss_fastrc with no VDD pin inductance, 2.55 dB against 2.5 dB (grulna design failures, note
+6.5). Two of the project's own LP rows miss at the ends of the host's settings, S11 at ff_cold
+with 150 fF at RFIN (-4.89 dB) and the gain at ss_fastrc with no VDD pin inductance
+(11.92 dB), and stand in `signoff/pending`. With 0.3 ohm in series with the Rs1 bank on the
+schematic, Q1's current moves by -0.99 %.
 
 The drawn core is 602.7 um by 411.0 um (0.248 mm2, the core sign-off's grulna_core.area_um2,
 held to at most 250000 um2 by the project's row core_area).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
-KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.56 to
-19.64 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
+KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.57 to
+19.61 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
 LVS refuses. Its picture is doc/grulna_core.png (`make picture`). Both stages sit under one
 TopMetal2 RF ground plane, slotted as the kit requires, and the supplies are fed on TopMetal1.
 The datasheet (section 8.5) counts every route by hand from the layout scripts: each supply
@@ -164,10 +175,10 @@ The design targets of this revision (gain at least 17.0 dB, ripple at most 2.5 d
 at most 3.6 dB, S11 at most -6.0 dB and S22 at most -12 dB on the extracted core at every
 corner) are met at the five corners and at every crossing but the one above. The power target
 of 9.5 mW at tt is not: the design draws 9.77 mW, and three recorded attempts are in grulna
-design failures (note 6.4). The settling record after power-up (`make settling`,
-doc/runs/tran_settling.txt, 11.5 us for Q1 and 13.4 us for Q2 at ff_cold) is from the servos
-before EN and was not rerun; with the present servos Q1 still peaks above its final current
-after a 1 us supply ramp with EN tied high at ff_cold (317 % on the schematic).
+design failures (note 6.4). After a 1 us supply ramp each stage current settles to within 1 %
+of its final value in 2.4 to 4.0 us for Q1 and 2.5 to 4.2 us for Q2 over the five corners, and
+Q1 peaks at most 1.5 % above its final current (`make settling`, doc/runs/tran_settling.txt,
+extracted core).
 
 The [grulna datasheet](doc/datasheet.rst) gives these results with the pins, the trim flow,
 the model, the routes and the area.
@@ -188,39 +199,42 @@ The table gives each mode at the typical corner, from the same sign-off run as s
 
 | Mode | EN | LP | Supply current | Supply power | Gain at 4.5 GHz | Noise figure, worst in band |
 |---|---|---|---|---|---|---|
-| full | 1 | 0 | 8.17 mA | 9.77 mW | 19.03 dB | 1.97 dB |
-| low power | 1 | 1 | 4.85 mA | 5.80 mW | 13.54 dB | 2.41 dB |
-| off | 0 | x | 0.077 µA | 0.09 µW | off | off |
+| full | 1 | 0 | 8.17 mA | 9.77 mW | 18.99 dB | 2.03 dB |
+| low power | 1 | 1 | 4.84 mA | 5.80 mW | 13.50 dB | 2.46 dB |
+| off | 0 | x | 0.074 µA | 0.09 µW | off | off |
 
 The mode rows are the project's own, in signoff/grulna_modes.limits.toml beside the
-specification's, and hold at the five corners:
+specification's, and hold at the five corners, S11 in LP at ff_cold also at code 3, the code
+that the trim procedure picks there (datasheet 4.7):
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Supply current, EN low, 27 C (µA) | <= 1.0 | 0.077 | 0.041 | 0.183 | 0.041 | 0.041 |
-| Supply current, EN low, 85 C (µA) | <= 5.0 | 0.532 | 0.233 | 1.209 | 0.233 | 0.232 |
-| EN falling to the off limit (µs) | <= 1.0 | 0.72 | 0.57 | 0.58 | 0.84 | 0.43 |
-| EN rising to Q1 within 2 % (µs) | <= 5.0 | 3.59 | 4.58 | 4.37 | 4.40 | 3.95 |
+| Supply current, EN low, 27 C (µA) | <= 1.0 | 0.074 | 0.038 | 0.182 | 0.038 | 0.037 |
+| Supply current, EN low, 85 C (µA) | <= 5.0 | 0.532 | 0.232 | 1.209 | 0.232 | 0.231 |
+| EN falling to the off limit (µs) | <= 1.0 | 0.68 | 0.50 | 0.55 | 0.79 | 0.38 |
+| EN rising to Q1 within 2 % (µs) | <= 5.0 | 4.03 | 4.55 | 4.42 | 4.74 | 4.12 |
 | EN rising to gain within 0.5 dB (µs) | <= 5.0 | 4.2 | 4.6 | 4.4 | 5.6 | 4.0 |
-| Peak of Q1's current, share of final (%) | <= 110 | 100.0 | 100.0 | 101.7 | 100.0 | 100.0 |
+| Peak of Q1's current, share of final (%) | <= 110 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | Supply power (mW) | <= 7.0 | 5.80 | 6.55 | 4.75 | 4.18 | 6.65 |
-| Gain at 4.5 GHz (dB) | >= 12 | 13.54 | 12.99 | 14.06 | 13.11 | 12.36 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.43 | 1.51 | 1.39 | 1.91 |
-| Noise figure, worst in band (dB) | <= 5.0 | 2.41 | 3.08 | 1.77 | 2.15 | 3.16 |
-| S11, worst in band (dB) | <= -5 | -5.64 | -6.24 | -5.05 | -5.87 | -6.08 |
+| Gain at 4.5 GHz (dB) | >= 12 | 13.50 | 12.95 | 14.00 | 13.07 | 12.31 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.42 | 1.50 | 1.39 | 1.90 |
+| Noise figure, worst in band (dB) | <= 5.0 | 2.46 | 3.13 | 1.82 | 2.19 | 3.22 |
+| S11, worst in band (dB) | <= -5 | -5.75 | -6.34 | -5.19 | -5.99 | -6.20 |
 | S22, worst in band (dB) | <= -10 | -14.0 | -12.7 | -15.4 | -12.7 | -15.6 |
-| Least K, 0.1 to 20 GHz | > 1 | 7.01 | 6.88 | 7.10 | 6.83 | 7.98 |
+| Least K, 0.1 to 20 GHz | > 1 | 7.06 | 6.92 | 7.17 | 6.87 | 8.04 |
 | Least B1, 0.1 to 20 GHz | > 0 | 0.054 | 0.067 | 0.041 | 0.068 | 0.042 |
-| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 69 | 73 | 73 |
-| Q1 current after full-mode trim, worst (%) | <= 4.0 | 2.54 | 2.41 | 2.73 | - | - |
-| Model gain against transistors (dB) | <= 1.0 | 0.13 | 0.21 | 0.06 | 0.20 | 0.08 |
+| Least bias loop phase margin (deg) | >= 45 | 81 | 81 | 72 | 81 | 82 |
+| Q1 current after full-mode trim, worst (%) | <= 4.0 | 3.27 | 3.62 | 3.45 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.12 | 0.20 | 0.05 | 0.20 | 0.07 |
 
-After EN rises, Q1's current is within 2 % of final in 3.6 to 4.6 µs and the 4.5 GHz tone gain
-within 0.5 dB in 4.0 to 5.6 µs, with no overshoot of Q1's current beyond 1.7 %; the curve below
+After EN rises, Q1's current is within 2 % of final in 4.0 to 4.7 µs and the 4.5 GHz tone gain
+within 0.5 dB in 4.0 to 5.6 µs, with no overshoot of Q1's current beyond 0.1 %; the curve below
 is from the typical corner (`make plots`). The gain's wake-up misses its row at ss_cold, 5.6 µs
 against 5 µs, where servo 2's tail trades it against the loop margin of the specification, and
 stands in `signoff/pending` (grulna design failures, note 8.4); the 2 µs stretch target is
-missed (notes 7.2 and 7.6). In LP, S11 at ff_cold keeps only 0.05 dB of margin. Ten EN
+missed (notes 7.2 and 7.6). In LP, S11 at ff_cold keeps only 0.19 dB of margin at the
+corner's code 4 and 0.09 dB at code 3, the code that the trim procedure picks there
+(datasheet 4.7). Ten EN
 cycles in one run (`make en-cycles`, doc/runs/en_cycles.txt) were recorded on the schematic of
 the bias cell with servo 2's earlier 2.4 µA tail and an 8 µs on time, before the core was
 drawn, and every cycle met the wake-up figure there; that record was not rerun on the extracted
@@ -259,32 +273,35 @@ with 350 fF a side. Gain is the differential voltage across the load over the av
 voltage, balance is taken between the two outputs against the digitizer's return, and K and
 B1 are those of the mixed-mode two-port from RFIN to the differential output (50 and 100 ohm,
 scikit-rf's se2gmm on a three-port run). The table gives the worst figure over both loads at
-each corner, from the clean-clone `.ci/run` of 2026-12-23 at commit ae2948b (`signoff run signoff/grulna_diff.toml`, schematic).
+each corner, from the clean-clone `.ci/run` of 2026-12-24 at commit 7d02f15 (`signoff run signoff/grulna_diff.toml`, schematic), and
+Q1's peak after a supply ramp from `signoff sim signoff/grulna_diff.toml tran` after the tran
+testbench's breakpoint fix, since that run's tran testbench stopped at ss_cold with the 1 ms
+ramp (grulna design failures, note 11.3).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Differential gain at 4.5 GHz (dB) | >= 20 | 24.2 | 23.0 | 25.4 | 23.4 | 23.1 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3 | 1.91 | 1.93 | 2.16 | 1.93 | 1.95 |
-| Noise figure, worst in band (dB) | <= 4.0 | 2.19 | 2.97 | 1.54 | 2.00 | 2.97 |
-| S11, worst in band (dB) | <= -5 | -7.24 | -6.82 | -6.40 | -7.14 | -7.71 |
+| Differential gain at 4.5 GHz (dB) | >= 20 | 24.2 | 23.0 | 25.3 | 23.3 | 23.1 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3 | 1.91 | 1.92 | 2.17 | 1.93 | 1.94 |
+| Noise figure, worst in band (dB) | <= 4.0 | 2.24 | 3.02 | 1.59 | 2.04 | 3.03 |
+| S11, worst in band (dB) | <= -5 | -7.38 | -6.80 | -6.58 | -7.11 | -7.69 |
 | Amplitude imbalance (dB) | <= 1.0 | 0.05 | 0.06 | 0.04 | 0.06 | 0.05 |
-| Phase imbalance from 180 degrees (deg) | <= 6 | 1.98 | 2.03 | 2.01 | 1.99 | 2.41 |
-| Output 1 dB compression, differential (V pp) | >= 0.2 | 0.34 | 0.41 | 0.27 | 0.26 | 0.41 |
-| Least K, mixed-mode, 0.1 to 20 GHz | > 1 | 3.88 | 4.04 | 3.77 | 4.03 | 4.15 |
+| Phase imbalance from 180 degrees (deg) | <= 6 | 1.98 | 2.03 | 2.01 | 1.99 | 2.40 |
+| Output 1 dB compression, differential (V pp) | >= 0.2 | 0.34 | 0.40 | 0.27 | 0.26 | 0.41 |
+| Least K, mixed-mode, 0.1 to 20 GHz | > 1 | 3.95 | 4.10 | 3.84 | 4.09 | 4.21 |
 | Least B1, mixed-mode, 0.1 to 20 GHz | > 0 | 0.011 | 0.014 | 0.008 | 0.014 | 0.008 |
-| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 67 | 73 | 73 |
-| Q1 peak after a supply ramp (% of final) | <= 110 | 100 | 100 | 109 | 100 | 100 |
-| Q1 peak after EN rises (% of final) | <= 110 | 100 | 100 | 101 | 100 | 100 |
+| Least bias loop phase margin (deg) | >= 45 | 81 | 81 | 75 | 81 | 83 |
+| Q1 peak after a supply ramp (% of final) | <= 110 | 100 | 100 | 100 | 100 | 100 |
+| Q1 peak after EN rises (% of final) | <= 110 | 100 | 100 | 100 | 100 | 100 |
 
 At tt the supply power is 10.2 mW (limit 12 mW, target 10.5 mW) and IM3 with two tones of
-0.1 V peak-to-peak each is -41.0 dBc with 350 fF and -46.0 dBc with 150 fF (limit -40 dBc). Over
-ten fixed-seed mismatch samples at tt the phase error stays within 2.89 degrees and the
-amplitude error within 0.08 dB. All 180 trim samples trim to within 2.67 %. Q1's peak after a
-1 µs supply ramp at ff_cold is 109.4 % of final, with 0.6 % of margin, since the bias schematic
-took the drawn fingers (grulna design failures, note 10.1). The stretch targets missed are the
-ripple of 2 dB at ff_cold with 150 fF (2.16 dB), IM3 of -45 dBc and the full-scale compression
-of 0.4 V with 350 fF at the cold corners and tt (grulna design failures, section 9); the gain
-target of 23 dB is met at 23.00 dB at ss_hot with 350 fF.
+0.1 V peak-to-peak each is -41.1 dBc with 350 fF and -46.0 dBc with 150 fF (limit -40 dBc). Over
+ten fixed-seed mismatch samples at tt the phase error stays within 2.88 degrees and the
+amplitude error within 0.08 dB. All 180 trim samples trim to within 2.78 %. Q1 peaks at
+100.3 % of final after a supply ramp, where it reached 109.4 % at ff_cold before servo 1's
+change (grulna design failures, section 11). The stretch targets missed are the
+ripple of 2 dB at ff_cold with 150 fF (2.17 dB), IM3 of -45 dBc, the full-scale compression
+of 0.4 V with 350 fF at the cold corners and tt (grulna design failures, section 9), and the gain
+target of 23 dB, by 0.04 dB at ss_hot with 350 fF (22.96 dB), where Rb1 now shunts the base more.
 
 ![grulna_diff gain and balance](doc/grulna_diff_balance.png)
 

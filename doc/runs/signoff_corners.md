@@ -3,37 +3,37 @@ signoff run signoff/grulna.toml, the worst value of each row at each corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Gain at 4.5 GHz (dB) | >= 16 | 19.03 | 18.30 | 19.67 | 18.62 | 17.61 |
-| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.73 | 1.74 | 1.80 | 1.66 | 2.28 |
-| Noise figure, worst in band (dB) | <= 4.0 | 1.97 | 2.61 | 1.42 | 1.74 | 2.64 |
-| S11, worst in band (dB) | <= -5 | -7.52 | -8.36 | -6.72 | -7.75 | -8.27 |
+| Gain at 4.5 GHz (dB) | >= 16 | 18.99 | 18.24 | 19.61 | 18.57 | 17.56 |
+| Gain ripple, 3 to 6 GHz (dB) | <= 3.0 | 1.73 | 1.73 | 1.80 | 1.65 | 2.28 |
+| Noise figure, worst in band (dB) | <= 4.0 | 2.03 | 2.66 | 1.48 | 1.78 | 2.70 |
+| S11, worst in band (dB) | <= -5 | -7.64 | -8.52 | -6.87 | -7.89 | -8.41 |
 | S22, worst in band (dB) | <= -10 | -14.1 | -13.3 | -14.3 | -13.4 | -14.7 |
-| Least K, 0.1 to 20 GHz | > 1 | 4.28 | 4.27 | 4.27 | 4.18 | 4.87 |
+| Least K, 0.1 to 20 GHz | > 1 | 4.31 | 4.30 | 4.32 | 4.21 | 4.91 |
 | Least B1, 0.1 to 20 GHz | > 0 | 0.040 | 0.050 | 0.031 | 0.051 | 0.032 |
-| Tone gain after power-up (dB) | >= 16 | 18.93 | 18.19 | 19.53 | 18.51 | 17.51 |
-| Least bias loop phase margin (deg) | >= 45 | 73 | 73 | 49 | 73 | 73 |
+| Tone gain after power-up (dB) | >= 16 | 18.88 | 18.15 | 19.47 | 18.47 | 17.46 |
+| Least bias loop phase margin (deg) | >= 45 | 82 | 82 | 58 | 81 | 83 |
 | Reference after a supply ramp, share | >= 0.7 | 1.04 | 0.95 | 1.15 | 0.94 | 1.15 |
-| Q1 current after trim, worst (%) | <= 4.0 | 2.32 | 1.72 | 2.14 | - | - |
-| Model gain against transistors (dB) | <= 1.0 | 0.10 | 0.17 | 0.04 | 0.16 | 0.06 |
+| Q1 current after trim, worst (%) | <= 4.0 | 2.29 | 2.64 | 3.04 | - | - |
+| Model gain against transistors (dB) | <= 1.0 | 0.09 | 0.17 | 0.03 | 0.16 | 0.06 |
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ss_fastrc |
 |---|---|---|---|---|---|---|
-| Supply current with EN low, 27 C (uA) | <= 1.0 | 0.077 | 0.041 | 0.183 | 0.041 | 0.041 |
-| Supply current with EN low, 85 C (uA) | <= 5.0 | 0.532 | 0.233 | 1.209 | 0.233 | 0.232 |
-| EN falling to off current (us) | <= 1.0 | 0.72 | 0.57 | 0.58 | 0.84 | 0.43 |
-| EN rising to Q1 within 2 % (us) | <= 5.0 | 3.59 | 4.58 | 4.37 | 4.40 | 3.95 |
+| Supply current with EN low, 27 C (uA) | <= 1.0 | 0.074 | 0.038 | 0.182 | 0.038 | 0.037 |
+| Supply current with EN low, 85 C (uA) | <= 5.0 | 0.532 | 0.232 | 1.209 | 0.232 | 0.231 |
+| EN falling to off current (us) | <= 1.0 | 0.68 | 0.50 | 0.55 | 0.79 | 0.38 |
+| EN rising to Q1 within 2 % (us) | <= 5.0 | 4.03 | 4.55 | 4.42 | 4.74 | 4.12 |
 | EN rising to gain within 0.5 dB (us) | <= 5.0 | 4.2 | 4.6 | 4.4 | 5.6 | 4.0 |
-| Peak of Q1's current after EN (%) | <= 110 | 100.0 | 100.0 | 101.7 | 100.0 | 100.0 |
+| Peak of Q1's current after EN (%) | <= 110 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | LP supply power (mW) | <= 7.0 | 5.80 | 6.55 | 4.75 | 4.18 | 6.65 |
-| LP gain at 4.5 GHz (dB) | >= 12 | 13.54 | 12.99 | 14.06 | 13.11 | 12.36 |
-| LP gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.43 | 1.51 | 1.39 | 1.91 |
-| LP noise figure, worst in band (dB) | <= 5.0 | 2.41 | 3.08 | 1.77 | 2.15 | 3.16 |
-| LP S11, worst in band (dB) | <= -5 | -5.64 | -6.24 | -5.05 | -5.87 | -6.08 |
+| LP gain at 4.5 GHz (dB) | >= 12 | 13.50 | 12.95 | 14.00 | 13.07 | 12.31 |
+| LP gain ripple, 3 to 6 GHz (dB) | <= 3.5 | 1.44 | 1.42 | 1.50 | 1.39 | 1.90 |
+| LP noise figure, worst in band (dB) | <= 5.0 | 2.46 | 3.13 | 1.82 | 2.19 | 3.22 |
+| LP S11, worst in band (dB) | <= -5 | -5.75 | -6.34 | -5.19 | -5.99 | -6.20 |
 | LP S22, worst in band (dB) | <= -10 | -14.0 | -12.7 | -15.4 | -12.7 | -15.6 |
-| LP least K, 0.1 to 20 GHz | > 1 | 7.01 | 6.88 | 7.10 | 6.83 | 7.98 |
+| LP least K, 0.1 to 20 GHz | > 1 | 7.06 | 6.92 | 7.17 | 6.87 | 8.04 |
 | LP least B1, 0.1 to 20 GHz | > 0 | 0.054 | 0.067 | 0.041 | 0.068 | 0.042 |
-| LP least bias loop phase margin (deg) | >= 45 | 73 | 73 | 69 | 73 | 73 |
-| LP Q1 current after trim, worst (%) | <= 4.0 | 2.54 | 2.41 | 2.73 | - | - |
-| LP model gain against transistors (dB) | <= 1.0 | 0.13 | 0.21 | 0.06 | 0.20 | 0.08 |
+| LP least bias loop phase margin (deg) | >= 45 | 81 | 81 | 72 | 81 | 82 |
+| LP Q1 current after trim, worst (%) | <= 4.0 | 3.27 | 3.62 | 3.45 | - | - |
+| LP model gain against transistors (dB) | <= 1.0 | 0.12 | 0.20 | 0.05 | 0.20 | 0.07 |
 
 Netlists: configured.
