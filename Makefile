@@ -112,7 +112,7 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 # tests and benches
 # ----------------------------------------------------------------------------
-test: netlists venv
+test: netlists venv layout
 	$(WITH_VENV) $(PYTHON) -m pytest -q tests
 
 typical: netlists venv layout

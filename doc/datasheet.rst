@@ -213,8 +213,10 @@ the output side. The noise figure is referred to a
 
 The table gives the worst value of each row at each corner. Every figure is from the extracted
 core (grulna_core extracted with its wiring capacitance, with the four lumped inductors) in
-``signoff run signoff/grulna.toml`` of 2026-12-24, made by .ci/run on a clean clone at commit 7d02f15, as recorded by ``make record``. The limits are
-the specification's.
+``signoff run signoff/grulna.toml`` of 2026-12-24, made by .ci/run on a clean clone at commit 7d02f15, as recorded by ``make record``. The core
+has been drawn since with shorter slots in its RF ground plane (grulna design failures, note
+5.10); its extraction differs from that run's by 1.4 fF at most, C2 to VSS, and the core's own
+sign-off gives the gain at 4.5 GHz within 0.01 dB of it. The limits are the specification's.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc
@@ -639,7 +641,10 @@ Noise figure after trim (dB)       1.986       0.028       1.914       2.056
 The drawn core grulna_core is 602.7 µm by 411.0 µm, or 0.248 mm² (247 722 µm², the area
 reported by ``signoff run signoff/grulna_core.toml``, whose row core_area holds it to at most
 250 000 µm²). That run found zero DRC errors in the kit's KLayout deck and an LVS match against
-the core's netlist. The bias cell holds the PTAT array and its dummy ring, the DAC's
+the core's netlist. The deck reports no TM2.bR (SG13G2 Layout Rules, section 5.25: 5 µm of
+space beside a TopMetal2 line wider than 5 µm over a run of more than 50 µm) between the bands
+of the RF ground plane, so ``make test`` counts such spaces on the drawn core and finds none:
+the plane's 3 µm slots are 45 µm long, with 20 µm bridges between them. The bias cell holds the PTAT array and its dummy ring, the DAC's
 common-centroid array, both interleaved Rs/Rref rows with their Kelvin lines, the two loop-filter
 capacitors and six rows of MOS devices, the last of them with the EN and LP switches. The four inductors are outside
 this area, and their area depends on how the host chip builds them.

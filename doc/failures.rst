@@ -276,8 +276,9 @@ the sign-off run recorded in doc/runs/signoff_table.md.
 5.4 The RF ground plane broke the slit rule
    A solid TopMetal2 plane over both stages failed Slt.c.TM2 of the kit's deck (no TopMetal2
    wider than 30 um without a slit) at three places. The plane is cut into bands of 27 um by
-   3 um slots that run along the current, bridged every 80 um, and Cc's clearance reaches the
-   first slot row, because a sliver of 0.35 um below it broke TM2.a.
+   3 um slots that run along the current, bridged between them (note 5.10 gives their length),
+   and Cc's clearance reaches the first slot row, because a sliver of 0.35 um below it broke
+   TM2.a.
 
 5.5 VB2 landed on the second stage's VSS strip
    Moving the stage-2 base feed right to make room for a larger Cc put the VB2 riser across the
@@ -306,6 +307,18 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    the via area under them, 0.19 um wide, held no cut (Magic's Via1 squares need 0.2 um), so
    the strips of such a device stayed open. A test row with two such devices showed it; the
    via area is now at least 0.2 um wide under every pin.
+
+5.10 The plane's slots ran too long beside its bands
+   The slots of the RF ground plane were 60 um long, and each left 3 um of space between two
+   27 um bands over its whole length, 17 places in all, against TM2.bR of the kit's layout
+   rules: 5 um of space beside a TopMetal2 line wider than 5 um over a run of more than
+   50 um. The sign-off's DRC passed the core, and the kit's KLayout deck run alone reports no
+   TM2.bR there (signoff/pending, row tm2_wide_space). The slots are now 45 um long with
+   20 um bridges between them, and the project's count of such spaces (``make test``) finds
+   none on the drawn core. The slots of the first and second rows no longer reach the plane's
+   right edge, where they had cut two pieces of TopMetal2 off the plane, each left floating
+   with 0.4 to 0.7 fF to C2 and under 0.2 fF to RFOUT in the extraction; the pieces are now
+   part of the plane.
 
 6. Grounds, supplies and power
 ------------------------------

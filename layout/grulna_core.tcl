@@ -232,13 +232,17 @@ draw_stack [expr {$vss_x + 0.3}] [expr {$rail_low + 0.3}] [expr {$vss_x + 5.7}] 
 # load B1, B2, FB and C2.
 #
 # The kit allows no solid TopMetal2 wider than 30 um, so the plane is cut
-# into 27 um bands by 3 um slots that run along the current, bridged every
-# 80 um.
+# into 27 um bands by 3 um slots that run along the current. A slot is
+# 45 um long, with a 20 um bridge to the next: the kit asks 5 um of space
+# beside a TopMetal2 line wider than 5 um over a run of more than 50 um
+# (TM2.bR), and a 3 um slot between two bands is such a space.
 
 set plane_bottom 6.0
 set plane_top    148.0
 set slot_rows    {28.0 58.0 88.0 118.0}
 set slot_height  3.0
+set slot_length  45.0
+set slot_pitch   65.0
 
 draw_rect m7   4.0   0.0           78.0  28.0
 draw_rect m7  78.0   $plane_bottom 306.0 $plane_top
@@ -258,8 +262,8 @@ foreach cap {cc cf cout} {
 }
 
 foreach y $slot_rows {
-    for {set x 98.0} {$x < 548.0} {set x [expr {$x + 80.0}]} {
-        box ${x}um ${y}um [expr {min($x + 60.0, 548.0)}]um [expr {$y + $slot_height}]um
+    for {set x 98.0} {$x < 548.0} {set x [expr {$x + $slot_pitch}]} {
+        box ${x}um ${y}um [expr {min($x + $slot_length, 548.0)}]um [expr {$y + $slot_height}]um
         erase m7
     }
 }

@@ -75,7 +75,9 @@ and supply pins (datasheet, section 8.5), 50 pH in each ground pin, a 2 nH join 
 host's input and output grounds, and 1 nH with 0.5 ohm in the VDD pin, simulated in ngspice with
 the kit's corner models. They are from the `signoff run signoff/grulna.toml` of the clean-clone `.ci/run` of 2026-12-24 at commit 7d02f15,
 whose tables are kept in `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md`
-(`make record`). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
+(`make record`). The core has been drawn since with shorter slots in its RF ground plane
+(grulna design failures, note 5.10); its extraction differs from that run's by 1.4 fF at most,
+C2 to VSS, and the core's own sign-off gives the gain at 4.5 GHz within 0.01 dB of it. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
 -40 C), ss_cold (1.14 V, -40 C) and ss_fastrc (1.14 V, 85 C, slow transistors with fast
 resistors and capacitors), each at its own trim code. The run ends `SIGNOFF OPEN`: every row of the specification is
 met, and the one miss, the project's own wake-up row of the gain at ss_cold (section 4), stands
@@ -158,10 +160,14 @@ schematic, Q1's current moves by -0.99 %.
 The drawn core is 602.7 um by 411.0 um (0.248 mm2, the core sign-off's grulna_core.area_um2,
 held to at most 250000 um2 by the project's row core_area).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
-KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.57 to
-19.61 dB over the five corners, and a planted layout fault that swaps VB1 and VB2 at the stages, which
+KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.56 to
+19.60 dB over the five corners (its run of 2026-12-25 on the present core), and a planted layout fault that swaps VB1 and VB2 at the stages, which
 LVS refuses. Its picture is doc/grulna_core.png (`make picture`). Both stages sit under one
 TopMetal2 RF ground plane, slotted as the kit requires, and the supplies are fed on TopMetal1.
+The slots are 45 um long, so that none leaves its 3 um beside the plane's bands over more than
+50 um (TM2.bR of the kit's layout rules). The kit's deck does not report that rule there, so
+`make test` counts such spaces on the drawn core, and the deck's blind spot stands in
+`signoff/pending` as a tool row.
 The datasheet (section 8.5) counts every route by hand from the layout scripts: each supply
 feed drops at most 20 mV at 85 C within the kit's electromigration limits, and each RF return
 is at most 0.1 ohm. Only Q2's return meets the 30 pH budget, and the returns of Ct1, Cbyp1,
@@ -329,7 +335,7 @@ Two commands do the set-up on a fresh machine:
 
 ```
 make          # netlists from xschem, the drawn core, Python environment, typical benches
-make test     # pytest on the trim procedure, RF figures, model fit, loop probe and ngspice back end
+make test     # pytest on the trim procedure, RF figures, model fit, loop probe, ngspice back end and TopMetal2 spaces
 ```
 
 `make signoff` runs the sign-off of the whole macro, and `make layout` draws the core into
