@@ -215,8 +215,11 @@ The table gives the worst value of each row at each corner. Every figure is from
 core (grulna_core extracted with its wiring capacitance, with the four lumped inductors) in
 ``signoff run signoff/grulna.toml`` of 2026-12-24, made by .ci/run on a clean clone at commit 7d02f15, as recorded by ``make record``. The core
 has been drawn since with shorter slots in its RF ground plane (grulna design failures, note
-5.10); its extraction differs from that run's by 1.4 fF at most, C2 to VSS, and the core's own
-sign-off gives the gain at 4.5 GHz within 0.01 dB of it. The limits are the specification's.
+5.10); its extraction differs from that run's by 1.4 fF at most, C2 to VSS. The clean-clone
+.ci/run of 2026-12-25 at commit ff8deaa, on the present core, ends with the same verdicts; it
+moved the figures of this table by 0.03 dB at most and Rollett K by 0.01, and the others not at
+the precision printed (S11 at ff_cold -6.89 dB against -6.87 dB), and those of section 4.7 as
+little (LP S11 at ff_cold -5.22 dB against -5.19 dB). The limits are the specification's.
 
 =======================================  =======  ======  ======  =======  =======  =========
 Parameter                                Limit    tt      ss_hot  ff_cold  ss_cold  ss_fastrc

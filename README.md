@@ -77,7 +77,11 @@ the kit's corner models. They are from the `signoff run signoff/grulna.toml` of 
 whose tables are kept in `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md`
 (`make record`). The core has been drawn since with shorter slots in its RF ground plane
 (grulna design failures, note 5.10); its extraction differs from that run's by 1.4 fF at most,
-C2 to VSS, and the core's own sign-off gives the gain at 4.5 GHz within 0.01 dB of it. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
+C2 to VSS. The clean-clone `.ci/run` of 2026-12-25 at commit ff8deaa, on the present core, ends
+with the same verdicts; it moved the figures of the table below by 0.03 dB at most and Rollett
+K by 0.01, and the others not at the precision printed (S11 at ff_cold -6.89 dB against
+-6.87 dB), and those of section 4 as little (LP S11 at ff_cold -5.22 dB against -5.19 dB).
+The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ff_cold (1.26 V,
 -40 C), ss_cold (1.14 V, -40 C) and ss_fastrc (1.14 V, 85 C, slow transistors with fast
 resistors and capacitors), each at its own trim code. The run ends `SIGNOFF OPEN`: every row of the specification is
 met, and the one miss, the project's own wake-up row of the gain at ss_cold (section 4), stands
