@@ -216,7 +216,7 @@ core (grulna_core extracted with its wiring capacitance, with the four lumped in
 ``signoff run signoff/grulna.toml`` of 2026-12-24, made by .ci/run on a clean clone at commit 7d02f15, as recorded by ``make record``. The core
 has been drawn since with shorter slots in its RF ground plane (grulna design failures, note
 5.10); its extraction differs from that run's by 1.4 fF at most, C2 to VSS. The clean-clone
-.ci/run of 2026-12-25 at commit ff8deaa, on the present core, ends with the same verdicts; it
+.ci/run of 2026-12-25 at commit ff8deaa, on the present extracted core, ends with the same verdicts; it
 moved the figures of this table by 0.03 dB at most and Rollett K by 0.01, and the others not at
 the precision printed (S11 at ff_cold -6.89 dB against -6.87 dB), and those of section 4.7 as
 little (LP S11 at ff_cold -5.22 dB against -5.19 dB). The limits are the specification's.

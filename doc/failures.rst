@@ -317,8 +317,8 @@ the sign-off run recorded in doc/runs/signoff_table.md.
    20 um bridges between them, and the project's count of such spaces (``make test``) finds
    none on the drawn core. The slots of the first and second rows no longer reach the plane's
    right edge, where they had cut two pieces of TopMetal2 off the plane, each left floating
-   with 0.4 to 0.7 fF to C2 and under 0.2 fF to RFOUT in the extraction; the pieces are now
-   part of the plane.
+   with 0.4 to 0.7 fF to C2 and under 0.2 fF to RFOUT (``signoff extract`` of the core at commit
+   074d880); the pieces are now part of the plane.
 
 6. Grounds, supplies and power
 ------------------------------

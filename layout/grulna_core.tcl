@@ -242,7 +242,7 @@ set plane_top    148.0
 set slot_rows    {28.0 58.0 88.0 118.0}
 set slot_height  3.0
 set slot_length  45.0
-set slot_pitch   65.0
+set slot_bridge  20.0
 
 draw_rect m7   4.0   0.0           78.0  28.0
 draw_rect m7  78.0   $plane_bottom 306.0 $plane_top
@@ -262,7 +262,7 @@ foreach cap {cc cf cout} {
 }
 
 foreach y $slot_rows {
-    for {set x 98.0} {$x < 548.0} {set x [expr {$x + $slot_pitch}]} {
+    for {set x 98.0} {$x < 548.0} {set x [expr {$x + $slot_length + $slot_bridge}]} {
         box ${x}um ${y}um [expr {min($x + $slot_length, 548.0)}]um [expr {$y + $slot_height}]um
         erase m7
     }

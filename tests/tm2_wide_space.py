@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 # The kit asks at least 5 um of space beside a TopMetal2 line wider than
 # 5 um where the two sides run along each other for more than 50 um
-# (SG13G2 Layout Rules, section 5.25, TM2.bR). The space may lie between two shapes or
-# inside one, as a slot in a plane does. This script counts such spaces
-# under 5 um.
+# (SG13G2 Layout Rules, section 5.25, TM2.bR). The space may lie between
+# two shapes or inside one, as a slot in a plane does. This script counts
+# such spaces under 5 um.
 #
 #   $PYTHON_EXE tests/tm2_wide_space.py GDS CELL
 #

@@ -77,7 +77,7 @@ the kit's corner models. They are from the `signoff run signoff/grulna.toml` of 
 whose tables are kept in `doc/runs/signoff_corners.md` and `doc/runs/signoff_table.md`
 (`make record`). The core has been drawn since with shorter slots in its RF ground plane
 (grulna design failures, note 5.10); its extraction differs from that run's by 1.4 fF at most,
-C2 to VSS. The clean-clone `.ci/run` of 2026-12-25 at commit ff8deaa, on the present core, ends
+C2 to VSS. The clean-clone `.ci/run` of 2026-12-25 at commit ff8deaa, on the present extracted core, ends
 with the same verdicts; it moved the figures of the table below by 0.03 dB at most and Rollett
 K by 0.01, and the others not at the precision printed (S11 at ff_cold -6.89 dB against
 -6.87 dB), and those of section 4 as little (LP S11 at ff_cold -5.22 dB against -5.19 dB).
@@ -165,7 +165,7 @@ The drawn core is 602.7 um by 411.0 um (0.248 mm2, the core sign-off's grulna_co
 held to at most 250000 um2 by the project's row core_area).
 `signoff run signoff/grulna_core.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's
 KLayout deck, an LVS match against netlist/grulna_core.spice, gain at 4.5 GHz from 17.56 to
-19.60 dB over the five corners (its run of 2026-12-25 on the present core), and a planted layout fault that swaps VB1 and VB2 at the stages, which
+19.60 dB over the five corners (extracted core, its run in the clean-clone `.ci/run` at commit ff8deaa), and a planted layout fault that swaps VB1 and VB2 at the stages, which
 LVS refuses. Its picture is doc/grulna_core.png (`make picture`). Both stages sit under one
 TopMetal2 RF ground plane, slotted as the kit requires, and the supplies are fed on TopMetal1.
 The slots are 45 um long, so that none leaves its 3 um beside the plane's bands over more than
